@@ -1,0 +1,75 @@
+# accu-tick: two-step TDC on SKY130. One target per flow step; `make help` lists them.
+# Main job:  make all      (prerequisites, every bench, spec check, hand-analysis numbers)
+# Tests:     make test     (what .ci/run calls)
+SHELL  := /bin/bash
+TCL    := tclsh
+FORM   ?= short
+MAIN   := $(shell $(TCL) flow/corners.tcl main)
+CI     := $(shell $(TCL) flow/corners.tcl ci)
+M      := build/meas
+
+# bench sources each bench result depends on
+RING_SRC  := $(wildcard blocks/ring_cell/*.spice) flow/config.tcl
+VCDL_SRC  := $(wildcard char/vcdl_mismatch/*.spice) flow/config.tcl
+LATCH_SRC := $(wildcard char/latch_offset/*.spice) flow/config.tcl
+MOS_SRC   := $(wildcard char/mos_match/*.spice) flow/config.tcl
+
+.PHONY: help all test prereq sim sim-ring sim-char sim-list spec hand hand-check hand-doc clean clean-meas
+.DELETE_ON_ERROR:
+
+help:            ## list the targets
+	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 18
+
+all: clean-meas prereq   ## main job: every bench over the main corners, spec check, hand analysis
+	$(MAKE) -k -j2 sim FORM=full; $(MAKE) -k spec hand-check
+
+test:            ## the test suite CI runs (short benches, checker self-tests, spec table)
+	$(TCL) tests/run_tests.tcl
+
+prereq:          ## check tools and the kit are where the flow expects them
+	$(TCL) flow/prereq.tcl
+
+SIM_RING := $(foreach c,$(MAIN),$(M)/ring_tau/$(c).tsv)
+SIM_CHAR := $(foreach c,$(MAIN),$(M)/vcdl_tune/$(c).tsv) $(M)/vcdl_mm/mc.tsv $(M)/latch_off/mc.tsv $(M)/mos_avt/mc.tsv
+
+sim: sim-ring sim-char   ## every bench at its corners (FORM=short|full)
+
+sim-ring: $(SIM_RING)    ## coarse ring tau at the main corners
+
+sim-char: $(SIM_CHAR)    ## hand-analysis characterisation decks
+
+sim-list:        ## print the figure files `make sim` produces (the tests count them)
+	@echo $(SIM_RING) $(SIM_CHAR)
+
+$(M)/ring_tau/%.tsv: $(RING_SRC)
+	$(TCL) flow/sim.tcl ring_tau $* $(FORM)
+
+$(M)/vcdl_tune/%.tsv: $(M)/ring_tau/%.tsv $(VCDL_SRC)
+	$(TCL) flow/sim.tcl vcdl_tune $* short
+
+$(M)/vcdl_mm/mc.tsv: $(M)/ring_tau/tt_27.tsv $(VCDL_SRC)
+	$(TCL) flow/sim.tcl vcdl_mm mc short
+
+$(M)/latch_off/mc.tsv: $(LATCH_SRC)
+	$(TCL) flow/sim.tcl latch_off mc short
+
+$(M)/mos_avt/mc.tsv: $(MOS_SRC)
+	$(TCL) flow/sim.tcl mos_avt mc short
+
+spec:            ## hold every measured figure against spec/spec.tsv
+	$(TCL) flow/spec_check.tcl
+
+hand:            ## recompute the hand-analysis numbers (build/report/hand_numbers.md)
+	$(TCL) flow/hand_analysis.tcl
+
+hand-check:      ## hand-analysis numbers vs the table in docs/hand_analysis.md
+	$(TCL) flow/hand_analysis.tcl -check
+
+clean-meas:      ## forget measured figures (forces every bench to rerun)
+	rm -rf build/meas build/sim build/report
+
+clean:           ## remove everything built
+	rm -rf build
+
+hand-doc:        ## rewrite the numbers table of docs/hand_analysis.md (after a design change)
+	$(TCL) flow/hand_analysis.tcl -write

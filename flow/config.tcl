@@ -1,0 +1,58 @@
+# config.tcl: the one place for the kit, the corners and the bench lists of accu-tick.
+# Sourced by every flow script; plain Tcl, no side effects beyond setting variables.
+
+set ::accu::root   [file normalize [file join [file dirname [info script]] ..]]
+set ::accu::build  [file join $::accu::root build]
+set ::accu::pdk    [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
+set ::accu::pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+set ::accu::models [file join $::accu::pdk_root $::accu::pdk libs.tech combined sky130.lib.spice]
+set ::accu::spinit [file join $::accu::pdk_root $::accu::pdk libs.tech ngspice spinit]
+
+# corner name -> model section, temperature (C), supply (V)
+set ::accu::corners {
+    tt_27       {lib tt    temp 27  vdd 1.80}
+    ss_125      {lib ss    temp 125 vdd 1.80}
+    ff_m40      {lib ff    temp -40 vdd 1.80}
+    tt_m40      {lib tt    temp -40 vdd 1.80}
+    tt_125      {lib tt    temp 125 vdd 1.80}
+    ss_m40      {lib ss    temp -40 vdd 1.80}
+    ss_27       {lib ss    temp 27  vdd 1.80}
+    ff_27       {lib ff    temp 27  vdd 1.80}
+    ff_125      {lib ff    temp 125 vdd 1.80}
+    sf_27       {lib sf    temp 27  vdd 1.80}
+    fs_27       {lib fs    temp 27  vdd 1.80}
+    ss_125_1v62 {lib ss    temp 125 vdd 1.62}
+    ff_m40_1v98 {lib ff    temp -40 vdd 1.98}
+    mc          {lib tt_mm temp 27  vdd 1.80 nominal tt_27}
+}
+
+# corners CI holds every figure at (the brief's table is at 1.8 V)
+set ::accu::ci_corners   {tt_27 ss_125 ff_m40}
+# corners the main job sweeps and reports (PVT beyond the spec's 1.8 V rows)
+set ::accu::main_corners {tt_27 ss_125 ff_m40 tt_m40 tt_125 ss_m40 ss_27 ff_27 ff_125 sf_27 fs_27 ss_125_1v62 ff_m40_1v98}
+
+# Monte Carlo: fixed seed base and run counts (short form for CI, full form for the main job)
+set ::accu::mc_seed 1
+set ::accu::mc_runs {short 20 full 60}
+
+# the fixed design parameters the hand analysis decided (docs/hand_analysis.md)
+set ::accu::param {
+    k            16
+    counter_bits 11
+    ring_cells   8
+}
+
+# sizes the hand analysis picked from the characterisation decks (docs/hand_analysis.md)
+set ::accu::pick {
+    vcdl_s  4
+    latch_s 4
+}
+
+# DLL loop choices of the hand analysis (sec. 4); issue 4 draws them as devices
+set ::accu::dll {
+    f_ref   100e6
+    i_cp    50e-6
+    c_loop  0.5e-12
+    t_on    60e-12
+    cp_mismatch 0.02
+}

@@ -1,0 +1,72 @@
+# common.tcl: shared helpers of the accu-tick flow (namespace ::accu).
+namespace eval ::accu {}
+source [file join [file dirname [info script]] .. config.tcl]
+
+# die: print an error on stderr and exit non-zero
+proc ::accu::die {msg} { puts stderr "ERROR: $msg"; exit 1 }
+
+# slurp: the whole text of a file
+proc ::accu::slurp {path} { set f [open $path r]; set t [read $f]; close $f; return $t }
+
+# spit: write text to a file, making its folder
+proc ::accu::spit {path text} {
+    file mkdir [file dirname $path]
+    set f [open $path w]; puts -nonewline $f $text; close $f
+}
+
+# is_number: true for a finite real number (rejects nan, inf and text)
+proc ::accu::is_number {v} {
+    if {![string is double -strict $v]} { return 0 }
+    if {[string match -nocase *nan* $v] || [string match -nocase *inf* $v]} { return 0 }
+    return 1
+}
+
+# corner: the dict of one corner, or an error naming the known ones
+proc ::accu::corner {name} {
+    if {![dict exists $::accu::corners $name]} {
+        error "unknown corner '$name' (known: [dict keys $::accu::corners])"
+    }
+    return [dict get $::accu::corners $name]
+}
+
+# bench_file: the testbench deck blocks/*/ or char/*/tb_<bench>.spice, or "" when none exists
+proc ::accu::bench_file {bench} {
+    set hits [glob -nocomplain [file join $::accu::root blocks * tb_${bench}.spice] [file join $::accu::root char * tb_${bench}.spice]]
+    if {[llength $hits] > 1} { error "bench '$bench' is defined twice: $hits" }
+    return [lindex $hits 0]
+}
+
+# bench_header: dict of the '* key: value' lines (figures, needs) of a bench deck
+proc ::accu::bench_header {path} {
+    set h [dict create figures {} needs {}]
+    foreach line [split [slurp $path] \n] {
+        if {[regexp {^\*\s*(figures|needs):\s*(.*)$} $line -> key val]} {
+            dict lappend h $key {*}$val
+        }
+    }
+    return $h
+}
+
+# meas_path: where the figures of one bench at one corner and view are kept
+proc ::accu::meas_path {bench corner {view sch}} {
+    set dir [expr {$view eq "sch" ? "meas" : "meas_$view"}]
+    return [file join $::accu::build $dir $bench $corner.tsv]
+}
+
+# read_meas: dict figure -> value from a measurement tsv (values kept as text)
+proc ::accu::read_meas {path} {
+    set d [dict create]
+    foreach line [split [slurp $path] \n] {
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set f [split $line \t]
+        dict set d [lindex $f 0] [lindex $f 1]
+    }
+    return $d
+}
+
+# write_meas: write dict figure -> value as a measurement tsv
+proc ::accu::write_meas {path d} {
+    set t "# figure\tvalue (SI units)\n"
+    dict for {k v} $d { append t "$k\t$v\n" }
+    spit $path $t
+}

@@ -1,0 +1,29 @@
+# meas.tcl: reading figures out of an ngspice log, with every failure made loud.
+source [file join [file dirname [info script]] common.tcl]
+
+# parse_log: given ngspice output and the expected figures, return {ok figures} or {fail messages}.
+# A bench reports a figure with a line 'MEAS <name> <value>'. Failed meas, values that are
+# not finite numbers, and expected figures that never appear are failures.
+proc ::accu::parse_log {log expected} {
+    set figs [dict create]
+    set errs {}
+    foreach line [split $log \n] {
+        set l [string trim $line]
+        if {[regexp -nocase {failed|out of interval|no such variable|simulation interrupted|timestep too small|singular matrix} $l]} {
+            lappend errs "ngspice: $l"
+        }
+        if {[regexp {^MEAS\s+(\S+)\s*(.*)$} $l -> name val]} {
+            set val [string trim $val]
+            if {![is_number $val]} {
+                lappend errs "figure '$name' is not a finite number: '$val'"
+            } else {
+                dict set figs $name $val
+            }
+        }
+    }
+    foreach f $expected {
+        if {![dict exists $figs $f]} { lappend errs "figure '$f' missing from the bench output" }
+    }
+    if {[llength $errs]} { return [list fail [lsort -unique $errs]] }
+    return [list ok $figs]
+}

@@ -1,0 +1,111 @@
+# spec.tcl: the spec table (spec/spec.tsv) and how a measured figure is held against it.
+source [file join [file dirname [info script]] common.tcl]
+
+# spec columns, in file order
+set ::accu::spec_cols {id figure unit brief_limit project_limit reason bench meas corners views}
+
+# units: spec unit -> SI factor of the bench's figure (dimensionless figures use '-')
+set ::accu::units {ps 1e-12 ns 1e-9 us 1e-6 s 1 mA 1e-3 uA 1e-6 A 1 mV 1e-3 V 1 mm2 1e-6 um2 1e-12 LSB 1 - 1}
+
+# corner names a spec row may use: simulation corners plus 'nom' for corner-free figures
+proc ::accu::spec_corner_ok {c} { expr {$c eq "nom" || [dict exists $::accu::corners $c]} }
+
+# parse_limit: '<= 3', '< 0.8', '>= 1', '== 16' or 'lo..hi' -> {op a ?b?}, or error
+proc ::accu::parse_limit {text} {
+    set t [string trim $text]
+    if {[regexp {^(<=|>=|==|<|>)\s*(\S+)$} $t -> op v] && [is_number $v]} { return [list $op $v] }
+    if {[regexp {^(\S+)\.\.(\S+)$} $t -> lo hi] && [is_number $lo] && [is_number $hi] && $lo < $hi} {
+        return [list range $lo $hi]
+    }
+    error "project limit '$text' is not one of '<= x', '< x', '>= x', '> x', '== x', 'lo..hi'"
+}
+
+# within: does value v (in the spec's unit) meet the parsed limit
+proc ::accu::within {lim v} {
+    lassign $lim op a b
+    switch -- $op {
+        <=    { expr {$v <= $a} }
+        <     { expr {$v <  $a} }
+        >=    { expr {$v >= $a} }
+        >     { expr {$v >  $a} }
+        ==    { expr {$v == $a} }
+        range { expr {$v >= $a && $v <= $b} }
+    }
+}
+
+# read_spec: {rows errors}; each row a dict of the columns, each error 'line N: why'
+proc ::accu::read_spec {path} {
+    set rows {}
+    set errs {}
+    set n 0
+    set ncol [llength $::accu::spec_cols]
+    foreach line [split [slurp $path] \n] {
+        incr n
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+        set f [split $line \t]
+        if {[lindex $f 0] eq "id"} continue
+        if {[llength $f] != $ncol} {
+            lappend errs "line $n: $ncol tab-separated columns expected, found [llength $f]"
+            continue
+        }
+        set row [dict create line $n]
+        foreach c $::accu::spec_cols v $f { dict set row $c [string trim $v] }
+        set why {}
+        if {![dict exists $::accu::units [dict get $row unit]]} { lappend why "unknown unit '[dict get $row unit]'" }
+        if {[catch {parse_limit [dict get $row project_limit]} e]} { lappend why $e }
+        foreach c [split [dict get $row corners] ,] {
+            if {![spec_corner_ok $c]} { lappend why "unknown corner '$c'" }
+        }
+        foreach c {id figure brief_limit reason bench meas corners views} {
+            if {[dict get $row $c] eq ""} { lappend why "empty column '$c'" }
+        }
+        if {[llength $why]} {
+            lappend errs "line $n ([dict get $row id]): [join $why {; }]"
+        } else {
+            lappend rows $row
+        }
+    }
+    return [list $rows $errs]
+}
+
+# check_row: verdict rows {id figure corner view measured limit brief verdict why} for one spec row
+proc ::accu::check_row {row} {
+    set out {}
+    set unit [dict get $row unit]
+    set scale [dict get $::accu::units $unit]
+    set lim [parse_limit [dict get $row project_limit]]
+    set bench [dict get $row bench]
+    set exists [expr {[bench_file $bench] ne ""}]
+    foreach view [split [dict get $row views] ,] {
+        foreach corner [split [dict get $row corners] ,] {
+            set r [list [dict get $row id] [dict get $row figure] $corner $view - \
+                       [string trim "[dict get $row project_limit] [string map {- {}} $unit]"] [dict get $row brief_limit]]
+            set p [meas_path $bench $corner $view]
+            set failp [file rootname $p].fail
+            if {!$exists} {
+                lappend out [concat $r PENDING [list "bench '$bench' not written yet"]]
+            } elseif {[file exists $failp]} {
+                lappend out [concat $r FAIL [list "bench '$bench' failed: [lindex [split [slurp $failp] \n] 0]"]]
+            } elseif {![file exists $p]} {
+                lappend out [concat $r FAIL [list "no figure: bench '$bench' has not produced [file tail $p]"]]
+            } else {
+                set d [read_meas $p]
+                set key [dict get $row meas]
+                if {![dict exists $d $key]} {
+                    lappend out [concat $r FAIL [list "figure '$key' missing from [file tail $p]"]]
+                } elseif {![is_number [dict get $d $key]]} {
+                    lappend out [concat $r FAIL [list "figure '$key' is not a number: '[dict get $d $key]'"]]
+                } else {
+                    set v [expr {[dict get $d $key] / $scale}]
+                    lset r 4 [format %.4g $v]
+                    if {[within $lim $v]} {
+                        lappend out [concat $r PASS [list ""]]
+                    } else {
+                        lappend out [concat $r FAIL [list "[format %.4g $v] $unit outside [dict get $row project_limit]"]]
+                    }
+                }
+            }
+        }
+    }
+    return $out
+}

@@ -1,0 +1,90 @@
+#!/usr/bin/env tclsh
+# sim.tcl: run one ngspice bench at one corner and collect its figures.
+#   tclsh flow/sim.tcl <bench> <corner> [short|full]
+# Writes build/sim/<bench>/<corner>/ (deck, log) and build/meas/<bench>/<corner>.tsv.
+# Exit 1, with the reasons, when ngspice fails, a meas fails, or a figure is missing or NaN.
+source [file join [file dirname [info script]] lib meas.tcl]
+
+# needs_params: the figures a bench needs from other benches, as name -> value
+proc ::accu::needs_params {needs corner} {
+    set c [corner $corner]
+    set src [expr {[dict exists $c nominal] ? [dict get $c nominal] : $corner}]
+    set out [dict create]
+    foreach n $needs {
+        lassign [split $n .] bench fig
+        set p [meas_path $bench $src]
+        if {![file exists $p]} { error "needs $bench.$fig at $src: run bench '$bench' at '$src' first ($p missing)" }
+        set d [read_meas $p]
+        if {![dict exists $d $fig]} { error "needs $bench.$fig at $src: figure missing in $p" }
+        dict set out ${bench}_$fig [dict get $d $fig]
+    }
+    return $out
+}
+
+# write_deck: the run folder's .spiceinit and wrapper deck for bench at corner
+proc ::accu::write_deck {bench corner form dir} {
+    set tb [bench_file $bench]
+    if {$tb eq ""} { error "no bench '$bench' (expected blocks/*/tb_$bench.spice)" }
+    set c [corner $corner]
+    set h [bench_header $tb]
+    set np [needs_params [dict get $h needs] $corner]
+    set runs [dict get $::accu::mc_runs $form]
+    set init [slurp $::accu::spinit]
+    append init "set accu_full=[expr {$form eq "full"}]\nset accu_runs=$runs\nset accu_seed=$::accu::mc_seed\n"
+    dict for {k v} $np { append init "set $k=$v\n" }
+    dict for {k v} $::accu::param { append init "set p_$k=$v\n" }
+    spit [file join $dir .spiceinit] $init
+    set deck "* accu-tick: $bench at $corner ($form form)\n"
+    append deck ".lib $::accu::models [dict get $c lib]\n"
+    append deck ".temp [dict get $c temp]\n"
+    append deck ".param vdd=[dict get $c vdd]\n"
+    dict for {k v} $np { append deck ".param $k=$v\n" }
+    dict for {k v} $::accu::param { append deck ".param p_$k=$v\n" }
+    append deck ".include $tb\n.end\n"
+    spit [file join $dir deck.spice] $deck
+    return [dict get $h figures]
+}
+
+# run_bench: simulate, parse, and write the figures; returns {ok figs} or {fail msgs}
+proc ::accu::run_bench {bench corner form} {
+    set dir [file join $::accu::build sim $bench $corner]
+    file delete -force $dir
+    set out [meas_path $bench $corner]
+    set failp [file rootname $out].fail
+    file delete -force $out $failp
+    set r [simulate $bench $corner $form $dir]
+    if {[lindex $r 0] eq "ok"} {
+        write_meas $out [lindex $r 1]
+    } else {
+        spit $failp "[join [lindex $r 1] \n]\n"
+    }
+    return $r
+}
+
+# simulate: write the deck, run ngspice, parse its log; returns {ok figs} or {fail msgs}
+proc ::accu::simulate {bench corner form dir} {
+    if {[catch {write_deck $bench $corner $form $dir} figures]} { return [list fail [list $figures]] }
+    set t0 [clock milliseconds]
+    catch {exec -ignorestderr sh -c "cd '$dir' && exec timeout 1800 ngspice -b deck.spice > ngspice.log 2>&1"} err
+    set log [expr {[file exists $dir/ngspice.log] ? [slurp $dir/ngspice.log] : ""}]
+    if {$log eq ""} { return [list fail [list "ngspice produced no output: $err"]] }
+    set r [parse_log $log $figures]
+    puts stdout "  $bench @ $corner ($form): [lindex $r 0] in [expr {([clock milliseconds]-$t0)/1000.0}] s"
+    flush stdout
+    return $r
+}
+
+if {[info script] eq $::argv0} {
+    lassign $argv bench corner form
+    if {$bench eq "" || $corner eq ""} { puts stderr "usage: tclsh flow/sim.tcl <bench> <corner> \[short|full\]"; exit 2 }
+    if {$form eq ""} { set form short }
+    if {$form ni {short full}} { ::accu::die "form must be short or full, not '$form'" }
+    set r [::accu::run_bench $bench $corner $form]
+    if {[lindex $r 0] ne "ok"} {
+        set msgs [lindex $r 1]
+        foreach m [lrange $msgs 0 11] { puts stderr "FAIL $bench @ $corner: $m" }
+        if {[llength $msgs] > 12} { puts stderr "FAIL $bench @ $corner: ... [expr {[llength $msgs]-12}] more in build/sim/$bench/$corner/ngspice.log" }
+        exit 1
+    }
+    dict for {k v} [lindex $r 1] { puts [format "    %-22s %s" $k $v] }
+}

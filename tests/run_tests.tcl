@@ -1,0 +1,130 @@
+#!/usr/bin/env tclsh
+# run_tests.tcl: the accu-tick test suite (the README's test command, called by .ci/run).
+#   1. prerequisites
+#   2. the figure parser and the spec checker on the cases in tests/cases (each must FAIL
+#      where the case says so: a checker that cannot fail is a defect)
+#   3. every bench, short form, at its corners (make -k -j2 sim)
+#   4. the spec table: every measured row x corner must PASS (PENDING rows are listed)
+#   5. the hand-analysis numbers against docs/hand_analysis.md
+# Last line: 'N passed, N failed'; exit 1 on any failure.
+source [file join [file dirname [info script]] .. flow lib spec.tcl]
+source [file join $::accu::root flow lib meas.tcl]
+source [file join $::accu::root flow prereq.tcl]
+
+set ::pass 0
+set ::fail 0
+set ::failed {}
+
+# result: count one test and print its line
+proc result {ok name {why ""}} {
+    if {$ok} { incr ::pass; puts "PASS  $name" } else {
+        incr ::fail; lappend ::failed $name
+        puts "FAIL  $name[expr {$why ne "" ? ": $why" : ""}]"
+    }
+    flush stdout
+}
+
+# run: exec a command in the repo, returning {exitcode output}
+proc run {args} {
+    set rc [catch {exec -ignorestderr {*}$args 2>@1} out opts]
+    if {$rc} {
+        set code [lindex [dict get $opts -errorcode] 0]
+        set rc [expr {$code eq "CHILDSTATUS" ? [lindex [dict get $opts -errorcode] 2] : 1}]
+    }
+    return [list $rc $out]
+}
+
+cd $::accu::root
+set cases [file join $::accu::root tests cases]
+
+# ---- 1. prerequisites ---------------------------------------------------------------
+set miss [::accu::missing_prereqs]
+result [expr {[llength $miss] == 0}] "prereq: tools and $::accu::pdk present" [join $miss {; }]
+if {[llength $miss]} { puts "$::pass passed, $::fail failed"; exit 1 }
+
+# ---- 2a. the figure parser ------------------------------------------------------------
+foreach log [lsort [glob -directory [file join $cases parse_log] *.log]] {
+    set name [file rootname [file tail $log]]
+    set exp [split [string trim [::accu::slurp [file rootname $log].expect]] \n]
+    lassign $exp want figs
+    set subs [lrange $exp 2 end]
+    lassign [::accu::parse_log [::accu::slurp $log] $figs] got msgs
+    set ok [expr {$got eq $want}]
+    foreach s $subs { if {![string match *$s* [join $msgs \n]]} { set ok 0 } }
+    result $ok "parse_log/$name gives $want" "got $got: [join $msgs {; }]"
+}
+
+# ---- 2b. the spec checker ---------------------------------------------------------------
+foreach dir [lsort [glob -directory [file join $cases spec_check] -type d *]] {
+    set name [file tail $dir]
+    set work [file join $::accu::build tests spec_check $name]
+    file delete -force $work
+    file mkdir [file dirname $work]
+    file copy $dir $work
+    file mkdir $work/build
+    if {[file exists $work/meas]} { file rename $work/meas $work/build/meas }
+    lassign [run tclsh flow/spec_check.tcl -spec $work/spec.tsv -build $work/build] rc out
+    set rep [file join $work build report spec_check.tsv]
+    if {![file exists $rep]} { result 0 "spec_check/$name" "no report written: $out"; continue }
+    set got {}
+    foreach line [lrange [split [string trim [::accu::slurp $rep]] \n] 1 end] {
+        lappend got [split $line \t]
+    }
+    set expect [split [string trim [::accu::slurp $dir/expect.tsv]] \n]
+    set ok [expr {[llength $got] == [llength $expect]}]
+    set why "expected [llength $expect] verdicts, got [llength $got]"
+    set anyfail 0
+    foreach e $expect {
+        lassign [split $e \t] id corner verdict sub
+        if {$verdict eq "FAIL"} { set anyfail 1 }
+        set hit 0
+        foreach g $got {
+            lassign $g gfig gcorner gview gmeas glim gbrief gverdict gwhy
+            if {$gcorner eq $corner && $gverdict eq $verdict && [string match *$sub* $gwhy]} { set hit 1; break }
+        }
+        if {!$hit} { set ok 0; set why "no $verdict at $corner with '$sub' (got: [join [lmap g $got {lrange $g 6 7}] {; }])" }
+    }
+    # the exit code must say FAIL too
+    if {$anyfail != ($rc != 0)} { set ok 0; set why "exit code $rc does not match the verdicts" }
+    result $ok "spec_check/$name" $why
+}
+
+# ---- 3. benches -----------------------------------------------------------------------
+set targets [lindex [run make -s sim-list] 1]
+puts "running [llength $targets] bench runs (make -k -j2 sim) ..."
+flush stdout
+set t0 [clock seconds]
+lassign [run make -k -j2 sim FORM=short] rc out
+puts "benches done in [expr {[clock seconds]-$t0}] s"
+foreach t $targets {
+    set bench [file tail [file dirname $t]]
+    set corner [file rootname [file tail $t]]
+    set failp [file rootname $t].fail
+    set why [expr {[file exists $failp] ? [lindex [split [::accu::slurp $failp] \n] 0] : "no figures written"}]
+    result [file exists $t] "bench $bench @ $corner" $why
+}
+
+# ---- 4. spec table ----------------------------------------------------------------------
+lassign [run tclsh flow/spec_check.tcl] rc out
+puts $out
+set rep [file join $::accu::build report spec_check.tsv]
+if {![file exists $rep]} {
+    result 0 "spec table written" $out
+} else {
+    set npend 0
+    foreach line [lrange [split [string trim [::accu::slurp $rep]] \n] 1 end] {
+        lassign [split $line \t] fig corner view meas lim brief verdict why
+        if {$verdict eq "PENDING"} { incr npend; continue }
+        result [expr {$verdict eq "PASS"}] "spec: $fig @ $corner ($view) = $meas, limit $lim" $why
+    }
+    puts "spec rows still PENDING (bench not written yet): $npend"
+}
+
+# ---- 5. hand analysis ---------------------------------------------------------------------
+lassign [run tclsh flow/hand_analysis.tcl -check] rc out
+puts $out
+result [expr {$rc == 0}] "hand analysis: docs/hand_analysis.md agrees with the rerun" [lindex [split $out \n] end]
+
+if {[llength $::failed]} { puts "failed: [join $::failed {; }]" }
+puts "$::pass passed, $::fail failed"
+exit [expr {$::fail > 0}]

@@ -1,0 +1,81 @@
+# accu-tick
+
+A two-step time-to-digital converter (TDC) for a ToF lidar front end, ported from a published
+55 nm design (Pang et al., `../shared/references/000_*.txt`) to SKY130 1.8 V devices, and
+delivered as Tcl-driven, DRC/LVS-clean, extraction-verified IP.
+
+- **Coarse stage**: an 8-cell differential ring (no MUX in the loop; every cell the same
+  two-input AOI22 structure with a cross-coupled inverter pair), an 11-bit lap counter and
+  16 phase flops: T1 = C*16*tau + N*tau.
+- **Residue transfer**: XOR/AND select and a first-arrival pass block carry the unquantised
+  residue to the fine stage.
+- **Fine stage**: k = 16 capacitor-scaled voltage-controlled delay cells (MOS-gate load caps)
+  and a latch array; Vbias from a DLL that locks 16*tau_c to one coarse tau.
+
+## The two commands
+
+```
+make all     # main job: prerequisites, every bench over all PVT corners (full form),
+             # spec check, hand-analysis numbers checked against docs/hand_analysis.md
+make test    # the tests (what .ci/run calls): short benches at their corners, fixed-seed
+             # Monte Carlo, checker self-tests, the spec table; last line 'N passed, N failed'
+```
+
+`make help` lists every target (one per flow step). Prerequisites are checked first
+(`make prereq`): ngspice, Magic, Netgen, KLayout and Tcl 8.6 on PATH, and `$PDK_ROOT/sky130A`
+(default `/opt/pdk`); a missing piece stops the run with one line naming it. Nothing is
+installed from a package registry: every tool the flow uses is already on the machine, and
+the kit's files are read where they lie (run folders get their `.spiceinit` in `build/`).
+
+## Where things are
+
+| path | what |
+|---|---|
+| `spec/spec.tsv` | the spec table: every brief row in the brief's words, brief figure beside the project limit, the reason, the bench and the corners |
+| `docs/hand_analysis.md` | milestone-1 hand analysis that fixed the limits, with its numbers table |
+| `blocks/<block>/` | one folder per block: netlist (`<block>.spice`), benches (`tb_*.spice`), later layout (`.mag`) |
+| `char/<primitive>/` | characterisation decks behind the hand analysis (sizing primitives, Monte Carlo) |
+| `flow/config.tcl` | the one place for corners, kit paths, k, counter width, picked sizes, DLL constants |
+| `flow/sim.tcl` | ngspice runner: bench x corner x form -> `build/meas/<bench>/<corner>.tsv` |
+| `flow/spec_check.tcl` | holds every figure against the spec -> `build/report/spec_check.tsv` |
+| `flow/hand_analysis.tcl` | recomputes the hand-analysis numbers from the measured figures |
+| `tests/run_tests.tcl` | the test suite; `tests/cases/` inputs the project wrote, `tests/fixtures/` published figures |
+
+Corners (`flow/config.tcl`): CI holds figures at tt/27 C, ss/125 C and ff/-40 C, all 1.8 V,
+plus a fixed-seed Monte Carlo (`mc`, tt_mm); the coarse ring and the VCDL tuning are also run
+at tt/ff/ss x -40/27/125 C, sf, fs, ss/125 C/1.62 V and ff/-40 C/1.98 V and reported.
+
+A bench is a deck `tb_<bench>.spice` whose header lists its figures (`* figures: ...`) and
+the figures it needs from other benches (`* needs: ring_tau.tau`). It prints
+`MEAS <name> <value>` lines in SI units; the runner fails it on a failed `meas`, a value that
+is not a finite number, or a listed figure that never appears. The spec checker prints
+PENDING for a row whose bench is not written yet and FAIL for one whose bench produced no
+figure.
+
+## Status
+
+| issue | what | state |
+|---|---|---|
+| 2 | hand analysis, spec table, runner, checker, first figures | done: coarse tau, phase spread, first lap and ring current measured at the three CI corners |
+| 3 | coarse stage at transistor level | open (ring cell drawn as netlist; bench `ring_tau` in place) |
+| 4 | fine stage and DLL | open (sizing primitives characterised in `char/`) |
+| 5 | residue transfer, whole conversion | open |
+| 6, 7 | Magic leaves, sign-off, core layout, datasheet | open |
+
+## What changed from the original and why
+
+| item | paper (SMIC 55 nm) | accu-tick (SKY130) | why |
+|---|---|---|---|
+| process, supply | 55 nm, 1.2 V | sky130A 1.8 V core devices (nfet_01v8/pfet_01v8) | the open kit on this machine; the brief's table is at 1.8 V |
+| coarse tau | 154.2 ps | 118 ps tt (101..144 ps over 1.8 V corners) | the cell and its phase loads set it; held to 60..150 ps so tau/16 stays <= 9.4 ps |
+| fine divisions k | 32 | 16 | SKY130 mismatch: k=32 meets 3-sigma DNL by only 0.06 LSB at the chosen cell size (hand analysis sec. 2) |
+| fine LSB | 4.8 ps | 7.4 ps tt | tau/16 |
+| ring cell | two-input cell, fig. 6 (drawing not in the text) | AOI22 per half + weak cross-coupled pair; cell 0's IN2 pair returns low after launch | keeps all eight cells identical while circulating (otherwise p and n phases differ by 20 %) |
+| VCDL cell | fig. 9 (drawing not in the text) | current-starved falling stage, bias device above the input switch, only the used edge starved | no charge sharing at the edge (that cost 6 LSB INL at large size) |
+| load caps | MOS caps | nfet gate W=0.42 L=0.3 units on a node that swings 1.8 -> 0.9 V | stays in the flat (inversion) part of the C-V curve |
+| sampling latch | latch array | StrongARM deciding the crossing of the cell output and its internal node | no reference voltage, 0.15 ps time-offset sigma at the chosen size |
+| counter | not given | 11 bits | 2.9x the 1 us range at the fastest corner |
+| range | 1.26 us | >= 2.88 us (estimate) | 11-bit counter |
+
+Measured results against the paper's table 1 and the 180 nm peer
+(`tests/fixtures/`) come with the whole converter (issues 5 and 7).

@@ -1,0 +1,253 @@
+# accu-tick hand analysis (milestone 1)
+
+This document fixes the spec table (`spec/spec.tsv`). It is the one place a limit was allowed
+to move; after milestone 1 (issue 2) the limits are frozen. Every row of the brief is decided
+here with its equation, the SKY130 numbers that go into it, and a verdict.
+
+**Simulated or estimated.** Each number is tagged in the table at the end: `sim` comes from a
+characterisation deck that `make test` (CI) and `make all` rerun; `est` is a hand estimate
+whose formula is given (most of them combine `sim` numbers). `flow/hand_analysis.tcl`
+recomputes the table from the rerun figures and `make hand-check` (part of the tests) fails if
+this document and the rerun differ by more than 3 %, or if the numbers allow a different k
+than the flow builds.
+
+| deck | what it characterises | corners |
+|---|---|---|
+| `blocks/ring_cell/tb_ring_tau.spice` | 8-cell differential ring with phase loads: 16 phase delays, spread, first lap, current | all 13 PVT corners of `flow/config.tcl` |
+| `char/vcdl_mismatch/tb_vcdl_tune.spice` | VCDL cell: Vbias that locks 16 tau_c = tau, gain K | all 13 corners |
+| `char/vcdl_mismatch/tb_vcdl_mm.spice` | k=16 line at three sizes: tuned Vbias, systematic DNL/INL, 20 fixed-seed mismatch draws | tt_mm, 27 C |
+| `char/latch_offset/tb_latch_off.spice` | StrongARM sampling latch time offset at three sizes (bisection per draw) | tt_mm, 27 C |
+| `char/mos_match/tb_mos_avt.spice` | A_VT of nfet/pfet at three gate areas | tt_mm, 27 C |
+
+The DLL loop constants, current and area estimates live in `flow/config.tcl` (`::accu::dll`)
+and `flow/hand_analysis.tcl`.
+
+## 1. Coarse tau
+
+**Cell.** `blocks/ring_cell/ring_cell.spice`: each half is an AOI22,
+`outp = !(in1n.sn + in2n.s)`, `outn = !(in1p.sn + in2p.s)` (nfet W=1, pfet W=2, L=0.15), with
+a weak cross-coupled inverter pair (W=0.42) between outp and outn. Differentially the cell is
+non-inverting; the ring crosses its wires once from cell 7 to cell 0, so a half period is 8
+cell delays and the 16 rising edges of o0p..o7p, o0n..o7n are 16 phases one tau apart:
+
+    T_ring = 16 * tau,      tau = t_AOI22(C_load) ~ 0.69 * R_stack * (C_self + C_next + C_flop + C_sel)
+
+Every cell, including cell 0, sees the same gate in the loop (no MUX). One thing the paper does
+not say and the port needs: after launch cell 0's IN2 pair must return to the same levels as
+the tie of cells 1..7 (both low), or the two halves of cell 0 have a different pull-up
+strength and the p and n phases differ by 20 % (seen in the first run: 139 ps vs 114 ps).
+The START converter of issue 3 must therefore drop START_p after S falls.
+
+**Numbers.** Each phase carries two inverter loads (W=0.84/1.68, stand-ins for the phase flop
+and the residue-select input). tau = 118 ps at tt/27 C, 144 ps at ss/125 C, 101 ps at
+ff/-40 C; over all 1.8 V PVT corners 101..144 ps; 170 ps at ss/125 C/1.62 V and 88 ps at
+ff/-40 C/1.98 V (`tau_*` rows). The 16 phases agree within 0.005 fine LSB in the nominal
+ring; the paper's longer first delays show as a first-lap excess of 0.02 LSB with an ideal
+START (issue 3 measures it with the real converter).
+
+**Verdict: revise to 60..150 ps** (brief: at most 250 ps). Reasons: (a) tau/k is the fine LSB,
+so the upper limit holds the LSB at <= 9.4 ps (8.98 ps at the slowest 1.8 V corner), within
+2x of the paper's 4.8 ps; (b) the DLL has to reach tau/16 with the VCDL: the Vbias that locks
+it stays in 1.02..1.19 V at every corner (sec. 4), which is only true while tau stays in this
+band; (c) the 60 ps floor keeps the 11-bit counter at >= 2x the 1 us range (sec. 3). A tau of
+250 ps would meet the brief but give a 15.6 ps LSB, three times the paper's.
+Added rows: fine LSB <= 9.4 ps; coarse phase spread (max-min of the 16 taus) <= 0.5 fine LSB,
+because a coarse bin that differs from 16 tau_c shows directly as whole-TDC DNL (a longer bin
+saturates the fine code, a shorter one leaves its top codes empty); first-lap excess
+<= 0.5 LSB per phase, because it accumulates into INL over the first lap.
+
+## 2. Fine divisions k, DNL and INL
+
+**Cell.** `char/vcdl_mismatch/vcdl_prim.spice`: a current-starved stage that only starves the
+edge that matters (START_RES rising, node x falling), the Vbias device on top of the input
+switch so its drain sits on x and no charge is shared at the edge (the first version with the
+switch on top showed an INL of 6 LSB from that charge sharing at the largest size), then an
+output inverter. Unit load: nfet gate W=0.42 L=0.3 on x (about 1.5 fF in inversion, and x
+only swings 1.8 V -> 0.9 V, inside the flat part of the C-V curve). Delay of cell i:
+
+    d_i = t_0 + i * tau_c,   tau_c = C_u * dV / I_bias(Vbias),   k * tau_c = tau (DLL)
+
+Size s scales the bias device (W=4s, L=0.5s), the switch (W=4s) and the output inverter.
+
+**Mismatch.** The kit's mismatch model is Pelgrom-like: A_VT = 3.3 mV um (nfet) and
+6.6 mV um (pfet) on 8x8 um devices; minimum-length nfets show twice that (7.9 mV um at
+0.42/0.42). The neighbour delay difference d_{i+1} - d_i of a k=16 line tuned to
+tau_c = 7.39 ps has sigma 2.18 / 1.62 / 0.80 ps at s = 1 / 2 / 4 (20 fixed-seed draws each);
+sigma of one cell's delay is 0.54 ps (cell 0) and 0.64 ps (cell 16) at s=4. The sampling latch
+(StrongARM deciding the crossing of the cell's output and its node x, so no reference is
+needed) has a time offset sigma of 1.34 / 0.33 / 0.15 ps at s = 1 / 2 / 4.
+
+**DNL and INL.** A fine bin is bounded by two cells and two latches, so
+
+    sigma_bin = sqrt(sigma_diff^2 + 2 sigma_latch^2)
+    DNL_3s = DNL_sys + 3 sigma_bin / tau_c
+    INL_3s = INL_sys + 3 sqrt(sigma_d0^2 + sigma_dk^2 + 2 sigma_latch^2) / tau_c
+
+with DNL_sys/INL_sys the nominal line's own nonlinearity (0.07 / 0.24 LSB at s=4). For k=32
+the same line is built with half the unit cap (same currents, same delays), so sigma in ps is
+unchanged and the LSB halves. Results: at s=4, k=16 gives 3-sigma DNL 0.40 LSB and INL
+0.59 LSB; k=32 gives 0.74 LSB and 0.94 LSB. At s=2, k=16 already reaches 0.88 LSB DNL.
+
+**Verdict: k = 16, sizes s=4 for the VCDL cell and the latch.** k=32 meets the 0.8 LSB DNL
+limit at 3 sigma only by 0.06 LSB. The decision holds back 20 % of each limit (DNL <= 0.64,
+INL <= 1.6) for what this estimate does not contain: layout parasitics that differ between
+cells, the DLL residual (sec. 4), and the uncertainty of a sigma estimated from 20 draws.
+k=32 would need sigma_diff <= 0.67 ps, about 1.4x the s=4 cell area on every device (pure
+Pelgrom scaling from s=4; the three-size fit has a floor near 1 ps from the devices that do
+not scale with s, the pull-up and the unit caps, so the whole cell has to grow, not only the
+bias device). That is affordable in area and could be revisited in phase 2, but not at the
+cost of the milestone's margin. Fine DNL stays < 0.8 LSB and INL < 2 LSB (confirmed);
+k is fixed at 16 (`flow/config.tcl`, checked against this analysis by the tests).
+
+## 3. Range
+
+    range = 2^bits * 16 * tau_min
+
+The fastest corner (ff/-40 C/1.98 V) has tau = 88 ps, a lap of 1.41 ns; 1 us takes 711 laps,
+so 10 bits would do with 44 % margin. **Verdict: confirm >= 1 us with an 11-bit lap counter**,
+giving 2.88 us at the fastest corner: 2.9x margin for tau that layout makes faster only through
+smaller loads, and room for the counter's own lap-boundary correction (issue 3). The total
+code is 11 + 4 + 4 = 19 bits.
+
+## 4. DLL lock and residual
+
+The loop compares a replica coarse cell (one tau) against a VCDL with k unit caps and charges
+C_loop with a charge pump. Per reference cycle the delay error shrinks by
+
+    e[n+1] = e[n] * (1 - g),   g = K * I_cp / C_loop
+
+with K = d(16 tau_c)/dVbias = 345 ps/V at lock (tt, measured). With the chosen
+f_ref = 100 MHz (ring oscillator), I_cp = 50 uA and C_loop = 0.5 pF (a MOS-gate device of
+about 60 um2) g = 0.035 per cycle. From a cold start with Vbias at VSS the VCDL is stalled, the
+PFD holds UP and Vbias slews to about 1.1 V in C*V/I = 11 ns; linear settling from one tau of
+error to 0.1 LSB takes ln(160)/g = 147 cycles = 1.47 us. **Verdict: confirm <= 5 us** (estimate
+1.5 us). Vbias at lock stays in 1.02..1.19 V over all 13 corners, well inside a charge pump's
+output range.
+
+Residual: the charge pump's up/down current mismatch (2 %, to be met by matched long
+devices) over a 60 ps PFD reset pulse gives a static offset t_on * dI/I = 1.2 ps = 0.16 LSB;
+the per-cycle ripple is 0.006 LSB. **Added row: DLL residual <= 0.25 LSB.** The paper
+reports 3 ps at a 4.8 ps LSB (0.6 LSB). Not in this estimate: the mismatch between the replica
+coarse cell in the DLL and the ring's cells, and between the DLL's loaded cell and the line's;
+issue 4 measures both by Monte Carlo.
+
+## 5. Supply current
+
+    I = sum over blocks of C * V * f (+ static)
+
+The ring with its phase loads is simulated: 0.38 mA at the worst CI corner (ff/-40 C).
+Estimates: ripple counter 2 x 20 fF x 1.8 V x f_lap = 0.05 mA; DLL (ring oscillator 5 x 10 fF,
+loaded cell 60 fF, replica 20 fF at 100 MHz, charge pump 5 % duty) 0.03 mA; the fine line and
+latches switch once per conversion, 1.5 pC, 0.0015 mA at 1 MS/s; bias allowance 0.05 mA. Total
+about 0.51 mA. **Verdict: confirm <= 3 mA**; added row: ring current <= 1 mA.
+
+## 6. Area
+
+Active area per block from device sizes (with own wells and contacts): ring cells 9 x 100,
+phase flops 16 x 60, counter bits 11 x 70, residue select 16 x 100, VCDL cells 17 x 90, unit
+caps 136 x 1.5, latches 16 x 40, thermometer decoder 500, DLL 1500, control 300 um2: 8900 um2;
+x2.5 for routing and the power grid gives 0.022 mm2. **Verdict: confirm <= 0.15 mm2**
+(estimate 0.02 mm2, measured from the layout's bounding box in issue 7).
+
+## 7. Added rows
+
+Beyond the brief the table holds: fine LSB, coarse phase spread, first-lap excess, ring
+current (sec. 1, 5), DLL residual (sec. 4), residue-transfer error <= 0.5 LSB (the select and
+pass path must carry the residue within half a fine LSB, or it eats the DNL budget of sec. 2),
+and whole-TDC DNL < 0.8 LSB and INL < 2 LSB by code density (eq. 10-11 of the review; the
+converter is held to the fine stage's limits). Note on eq. 11 of the review: as printed it
+divides the running DNL sum by M, which gives INL in units of full scale; this project uses
+the usual INL_J = sum_{i<=J} DNL_i in LSB.
+
+## Numbers
+
+Recomputed by `make hand` into `build/report/hand_numbers.md`; `make hand-check` compares.
+
+<!-- numbers:begin -->
+| key | value | unit | kind | what |
+|---|---|---|---|---|
+| tau_tt_27 | 118 | ps | sim | coarse tau, ring_tau @ tt_27 |
+| tau_ss_125 | 144 | ps | sim | coarse tau, ring_tau @ ss_125 |
+| tau_ff_m40 | 101 | ps | sim | coarse tau, ring_tau @ ff_m40 |
+| tau_tt_m40 | 113 | ps | sim | coarse tau, ring_tau @ tt_m40 |
+| tau_tt_125 | 126 | ps | sim | coarse tau, ring_tau @ tt_125 |
+| tau_ss_m40 | 129 | ps | sim | coarse tau, ring_tau @ ss_m40 |
+| tau_ss_27 | 135 | ps | sim | coarse tau, ring_tau @ ss_27 |
+| tau_ff_27 | 105 | ps | sim | coarse tau, ring_tau @ ff_27 |
+| tau_ff_125 | 113 | ps | sim | coarse tau, ring_tau @ ff_125 |
+| tau_sf_27 | 124 | ps | sim | coarse tau, ring_tau @ sf_27 |
+| tau_fs_27 | 117 | ps | sim | coarse tau, ring_tau @ fs_27 |
+| tau_ss_125_1v62 | 170 | ps | sim | coarse tau, ring_tau @ ss_125_1v62 |
+| tau_ff_m40_1v98 | 88 | ps | sim | coarse tau, ring_tau @ ff_m40_1v98 |
+| tau_max_1v8 | 144 | ps | sim | slowest 1.8 V corner's tau |
+| tau_min_1v8 | 101 | ps | sim | fastest 1.8 V corner's tau |
+| tau_min | 88 | ps | sim | fastest corner's tau, supply corners included |
+| lsb_tt | 7.39 | ps | sim | fine LSB at tt = tau/k |
+| lsb_max | 8.98 | ps | sim | fine LSB at the slowest 1.8 V corner |
+| avt_n | 3.3 | mV*um | sim | nfet A_VT, 8/8 um device |
+| avt_p | 6.58 | mV*um | sim | pfet A_VT, 8/8 um device |
+| avt_n_short | 7.86 | mV*um | sim | nfet A_VT at 0.42/0.42 um (short-channel excess) |
+| latch_sig_s1 | 1.34 | ps | sim | latch time offset sigma, size s=1 |
+| latch_sig_s2 | 0.333 | ps | sim | latch time offset sigma, size s=2 |
+| latch_sig_s4 | 0.148 | ps | sim | latch time offset sigma, size s=4 |
+| sig_d0_s1 | 0.863 | ps | sim | sigma of cell-0 delay, s=1 |
+| sig_dk_s1 | 1.89 | ps | sim | sigma of cell-16 delay, s=1 |
+| sig_diff_s1 | 2.18 | ps | sim | sigma of neighbour delay difference, s=1 |
+| dnl_sys_s1 | 0.0757 | LSB | sim | systematic DNL of the nominal line, s=1 |
+| dnl3_k16_s1 | 0.964 | LSB | est | 3-sigma DNL, k=16: sys + 3*sqrt(sd^2+2 sl^2)/tau_c |
+| dnl3_k32_s1 | 1.85 | LSB | est | 3-sigma DNL, k=32 (unit cap halved, same currents) |
+| inl3_k16_s1 | 1.02 | LSB | est | 3-sigma INL, k=16: sys + 3*sqrt(s0^2+sk^2+2 sl^2)/tau_c |
+| inl3_k32_s1 | 1.86 | LSB | est | 3-sigma INL, k=32 |
+| sig_d0_s2 | 0.984 | ps | sim | sigma of cell-0 delay, s=2 |
+| sig_dk_s2 | 1.31 | ps | sim | sigma of cell-16 delay, s=2 |
+| sig_diff_s2 | 1.62 | ps | sim | sigma of neighbour delay difference, s=2 |
+| dnl_sys_s2 | 0.219 | LSB | sim | systematic DNL of the nominal line, s=2 |
+| dnl3_k16_s2 | 0.883 | LSB | est | 3-sigma DNL, k=16: sys + 3*sqrt(sd^2+2 sl^2)/tau_c |
+| dnl3_k32_s2 | 1.55 | LSB | est | 3-sigma DNL, k=32 (unit cap halved, same currents) |
+| inl3_k16_s2 | 1.04 | LSB | est | 3-sigma INL, k=16: sys + 3*sqrt(s0^2+sk^2+2 sl^2)/tau_c |
+| inl3_k32_s2 | 1.71 | LSB | est | 3-sigma INL, k=32 |
+| sig_d0_s4 | 0.542 | ps | sim | sigma of cell-0 delay, s=4 |
+| sig_dk_s4 | 0.639 | ps | sim | sigma of cell-16 delay, s=4 |
+| sig_diff_s4 | 0.8 | ps | sim | sigma of neighbour delay difference, s=4 |
+| dnl_sys_s4 | 0.0684 | LSB | sim | systematic DNL of the nominal line, s=4 |
+| dnl3_k16_s4 | 0.404 | LSB | est | 3-sigma DNL, k=16: sys + 3*sqrt(sd^2+2 sl^2)/tau_c |
+| dnl3_k32_s4 | 0.74 | LSB | est | 3-sigma DNL, k=32 (unit cap halved, same currents) |
+| inl3_k16_s4 | 0.587 | LSB | est | 3-sigma INL, k=16: sys + 3*sqrt(s0^2+sk^2+2 sl^2)/tau_c |
+| inl3_k32_s4 | 0.937 | LSB | est | 3-sigma INL, k=32 |
+| pelgrom_a | 2.8 | ps*um | sim | fit: sigma_diff = sqrt(a^2/A + b^2), a |
+| pelgrom_b | 0.976 | ps | sim | fit: floor b (devices not scaled with s: pull-up, unit caps) |
+| k_decided | 16 | - | est | k the numbers allow at s=4 (3-sigma DNL <= 0.64, INL <= 1.60) |
+| k32_sig_diff_needed | 0.672 | ps | est | sigma_diff k=32 would need |
+| k32_area_factor | 1.42 | x | est | whole-cell area factor over s=4 k=32 would need (pure Pelgrom from s=4) |
+| laps_1us | 711 | laps | sim | laps in 1 us at the fastest corner |
+| bits_min | 10 | bits | est | counter bits for 1 us |
+| range_min | 2.88 | us | est | range with 11 bits at the fastest corner |
+| vb_lock_tt_27 | 1.1 | V | sim | Vbias at lock, vcdl_tune @ tt_27 |
+| vb_lock_ss_125 | 1.12 | V | sim | Vbias at lock, vcdl_tune @ ss_125 |
+| vb_lock_ff_m40 | 1.07 | V | sim | Vbias at lock, vcdl_tune @ ff_m40 |
+| vb_lock_tt_m40 | 1.06 | V | sim | Vbias at lock, vcdl_tune @ tt_m40 |
+| vb_lock_tt_125 | 1.16 | V | sim | Vbias at lock, vcdl_tune @ tt_125 |
+| vb_lock_ss_m40 | 1.05 | V | sim | Vbias at lock, vcdl_tune @ ss_m40 |
+| vb_lock_ss_27 | 1.08 | V | sim | Vbias at lock, vcdl_tune @ ss_27 |
+| vb_lock_ff_27 | 1.12 | V | sim | Vbias at lock, vcdl_tune @ ff_27 |
+| vb_lock_ff_125 | 1.19 | V | sim | Vbias at lock, vcdl_tune @ ff_125 |
+| vb_lock_sf_27 | 1.07 | V | sim | Vbias at lock, vcdl_tune @ sf_27 |
+| vb_lock_fs_27 | 1.12 | V | sim | Vbias at lock, vcdl_tune @ fs_27 |
+| vb_lock_ss_125_1v62 | 1.02 | V | sim | Vbias at lock, vcdl_tune @ ss_125_1v62 |
+| vb_lock_ff_m40_1v98 | 1.12 | V | sim | Vbias at lock, vcdl_tune @ ff_m40_1v98 |
+| kvcdl | 345 | ps/V | sim | VCDL gain d(16 tau_c)/dVbias at tt |
+| loop_g | 0.0345 | 1/cycle | est | loop gain per reference cycle K*Icp/C |
+| t_slew | 0.0112 | us | est | slew from Vbias=VSS to lock: C*Vb/Icp (UP held on) |
+| t_settle | 1.47 | us | est | linear settling from one tau to 0.1 LSB: ln(10k)/g cycles |
+| t_lock | 1.48 | us | est | DLL lock estimate |
+| residual_cp | 0.162 | LSB | est | static phase offset t_on*dI/I of the charge pump |
+| ripple | 0.0056 | LSB | est | per-cycle Vbias ripple seen as delay |
+| i_ring | 0.381 | mA | sim | ring + phase loads, worst of the CI corners |
+| i_counter | 0.0512 | mA | est | ripple counter: 2 x 20 fF x V x f_lap (fastest) |
+| i_dll | 0.0259 | mA | est | DLL: RO 5x10 fF, loaded cell 60 fF, replica 20 fF at f_ref, CP 5 % duty |
+| i_fine | 0.00147 | mA | est | fine line + latches: charge per conversion at 1 MS/s |
+| i_static | 0.05 | mA | est | bias and mirror current allowance |
+| i_total | 0.509 | mA | est | supply current while converting |
+| area_active | 8.9e+03 | um2 | est | sum of device areas with their own wells and contacts |
+| area_core | 0.0223 | mm2 | est | x2.5 routing and power-grid factor |
+<!-- numbers:end -->
