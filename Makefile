@@ -13,17 +13,20 @@ RING_SRC  := $(wildcard blocks/ring_cell/*.spice) flow/config.tcl
 VCDL_SRC  := $(wildcard char/vcdl_mismatch/*.spice) flow/config.tcl
 LATCH_SRC := $(wildcard char/latch_offset/*.spice) flow/config.tcl
 MOS_SRC   := $(wildcard char/mos_match/*.spice) flow/config.tcl
+COARSE_SRC := $(wildcard blocks/gates/*.spice blocks/ring_cell/*.spice blocks/start_conv/*.spice \
+              blocks/phase_flop/*.spice blocks/cnt_flop/*.spice blocks/coarse/*.spice) \
+              blocks/coarse/coarse_t1.tcl flow/lib/decode.tcl flow/config.tcl
 
-.PHONY: help all test prereq sim sim-ring sim-char sim-list spec hand hand-check hand-doc clean clean-meas
+.PHONY: help all test prereq sim sim-ring sim-char sim-coarse sim-list spec hand hand-check hand-doc clean clean-meas
 .DELETE_ON_ERROR:
 
 help:            ## list the targets
-	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 18
+	@grep -E '^[a-z%-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 18
 
 all: clean-meas prereq   ## main job: every bench over the main corners, spec check, hand analysis
 	$(MAKE) -k -j2 sim FORM=full; $(MAKE) -k spec hand-check
 
-test:            ## the test suite CI runs (short benches, checker self-tests, spec table)
+test:            ## the test suite CI runs (short benches, checker self-tests, spec table, faults)
 	$(TCL) tests/run_tests.tcl
 
 prereq:          ## check tools and the kit are where the flow expects them
@@ -31,18 +34,34 @@ prereq:          ## check tools and the kit are where the flow expects them
 
 SIM_RING := $(foreach c,$(MAIN),$(M)/ring_tau/$(c).tsv)
 SIM_CHAR := $(foreach c,$(MAIN),$(M)/vcdl_tune/$(c).tsv) $(M)/vcdl_mm/mc.tsv $(M)/latch_off/mc.tsv $(M)/mos_avt/mc.tsv
+SIM_COARSE := $(foreach c,$(CI),$(M)/coarse_tau/$(c).tsv $(M)/coarse_t1/$(c).tsv $(M)/coarse_range/$(c).tsv \
+                $(M)/flop_window/$(c).tsv) $(M)/coarse_tau/mc.tsv
 
-sim: sim-ring sim-char   ## every bench at its corners (FORM=short|full)
+sim: sim-ring sim-char sim-coarse   ## every bench at its corners (FORM=short|full)
+
+sim-coarse: $(SIM_COARSE)   ## coarse stage: tau per phase, T1 transfer, range, flop window, MC
 
 sim-ring: $(SIM_RING)    ## coarse ring tau at the main corners
 
 sim-char: $(SIM_CHAR)    ## hand-analysis characterisation decks
 
 sim-list:        ## print the figure files `make sim` produces (the tests count them)
-	@echo $(SIM_RING) $(SIM_CHAR)
+	@echo $(SIM_RING) $(SIM_CHAR) $(SIM_COARSE)
 
 $(M)/ring_tau/%.tsv: $(RING_SRC)
 	$(TCL) flow/sim.tcl ring_tau $* $(FORM)
+
+$(M)/coarse_tau/%.tsv: $(COARSE_SRC)
+	$(TCL) flow/sim.tcl coarse_tau $* $(FORM)
+
+$(M)/flop_window/%.tsv: $(COARSE_SRC)
+	$(TCL) flow/sim.tcl flop_window $* $(FORM)
+
+$(M)/coarse_t1/%.tsv: $(M)/coarse_tau/%.tsv $(M)/flop_window/%.tsv $(COARSE_SRC)
+	$(TCL) flow/sim.tcl coarse_t1 $* $(FORM)
+
+$(M)/coarse_range/%.tsv: $(M)/coarse_tau/%.tsv $(COARSE_SRC)
+	$(TCL) flow/sim.tcl coarse_range $* $(FORM)
 
 $(M)/vcdl_tune/%.tsv: $(M)/ring_tau/%.tsv $(VCDL_SRC)
 	$(TCL) flow/sim.tcl vcdl_tune $* short
@@ -64,6 +83,9 @@ hand:            ## recompute the hand-analysis numbers (build/report/hand_numbe
 
 hand-check:      ## hand-analysis numbers vs the table in docs/hand_analysis.md
 	$(TCL) flow/hand_analysis.tcl -check
+
+fault-%:         ## plant one fault of tests/faults.tcl and check that it is caught
+	$(TCL) flow/fault.tcl $*
 
 clean-meas:      ## forget measured figures (forces every bench to rerun)
 	rm -rf build/meas build/sim build/report

@@ -3,6 +3,9 @@
 
 set ::accu::root   [file normalize [file join [file dirname [info script]] ..]]
 set ::accu::build  [file join $::accu::root build]
+# where blocks/ and char/ are read from (a fault run points this at an edited copy)
+set ::accu::src    [expr {[info exists ::env(ACCU_SRC)] ? [file normalize $::env(ACCU_SRC)] : $::accu::root}]
+if {[info exists ::env(ACCU_BUILD)]} { set ::accu::build [file normalize $::env(ACCU_BUILD)] }
 set ::accu::pdk    [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
 set ::accu::pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 set ::accu::models [file join $::accu::pdk_root $::accu::pdk libs.tech combined sky130.lib.spice]

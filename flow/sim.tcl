@@ -4,6 +4,7 @@
 # Writes build/sim/<bench>/<corner>/ (deck, log) and build/meas/<bench>/<corner>.tsv.
 # Exit 1, with the reasons, when ngspice fails, a meas fails, or a figure is missing or NaN.
 source [file join [file dirname [info script]] lib meas.tcl]
+source [file join [file dirname [info script]] lib spec.tcl]
 
 # needs_params: the figures a bench needs from other benches, as name -> value
 proc ::accu::needs_params {needs corner} {
@@ -31,6 +32,7 @@ proc ::accu::write_deck {bench corner form dir} {
     set runs [dict get $::accu::mc_runs $form]
     set init [slurp $::accu::spinit]
     append init "set accu_full=[expr {$form eq "full"}]\nset accu_runs=$runs\nset accu_seed=$::accu::mc_seed\n"
+    append init "set accu_mc=[string match *_mm [dict get $c lib]]\nset vdd_half=[expr {[dict get $c vdd]/2.0}]\n"
     dict for {k v} $np { append init "set $k=$v\n" }
     dict for {k v} $::accu::param { append init "set p_$k=$v\n" }
     spit [file join $dir .spiceinit] $init
@@ -68,10 +70,39 @@ proc ::accu::simulate {bench corner form dir} {
     catch {exec -ignorestderr sh -c "cd '$dir' && exec timeout 1800 ngspice -b deck.spice > ngspice.log 2>&1"} err
     set log [expr {[file exists $dir/ngspice.log] ? [slurp $dir/ngspice.log] : ""}]
     if {$log eq ""} { return [list fail [list "ngspice produced no output: $err"]] }
-    set r [parse_log $log $figures]
+    set r [finish $bench $log $figures $dir]
     puts stdout "  $bench @ $corner ($form): [lindex $r 0] in [expr {([clock milliseconds]-$t0)/1000.0}] s"
     flush stdout
     return $r
+}
+
+# finish: figures of a run: the MEAS lines, the bench's post script (if any) and its
+# assertions; returns {ok figs} or {fail msgs}
+proc ::accu::finish {bench log figures dir} {
+    set tb [bench_file $bench]
+    set h [bench_header $tb]
+    lassign [parse_log $log {}] st figs
+    if {$st ne "ok"} { return [list fail $figs] }
+    foreach post [dict get $h post] {
+        namespace eval ::post {}
+        if {[catch {
+            source [file join [file dirname $tb] $post]
+            set figs [dict merge $figs [::post::figures $log $figs $dir]]
+        } e]} { return [list fail [list "post script $post: $e"]] }
+        namespace delete ::post
+    }
+    set errs {}
+    foreach f $figures {
+        if {![dict exists $figs $f]} { lappend errs "figure '$f' missing from the bench output" }
+    }
+    foreach {f op v} [dict get $h assert] {
+        if {![dict exists $figs $f]} { lappend errs "assert: figure '$f' missing"; continue }
+        if {![within [parse_limit "$op $v"] [dict get $figs $f]]} {
+            lappend errs "assert $f $op $v failed: $f = [dict get $figs $f]"
+        }
+    }
+    if {[llength $errs]} { return [list fail $errs] }
+    return [list ok $figs]
 }
 
 if {[info script] eq $::argv0} {

@@ -1,11 +1,13 @@
 #!/usr/bin/env tclsh
 # run_tests.tcl: the accu-tick test suite (the README's test command, called by .ci/run).
 #   1. prerequisites
-#   2. the figure parser and the spec checker on the cases in tests/cases (each must FAIL
-#      where the case says so: a checker that cannot fail is a defect)
+#   2. the figure parser, the coarse decode and the spec checker on the cases in
+#      tests/cases (each must FAIL where the case says so: a checker that cannot fail is a
+#      defect)
 #   3. every bench, short form, at its corners (make -k -j2 sim)
 #   4. the spec table: every measured row x corner must PASS (PENDING rows are listed)
-#   5. the hand-analysis numbers against docs/hand_analysis.md
+#   5. the planted faults of tests/faults.tcl, each of which must be caught
+#   6. the hand-analysis numbers against docs/hand_analysis.md
 # Last line: 'N passed, N failed'; exit 1 on any failure.
 source [file join [file dirname [info script]] .. flow lib spec.tcl]
 source [file join $::accu::root flow lib meas.tcl]
@@ -54,7 +56,16 @@ foreach log [lsort [glob -directory [file join $cases parse_log] *.log]] {
     result $ok "parse_log/$name gives $want" "got $got: [join $msgs {; }]"
 }
 
-# ---- 2b. the spec checker ---------------------------------------------------------------
+# ---- 2b. the coarse decode (readout model) ---------------------------------------------
+source [file join $::accu::root flow lib decode.tcl]
+foreach line [split [string trim [::accu::slurp [file join $cases decode cases.tsv]]] \n] {
+    if {[string index $line 0] eq "#"} continue
+    lassign [split $line \t] qs a b0 c n what
+    set got [::accu::lap_decode [split $qs ""] $a $b0]
+    result [expr {$got eq [list $c $n]}] "decode: $what -> C=$c N=$n" "got C,N = $got"
+}
+
+# ---- 2c. the spec checker ---------------------------------------------------------------
 foreach dir [lsort [glob -directory [file join $cases spec_check] -type d *]] {
     set name [file tail $dir]
     set work [file join $::accu::build tests spec_check $name]
@@ -120,7 +131,14 @@ if {![file exists $rep]} {
     puts "spec rows still PENDING (bench not written yet): $npend"
 }
 
-# ---- 5. hand analysis ---------------------------------------------------------------------
+# ---- 5. planted faults: each must be caught -------------------------------------------------
+source [file join $::accu::root tests faults.tcl]
+foreach name [dict keys $::faults] {
+    lassign [run tclsh flow/fault.tcl $name] rc out
+    result [expr {$rc == 0}] "fault $name is caught ([dict get $::faults $name why])" [lindex [split $out \n] end]
+}
+
+# ---- 6. hand analysis ---------------------------------------------------------------------
 lassign [run tclsh flow/hand_analysis.tcl -check] rc out
 puts $out
 result [expr {$rc == 0}] "hand analysis: docs/hand_analysis.md agrees with the rerun" [lindex [split $out \n] end]

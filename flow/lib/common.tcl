@@ -31,16 +31,16 @@ proc ::accu::corner {name} {
 
 # bench_file: the testbench deck blocks/*/ or char/*/tb_<bench>.spice, or "" when none exists
 proc ::accu::bench_file {bench} {
-    set hits [glob -nocomplain [file join $::accu::root blocks * tb_${bench}.spice] [file join $::accu::root char * tb_${bench}.spice]]
+    set hits [glob -nocomplain [file join $::accu::src blocks * tb_${bench}.spice] [file join $::accu::src char * tb_${bench}.spice]]
     if {[llength $hits] > 1} { error "bench '$bench' is defined twice: $hits" }
     return [lindex $hits 0]
 }
 
-# bench_header: dict of the '* key: value' lines (figures, needs) of a bench deck
+# bench_header: dict of the '* key: value' lines (figures, needs, post, assert) of a bench deck
 proc ::accu::bench_header {path} {
-    set h [dict create figures {} needs {}]
+    set h [dict create figures {} needs {} post {} assert {}]
     foreach line [split [slurp $path] \n] {
-        if {[regexp {^\*\s*(figures|needs):\s*(.*)$} $line -> key val]} {
+        if {[regexp {^\*\s*(figures|needs|post|assert):\s*(.*)$} $line -> key val]} {
             dict lappend h $key {*}$val
         }
     }

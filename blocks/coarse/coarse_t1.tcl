@@ -1,0 +1,29 @@
+# coarse_t1.tcl: post script of tb_coarse_t1 (sourced by flow/sim.tcl).
+# Decodes every RAW point with the readout model flow/lib/decode.tcl and returns the
+# error figures in coarse codes.
+source [file join $::accu::root flow lib decode.tcl]
+
+# figures: RAW lines -> t1_err_max, t1_err_far (points > 5 ps from a phase edge),
+# t1_lap_err (errors of 8 codes or more: a lap-boundary failure), npts
+proc ::post::figures {log figs dir} {
+    set emax 0; set efar 0; set elap 0; set n 0
+    set rows "# point\tq\ta\tb0\tC\tN\tcode\tideal\terr\tedge_ps\n"
+    foreach line [split $log \n] {
+        if {![regexp {^RAW\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> j qw aw bw ideal dmin]} continue
+        set qw [expr {round($qw)}]
+        set q {}
+        for {set i 0} {$i < 16} {incr i} { lappend q [expr {($qw >> $i) & 1}] }
+        lassign [::accu::lap_decode $q [expr {round($aw)}] [expr {round($bw)}]] c nn
+        set code [expr {$c*16 + $nn}]
+        set err [expr {$code - (round($ideal) - 1)}]
+        set ae [expr {abs($err)}]
+        set emax [expr {max($emax, $ae)}]
+        if {$dmin > 5e-12} { set efar [expr {max($efar, $ae)}] }
+        if {$ae >= 8} { incr elap }
+        incr n
+        append rows "[expr {round($j)}]\t$qw\t[expr {round($aw)}]\t[expr {round($bw)}]\t$c\t$nn\t$code\t[expr {round($ideal) - 1}]\t$err\t[format %.2f [expr {$dmin*1e12}]]\n"
+    }
+    if {$n == 0} { error "no RAW points in the log" }
+    ::accu::spit [file join $dir t1_points.tsv] $rows
+    return [dict create t1_err_max $emax t1_err_far $efar t1_lap_err $elap npts $n]
+}

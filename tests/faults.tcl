@@ -1,0 +1,34 @@
+# faults.tcl: the planted faults CI asserts are caught (tclsh flow/fault.tcl <name>).
+# Each fault edits a copy of blocks/ and char/ in build/faults/<name>/src, never the sources.
+#   edit   {file from to}          replace the literal text 'from' (must occur) by 'to'
+#   derive {src dst {from to ...}} write dst as a copy of src with literal replacements
+#   run    {bench corner ...}      benches rerun on the edited copy (the other figures are
+#                                  the clean build's, copied in first)
+#   expect {spec id corner} or {bench name corner}: that spec row must FAIL, or that bench
+#          must fail (a failed assertion or figure)
+
+set ::faults [dict create]
+
+dict set ::faults ring_xcp_sized_off {
+    why    "ring cell 3's cross-coupled pair 4x too wide (W 0.84 -> 3.36)"
+    derive {blocks/ring_cell/ring_cell.spice blocks/ring_cell/ring_cell_xcp.spice
+            {".subckt ring_cell " ".subckt ring_cell_xcp " ".ends ring_cell" ".ends ring_cell_xcp"
+             "W=0.84 L=0.2" "W=3.36 L=0.2"}}
+    edit   {blocks/coarse/coarse.spice
+            "XR3 ph2 ph10 vss vss vss vddr ph3 ph11 vddr vss ring_cell"
+            "XR3 ph2 ph10 vss vss vss vddr ph3 ph11 vddr vss ring_cell_xcp"}
+    edit2  {blocks/coarse/coarse_inc.spice
+            ".include ../ring_cell/ring_cell.spice"
+            ".include ../ring_cell/ring_cell.spice\n.include ../ring_cell/ring_cell_xcp.spice"}
+    run    {coarse_tau tt_27}
+    expect {spec tau_spread tt_27}
+}
+
+dict set ::faults flop_clock_swapped {
+    why    "phase flop 5 has its clock and data inputs swapped"
+    edit   {blocks/coarse/coarse.spice
+            "XF5 ph5 ph13 stopc q5 q13 vdd vss phase_flop"
+            "XF5 stopc ph13 ph5 q5 q13 vdd vss phase_flop"}
+    run    {coarse_t1 tt_27}
+    expect {bench coarse_t1 tt_27}
+}

@@ -5,8 +5,9 @@ A two-step time-to-digital converter (TDC) for a ToF lidar front end, ported fro
 delivered as Tcl-driven, DRC/LVS-clean, extraction-verified IP.
 
 - **Coarse stage**: an 8-cell differential ring (no MUX in the loop; every cell the same
-  two-input AOI22 structure with a cross-coupled inverter pair), an 11-bit lap counter and
-  16 phase flops: T1 = C*16*tau + N*tau.
+  two-input AOI22 structure with a cross-coupled inverter pair), 8 differential phase flops
+  giving the 16 phase bits, an 11-bit lap counter and a half-lap parity bit:
+  T1 = C*16*tau + N*tau.
 - **Residue transfer**: XOR/AND select and a first-arrival pass block carry the unquantised
   residue to the fine stage.
 - **Fine stage**: k = 16 capacitor-scaled voltage-controlled delay cells (MOS-gate load caps)
@@ -33,12 +34,14 @@ the kit's files are read where they lie (run folders get their `.spiceinit` in `
 |---|---|
 | `spec/spec.tsv` | the spec table: every brief row in the brief's words, brief figure beside the project limit, the reason, the bench and the corners |
 | `docs/hand_analysis.md` | milestone-1 hand analysis that fixed the limits, with its numbers table |
-| `blocks/<block>/` | one folder per block: netlist (`<block>.spice`), benches (`tb_*.spice`), later layout (`.mag`) |
+| `blocks/<block>/` | one folder per block: netlist (`<block>.spice`), benches (`tb_*.spice`), later layout (`.mag`); index in `blocks/README.md` |
 | `char/<primitive>/` | characterisation decks behind the hand analysis (sizing primitives, Monte Carlo) |
 | `flow/config.tcl` | the one place for corners, kit paths, k, counter width, picked sizes, DLL constants |
 | `flow/sim.tcl` | ngspice runner: bench x corner x form -> `build/meas/<bench>/<corner>.tsv` |
 | `flow/spec_check.tcl` | holds every figure against the spec -> `build/report/spec_check.tsv` |
 | `flow/hand_analysis.tcl` | recomputes the hand-analysis numbers from the measured figures |
+| `flow/lib/decode.tcl` | the coarse readout's digital decode (thermometer -> N, lap count -> C) |
+| `flow/fault.tcl`, `tests/faults.tcl` | planted faults, planted on a copy in `build/faults/`, each must be caught |
 | `tests/run_tests.tcl` | the test suite; `tests/cases/` inputs the project wrote, `tests/fixtures/` published figures |
 
 Corners (`flow/config.tcl`): CI holds figures at tt/27 C, ss/125 C and ff/-40 C, all 1.8 V,
@@ -50,14 +53,16 @@ the figures it needs from other benches (`* needs: ring_tau.tau`). It prints
 `MEAS <name> <value>` lines in SI units; the runner fails it on a failed `meas`, a value that
 is not a finite number, or a listed figure that never appears. The spec checker prints
 PENDING for a row whose bench is not written yet and FAIL for one whose bench produced no
-figure.
+figure. A bench may also carry a post script (`* post: x.tcl`, e.g. the T1 decode) and
+functional assertions (`* assert: t1_err_far <= 0`) that fail the bench; these are checks of
+correct operation, not spec limits.
 
 ## Status
 
 | issue | what | state |
 |---|---|---|
 | 2 | hand analysis, spec table, runner, checker, first figures | done: coarse tau, phase spread, first lap and ring current measured at the three CI corners |
-| 3 | coarse stage at transistor level | open (ring cell drawn as netlist; bench `ring_tau` in place) |
+| 3 | coarse stage at transistor level | done: tau, spread, first lap, ring current, range measured at the three corners; T1 transfer decoded exactly away from phase edges; MC of the phase delays; two planted faults caught |
 | 4 | fine stage and DLL | open (sizing primitives characterised in `char/`) |
 | 5 | residue transfer, whole conversion | open |
 | 6, 7 | Magic leaves, sign-off, core layout, datasheet | open |
@@ -70,7 +75,10 @@ figure.
 | coarse tau | 154.2 ps | 118 ps tt (101..144 ps over 1.8 V corners) | the cell and its phase loads set it; held to 60..150 ps so tau/16 stays <= 9.4 ps |
 | fine divisions k | 32 | 16 | SKY130 mismatch: k=32 meets 3-sigma DNL by only 0.06 LSB at the chosen cell size (hand analysis sec. 2) |
 | fine LSB | 4.8 ps | 7.4 ps tt | tau/16 |
-| ring cell | two-input cell, fig. 6 (drawing not in the text) | AOI22 per half + weak cross-coupled pair; cell 0's IN2 pair returns low after launch | keeps all eight cells identical while circulating (otherwise p and n phases differ by 20 %) |
+| ring cell | two-input cell, fig. 6 (drawing not in the text) | AOI22 per half (W 3.5/7, L 0.2) + weak cross-coupled pair; cell 0's IN2 pair returns low after launch | identical cells while circulating (otherwise p and n phases differ by 20 %); L=0.2 and wide devices because SKY130 mismatch made minimum devices' phase sigma 0.43 LSB |
+| START converter | fig. 5, two matched paths | two matched nand/inverter paths (an always-on tgate matches an inverter), S handed over at stage 9, IN2 released at stage 13 | a 67 ps skew between the halves made the first lap ring by +-10 ps |
+| phase flops | 16 D flops | 8 StrongARM sense-amp flops, each sampling a phase against its complement (16 bits) | a TSPC flop took rising and falling phases 56 ps apart: bubbles |
+| lap counter | counter on the ring output | 11-bit static ripple counter on PHI0 & /STOP, plus a parity bit on PHI8 | the parity settles the count when STOP races PHI0 at the lap edge (decode in `flow/lib/decode.tcl`) |
 | VCDL cell | fig. 9 (drawing not in the text) | current-starved falling stage, bias device above the input switch, only the used edge starved | no charge sharing at the edge (that cost 6 LSB INL at large size) |
 | load caps | MOS caps | nfet gate W=0.42 L=0.3 units on a node that swings 1.8 -> 0.9 V | stays in the flat (inversion) part of the C-V curve |
 | sampling latch | latch array | StrongARM deciding the crossing of the cell output and its internal node | no reference voltage, 0.15 ps time-offset sigma at the chosen size |

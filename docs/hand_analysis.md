@@ -25,8 +25,12 @@ and `flow/hand_analysis.tcl`.
 ## 1. Coarse tau
 
 **Cell.** `blocks/ring_cell/ring_cell.spice`: each half is an AOI22,
-`outp = !(in1n.sn + in2n.s)`, `outn = !(in1p.sn + in2p.s)` (nfet W=1, pfet W=2, L=0.15), with
-a weak cross-coupled inverter pair (W=0.42) between outp and outn. Differentially the cell is
+`outp = !(in1n.sn + in2n.s)`, `outn = !(in1p.sn + in2p.s)` (nfet W=3.5, pfet W=7, L=0.2), with
+a weak cross-coupled inverter pair (W=0.84, L=0.2) between outp and outn. (At milestone 1 the
+cell had minimum-length devices, nfet W=1, pfet W=2, L=0.15, xcp W=0.42; issue 3's Monte Carlo
+of the coarse stage showed a phase-delay sigma of 2.7 % of tau, 0.43 fine LSB, from the
+short-channel A_VT. The devices were made longer and wider, which brought it to about 0.8 %;
+the limits below did not move.) Differentially the cell is
 non-inverting; the ring crosses its wires once from cell 7 to cell 0, so a half period is 8
 cell delays and the 16 rising edges of o0p..o7p, o0n..o7n are 16 phases one tau apart:
 
@@ -38,17 +42,17 @@ the tie of cells 1..7 (both low), or the two halves of cell 0 have a different p
 strength and the p and n phases differ by 20 % (seen in the first run: 139 ps vs 114 ps).
 The START converter of issue 3 must therefore drop START_p after S falls.
 
-**Numbers.** Each phase carries two inverter loads (W=0.84/1.68, stand-ins for the phase flop
-and the residue-select input). tau = 118 ps at tt/27 C, 144 ps at ss/125 C, 101 ps at
-ff/-40 C; over all 1.8 V PVT corners 101..144 ps; 170 ps at ss/125 C/1.62 V and 88 ps at
-ff/-40 C/1.98 V (`tau_*` rows). The 16 phases agree within 0.005 fine LSB in the nominal
-ring; the paper's longer first delays show as a first-lap excess of 0.02 LSB with an ideal
-START (issue 3 measures it with the real converter).
+**Numbers.** In this primitive each phase carries two inverter loads (W=0.84/1.68, stand-ins
+for the phase flop and the residue-select input). tau = 117 ps at tt/27 C, 137 ps at ss/125 C,
+100 ps at ff/-40 C; over all 1.8 V PVT corners 100..137 ps; 163 ps at ss/125 C/1.62 V and
+85 ps at ff/-40 C/1.98 V (`tau_*` rows). The 16 phases agree within 0.005 fine LSB in the
+nominal ring. The spec holds tau on the whole coarse stage (`blocks/coarse/tb_coarse_tau`,
+real flop and buffer loads): 106 / 126 / 91 ps at tt / ss-125 / ff-m40.
 
 **Verdict: revise to 60..150 ps** (brief: at most 250 ps). Reasons: (a) tau/k is the fine LSB,
-so the upper limit holds the LSB at <= 9.4 ps (8.98 ps at the slowest 1.8 V corner), within
+so the upper limit holds the LSB at <= 9.4 ps (8.6 ps at the slowest 1.8 V corner), within
 2x of the paper's 4.8 ps; (b) the DLL has to reach tau/16 with the VCDL: the Vbias that locks
-it stays in 1.02..1.19 V at every corner (sec. 4), which is only true while tau stays in this
+it stays in 1.0..1.2 V at every corner (sec. 4), which is only true while tau stays in this
 band; (c) the 60 ps floor keeps the 11-bit counter at >= 2x the 1 us range (sec. 3). A tau of
 250 ps would meet the brief but give a 15.6 ps LSB, three times the paper's.
 Added rows: fine LSB <= 9.4 ps; coarse phase spread (max-min of the 16 taus) <= 0.5 fine LSB,
@@ -103,9 +107,9 @@ k is fixed at 16 (`flow/config.tcl`, checked against this analysis by the tests)
 
     range = 2^bits * 16 * tau_min
 
-The fastest corner (ff/-40 C/1.98 V) has tau = 88 ps, a lap of 1.41 ns; 1 us takes 711 laps,
-so 10 bits would do with 44 % margin. **Verdict: confirm >= 1 us with an 11-bit lap counter**,
-giving 2.88 us at the fastest corner: 2.9x margin for tau that layout makes faster only through
+The fastest corner (ff/-40 C/1.98 V) has tau = 85 ps, a lap of 1.36 ns; 1 us takes 736 laps,
+so 10 bits would do with 39 % margin. **Verdict: confirm >= 1 us with an 11-bit lap counter**,
+giving 2.78 us at the fastest corner: 2.8x margin for tau that layout makes faster only through
 smaller loads, and room for the counter's own lap-boundary correction (issue 3). The total
 code is 11 + 4 + 4 = 19 bits.
 
@@ -135,11 +139,13 @@ issue 4 measures both by Monte Carlo.
 
     I = sum over blocks of C * V * f (+ static)
 
-The ring with its phase loads is simulated: 0.38 mA at the worst CI corner (ff/-40 C).
+The ring with its phase loads is simulated: 0.96 mA at the worst CI corner (ff/-40 C) with the
+issue-3 ring cell (0.38 mA with the milestone-1 minimum-size cell).
 Estimates: ripple counter 2 x 20 fF x 1.8 V x f_lap = 0.05 mA; DLL (ring oscillator 5 x 10 fF,
 loaded cell 60 fF, replica 20 fF at 100 MHz, charge pump 5 % duty) 0.03 mA; the fine line and
 latches switch once per conversion, 1.5 pC, 0.0015 mA at 1 MS/s; bias allowance 0.05 mA. Total
-about 0.51 mA. **Verdict: confirm <= 3 mA**; added row: ring current <= 1 mA.
+about 1.1 mA. **Verdict: confirm <= 3 mA**; added row: ring current <= 1 mA (set at milestone 1
+from the 0.38 mA ring; the issue-3 ring uses 0.96 mA of it at ff/-40 C).
 
 ## 6. Area
 
@@ -166,88 +172,88 @@ Recomputed by `make hand` into `build/report/hand_numbers.md`; `make hand-check`
 <!-- numbers:begin -->
 | key | value | unit | kind | what |
 |---|---|---|---|---|
-| tau_tt_27 | 118 | ps | sim | coarse tau, ring_tau @ tt_27 |
-| tau_ss_125 | 144 | ps | sim | coarse tau, ring_tau @ ss_125 |
-| tau_ff_m40 | 101 | ps | sim | coarse tau, ring_tau @ ff_m40 |
-| tau_tt_m40 | 113 | ps | sim | coarse tau, ring_tau @ tt_m40 |
+| tau_tt_27 | 117 | ps | sim | coarse tau, ring_tau @ tt_27 |
+| tau_ss_125 | 137 | ps | sim | coarse tau, ring_tau @ ss_125 |
+| tau_ff_m40 | 99.7 | ps | sim | coarse tau, ring_tau @ ff_m40 |
+| tau_tt_m40 | 110 | ps | sim | coarse tau, ring_tau @ tt_m40 |
 | tau_tt_125 | 126 | ps | sim | coarse tau, ring_tau @ tt_125 |
-| tau_ss_m40 | 129 | ps | sim | coarse tau, ring_tau @ ss_m40 |
-| tau_ss_27 | 135 | ps | sim | coarse tau, ring_tau @ ss_27 |
-| tau_ff_27 | 105 | ps | sim | coarse tau, ring_tau @ ff_27 |
-| tau_ff_125 | 113 | ps | sim | coarse tau, ring_tau @ ff_125 |
-| tau_sf_27 | 124 | ps | sim | coarse tau, ring_tau @ sf_27 |
-| tau_fs_27 | 117 | ps | sim | coarse tau, ring_tau @ fs_27 |
-| tau_ss_125_1v62 | 170 | ps | sim | coarse tau, ring_tau @ ss_125_1v62 |
-| tau_ff_m40_1v98 | 88 | ps | sim | coarse tau, ring_tau @ ff_m40_1v98 |
-| tau_max_1v8 | 144 | ps | sim | slowest 1.8 V corner's tau |
-| tau_min_1v8 | 101 | ps | sim | fastest 1.8 V corner's tau |
-| tau_min | 88 | ps | sim | fastest corner's tau, supply corners included |
-| lsb_tt | 7.39 | ps | sim | fine LSB at tt = tau/k |
-| lsb_max | 8.98 | ps | sim | fine LSB at the slowest 1.8 V corner |
+| tau_ss_m40 | 120 | ps | sim | coarse tau, ring_tau @ ss_m40 |
+| tau_ss_27 | 127 | ps | sim | coarse tau, ring_tau @ ss_27 |
+| tau_ff_27 | 107 | ps | sim | coarse tau, ring_tau @ ff_27 |
+| tau_ff_125 | 116 | ps | sim | coarse tau, ring_tau @ ff_125 |
+| tau_sf_27 | 121 | ps | sim | coarse tau, ring_tau @ sf_27 |
+| tau_fs_27 | 114 | ps | sim | coarse tau, ring_tau @ fs_27 |
+| tau_ss_125_1v62 | 163 | ps | sim | coarse tau, ring_tau @ ss_125_1v62 |
+| tau_ff_m40_1v98 | 84.9 | ps | sim | coarse tau, ring_tau @ ff_m40_1v98 |
+| tau_max_1v8 | 137 | ps | sim | slowest 1.8 V corner's tau |
+| tau_min_1v8 | 99.7 | ps | sim | fastest 1.8 V corner's tau |
+| tau_min | 84.9 | ps | sim | fastest corner's tau, supply corners included |
+| lsb_tt | 7.29 | ps | sim | fine LSB at tt = tau/k |
+| lsb_max | 8.59 | ps | sim | fine LSB at the slowest 1.8 V corner |
 | avt_n | 3.3 | mV*um | sim | nfet A_VT, 8/8 um device |
 | avt_p | 6.58 | mV*um | sim | pfet A_VT, 8/8 um device |
 | avt_n_short | 7.86 | mV*um | sim | nfet A_VT at 0.42/0.42 um (short-channel excess) |
 | latch_sig_s1 | 1.34 | ps | sim | latch time offset sigma, size s=1 |
 | latch_sig_s2 | 0.333 | ps | sim | latch time offset sigma, size s=2 |
 | latch_sig_s4 | 0.148 | ps | sim | latch time offset sigma, size s=4 |
-| sig_d0_s1 | 0.863 | ps | sim | sigma of cell-0 delay, s=1 |
-| sig_dk_s1 | 1.89 | ps | sim | sigma of cell-16 delay, s=1 |
-| sig_diff_s1 | 2.18 | ps | sim | sigma of neighbour delay difference, s=1 |
-| dnl_sys_s1 | 0.0757 | LSB | sim | systematic DNL of the nominal line, s=1 |
-| dnl3_k16_s1 | 0.964 | LSB | est | 3-sigma DNL, k=16: sys + 3*sqrt(sd^2+2 sl^2)/tau_c |
-| dnl3_k32_s1 | 1.85 | LSB | est | 3-sigma DNL, k=32 (unit cap halved, same currents) |
-| inl3_k16_s1 | 1.02 | LSB | est | 3-sigma INL, k=16: sys + 3*sqrt(s0^2+sk^2+2 sl^2)/tau_c |
-| inl3_k32_s1 | 1.86 | LSB | est | 3-sigma INL, k=32 |
-| sig_d0_s2 | 0.984 | ps | sim | sigma of cell-0 delay, s=2 |
-| sig_dk_s2 | 1.31 | ps | sim | sigma of cell-16 delay, s=2 |
-| sig_diff_s2 | 1.62 | ps | sim | sigma of neighbour delay difference, s=2 |
-| dnl_sys_s2 | 0.219 | LSB | sim | systematic DNL of the nominal line, s=2 |
-| dnl3_k16_s2 | 0.883 | LSB | est | 3-sigma DNL, k=16: sys + 3*sqrt(sd^2+2 sl^2)/tau_c |
+| sig_d0_s1 | 0.824 | ps | sim | sigma of cell-0 delay, s=1 |
+| sig_dk_s1 | 1.85 | ps | sim | sigma of cell-16 delay, s=1 |
+| sig_diff_s1 | 2.13 | ps | sim | sigma of neighbour delay difference, s=1 |
+| dnl_sys_s1 | 0.0793 | LSB | sim | systematic DNL of the nominal line, s=1 |
+| dnl3_k16_s1 | 0.961 | LSB | est | 3-sigma DNL, k=16: sys + 3*sqrt(sd^2+2 sl^2)/tau_c |
+| dnl3_k32_s1 | 1.84 | LSB | est | 3-sigma DNL, k=32 (unit cap halved, same currents) |
+| inl3_k16_s1 | 1.01 | LSB | est | 3-sigma INL, k=16: sys + 3*sqrt(s0^2+sk^2+2 sl^2)/tau_c |
+| inl3_k32_s1 | 1.85 | LSB | est | 3-sigma INL, k=32 |
+| sig_d0_s2 | 0.949 | ps | sim | sigma of cell-0 delay, s=2 |
+| sig_dk_s2 | 1.29 | ps | sim | sigma of cell-16 delay, s=2 |
+| sig_diff_s2 | 1.59 | ps | sim | sigma of neighbour delay difference, s=2 |
+| dnl_sys_s2 | 0.226 | LSB | sim | systematic DNL of the nominal line, s=2 |
+| dnl3_k16_s2 | 0.887 | LSB | est | 3-sigma DNL, k=16: sys + 3*sqrt(sd^2+2 sl^2)/tau_c |
 | dnl3_k32_s2 | 1.55 | LSB | est | 3-sigma DNL, k=32 (unit cap halved, same currents) |
 | inl3_k16_s2 | 1.04 | LSB | est | 3-sigma INL, k=16: sys + 3*sqrt(s0^2+sk^2+2 sl^2)/tau_c |
-| inl3_k32_s2 | 1.71 | LSB | est | 3-sigma INL, k=32 |
-| sig_d0_s4 | 0.542 | ps | sim | sigma of cell-0 delay, s=4 |
-| sig_dk_s4 | 0.639 | ps | sim | sigma of cell-16 delay, s=4 |
-| sig_diff_s4 | 0.8 | ps | sim | sigma of neighbour delay difference, s=4 |
-| dnl_sys_s4 | 0.0684 | LSB | sim | systematic DNL of the nominal line, s=4 |
+| inl3_k32_s2 | 1.7 | LSB | est | 3-sigma INL, k=32 |
+| sig_d0_s4 | 0.531 | ps | sim | sigma of cell-0 delay, s=4 |
+| sig_dk_s4 | 0.631 | ps | sim | sigma of cell-16 delay, s=4 |
+| sig_diff_s4 | 0.785 | ps | sim | sigma of neighbour delay difference, s=4 |
+| dnl_sys_s4 | 0.0699 | LSB | sim | systematic DNL of the nominal line, s=4 |
 | dnl3_k16_s4 | 0.404 | LSB | est | 3-sigma DNL, k=16: sys + 3*sqrt(sd^2+2 sl^2)/tau_c |
-| dnl3_k32_s4 | 0.74 | LSB | est | 3-sigma DNL, k=32 (unit cap halved, same currents) |
-| inl3_k16_s4 | 0.587 | LSB | est | 3-sigma INL, k=16: sys + 3*sqrt(s0^2+sk^2+2 sl^2)/tau_c |
-| inl3_k32_s4 | 0.937 | LSB | est | 3-sigma INL, k=32 |
-| pelgrom_a | 2.8 | ps*um | sim | fit: sigma_diff = sqrt(a^2/A + b^2), a |
-| pelgrom_b | 0.976 | ps | sim | fit: floor b (devices not scaled with s: pull-up, unit caps) |
+| dnl3_k32_s4 | 0.739 | LSB | est | 3-sigma DNL, k=32 (unit cap halved, same currents) |
+| inl3_k16_s4 | 0.582 | LSB | est | 3-sigma INL, k=16: sys + 3*sqrt(s0^2+sk^2+2 sl^2)/tau_c |
+| inl3_k32_s4 | 0.933 | LSB | est | 3-sigma INL, k=32 |
+| pelgrom_a | 2.74 | ps*um | sim | fit: sigma_diff = sqrt(a^2/A + b^2), a |
+| pelgrom_b | 0.959 | ps | sim | fit: floor b (devices not scaled with s: pull-up, unit caps) |
 | k_decided | 16 | - | est | k the numbers allow at s=4 (3-sigma DNL <= 0.64, INL <= 1.60) |
-| k32_sig_diff_needed | 0.672 | ps | est | sigma_diff k=32 would need |
+| k32_sig_diff_needed | 0.66 | ps | est | sigma_diff k=32 would need |
 | k32_area_factor | 1.42 | x | est | whole-cell area factor over s=4 k=32 would need (pure Pelgrom from s=4) |
-| laps_1us | 711 | laps | sim | laps in 1 us at the fastest corner |
+| laps_1us | 736 | laps | sim | laps in 1 us at the fastest corner |
 | bits_min | 10 | bits | est | counter bits for 1 us |
-| range_min | 2.88 | us | est | range with 11 bits at the fastest corner |
-| vb_lock_tt_27 | 1.1 | V | sim | Vbias at lock, vcdl_tune @ tt_27 |
-| vb_lock_ss_125 | 1.12 | V | sim | Vbias at lock, vcdl_tune @ ss_125 |
+| range_min | 2.78 | us | est | range with 11 bits at the fastest corner |
+| vb_lock_tt_27 | 1.11 | V | sim | Vbias at lock, vcdl_tune @ tt_27 |
+| vb_lock_ss_125 | 1.14 | V | sim | Vbias at lock, vcdl_tune @ ss_125 |
 | vb_lock_ff_m40 | 1.07 | V | sim | Vbias at lock, vcdl_tune @ ff_m40 |
-| vb_lock_tt_m40 | 1.06 | V | sim | Vbias at lock, vcdl_tune @ tt_m40 |
+| vb_lock_tt_m40 | 1.07 | V | sim | Vbias at lock, vcdl_tune @ tt_m40 |
 | vb_lock_tt_125 | 1.16 | V | sim | Vbias at lock, vcdl_tune @ tt_125 |
-| vb_lock_ss_m40 | 1.05 | V | sim | Vbias at lock, vcdl_tune @ ss_m40 |
-| vb_lock_ss_27 | 1.08 | V | sim | Vbias at lock, vcdl_tune @ ss_27 |
+| vb_lock_ss_m40 | 1.07 | V | sim | Vbias at lock, vcdl_tune @ ss_m40 |
+| vb_lock_ss_27 | 1.1 | V | sim | Vbias at lock, vcdl_tune @ ss_27 |
 | vb_lock_ff_27 | 1.12 | V | sim | Vbias at lock, vcdl_tune @ ff_27 |
-| vb_lock_ff_125 | 1.19 | V | sim | Vbias at lock, vcdl_tune @ ff_125 |
-| vb_lock_sf_27 | 1.07 | V | sim | Vbias at lock, vcdl_tune @ sf_27 |
-| vb_lock_fs_27 | 1.12 | V | sim | Vbias at lock, vcdl_tune @ fs_27 |
-| vb_lock_ss_125_1v62 | 1.02 | V | sim | Vbias at lock, vcdl_tune @ ss_125_1v62 |
-| vb_lock_ff_m40_1v98 | 1.12 | V | sim | Vbias at lock, vcdl_tune @ ff_m40_1v98 |
-| kvcdl | 345 | ps/V | sim | VCDL gain d(16 tau_c)/dVbias at tt |
-| loop_g | 0.0345 | 1/cycle | est | loop gain per reference cycle K*Icp/C |
-| t_slew | 0.0112 | us | est | slew from Vbias=VSS to lock: C*Vb/Icp (UP held on) |
-| t_settle | 1.47 | us | est | linear settling from one tau to 0.1 LSB: ln(10k)/g cycles |
-| t_lock | 1.48 | us | est | DLL lock estimate |
-| residual_cp | 0.162 | LSB | est | static phase offset t_on*dI/I of the charge pump |
-| ripple | 0.0056 | LSB | est | per-cycle Vbias ripple seen as delay |
-| i_ring | 0.381 | mA | sim | ring + phase loads, worst of the CI corners |
-| i_counter | 0.0512 | mA | est | ripple counter: 2 x 20 fF x V x f_lap (fastest) |
+| vb_lock_ff_125 | 1.17 | V | sim | Vbias at lock, vcdl_tune @ ff_125 |
+| vb_lock_sf_27 | 1.08 | V | sim | Vbias at lock, vcdl_tune @ sf_27 |
+| vb_lock_fs_27 | 1.13 | V | sim | Vbias at lock, vcdl_tune @ fs_27 |
+| vb_lock_ss_125_1v62 | 1.04 | V | sim | Vbias at lock, vcdl_tune @ ss_125_1v62 |
+| vb_lock_ff_m40_1v98 | 1.13 | V | sim | Vbias at lock, vcdl_tune @ ff_m40_1v98 |
+| kvcdl | 337 | ps/V | sim | VCDL gain d(16 tau_c)/dVbias at tt |
+| loop_g | 0.0337 | 1/cycle | est | loop gain per reference cycle K*Icp/C |
+| t_slew | 0.0114 | us | est | slew from Vbias=VSS to lock: C*Vb/Icp (UP held on) |
+| t_settle | 1.51 | us | est | linear settling from one tau to 0.1 LSB: ln(10k)/g cycles |
+| t_lock | 1.52 | us | est | DLL lock estimate |
+| residual_cp | 0.165 | LSB | est | static phase offset t_on*dI/I of the charge pump |
+| ripple | 0.00555 | LSB | est | per-cycle Vbias ripple seen as delay |
+| i_ring | 0.955 | mA | sim | ring + phase loads, worst of the CI corners |
+| i_counter | 0.053 | mA | est | ripple counter: 2 x 20 fF x V x f_lap (fastest) |
 | i_dll | 0.0259 | mA | est | DLL: RO 5x10 fF, loaded cell 60 fF, replica 20 fF at f_ref, CP 5 % duty |
 | i_fine | 0.00147 | mA | est | fine line + latches: charge per conversion at 1 MS/s |
 | i_static | 0.05 | mA | est | bias and mirror current allowance |
-| i_total | 0.509 | mA | est | supply current while converting |
+| i_total | 1.09 | mA | est | supply current while converting |
 | area_active | 8.9e+03 | um2 | est | sum of device areas with their own wells and contacts |
 | area_core | 0.0223 | mm2 | est | x2.5 routing and power-grid factor |
 <!-- numbers:end -->
