@@ -13,11 +13,14 @@ RING_SRC  := $(wildcard blocks/ring_cell/*.spice) flow/config.tcl
 VCDL_SRC  := $(wildcard char/vcdl_mismatch/*.spice) flow/config.tcl
 LATCH_SRC := $(wildcard char/latch_offset/*.spice) flow/config.tcl
 MOS_SRC   := $(wildcard char/mos_match/*.spice) flow/config.tcl
+FINE_SRC  := $(wildcard blocks/gates/*.spice blocks/ring_cell/*.spice blocks/vcdl_cell/*.spice \
+              blocks/fine_latch/*.spice blocks/fine_line/*.spice) \
+              blocks/fine_line/fine_dnl.tcl flow/config.tcl
 COARSE_SRC := $(wildcard blocks/gates/*.spice blocks/ring_cell/*.spice blocks/start_conv/*.spice \
               blocks/phase_flop/*.spice blocks/cnt_flop/*.spice blocks/coarse/*.spice) \
               blocks/coarse/coarse_t1.tcl flow/lib/decode.tcl flow/config.tcl
 
-.PHONY: help all test prereq sim sim-ring sim-char sim-coarse sim-list spec hand hand-check hand-doc clean clean-meas
+.PHONY: help all test prereq sim sim-ring sim-char sim-coarse sim-fine sim-list spec hand hand-check hand-doc clean clean-meas
 .DELETE_ON_ERROR:
 
 help:            ## list the targets
@@ -37,7 +40,11 @@ SIM_CHAR := $(foreach c,$(MAIN),$(M)/vcdl_tune/$(c).tsv) $(M)/vcdl_mm/mc.tsv $(M
 SIM_COARSE := $(foreach c,$(CI),$(M)/coarse_tau/$(c).tsv $(M)/coarse_t1/$(c).tsv $(M)/coarse_range/$(c).tsv \
                 $(M)/flop_window/$(c).tsv) $(M)/coarse_tau/mc.tsv
 
-sim: sim-ring sim-char sim-coarse   ## every bench at its corners (FORM=short|full)
+SIM_FINE := $(foreach c,$(CI) mc,$(M)/fine_dnl/$(c).tsv)
+
+sim: sim-ring sim-char sim-coarse sim-fine   ## every bench at its corners (FORM=short|full)
+
+sim-fine: $(SIM_FINE)    ## fine stage: code-density DNL/INL at the corners and over MC
 
 sim-coarse: $(SIM_COARSE)   ## coarse stage: tau per phase, T1 transfer, range, flop window, MC
 
@@ -46,7 +53,7 @@ sim-ring: $(SIM_RING)    ## coarse ring tau at the main corners
 sim-char: $(SIM_CHAR)    ## hand-analysis characterisation decks
 
 sim-list:        ## print the figure files `make sim` produces (the tests count them)
-	@echo $(SIM_RING) $(SIM_CHAR) $(SIM_COARSE)
+	@echo $(SIM_RING) $(SIM_CHAR) $(SIM_COARSE) $(SIM_FINE)
 
 $(M)/ring_tau/%.tsv: $(RING_SRC)
 	$(TCL) flow/sim.tcl ring_tau $* $(FORM)
@@ -62,6 +69,12 @@ $(M)/coarse_t1/%.tsv: $(M)/coarse_tau/%.tsv $(M)/flop_window/%.tsv $(COARSE_SRC)
 
 $(M)/coarse_range/%.tsv: $(M)/coarse_tau/%.tsv $(COARSE_SRC)
 	$(TCL) flow/sim.tcl coarse_range $* $(FORM)
+
+$(M)/fine_dnl/mc.tsv: $(M)/coarse_tau/tt_27.tsv $(FINE_SRC)
+	$(TCL) flow/sim.tcl fine_dnl mc $(FORM)
+
+$(M)/fine_dnl/%.tsv: $(M)/coarse_tau/%.tsv $(FINE_SRC)
+	$(TCL) flow/sim.tcl fine_dnl $* $(FORM)
 
 $(M)/vcdl_tune/%.tsv: $(M)/ring_tau/%.tsv $(VCDL_SRC)
 	$(TCL) flow/sim.tcl vcdl_tune $* short

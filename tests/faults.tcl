@@ -32,3 +32,12 @@ dict set ::faults flop_clock_swapped {
     run    {coarse_t1 tt_27}
     expect {bench coarse_t1 tt_27}
 }
+
+dict set ::faults fine_cap_doubled {
+    why    "fine cell 8 carries 16 unit caps instead of 8"
+    edit   {blocks/fine_line/fine_line.spice
+            "XK08 vss x8 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 m=8"
+            "XK08 vss x8 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 m=16"}
+    run    {fine_dnl tt_27}
+    expect {spec fine_dnl tt_27}
+}

@@ -63,7 +63,7 @@ correct operation, not spec limits.
 |---|---|---|
 | 2 | hand analysis, spec table, runner, checker, first figures | done: coarse tau, phase spread, first lap and ring current measured at the three CI corners |
 | 3 | coarse stage at transistor level | done: tau, spread, first lap, ring current, range measured at the three corners; T1 transfer decoded exactly away from phase edges; MC of the phase delays; two planted faults caught |
-| 4 | fine stage and DLL | open (sizing primitives characterised in `char/`) |
+| 4 | fine stage and DLL | in part: the fine line (cells, latches, drivers) is measured for k, DNL and INL at the three corners and over a 20-draw MC, with Vbias set by the bench's bisection where the DLL will set it; the DLL netlists are a draft with no bench yet (DLL rows PENDING) |
 | 5 | residue transfer, whole conversion | open |
 | 6, 7 | Magic leaves, sign-off, core layout, datasheet | open |
 
@@ -80,6 +80,7 @@ correct operation, not spec limits.
 | phase flops | 16 D flops | 8 StrongARM sense-amp flops, each sampling a phase against its complement (16 bits) | a TSPC flop took rising and falling phases 56 ps apart: bubbles |
 | lap counter | counter on the ring output | 11-bit static ripple counter on PHI0 & /STOP, plus a parity bit on PHI8 | the parity settles the count when STOP races PHI0 at the lap edge (decode in `flow/lib/decode.tcl`) |
 | VCDL cell | fig. 9 (drawing not in the text) | current-starved falling stage, bias device above the input switch, only the used edge starved | no charge sharing at the edge (that cost 6 LSB INL at large size) |
+| fine line drivers | not given | START_RES/STOP_RES through x16 then x64 inverters | a slow shared START_RES edge tripled the cells' delay mismatch |
 | load caps | MOS caps | nfet gate W=0.42 L=0.3 units on a node that swings 1.8 -> 0.9 V | stays in the flat (inversion) part of the C-V curve |
 | sampling latch | latch array | StrongARM deciding the crossing of the cell output and its internal node | no reference voltage, 0.15 ps time-offset sigma at the chosen size |
 | counter | not given | 11 bits | 2.9x the 1 us range at the fastest corner |
