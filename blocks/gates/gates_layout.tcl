@@ -1,0 +1,66 @@
+# gates_layout.tcl: hand placement of the core's static gates (blocks/gates/gates.spice).
+# Each gate is one block of the layout kit (flow/layout/lk.tcl): the rows below are the
+# diffusion islands left to right, contacts as net names, gates as {net L}.
+# Sourced by flow/layout/gen.tcl (which sets ::leaf and draws it) and by the leaves that
+# use gates as subcells (they read ::gates::spec for the pin positions).
+namespace eval ::gates {
+    variable spec
+    variable ports
+    # inv: n 0.42 / p 0.84
+    set spec(inv) {
+        n { {0.42 y {a 0.15} vss} }
+        p { {0.84 y {a 0.15} vdd} }
+    }
+    set ports(inv) {a y vdd vss}
+    # inv_x4: n 1.68 / p 3.36, one finger each
+    set spec(inv_x4) {
+        n { {1.68 y {a 0.15} vss} }
+        p { {3.36 y {a 0.15} vdd} }
+    }
+    set ports(inv_x4) {a y vdd vss}
+    # inv_x16: n 2 x 3.36 / p 4 x 3.36
+    set spec(inv_x16) {
+        n { {3.36 y {a 0.15} vss {a 0.15} y} }
+        p { {3.36 y {a 0.15} vdd {a 0.15} y {a 0.15} vdd {a 0.15} y} }
+    }
+    set ports(inv_x16) {a y vdd vss}
+    # inv_x64: n 8 x 3.36 / p 16 x 3.36 (fingers alternate y / supply, same order in both rows)
+    set n {3.36 y}; set p {3.36 y}
+    for {set i 0} {$i < 4} {incr i} { lappend n {a 0.15} vss {a 0.15} y }
+    for {set i 0} {$i < 8} {incr i} { lappend p {a 0.15} vdd {a 0.15} y }
+    set spec(inv_x64) [list n [list $n] p [list $p]]
+    set ports(inv_x64) {a y vdd vss}
+    # nand2: series n stack y-a-(na)-b-vss, parallel p
+    set spec(nand2) {
+        n { {0.84 y {a 0.15} {b 0.15} vss} }
+        p { {0.84 vdd {a 0.15} y {b 0.15} vdd} }
+    }
+    set ports(nand2) {a b y vdd vss}
+    # nor2: parallel n, series p stack vdd-a-(pa)-b-y
+    set spec(nor2) {
+        n { {0.42 vss {a 0.15} y {b 0.15} vss} }
+        p { {1.68 vdd {a 0.15} {b 0.15} y} }
+    }
+    set ports(nor2) {a b y vdd vss}
+    # tgate: n gate en, p gate enb, both between a and y
+    set spec(tgate) {
+        n { {0.42 a {en 0.15} y} }
+        p { {0.84 a {enb 0.15} y} }
+    }
+    set ports(tgate) {a y en enb vdd vss}
+}
+
+# ::gates::draw: draw gate $name as its own leaf and save it into dir
+proc ::gates::draw {name dir} {
+    variable spec; variable ports
+    ::lk::new_cell $name
+    set pl [::lk::plan $spec($name)]
+    ::lk::draw_block $pl 0
+    ::lk::flush
+    ::lk::label_block_ports $pl 0 $ports($name)
+    ::lk::save_cell $dir $name
+}
+
+if {[info exists ::leaf] && [info exists ::gates::spec($::leaf)]} {
+    ::gates::draw $::leaf [file dirname [info script]]
+}

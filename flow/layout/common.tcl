@@ -1,0 +1,238 @@
+# common.tcl: the layout sign-off flow of accu-tick (namespace ::lay), driven by tclsh.
+# Every step works on a run folder build/layout/<leaf>/ (or a fault's copy): the leaf's
+# .mag and its subcells' .mag are copied there first, so nothing is ever written next to
+# the committed sources except by gen (which regenerates the committed .mag on purpose).
+namespace eval ::lay {}
+source [file join [file dirname [info script]] .. lib common.tcl]
+source [file join [file dirname [info script]] leaves.tcl]
+
+set ::lay::dir      [file normalize [file dirname [info script]]]
+set ::lay::magicrc  [file join $::accu::pdk_root $::accu::pdk libs.tech magic $::accu::pdk.magicrc]
+set ::lay::netgen_setup [file join $::accu::pdk_root $::accu::pdk libs.tech netgen ${::accu::pdk}_setup.tcl]
+set ::lay::kdeck    [file join $::accu::pdk_root $::accu::pdk libs.tech klayout drc ${::accu::pdk}_mr.drc]
+
+# loadcheck: Magic snippet run after `load`: fail unless the cell came from its file and
+# has paint (a missing file silently makes an empty new cell; magic() also rejects a log
+# saying the cell "couldn't be read")
+set ::lay::loadcheck {
+            select top cell
+            expand
+            set bb [box values]
+            if {[lindex $bb 2] <= [lindex $bb 0] || [lindex $bb 3] <= [lindex $bb 1]} { error "empty cell" }
+}
+
+# names: the leaves in build order
+proc ::lay::names {} { return [dict keys $::lay::leaves] }
+
+# get: one field of a leaf's entry (paths made absolute)
+proc ::lay::get {leaf key} {
+    if {![dict exists $::lay::leaves $leaf]} { error "unknown leaf '$leaf' (known: [names])" }
+    set v [dict get $::lay::leaves $leaf $key]
+    if {$key in {mag script netlist}} { return [file join $::accu::root $v] }
+    if {$key eq "refs"} { return [lmap f $v {file join $::accu::root $f}] }
+    return $v
+}
+
+# rundir: the build folder of a leaf (or of a named variant such as a fault)
+proc ::lay::rundir {leaf {variant ""}} {
+    set d [file join $::accu::build layout $leaf]
+    if {$variant ne ""} { set d [file join $::accu::build layout faults $variant] }
+    return $d
+}
+
+# allsubs: the subcells of a leaf, recursively
+proc ::lay::allsubs {leaf} {
+    set out {}
+    foreach s [get $leaf subs] { lappend out {*}[allsubs $s] $s }
+    return [lsort -unique $out]
+}
+
+# stage: copy a leaf's .mag (or the given one) and its subcells' .mag into dir
+proc ::lay::stage {leaf dir {mag ""}} {
+    file mkdir $dir
+    if {$mag eq ""} { set mag [get $leaf mag] }
+    if {![file exists $mag]} { error "no layout $mag (run: make mag-$leaf)" }
+    if {[file normalize $mag] ne [file normalize [file join $dir $leaf.mag]]} {
+        file copy -force $mag [file join $dir $leaf.mag]
+    }
+    foreach s [allsubs $leaf] { file copy -force [get $s mag] [file join $dir $s.mag] }
+    # the staged copies read their subcells from the run folder: drop use-line paths
+    foreach m [glob -directory $dir *.mag] {
+        set t [::accu::slurp $m]
+        regsub -all -line {^(use \S+\s+\S+)\s+\S+\s*$} $t {\1} t2
+        if {$t2 ne $t} { ::accu::spit $m $t2 }
+    }
+}
+
+# magic: run a Tcl script text in batch Magic in dir; returns the log text
+proc ::lay::magic {dir name text} {
+    set tcl [file join $dir $name.tcl]
+    ::accu::spit $tcl "$text\nquit -noprompt\n"
+    set log [file join $dir $name.log]
+    set here [pwd]
+    cd $dir
+    catch {exec magic -dnull -noconsole -rcfile $::lay::magicrc $tcl < /dev/null > $log 2>@1 } msg
+    cd $here
+    # Magic exits 0 on failure: the caller reads the log
+    if {![file exists $log]} { error "magic did not run: $msg" }
+    set t [::accu::slurp $log]
+    if {[string match "*couldn't be read*" $t]} { error "magic could not read a cell (see $log)" }
+    return $t
+}
+
+# gen: regenerate the committed .mag of a leaf from its layout script
+proc ::lay::gen {leaf} {
+    set dir [file join $::accu::build layout gen $leaf]
+    file mkdir $dir
+    set txt "set ::leaf $leaf\n"
+    append txt "if {\[catch {source [file join $::lay::dir lk.tcl]; source [get $leaf script]} e\]} { puts \"GENERROR \$e \$::errorInfo\" } else { puts GENDONE }\n"
+    set log [magic $dir gen $txt]
+    if {![string match *GENDONE* $log] || [string match *GENERROR* $log]} {
+        error "generating $leaf failed:\n$log"
+    }
+    if {![file exists [get $leaf mag]]} { error "generating $leaf wrote no [get $leaf mag]" }
+    return [get $leaf mag]
+}
+
+# drc: Magic full DRC of the staged leaf in dir; writes dir/<leaf>.gds. Returns {count why}
+proc ::lay::drc {leaf dir} {
+    set txt [string map [list @CHECK@ $::lay::loadcheck @LEAF@ $leaf] {
+        if {[catch {
+            load @LEAF@
+            @CHECK@
+            drc style drc(full)
+            drc on
+            drc check
+            drc catchup
+            set n [drc list count total]
+            puts "DRCCOUNT $n"
+            foreach {why boxes} [drc listall why] { puts "DRCWHY [llength $boxes] $why" }
+            gds write @LEAF@.gds
+            puts DRCDONE
+        } e]} { puts "DRCERROR $e" }
+    }]
+    set log [magic $dir drc $txt]
+    if {![regexp {DRCCOUNT (\d+)} $log -> n] || ![string match *DRCDONE* $log]} {
+        error "magic DRC of $leaf did not complete (see $dir/drc.log)"
+    }
+    set why {}
+    foreach line [split $log \n] { if {[string match DRCWHY* $line]} { lappend why [string range $line 7 end] } }
+    return [list $n $why]
+}
+
+# ext: extract the staged leaf in dir: <leaf>.lvs.spice (LVS), <leaf>.c.spice (C, cthresh 0),
+# <leaf>.rc.spice (flattened, extresist R + C). Returns the list of netlists written.
+proc ::lay::ext {leaf dir {rc 1}} {
+    set txt [string map [list @CHECK@ $::lay::loadcheck @LEAF@ $leaf @RC@ $rc] {
+        if {[catch {
+            load @LEAF@
+            @CHECK@
+            extract all
+            ext2spice lvs
+            ext2spice -o @LEAF@.lvs.spice
+            ext2spice cthresh 0
+            ext2spice -o @LEAF@.c.spice
+            puts EXTDONE
+            if {@RC@} {
+                flatten @LEAF@_flat
+                load @LEAF@_flat
+                extract do resistance
+                extract all
+                ext2sim labels on
+                ext2sim
+                extresist tolerance 10
+                extresist all
+                ext2spice lvs
+                ext2spice cthresh 0
+                ext2spice extresist on
+                ext2spice -o @LEAF@.rc.spice
+                puts RCDONE
+            }
+        } e]} { puts "EXTERROR $e" }
+    }]
+    set log [magic $dir ext $txt]
+    if {[string match *EXTERROR* $log] || ![string match *EXTDONE* $log]} {
+        error "extraction of $leaf failed (see $dir/ext.log)"
+    }
+    set out [list [file join $dir $leaf.lvs.spice] [file join $dir $leaf.c.spice]]
+    if {$rc} {
+        if {![string match *RCDONE* $log]} { error "R+C extraction of $leaf failed (see $dir/ext.log)" }
+        lappend out [file join $dir $leaf.rc.spice]
+    }
+    foreach f $out { if {![file exists $f] || [file size $f] == 0} { error "extraction wrote no $f" } }
+    return $out
+}
+
+# ref: the LVS reference netlist of a leaf (its refs concatenated) written into dir
+proc ::lay::ref {leaf dir} {
+    set t ""
+    foreach f [get $leaf refs] { append t "* ---- [file tail $f]\n" [::accu::slurp $f] "\n" }
+    set p [file join $dir $leaf.ref.spice]
+    ::accu::spit $p $t
+    return $p
+}
+
+# lvs: netgen LVS of dir/<leaf>.lvs.spice against the leaf's subckt; returns {ok why report}
+proc ::lay::lvs {leaf dir} {
+    set lay [file join $dir $leaf.lvs.spice]
+    if {![file exists $lay]} { error "no extracted netlist $lay" }
+    set ref [ref $leaf $dir]
+    set rep [file join $dir $leaf.lvs.txt]
+    file delete -force $rep
+    set sub [get $leaf subckt]
+    catch {exec netgen -batch lvs "$lay $leaf" "$ref $sub" $::lay::netgen_setup $rep -json \
+               < /dev/null > [file join $dir netgen.log] 2>@1} msg
+    if {![file exists $rep]} { return [list 0 "netgen wrote no report ($msg)" ""] }
+    lassign [parse_lvs [::accu::slurp $rep]] ok why
+    return [list $ok $why $rep]
+}
+
+# parse_lvs: PASS only on a unique match with no property, pin or net errors anywhere
+proc ::lay::parse_lvs {text} {
+    set bad {}
+    foreach {pat what} {
+        {Property errors}          "property errors"
+        {property error}           "property errors"
+        {do not match}             "netlists do not match"
+        {Mismatch}                 "mismatch"
+        {failed pin matching}      "failed pin matching"
+        {Pin mismatch}             "pin mismatch"
+        {not equivalent}           "not equivalent"
+        {Circuits match with}      "circuits match only with symmetries/errors"
+        {No matching pin}          "no matching pin"
+    } {
+        if {[string match -nocase *$pat* $text]} { lappend bad $what }
+    }
+    if {![regexp {Final result:\s+Circuits match uniquely\.} $text]} {
+        lappend bad "no 'Final result: Circuits match uniquely.'"
+    }
+    # every cell pair compared must match uniquely
+    set nres [regexp -all {Circuits match uniquely\.} $text]
+    if {$nres == 0} { lappend bad "no unique match" }
+    set bad [lsort -unique $bad]
+    return [list [expr {[llength $bad] == 0}] [join $bad {; }]]
+}
+
+# klayout: KLayout DRC (kit deck, feol+beol+offgrid) of dir/<leaf>.gds; returns item count
+proc ::lay::klayout {leaf dir} {
+    set gds [file join $dir $leaf.gds]
+    if {![file exists $gds]} { error "no GDS $gds (run the Magic DRC first)" }
+    set db [file join $dir $leaf.lyrdb]
+    file delete -force $db
+    catch {exec klayout -b -r $::lay::kdeck -rd input=$gds -rd top_cell=$leaf -rd report=$db \
+               -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=2 \
+               < /dev/null > [file join $dir klayout.log] 2>@1} msg
+    if {![file exists $db]} { error "KLayout wrote no report ($msg)" }
+    return [klayout_count $db]
+}
+
+# klayout_count: {count categories} of the items in a .lyrdb
+proc ::lay::klayout_count {db} {
+    set t [::accu::slurp $db]
+    set n [regexp -all {<item>} $t]
+    set cats {}
+    foreach {m c} [regexp -all -inline {<item>\s*<tags>[^<]*</tags>\s*<category>'?([^<']*)'?</category>} $t] {
+        dict incr cats $c
+    }
+    return [list $n $cats]
+}

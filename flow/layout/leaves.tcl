@@ -1,0 +1,36 @@
+# leaves.tcl: the hand-drawn Magic leaves of accu-tick and what each is checked against.
+# name -> mag (committed layout), script (the Tcl that regenerates the .mag), netlist and
+# subckt (the LVS reference: the leaf's own subckt of its hand-written netlist), refs (every
+# .spice file the reference needs, read in this order), subs (leaves used as subcells).
+# Order = build order (subcells before the leaves that use them).
+set ::lay::leaves {
+    ring_cell {mag blocks/ring_cell/ring_cell.mag script blocks/ring_cell/ring_cell_layout.tcl
+               netlist blocks/ring_cell/ring_cell.spice subckt ring_cell
+               refs {blocks/ring_cell/ring_cell.spice} subs {}}
+    inv       {mag blocks/gates/inv.mag script blocks/gates/gates_layout.tcl
+               netlist blocks/gates/gates.spice subckt inv refs {blocks/gates/gates.spice} subs {}}
+    inv_x4    {mag blocks/gates/inv_x4.mag script blocks/gates/gates_layout.tcl
+               netlist blocks/gates/gates.spice subckt inv_x4 refs {blocks/gates/gates.spice} subs {}}
+    nand2     {mag blocks/gates/nand2.mag script blocks/gates/gates_layout.tcl
+               netlist blocks/gates/gates.spice subckt nand2 refs {blocks/gates/gates.spice} subs {}}
+    nor2      {mag blocks/gates/nor2.mag script blocks/gates/gates_layout.tcl
+               netlist blocks/gates/gates.spice subckt nor2 refs {blocks/gates/gates.spice} subs {}}
+    tgate     {mag blocks/gates/tgate.mag script blocks/gates/gates_layout.tcl
+               netlist blocks/gates/gates.spice subckt tgate refs {blocks/gates/gates.spice} subs {}}
+    inv_x16   {mag blocks/gates/inv_x16.mag script blocks/gates/gates_layout.tcl
+               netlist blocks/gates/gates.spice subckt inv_x16 refs {blocks/gates/gates.spice} subs {}}
+    inv_x64   {mag blocks/gates/inv_x64.mag script blocks/gates/gates_layout.tcl
+               netlist blocks/gates/gates.spice subckt inv_x64 refs {blocks/gates/gates.spice} subs {}}
+    vcdl_cell {mag blocks/vcdl_cell/vcdl_cell.mag script blocks/vcdl_cell/vcdl_cell_layout.tcl
+               netlist blocks/vcdl_cell/vcdl_cell.spice subckt vcdl_cell
+               refs {blocks/vcdl_cell/vcdl_cell.spice} subs {}}
+    fine_latch {mag blocks/fine_latch/fine_latch.mag script blocks/fine_latch/fine_latch_layout.tcl
+               netlist blocks/fine_latch/fine_latch.spice subckt fine_latch
+               refs {blocks/gates/gates.spice blocks/fine_latch/fine_latch.spice} subs {nand2}}
+    phase_flop {mag blocks/phase_flop/phase_flop.mag script blocks/phase_flop/phase_flop_layout.tcl
+               netlist blocks/phase_flop/phase_flop.spice subckt phase_flop
+               refs {blocks/gates/gates.spice blocks/phase_flop/phase_flop.spice} subs {nand2}}
+    cnt_flop  {mag blocks/cnt_flop/cnt_flop.mag script blocks/cnt_flop/cnt_flop_layout.tcl
+               netlist blocks/cnt_flop/cnt_flop.spice subckt cnt_flop
+               refs {blocks/gates/gates.spice blocks/cnt_flop/cnt_flop.spice} subs {inv nand2 nor2 tgate}}
+}
