@@ -1,165 +1,165 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797406469
+timestamp 1797407110
 << checkpaint >>
-rect -1260 -1260 1261 1261
-rect 1500 -1260 5124 3980
+rect 948 1261 4572 3728
+rect -1260 -1260 4572 1261
 << nwell >>
-rect 0 1843 2760 2720
+rect 0 1591 2208 2468
 << nmos >>
-rect 169 136 199 536
-rect 308 136 428 536
-rect 492 136 612 536
-rect 721 136 751 536
-rect 1089 136 1119 536
-rect 1273 136 1303 536
-rect 1457 136 1487 536
-rect 1641 136 1671 536
-rect 2009 136 2039 536
-rect 2148 136 2268 536
-rect 2332 136 2452 536
-rect 2561 136 2591 536
+rect 123 136 153 536
+rect 234 136 354 536
+rect 410 136 530 536
+rect 611 136 641 536
+rect 859 136 889 536
+rect 955 136 985 536
+rect 1091 136 1121 536
+rect 1187 136 1217 536
+rect 1435 136 1465 536
+rect 1546 136 1666 536
+rect 1722 136 1842 536
+rect 1923 136 1953 536
 << pmos >>
-rect 169 2179 199 2579
-rect 353 2179 383 2579
-rect 537 2179 567 2579
-rect 721 2179 751 2579
-rect 1273 2179 1303 2579
-rect 1457 2179 1487 2579
-rect 1641 2179 1671 2579
-rect 1825 2179 1855 2579
+rect 283 1927 313 2327
+rect 379 1927 409 2327
+rect 515 1927 545 2327
+rect 611 1927 641 2327
+rect 1459 1927 1489 2327
+rect 1555 1927 1585 2327
+rect 1691 1927 1721 2327
+rect 1787 1927 1817 2327
 << ndiff >>
-rect 63 524 169 536
-rect 63 148 75 524
-rect 109 148 169 524
-rect 63 136 169 148
-rect 199 524 308 536
-rect 199 148 259 524
-rect 293 148 308 524
-rect 199 136 308 148
-rect 428 524 492 536
-rect 428 148 443 524
-rect 477 148 492 524
-rect 428 136 492 148
-rect 612 524 721 536
-rect 612 148 627 524
-rect 661 148 721 524
-rect 612 136 721 148
-rect 751 524 857 536
-rect 751 148 811 524
-rect 845 148 857 524
-rect 751 136 857 148
-rect 983 524 1089 536
-rect 983 148 995 524
-rect 1029 148 1089 524
-rect 983 136 1089 148
-rect 1119 524 1273 536
-rect 1119 148 1179 524
-rect 1213 148 1273 524
-rect 1119 136 1273 148
-rect 1303 524 1457 536
-rect 1303 148 1363 524
-rect 1397 148 1457 524
-rect 1303 136 1457 148
-rect 1487 524 1641 536
-rect 1487 148 1547 524
-rect 1581 148 1641 524
-rect 1487 136 1641 148
-rect 1671 524 1777 536
-rect 1671 148 1731 524
-rect 1765 148 1777 524
-rect 1671 136 1777 148
-rect 1903 524 2009 536
-rect 1903 148 1915 524
-rect 1949 148 2009 524
-rect 1903 136 2009 148
-rect 2039 524 2148 536
-rect 2039 148 2099 524
-rect 2133 148 2148 524
-rect 2039 136 2148 148
-rect 2268 524 2332 536
-rect 2268 148 2283 524
-rect 2317 148 2332 524
-rect 2268 136 2332 148
-rect 2452 524 2561 536
-rect 2452 148 2467 524
-rect 2501 148 2561 524
-rect 2452 136 2561 148
-rect 2591 524 2697 536
-rect 2591 148 2651 524
-rect 2685 148 2697 524
-rect 2591 136 2697 148
+rect 41 524 123 536
+rect 41 148 53 524
+rect 87 148 123 524
+rect 41 136 123 148
+rect 153 524 234 536
+rect 153 148 189 524
+rect 223 148 234 524
+rect 153 136 234 148
+rect 354 524 410 536
+rect 354 148 365 524
+rect 399 148 410 524
+rect 354 136 410 148
+rect 530 524 611 536
+rect 530 148 541 524
+rect 575 148 611 524
+rect 530 136 611 148
+rect 641 524 723 536
+rect 641 148 677 524
+rect 711 148 723 524
+rect 641 136 723 148
+rect 777 524 859 536
+rect 777 148 789 524
+rect 823 148 859 524
+rect 777 136 859 148
+rect 889 508 955 536
+rect 889 148 900 508
+rect 934 148 955 508
+rect 889 136 955 148
+rect 985 524 1091 536
+rect 985 148 1021 524
+rect 1055 148 1091 524
+rect 985 136 1091 148
+rect 1121 508 1187 536
+rect 1121 148 1132 508
+rect 1166 148 1187 508
+rect 1121 136 1187 148
+rect 1217 524 1299 536
+rect 1217 148 1253 524
+rect 1287 148 1299 524
+rect 1217 136 1299 148
+rect 1353 524 1435 536
+rect 1353 148 1365 524
+rect 1399 148 1435 524
+rect 1353 136 1435 148
+rect 1465 524 1546 536
+rect 1465 148 1501 524
+rect 1535 148 1546 524
+rect 1465 136 1546 148
+rect 1666 524 1722 536
+rect 1666 148 1677 524
+rect 1711 148 1722 524
+rect 1666 136 1722 148
+rect 1842 524 1923 536
+rect 1842 148 1853 524
+rect 1887 148 1923 524
+rect 1842 136 1923 148
+rect 1953 524 2035 536
+rect 1953 148 1989 524
+rect 2023 148 2035 524
+rect 1953 136 2035 148
 << pdiff >>
-rect 63 2567 169 2579
-rect 63 2191 75 2567
-rect 109 2191 169 2567
-rect 63 2179 169 2191
-rect 199 2567 353 2579
-rect 199 2191 259 2567
-rect 293 2191 353 2567
-rect 199 2179 353 2191
-rect 383 2567 537 2579
-rect 383 2191 443 2567
-rect 477 2191 537 2567
-rect 383 2179 537 2191
-rect 567 2567 721 2579
-rect 567 2191 627 2567
-rect 661 2191 721 2567
-rect 567 2179 721 2191
-rect 751 2567 857 2579
-rect 751 2191 811 2567
-rect 845 2191 857 2567
-rect 751 2179 857 2191
-rect 1167 2567 1273 2579
-rect 1167 2191 1179 2567
-rect 1213 2191 1273 2567
-rect 1167 2179 1273 2191
-rect 1303 2567 1457 2579
-rect 1303 2191 1363 2567
-rect 1397 2191 1457 2567
-rect 1303 2179 1457 2191
-rect 1487 2567 1641 2579
-rect 1487 2191 1547 2567
-rect 1581 2191 1641 2567
-rect 1487 2179 1641 2191
-rect 1671 2567 1825 2579
-rect 1671 2191 1731 2567
-rect 1765 2191 1825 2567
-rect 1671 2179 1825 2191
-rect 1855 2567 1961 2579
-rect 1855 2191 1915 2567
-rect 1949 2191 1961 2567
-rect 1855 2179 1961 2191
+rect 201 2315 283 2327
+rect 201 1939 213 2315
+rect 247 1939 283 2315
+rect 201 1927 283 1939
+rect 313 2315 379 2327
+rect 313 1955 324 2315
+rect 358 1955 379 2315
+rect 313 1927 379 1955
+rect 409 2315 515 2327
+rect 409 1939 445 2315
+rect 479 1939 515 2315
+rect 409 1927 515 1939
+rect 545 2315 611 2327
+rect 545 1955 556 2315
+rect 590 1955 611 2315
+rect 545 1927 611 1955
+rect 641 2315 723 2327
+rect 641 1939 677 2315
+rect 711 1939 723 2315
+rect 641 1927 723 1939
+rect 1377 2315 1459 2327
+rect 1377 1939 1389 2315
+rect 1423 1939 1459 2315
+rect 1377 1927 1459 1939
+rect 1489 2315 1555 2327
+rect 1489 1955 1500 2315
+rect 1534 1955 1555 2315
+rect 1489 1927 1555 1955
+rect 1585 2315 1691 2327
+rect 1585 1939 1621 2315
+rect 1655 1939 1691 2315
+rect 1585 1927 1691 1939
+rect 1721 2315 1787 2327
+rect 1721 1955 1732 2315
+rect 1766 1955 1787 2315
+rect 1721 1927 1787 1955
+rect 1817 2315 1899 2327
+rect 1817 1939 1853 2315
+rect 1887 1939 1899 2315
+rect 1817 1927 1899 1939
 << ndiffc >>
-rect 75 148 109 524
-rect 259 148 293 524
-rect 443 148 477 524
-rect 627 148 661 524
-rect 811 148 845 524
-rect 995 148 1029 524
-rect 1179 148 1213 524
-rect 1363 148 1397 524
-rect 1547 148 1581 524
-rect 1731 148 1765 524
-rect 1915 148 1949 524
-rect 2099 148 2133 524
-rect 2283 148 2317 524
-rect 2467 148 2501 524
-rect 2651 148 2685 524
+rect 53 148 87 524
+rect 189 148 223 524
+rect 365 148 399 524
+rect 541 148 575 524
+rect 677 148 711 524
+rect 789 148 823 524
+rect 900 148 934 508
+rect 1021 148 1055 524
+rect 1132 148 1166 508
+rect 1253 148 1287 524
+rect 1365 148 1399 524
+rect 1501 148 1535 524
+rect 1677 148 1711 524
+rect 1853 148 1887 524
+rect 1989 148 2023 524
 << pdiffc >>
-rect 75 2191 109 2567
-rect 259 2191 293 2567
-rect 443 2191 477 2567
-rect 627 2191 661 2567
-rect 811 2191 845 2567
-rect 1179 2191 1213 2567
-rect 1363 2191 1397 2567
-rect 1547 2191 1581 2567
-rect 1731 2191 1765 2567
-rect 1915 2191 1949 2567
+rect 213 1939 247 2315
+rect 324 1955 358 2315
+rect 445 1939 479 2315
+rect 556 1955 590 2315
+rect 677 1939 711 2315
+rect 1389 1939 1423 2315
+rect 1500 1955 1534 2315
+rect 1621 1939 1655 2315
+rect 1732 1955 1766 2315
+rect 1853 1939 1887 2315
 << psubdiff >>
-rect 36 65 2724 73
+rect 36 65 2172 73
 rect 36 31 75 65
 rect 109 31 167 65
 rect 201 31 259 65
@@ -183,47 +183,35 @@ rect 1765 31 1823 65
 rect 1857 31 1915 65
 rect 1949 31 2007 65
 rect 2041 31 2099 65
-rect 2133 31 2191 65
-rect 2225 31 2283 65
-rect 2317 31 2375 65
-rect 2409 31 2467 65
-rect 2501 31 2559 65
-rect 2593 31 2651 65
-rect 2685 31 2724 65
-rect 36 23 2724 31
+rect 2133 31 2172 65
+rect 36 23 2172 31
 << nsubdiff >>
-rect 36 2676 2724 2684
-rect 36 2642 75 2676
-rect 109 2642 167 2676
-rect 201 2642 259 2676
-rect 293 2642 351 2676
-rect 385 2642 443 2676
-rect 477 2642 535 2676
-rect 569 2642 627 2676
-rect 661 2642 719 2676
-rect 753 2642 811 2676
-rect 845 2642 903 2676
-rect 937 2642 995 2676
-rect 1029 2642 1087 2676
-rect 1121 2642 1179 2676
-rect 1213 2642 1271 2676
-rect 1305 2642 1363 2676
-rect 1397 2642 1455 2676
-rect 1489 2642 1547 2676
-rect 1581 2642 1639 2676
-rect 1673 2642 1731 2676
-rect 1765 2642 1823 2676
-rect 1857 2642 1915 2676
-rect 1949 2642 2007 2676
-rect 2041 2642 2099 2676
-rect 2133 2642 2191 2676
-rect 2225 2642 2283 2676
-rect 2317 2642 2375 2676
-rect 2409 2642 2467 2676
-rect 2501 2642 2559 2676
-rect 2593 2642 2651 2676
-rect 2685 2642 2724 2676
-rect 36 2634 2724 2642
+rect 36 2424 2172 2432
+rect 36 2390 75 2424
+rect 109 2390 167 2424
+rect 201 2390 259 2424
+rect 293 2390 351 2424
+rect 385 2390 443 2424
+rect 477 2390 535 2424
+rect 569 2390 627 2424
+rect 661 2390 719 2424
+rect 753 2390 811 2424
+rect 845 2390 903 2424
+rect 937 2390 995 2424
+rect 1029 2390 1087 2424
+rect 1121 2390 1179 2424
+rect 1213 2390 1271 2424
+rect 1305 2390 1363 2424
+rect 1397 2390 1455 2424
+rect 1489 2390 1547 2424
+rect 1581 2390 1639 2424
+rect 1673 2390 1731 2424
+rect 1765 2390 1823 2424
+rect 1857 2390 1915 2424
+rect 1949 2390 2007 2424
+rect 2041 2390 2099 2424
+rect 2133 2390 2172 2424
+rect 36 2382 2172 2390
 << psubdiffcont >>
 rect 75 31 109 65
 rect 167 31 201 65
@@ -248,329 +236,308 @@ rect 1823 31 1857 65
 rect 1915 31 1949 65
 rect 2007 31 2041 65
 rect 2099 31 2133 65
-rect 2191 31 2225 65
-rect 2283 31 2317 65
-rect 2375 31 2409 65
-rect 2467 31 2501 65
-rect 2559 31 2593 65
-rect 2651 31 2685 65
 << nsubdiffcont >>
-rect 75 2642 109 2676
-rect 167 2642 201 2676
-rect 259 2642 293 2676
-rect 351 2642 385 2676
-rect 443 2642 477 2676
-rect 535 2642 569 2676
-rect 627 2642 661 2676
-rect 719 2642 753 2676
-rect 811 2642 845 2676
-rect 903 2642 937 2676
-rect 995 2642 1029 2676
-rect 1087 2642 1121 2676
-rect 1179 2642 1213 2676
-rect 1271 2642 1305 2676
-rect 1363 2642 1397 2676
-rect 1455 2642 1489 2676
-rect 1547 2642 1581 2676
-rect 1639 2642 1673 2676
-rect 1731 2642 1765 2676
-rect 1823 2642 1857 2676
-rect 1915 2642 1949 2676
-rect 2007 2642 2041 2676
-rect 2099 2642 2133 2676
-rect 2191 2642 2225 2676
-rect 2283 2642 2317 2676
-rect 2375 2642 2409 2676
-rect 2467 2642 2501 2676
-rect 2559 2642 2593 2676
-rect 2651 2642 2685 2676
+rect 75 2390 109 2424
+rect 167 2390 201 2424
+rect 259 2390 293 2424
+rect 351 2390 385 2424
+rect 443 2390 477 2424
+rect 535 2390 569 2424
+rect 627 2390 661 2424
+rect 719 2390 753 2424
+rect 811 2390 845 2424
+rect 903 2390 937 2424
+rect 995 2390 1029 2424
+rect 1087 2390 1121 2424
+rect 1179 2390 1213 2424
+rect 1271 2390 1305 2424
+rect 1363 2390 1397 2424
+rect 1455 2390 1489 2424
+rect 1547 2390 1581 2424
+rect 1639 2390 1673 2424
+rect 1731 2390 1765 2424
+rect 1823 2390 1857 2424
+rect 1915 2390 1949 2424
+rect 2007 2390 2041 2424
+rect 2099 2390 2133 2424
 << poly >>
-rect 169 2579 199 2605
-rect 353 2579 383 2605
-rect 537 2579 567 2605
-rect 721 2579 751 2605
-rect 1273 2579 1303 2605
-rect 1457 2579 1487 2605
-rect 1641 2579 1671 2605
-rect 1825 2579 1855 2605
-rect 169 1848 199 2179
-rect 353 1848 383 2179
-rect 537 1848 567 2179
-rect 721 1848 751 2179
-rect 1273 1848 1303 2179
-rect 1457 1848 1487 2179
-rect 1641 1848 1671 2179
-rect 1825 1848 1855 2179
-rect 157 1832 211 1848
-rect 157 1798 167 1832
-rect 201 1798 211 1832
-rect 157 1782 211 1798
-rect 341 1832 395 1848
-rect 341 1798 351 1832
-rect 385 1798 395 1832
-rect 341 1782 395 1798
-rect 525 1832 579 1848
-rect 525 1798 535 1832
-rect 569 1798 579 1832
-rect 525 1782 579 1798
-rect 709 1832 763 1848
-rect 709 1798 719 1832
-rect 753 1798 763 1832
-rect 709 1782 763 1798
-rect 1261 1832 1315 1848
-rect 1261 1798 1271 1832
-rect 1305 1798 1315 1832
-rect 1261 1782 1315 1798
-rect 1445 1832 1499 1848
-rect 1445 1798 1455 1832
-rect 1489 1798 1499 1832
-rect 1445 1782 1499 1798
-rect 1629 1832 1683 1848
-rect 1629 1798 1639 1832
-rect 1673 1798 1683 1832
-rect 1629 1782 1683 1798
-rect 1813 1832 1867 1848
-rect 1813 1798 1823 1832
-rect 1857 1798 1867 1832
-rect 1813 1782 1867 1798
-rect 157 908 211 924
-rect 157 874 167 908
-rect 201 874 211 908
-rect 157 858 211 874
-rect 308 908 428 924
-rect 308 874 351 908
-rect 385 874 428 908
-rect 169 536 199 858
-rect 308 536 428 874
-rect 492 908 612 924
-rect 492 874 535 908
-rect 569 874 612 908
-rect 492 536 612 874
-rect 709 908 763 924
-rect 709 874 719 908
-rect 753 874 763 908
-rect 709 858 763 874
-rect 1077 908 1131 924
-rect 1077 874 1087 908
-rect 1121 874 1131 908
-rect 1077 858 1131 874
-rect 1261 908 1315 924
-rect 1261 874 1271 908
-rect 1305 874 1315 908
-rect 1261 858 1315 874
-rect 1445 908 1499 924
-rect 1445 874 1455 908
-rect 1489 874 1499 908
-rect 1445 858 1499 874
-rect 1629 908 1683 924
-rect 1629 874 1639 908
-rect 1673 874 1683 908
-rect 1629 858 1683 874
-rect 1997 908 2051 924
-rect 1997 874 2007 908
-rect 2041 874 2051 908
-rect 1997 858 2051 874
-rect 2148 908 2268 924
-rect 2148 874 2191 908
-rect 2225 874 2268 908
-rect 721 536 751 858
-rect 1089 536 1119 858
-rect 1273 536 1303 858
-rect 1457 536 1487 858
-rect 1641 536 1671 858
-rect 2009 536 2039 858
-rect 2148 536 2268 874
-rect 2332 908 2452 924
-rect 2332 874 2375 908
-rect 2409 874 2452 908
-rect 2332 536 2452 874
-rect 2549 908 2603 924
-rect 2549 874 2559 908
-rect 2593 874 2603 908
-rect 2549 858 2603 874
-rect 2561 536 2591 858
-rect 169 110 199 136
-rect 308 110 428 136
-rect 492 110 612 136
-rect 721 110 751 136
-rect 1089 110 1119 136
-rect 1273 110 1303 136
-rect 1457 110 1487 136
-rect 1641 110 1671 136
-rect 2009 110 2039 136
-rect 2148 110 2268 136
-rect 2332 110 2452 136
-rect 2561 110 2591 136
+rect 283 2327 313 2353
+rect 379 2327 409 2353
+rect 515 2327 545 2353
+rect 611 2327 641 2353
+rect 1459 2327 1489 2353
+rect 1555 2327 1585 2353
+rect 1691 2327 1721 2353
+rect 1787 2327 1817 2353
+rect 283 1596 313 1927
+rect 379 1596 409 1927
+rect 515 1596 545 1927
+rect 611 1596 641 1927
+rect 1459 1596 1489 1927
+rect 1555 1596 1585 1927
+rect 1691 1596 1721 1927
+rect 1787 1596 1817 1927
+rect 271 1580 325 1596
+rect 271 1546 281 1580
+rect 315 1546 325 1580
+rect 271 1530 325 1546
+rect 367 1580 421 1596
+rect 367 1546 377 1580
+rect 411 1546 421 1580
+rect 367 1530 421 1546
+rect 503 1580 557 1596
+rect 503 1546 513 1580
+rect 547 1546 557 1580
+rect 503 1530 557 1546
+rect 599 1580 653 1596
+rect 599 1546 609 1580
+rect 643 1546 653 1580
+rect 599 1530 653 1546
+rect 1447 1580 1501 1596
+rect 1447 1546 1457 1580
+rect 1491 1546 1501 1580
+rect 1447 1530 1501 1546
+rect 1543 1580 1597 1596
+rect 1543 1546 1553 1580
+rect 1587 1546 1597 1580
+rect 1543 1530 1597 1546
+rect 1679 1580 1733 1596
+rect 1679 1546 1689 1580
+rect 1723 1546 1733 1580
+rect 1679 1530 1733 1546
+rect 1775 1580 1829 1596
+rect 1775 1546 1785 1580
+rect 1819 1546 1829 1580
+rect 1775 1530 1829 1546
+rect 111 908 165 924
+rect 111 874 121 908
+rect 155 874 165 908
+rect 111 858 165 874
+rect 234 908 354 924
+rect 234 874 277 908
+rect 311 874 354 908
+rect 123 536 153 858
+rect 234 536 354 874
+rect 410 908 530 924
+rect 410 874 453 908
+rect 487 874 530 908
+rect 410 536 530 874
+rect 599 908 653 924
+rect 599 874 609 908
+rect 643 874 653 908
+rect 599 858 653 874
+rect 847 908 901 924
+rect 847 874 857 908
+rect 891 874 901 908
+rect 847 858 901 874
+rect 943 908 997 924
+rect 943 874 953 908
+rect 987 874 997 908
+rect 943 858 997 874
+rect 1079 908 1133 924
+rect 1079 874 1089 908
+rect 1123 874 1133 908
+rect 1079 858 1133 874
+rect 1175 908 1229 924
+rect 1175 874 1185 908
+rect 1219 874 1229 908
+rect 1175 858 1229 874
+rect 1423 908 1477 924
+rect 1423 874 1433 908
+rect 1467 874 1477 908
+rect 1423 858 1477 874
+rect 1546 908 1666 924
+rect 1546 874 1589 908
+rect 1623 874 1666 908
+rect 611 536 641 858
+rect 859 536 889 858
+rect 955 536 985 858
+rect 1091 536 1121 858
+rect 1187 536 1217 858
+rect 1435 536 1465 858
+rect 1546 536 1666 874
+rect 1722 908 1842 924
+rect 1722 874 1765 908
+rect 1799 874 1842 908
+rect 1722 536 1842 874
+rect 1911 908 1965 924
+rect 1911 874 1921 908
+rect 1955 874 1965 908
+rect 1911 858 1965 874
+rect 1923 536 1953 858
+rect 123 110 153 136
+rect 234 110 354 136
+rect 410 110 530 136
+rect 611 110 641 136
+rect 859 110 889 136
+rect 955 110 985 136
+rect 1091 110 1121 136
+rect 1187 110 1217 136
+rect 1435 110 1465 136
+rect 1546 110 1666 136
+rect 1722 110 1842 136
+rect 1923 110 1953 136
 << polycont >>
-rect 167 1798 201 1832
-rect 351 1798 385 1832
-rect 535 1798 569 1832
-rect 719 1798 753 1832
-rect 1271 1798 1305 1832
-rect 1455 1798 1489 1832
-rect 1639 1798 1673 1832
-rect 1823 1798 1857 1832
-rect 167 874 201 908
-rect 351 874 385 908
-rect 535 874 569 908
-rect 719 874 753 908
-rect 1087 874 1121 908
-rect 1271 874 1305 908
-rect 1455 874 1489 908
-rect 1639 874 1673 908
-rect 2007 874 2041 908
-rect 2191 874 2225 908
-rect 2375 874 2409 908
-rect 2559 874 2593 908
+rect 281 1546 315 1580
+rect 377 1546 411 1580
+rect 513 1546 547 1580
+rect 609 1546 643 1580
+rect 1457 1546 1491 1580
+rect 1553 1546 1587 1580
+rect 1689 1546 1723 1580
+rect 1785 1546 1819 1580
+rect 121 874 155 908
+rect 277 874 311 908
+rect 453 874 487 908
+rect 609 874 643 908
+rect 857 874 891 908
+rect 953 874 987 908
+rect 1089 874 1123 908
+rect 1185 874 1219 908
+rect 1433 874 1467 908
+rect 1589 874 1623 908
+rect 1765 874 1799 908
+rect 1921 874 1955 908
 << locali >>
-rect 36 2642 75 2676
-rect 109 2642 121 2676
-rect 155 2642 167 2676
-rect 201 2642 213 2676
-rect 247 2642 259 2676
-rect 293 2642 305 2676
-rect 339 2642 351 2676
-rect 385 2642 397 2676
-rect 431 2642 443 2676
-rect 477 2642 489 2676
-rect 523 2642 535 2676
-rect 569 2642 581 2676
-rect 615 2642 627 2676
-rect 661 2642 673 2676
-rect 707 2642 719 2676
-rect 753 2642 765 2676
-rect 799 2642 811 2676
-rect 845 2642 857 2676
-rect 891 2642 903 2676
-rect 937 2642 949 2676
-rect 983 2642 995 2676
-rect 1029 2642 1041 2676
-rect 1075 2642 1087 2676
-rect 1121 2642 1133 2676
-rect 1167 2642 1179 2676
-rect 1213 2642 1225 2676
-rect 1259 2642 1271 2676
-rect 1305 2642 1317 2676
-rect 1351 2642 1363 2676
-rect 1397 2642 1409 2676
-rect 1443 2642 1455 2676
-rect 1489 2642 1501 2676
-rect 1535 2642 1547 2676
-rect 1581 2642 1593 2676
-rect 1627 2642 1639 2676
-rect 1673 2642 1685 2676
-rect 1719 2642 1731 2676
-rect 1765 2642 1777 2676
-rect 1811 2642 1823 2676
-rect 1857 2642 1869 2676
-rect 1903 2642 1915 2676
-rect 1949 2642 1961 2676
-rect 1995 2642 2007 2676
-rect 2041 2642 2053 2676
-rect 2087 2642 2099 2676
-rect 2133 2642 2145 2676
-rect 2179 2642 2191 2676
-rect 2225 2642 2237 2676
-rect 2271 2642 2283 2676
-rect 2317 2642 2329 2676
-rect 2363 2642 2375 2676
-rect 2409 2642 2421 2676
-rect 2455 2642 2467 2676
-rect 2501 2642 2513 2676
-rect 2547 2642 2559 2676
-rect 2593 2642 2605 2676
-rect 2639 2642 2651 2676
-rect 2685 2642 2724 2676
-rect 75 2567 109 2583
-rect 75 1370 109 2191
-rect 259 2567 293 2642
-rect 259 2175 293 2191
-rect 443 2567 477 2583
-rect 167 1832 201 1848
-rect 75 524 109 1252
-rect 167 1118 201 1798
-rect 351 1832 385 1848
-rect 167 908 201 1000
-rect 167 858 201 874
-rect 75 132 109 148
-rect 259 524 293 1336
-rect 351 1118 385 1798
-rect 443 1286 477 2191
-rect 627 2567 661 2642
-rect 627 2175 661 2191
-rect 811 2567 845 2583
-rect 535 1832 569 1848
-rect 351 908 385 916
-rect 351 858 385 874
-rect 259 132 293 148
-rect 443 524 477 1168
-rect 535 1034 569 1798
-rect 719 1832 753 1848
-rect 535 908 569 916
-rect 535 858 569 874
-rect 443 132 477 148
-rect 627 524 661 1336
-rect 719 1034 753 1798
-rect 719 908 753 1000
-rect 719 858 753 874
-rect 811 1286 845 2191
-rect 627 132 661 148
-rect 811 524 845 1252
-rect 1179 2567 1213 2583
-rect 811 132 845 148
-rect 995 524 1029 1168
-rect 1087 908 1121 1084
-rect 1179 1034 1213 2191
-rect 1363 2567 1397 2642
-rect 1363 2175 1397 2191
-rect 1547 2567 1581 2583
-rect 1271 1832 1305 1848
-rect 1271 1286 1305 1798
-rect 1455 1832 1489 1848
-rect 1455 1286 1489 1798
-rect 1087 858 1121 874
-rect 1271 908 1305 1084
-rect 1271 858 1305 874
-rect 995 132 1029 148
-rect 1179 524 1213 540
-rect 1179 65 1213 148
-rect 1363 524 1397 1168
-rect 1455 908 1489 1084
-rect 1547 1034 1581 2191
-rect 1731 2567 1765 2642
-rect 1731 2175 1765 2191
-rect 1915 2567 1949 2583
-rect 1639 1832 1673 1848
-rect 1639 1118 1673 1798
-rect 1823 1832 1857 1848
-rect 1455 858 1489 874
-rect 1639 908 1673 1084
-rect 1639 858 1673 874
-rect 1363 132 1397 148
-rect 1547 524 1581 540
-rect 1547 65 1581 148
-rect 1731 524 1765 1168
-rect 1823 1118 1857 1798
-rect 1915 1370 1949 2191
-rect 1731 132 1765 148
-rect 1915 524 1949 1000
-rect 2007 908 2041 1252
-rect 2007 858 2041 874
-rect 1915 132 1949 148
-rect 2099 524 2133 1336
-rect 2191 908 2225 916
-rect 2191 858 2225 874
-rect 2099 132 2133 148
-rect 2283 524 2317 1168
-rect 2375 908 2409 916
-rect 2375 858 2409 874
-rect 2283 132 2317 148
-rect 2467 524 2501 1336
-rect 2559 908 2593 1252
-rect 2559 858 2593 874
-rect 2467 132 2501 148
-rect 2651 524 2685 1000
-rect 2651 132 2685 148
+rect 36 2390 75 2424
+rect 109 2390 121 2424
+rect 155 2390 167 2424
+rect 201 2390 213 2424
+rect 247 2390 259 2424
+rect 293 2390 305 2424
+rect 339 2390 351 2424
+rect 385 2390 397 2424
+rect 431 2390 443 2424
+rect 477 2390 489 2424
+rect 523 2390 535 2424
+rect 569 2390 581 2424
+rect 615 2390 627 2424
+rect 661 2390 673 2424
+rect 707 2390 719 2424
+rect 753 2390 765 2424
+rect 799 2390 811 2424
+rect 845 2390 857 2424
+rect 891 2390 903 2424
+rect 937 2390 949 2424
+rect 983 2390 995 2424
+rect 1029 2390 1041 2424
+rect 1075 2390 1087 2424
+rect 1121 2390 1133 2424
+rect 1167 2390 1179 2424
+rect 1213 2390 1225 2424
+rect 1259 2390 1271 2424
+rect 1305 2390 1317 2424
+rect 1351 2390 1363 2424
+rect 1397 2390 1409 2424
+rect 1443 2390 1455 2424
+rect 1489 2390 1501 2424
+rect 1535 2390 1547 2424
+rect 1581 2390 1593 2424
+rect 1627 2390 1639 2424
+rect 1673 2390 1685 2424
+rect 1719 2390 1731 2424
+rect 1765 2390 1777 2424
+rect 1811 2390 1823 2424
+rect 1857 2390 1869 2424
+rect 1903 2390 1915 2424
+rect 1949 2390 1961 2424
+rect 1995 2390 2007 2424
+rect 2041 2390 2053 2424
+rect 2087 2390 2099 2424
+rect 2133 2390 2172 2424
+rect 213 2315 247 2331
+rect 324 2315 358 2390
+rect 324 1939 358 1955
+rect 445 2315 479 2331
+rect 556 2315 590 2390
+rect 556 1939 590 1955
+rect 677 2315 711 2331
+rect 53 524 87 1084
+rect 121 908 155 1252
+rect 213 1034 247 1939
+rect 281 1580 315 1596
+rect 281 1370 315 1546
+rect 377 1580 411 1596
+rect 377 1370 411 1546
+rect 121 858 155 874
+rect 223 1000 247 1034
+rect 53 132 87 148
+rect 189 524 223 1000
+rect 277 908 311 916
+rect 277 858 311 874
+rect 189 132 223 148
+rect 365 524 399 1168
+rect 445 1118 479 1939
+rect 513 1580 547 1596
+rect 513 1286 547 1546
+rect 609 1580 643 1596
+rect 609 1286 643 1546
+rect 453 908 487 916
+rect 453 858 487 874
+rect 365 132 399 148
+rect 541 524 575 1000
+rect 609 908 643 1252
+rect 609 858 643 874
+rect 677 1118 711 1939
+rect 1389 2315 1423 2331
+rect 1500 2315 1534 2390
+rect 1500 1939 1534 1955
+rect 1621 2315 1655 2331
+rect 1732 2315 1766 2390
+rect 1732 1939 1766 1955
+rect 1853 2315 1887 2331
+rect 541 132 575 148
+rect 677 524 711 1084
+rect 677 132 711 148
+rect 789 524 823 1168
+rect 857 908 891 1336
+rect 857 858 891 874
+rect 953 908 987 1336
+rect 953 858 987 874
+rect 1021 524 1055 1168
+rect 1089 908 1123 1336
+rect 1089 858 1123 874
+rect 1185 908 1219 1336
+rect 1389 1286 1423 1939
+rect 1399 1252 1423 1286
+rect 1457 1580 1491 1596
+rect 1185 858 1219 874
+rect 1253 524 1287 1168
+rect 789 132 823 148
+rect 900 508 934 524
+rect 900 65 934 148
+rect 1021 132 1055 148
+rect 1132 508 1166 524
+rect 1132 65 1166 148
+rect 1253 132 1287 148
+rect 1365 524 1399 1252
+rect 1457 1118 1491 1546
+rect 1467 1084 1491 1118
+rect 1553 1580 1587 1596
+rect 1553 1118 1587 1546
+rect 1621 1286 1655 1939
+rect 1689 1580 1723 1596
+rect 1689 1370 1723 1546
+rect 1785 1580 1819 1596
+rect 1785 1370 1819 1546
+rect 1433 908 1467 1084
+rect 1433 858 1467 874
+rect 1365 132 1399 148
+rect 1501 524 1535 916
+rect 1589 908 1623 1000
+rect 1589 858 1623 874
+rect 1501 132 1535 148
+rect 1677 524 1711 1168
+rect 1765 908 1799 1000
+rect 1765 858 1799 874
+rect 1853 950 1887 1939
+rect 1677 132 1711 148
+rect 1853 524 1887 916
+rect 1921 908 1955 1084
+rect 1921 858 1955 874
+rect 1853 132 1887 148
+rect 1989 524 2023 1252
+rect 1989 132 2023 148
 rect 36 31 75 65
 rect 109 31 121 65
 rect 155 31 167 65
@@ -616,84 +583,63 @@ rect 1949 31 1961 65
 rect 1995 31 2007 65
 rect 2041 31 2053 65
 rect 2087 31 2099 65
-rect 2133 31 2145 65
-rect 2179 31 2191 65
-rect 2225 31 2237 65
-rect 2271 31 2283 65
-rect 2317 31 2329 65
-rect 2363 31 2375 65
-rect 2409 31 2421 65
-rect 2455 31 2467 65
-rect 2501 31 2513 65
-rect 2547 31 2559 65
-rect 2593 31 2605 65
-rect 2639 31 2651 65
-rect 2685 31 2724 65
+rect 2133 31 2172 65
 << viali >>
-rect 121 2642 155 2676
-rect 213 2642 247 2676
-rect 305 2642 339 2676
-rect 397 2642 431 2676
-rect 489 2642 523 2676
-rect 581 2642 615 2676
-rect 673 2642 707 2676
-rect 765 2642 799 2676
-rect 857 2642 891 2676
-rect 949 2642 983 2676
-rect 1041 2642 1075 2676
-rect 1133 2642 1167 2676
-rect 1225 2642 1259 2676
-rect 1317 2642 1351 2676
-rect 1409 2642 1443 2676
-rect 1501 2642 1535 2676
-rect 1593 2642 1627 2676
-rect 1685 2642 1719 2676
-rect 1777 2642 1811 2676
-rect 1869 2642 1903 2676
-rect 1961 2642 1995 2676
-rect 2053 2642 2087 2676
-rect 2145 2642 2179 2676
-rect 2237 2642 2271 2676
-rect 2329 2642 2363 2676
-rect 2421 2642 2455 2676
-rect 2513 2642 2547 2676
-rect 2605 2642 2639 2676
-rect 75 1336 109 1370
-rect 75 1252 109 1286
-rect 167 1084 201 1118
-rect 259 1336 293 1370
-rect 167 1000 201 1034
-rect 443 1252 477 1286
-rect 351 1084 385 1118
-rect 443 1168 477 1202
-rect 351 916 385 950
-rect 535 1000 569 1034
-rect 627 1336 661 1370
-rect 535 916 569 950
-rect 719 1000 753 1034
-rect 811 1252 845 1286
-rect 995 1168 1029 1202
-rect 1087 1084 1121 1118
-rect 1271 1252 1305 1286
-rect 1455 1252 1489 1286
-rect 1363 1168 1397 1202
-rect 1179 1000 1213 1034
-rect 1271 1084 1305 1118
-rect 1455 1084 1489 1118
-rect 1547 1000 1581 1034
-rect 1639 1084 1673 1118
-rect 1731 1168 1765 1202
-rect 1915 1336 1949 1370
-rect 2099 1336 2133 1370
-rect 1823 1084 1857 1118
-rect 2007 1252 2041 1286
-rect 1915 1000 1949 1034
-rect 2467 1336 2501 1370
-rect 2283 1168 2317 1202
-rect 2191 916 2225 950
-rect 2375 916 2409 950
-rect 2559 1252 2593 1286
-rect 2651 1000 2685 1034
+rect 121 2390 155 2424
+rect 213 2390 247 2424
+rect 305 2390 339 2424
+rect 397 2390 431 2424
+rect 489 2390 523 2424
+rect 581 2390 615 2424
+rect 673 2390 707 2424
+rect 765 2390 799 2424
+rect 857 2390 891 2424
+rect 949 2390 983 2424
+rect 1041 2390 1075 2424
+rect 1133 2390 1167 2424
+rect 1225 2390 1259 2424
+rect 1317 2390 1351 2424
+rect 1409 2390 1443 2424
+rect 1501 2390 1535 2424
+rect 1593 2390 1627 2424
+rect 1685 2390 1719 2424
+rect 1777 2390 1811 2424
+rect 1869 2390 1903 2424
+rect 1961 2390 1995 2424
+rect 2053 2390 2087 2424
+rect 121 1252 155 1286
+rect 53 1084 87 1118
+rect 281 1336 315 1370
+rect 377 1336 411 1370
+rect 189 1000 223 1034
+rect 365 1168 399 1202
+rect 277 916 311 950
+rect 513 1252 547 1286
+rect 609 1252 643 1286
+rect 445 1084 479 1118
+rect 541 1000 575 1034
+rect 453 916 487 950
+rect 857 1336 891 1370
+rect 677 1084 711 1118
+rect 789 1168 823 1202
+rect 953 1336 987 1370
+rect 1089 1336 1123 1370
+rect 1021 1168 1055 1202
+rect 1185 1336 1219 1370
+rect 1365 1252 1399 1286
+rect 1253 1168 1287 1202
+rect 1433 1084 1467 1118
+rect 1689 1336 1723 1370
+rect 1785 1336 1819 1370
+rect 1621 1252 1655 1286
+rect 1553 1084 1587 1118
+rect 1677 1168 1711 1202
+rect 1589 1000 1623 1034
+rect 1501 916 1535 950
+rect 1765 1000 1799 1034
+rect 1989 1252 2023 1286
+rect 1853 916 1887 950
+rect 1921 1084 1955 1118
 rect 121 31 155 65
 rect 213 31 247 65
 rect 305 31 339 65
@@ -716,133 +662,111 @@ rect 1777 31 1811 65
 rect 1869 31 1903 65
 rect 1961 31 1995 65
 rect 2053 31 2087 65
-rect 2145 31 2179 65
-rect 2237 31 2271 65
-rect 2329 31 2363 65
-rect 2421 31 2455 65
-rect 2513 31 2547 65
-rect 2605 31 2639 65
 << metal1 >>
-rect 0 2676 3864 2720
-rect 0 2642 121 2676
-rect 155 2642 213 2676
-rect 247 2642 305 2676
-rect 339 2642 397 2676
-rect 431 2642 489 2676
-rect 523 2642 581 2676
-rect 615 2642 673 2676
-rect 707 2642 765 2676
-rect 799 2642 857 2676
-rect 891 2642 949 2676
-rect 983 2642 1041 2676
-rect 1075 2642 1133 2676
-rect 1167 2642 1225 2676
-rect 1259 2642 1317 2676
-rect 1351 2642 1409 2676
-rect 1443 2642 1501 2676
-rect 1535 2642 1593 2676
-rect 1627 2642 1685 2676
-rect 1719 2642 1777 2676
-rect 1811 2642 1869 2676
-rect 1903 2642 1961 2676
-rect 1995 2642 2053 2676
-rect 2087 2642 2145 2676
-rect 2179 2642 2237 2676
-rect 2271 2642 2329 2676
-rect 2363 2642 2421 2676
-rect 2455 2642 2513 2676
-rect 2547 2642 2605 2676
-rect 2639 2642 3864 2676
-rect 0 2624 3864 2642
-rect 14 1370 204 1379
-rect 14 1336 75 1370
-rect 109 1336 204 1370
-rect 14 1327 204 1336
-rect 256 1370 722 1379
-rect 256 1336 259 1370
-rect 293 1336 627 1370
-rect 661 1336 722 1370
-rect 256 1327 722 1336
-rect 1854 1327 1860 1379
-rect 1912 1370 2562 1379
-rect 1912 1336 1915 1370
-rect 1949 1336 2099 1370
-rect 2133 1336 2467 1370
-rect 2501 1336 2562 1370
-rect 1912 1327 2562 1336
+rect 0 2424 3312 2468
+rect 0 2390 121 2424
+rect 155 2390 213 2424
+rect 247 2390 305 2424
+rect 339 2390 397 2424
+rect 431 2390 489 2424
+rect 523 2390 581 2424
+rect 615 2390 673 2424
+rect 707 2390 765 2424
+rect 799 2390 857 2424
+rect 891 2390 949 2424
+rect 983 2390 1041 2424
+rect 1075 2390 1133 2424
+rect 1167 2390 1225 2424
+rect 1259 2390 1317 2424
+rect 1351 2390 1409 2424
+rect 1443 2390 1501 2424
+rect 1535 2390 1593 2424
+rect 1627 2390 1685 2424
+rect 1719 2390 1777 2424
+rect 1811 2390 1869 2424
+rect 1903 2390 1961 2424
+rect 1995 2390 2053 2424
+rect 2087 2390 3312 2424
+rect 0 2372 3312 2390
+rect 198 1327 204 1379
+rect 256 1370 1842 1379
+rect 256 1336 281 1370
+rect 315 1336 377 1370
+rect 411 1336 857 1370
+rect 891 1336 953 1370
+rect 987 1336 1089 1370
+rect 1123 1336 1185 1370
+rect 1219 1336 1689 1370
+rect 1723 1336 1785 1370
+rect 1819 1336 1842 1370
+rect 256 1327 1842 1336
 rect 14 1243 20 1295
-rect 72 1286 2654 1295
-rect 72 1252 75 1286
-rect 109 1252 443 1286
-rect 477 1252 811 1286
-rect 845 1252 1271 1286
-rect 1305 1252 1455 1286
-rect 1489 1252 2007 1286
-rect 2041 1252 2559 1286
-rect 2593 1252 2654 1286
-rect 72 1243 2654 1252
-rect 382 1202 480 1211
-rect 382 1168 443 1202
-rect 477 1168 480 1202
-rect 382 1159 480 1168
-rect 532 1202 2378 1211
-rect 532 1168 995 1202
-rect 1029 1168 1363 1202
-rect 1397 1168 1731 1202
-rect 1765 1168 2283 1202
-rect 2317 1168 2378 1202
-rect 532 1159 2378 1168
-rect 106 1075 112 1127
-rect 164 1118 1918 1127
-rect 164 1084 167 1118
-rect 201 1084 351 1118
-rect 385 1084 1087 1118
-rect 1121 1084 1271 1118
-rect 1305 1084 1455 1118
-rect 1489 1084 1639 1118
-rect 1673 1084 1823 1118
-rect 1857 1084 1918 1118
-rect 164 1075 1918 1084
-rect 106 1034 296 1043
-rect 106 1000 167 1034
-rect 201 1000 296 1034
-rect 106 991 296 1000
-rect 348 1034 2746 1043
-rect 348 1000 535 1034
-rect 569 1000 719 1034
-rect 753 1000 1179 1034
-rect 1213 1000 1547 1034
-rect 1581 1000 1915 1034
-rect 1949 1000 2651 1034
-rect 2685 1000 2746 1034
-rect 348 991 2746 1000
-rect 2866 991 2872 1043
-rect 2924 991 2930 1043
-rect 3050 991 3056 1043
+rect 72 1286 2046 1295
+rect 72 1252 121 1286
+rect 155 1252 513 1286
+rect 547 1252 609 1286
+rect 643 1252 1365 1286
+rect 1399 1252 1621 1286
+rect 1655 1252 1989 1286
+rect 2023 1252 2046 1286
+rect 72 1243 2046 1252
+rect 342 1202 1734 1211
+rect 342 1168 365 1202
+rect 399 1168 789 1202
+rect 823 1168 1021 1202
+rect 1055 1168 1253 1202
+rect 1287 1168 1677 1202
+rect 1711 1168 1734 1202
+rect 342 1159 1734 1168
+rect 30 1118 112 1127
+rect 30 1084 53 1118
+rect 87 1084 112 1118
+rect 30 1075 112 1084
+rect 164 1118 1978 1127
+rect 164 1084 445 1118
+rect 479 1084 677 1118
+rect 711 1084 1433 1118
+rect 1467 1084 1553 1118
+rect 1587 1084 1921 1118
+rect 1955 1084 1978 1118
+rect 164 1075 1978 1084
+rect 2238 1075 2320 1127
+rect 2372 1075 2459 1127
+rect 2790 1075 2872 1127
+rect 2924 1075 3011 1127
+rect 166 1034 598 1043
+rect 166 1000 189 1034
+rect 223 1000 541 1034
+rect 575 1000 598 1034
+rect 166 991 598 1000
+rect 1486 991 1492 1043
+rect 1544 1034 1822 1043
+rect 1544 1000 1589 1034
+rect 1623 1000 1765 1034
+rect 1799 1000 1822 1034
+rect 1544 991 1822 1000
+rect 2402 991 2504 1043
+rect 2556 991 2562 1043
+rect 2954 991 3056 1043
 rect 3108 991 3114 1043
-rect 3418 991 3424 1043
-rect 3476 991 3482 1043
-rect 3602 991 3608 1043
-rect 3660 991 3666 1043
-rect 290 950 388 959
-rect 290 916 351 950
-rect 385 916 388 950
-rect 290 907 388 916
-rect 440 950 630 959
-rect 440 916 535 950
-rect 569 916 630 950
-rect 440 907 630 916
-rect 2130 907 2136 959
-rect 2188 950 2470 959
-rect 2188 916 2191 950
-rect 2225 916 2375 950
-rect 2409 916 2470 950
-rect 2188 907 2470 916
+rect 254 950 388 959
+rect 254 916 277 950
+rect 311 916 388 950
+rect 254 907 388 916
+rect 440 950 510 959
+rect 440 916 453 950
+rect 487 916 510 950
+rect 440 907 510 916
+rect 1478 950 1910 959
+rect 1478 916 1501 950
+rect 1535 916 1853 950
+rect 1887 916 1910 950
+rect 1478 907 1910 916
+rect 2222 907 2228 959
+rect 2280 907 2391 959
 rect 2774 907 2780 959
-rect 2832 907 2838 959
-rect 3326 907 3332 959
-rect 3384 907 3390 959
-rect 0 65 3864 96
+rect 2832 907 2943 959
+rect 0 65 3312 96
 rect 0 31 121 65
 rect 155 31 213 65
 rect 247 31 305 65
@@ -865,163 +789,142 @@ rect 1719 31 1777 65
 rect 1811 31 1869 65
 rect 1903 31 1961 65
 rect 1995 31 2053 65
-rect 2087 31 2145 65
-rect 2179 31 2237 65
-rect 2271 31 2329 65
-rect 2363 31 2421 65
-rect 2455 31 2513 65
-rect 2547 31 2605 65
-rect 2639 31 3864 65
-rect 0 0 3864 31
+rect 2087 31 3312 65
+rect 0 0 3312 31
 << via1 >>
 rect 204 1327 256 1379
-rect 1860 1327 1912 1379
 rect 20 1243 72 1295
-rect 480 1159 532 1211
 rect 112 1075 164 1127
-rect 296 991 348 1043
-rect 2872 991 2924 1043
+rect 2320 1075 2372 1127
+rect 2872 1075 2924 1127
+rect 1492 991 1544 1043
+rect 2504 991 2556 1043
 rect 3056 991 3108 1043
-rect 3424 991 3476 1043
-rect 3608 991 3660 1043
 rect 388 907 440 959
-rect 2136 907 2188 959
+rect 2228 907 2280 959
 rect 2780 907 2832 959
-rect 3332 907 3384 959
 << metal2 >>
 rect 202 1379 258 1385
 rect 202 1327 204 1379
 rect 256 1327 258 1379
-rect 202 1321 258 1327
-rect 1858 1379 1914 1385
-rect 1858 1327 1860 1379
-rect 1912 1327 1914 1379
-rect 1858 1321 1914 1327
 rect 18 1295 74 1301
 rect 18 1243 20 1295
 rect 72 1243 74 1295
 rect 18 208 74 1243
-rect 478 1211 534 1217
-rect 478 1159 480 1211
-rect 532 1159 534 1211
-rect 478 1153 534 1159
 rect 110 1127 166 1133
 rect 110 1075 112 1127
 rect 164 1075 166 1127
 rect 110 334 166 1075
-rect 294 1043 350 1049
-rect 294 991 296 1043
-rect 348 991 350 1043
-rect 294 460 350 991
-rect 2870 1043 2926 1049
-rect 2870 991 2872 1043
-rect 2924 991 2926 1043
-rect 294 395 350 404
+rect 202 460 258 1327
+rect 2318 1127 2374 1133
+rect 2318 1075 2320 1127
+rect 2372 1075 2374 1127
+rect 1490 1043 1546 1049
+rect 1490 991 1492 1043
+rect 1544 991 1546 1043
 rect 386 959 442 965
 rect 386 907 388 959
 rect 440 907 442 959
+rect 386 586 442 907
+rect 386 521 442 530
+rect 202 395 258 404
+rect 1490 460 1546 991
+rect 1490 395 1546 404
+rect 2226 959 2282 965
+rect 2226 907 2228 959
+rect 2280 907 2282 959
 rect 110 269 166 278
-rect 386 334 442 907
-rect 386 269 442 278
-rect 2134 959 2190 965
-rect 2134 907 2136 959
-rect 2188 907 2190 959
-rect 2134 334 2190 907
-rect 2134 269 2190 278
+rect 2226 334 2282 907
+rect 2318 460 2374 1075
+rect 2870 1127 2926 1133
+rect 2870 1075 2872 1127
+rect 2924 1075 2926 1127
+rect 2318 395 2374 404
+rect 2502 1043 2558 1049
+rect 2502 991 2504 1043
+rect 2556 991 2558 1043
+rect 2226 269 2282 278
+rect 2502 334 2558 991
+rect 2502 269 2558 278
 rect 2778 959 2834 965
 rect 2778 907 2780 959
 rect 2832 907 2834 959
-rect 2778 334 2834 907
-rect 2778 269 2834 278
 rect 18 143 74 152
-rect 2870 208 2926 991
-rect 2870 143 2926 152
+rect 2778 208 2834 907
+rect 2870 334 2926 1075
 rect 3054 1043 3110 1049
 rect 3054 991 3056 1043
 rect 3108 991 3110 1043
-rect 3054 208 3110 991
-rect 3422 1043 3478 1049
-rect 3422 991 3424 1043
-rect 3476 991 3478 1043
-rect 3054 143 3110 152
-rect 3330 959 3386 965
-rect 3330 907 3332 959
-rect 3384 907 3386 959
-rect 3330 208 3386 907
-rect 3422 460 3478 991
-rect 3422 395 3478 404
-rect 3606 1043 3662 1049
-rect 3606 991 3608 1043
-rect 3660 991 3662 1043
-rect 3606 334 3662 991
-rect 3606 269 3662 278
-rect 3330 143 3386 152
+rect 3054 460 3110 991
+rect 3054 395 3110 404
+rect 2870 269 2926 278
+rect 2778 143 2834 152
 << via2 >>
-rect 294 404 350 460
+rect 386 530 442 586
+rect 202 404 258 460
+rect 1490 404 1546 460
 rect 110 278 166 334
-rect 386 278 442 334
-rect 2134 278 2190 334
-rect 2778 278 2834 334
+rect 2318 404 2374 460
+rect 2226 278 2282 334
+rect 2502 278 2558 334
 rect 18 152 74 208
-rect 2870 152 2926 208
-rect 3054 152 3110 208
-rect 3422 404 3478 460
-rect 3606 278 3662 334
-rect 3330 152 3386 208
+rect 3054 404 3110 460
+rect 2870 278 2926 334
+rect 2778 152 2834 208
 << metal3 >>
-rect 289 460 3483 465
-rect 289 404 294 460
-rect 350 404 3422 460
-rect 3478 404 3483 460
-rect 289 399 3483 404
-rect 105 334 265 339
+rect 381 586 541 591
+rect 381 530 386 586
+rect 442 530 541 586
+rect 381 525 541 530
+rect 197 460 357 465
+rect 197 404 202 460
+rect 258 404 357 460
+rect 197 399 357 404
+rect 1485 460 1645 465
+rect 1485 404 1490 460
+rect 1546 404 1645 460
+rect 1485 399 1645 404
+rect 2313 460 3115 465
+rect 2313 404 2318 460
+rect 2374 404 3054 460
+rect 3110 404 3115 460
+rect 2313 399 3115 404
+rect 105 334 2287 339
 rect 105 278 110 334
-rect 166 278 265 334
-rect 105 273 265 278
-rect 381 334 541 339
-rect 381 278 386 334
-rect 442 278 541 334
-rect 381 273 541 278
-rect 2129 334 2289 339
-rect 2129 278 2134 334
-rect 2190 278 2289 334
-rect 2129 273 2289 278
-rect 2773 334 3667 339
-rect 2773 278 2778 334
-rect 2834 278 3606 334
-rect 3662 278 3667 334
-rect 2773 273 3667 278
-rect 13 208 2931 213
+rect 166 278 2226 334
+rect 2282 278 2287 334
+rect 105 273 2287 278
+rect 2497 334 2931 339
+rect 2497 278 2502 334
+rect 2558 278 2870 334
+rect 2926 278 2931 334
+rect 2497 273 2931 278
+rect 13 208 2839 213
 rect 13 152 18 208
-rect 74 152 2870 208
-rect 2926 152 2931 208
-rect 13 147 2931 152
-rect 3049 208 3391 213
-rect 3049 152 3054 208
-rect 3110 152 3330 208
-rect 3386 152 3391 208
-rect 3049 147 3391 152
+rect 74 152 2778 208
+rect 2834 152 2839 208
+rect 13 147 2839 152
 use nand2 XS1 ../gates
-timestamp 1797406465
-transform 1 0 2760 0 1 0
-box 0 0 552 2720
+timestamp 1797407066
+transform 1 0 2208 0 1 0
+box 0 0 552 2468
 use nand2 XS2 ../gates
-timestamp 1797406465
-transform 1 0 3312 0 1 0
-box 0 0 552 2720
+timestamp 1797407066
+transform 1 0 2760 0 1 0
+box 0 0 552 2468
 << labels >>
-flabel metal3 105 273 185 339 0 FreeSans 160 0 0 0 clk
+flabel metal3 197 399 277 465 0 FreeSans 160 0 0 0 clk
 port 1 nsew
-flabel metal3 381 273 461 339 0 FreeSans 160 0 0 0 inp
+flabel metal3 381 525 461 591 0 FreeSans 160 0 0 0 inp
 port 2 nsew
-flabel metal3 2129 273 2209 339 0 FreeSans 160 0 0 0 inn
+flabel metal3 1485 399 1565 465 0 FreeSans 160 0 0 0 inn
 port 3 nsew
-flabel metal3 2773 273 2853 339 0 FreeSans 160 0 0 0 q
+flabel metal3 2313 399 2393 465 0 FreeSans 160 0 0 0 q
 port 4 nsew
-flabel metal3 3049 147 3129 213 0 FreeSans 160 0 0 0 qb
+flabel metal3 2497 273 2577 339 0 FreeSans 160 0 0 0 qb
 port 5 nsew
-flabel metal1 0 2624 3864 2720 0 FreeSans 160 0 0 0 vdd
+flabel metal1 0 2372 3312 2468 0 FreeSans 160 0 0 0 vdd
 port 6 nsew
-flabel metal1 0 0 3864 96 0 FreeSans 160 0 0 0 vss
+flabel metal1 0 0 3312 96 0 FreeSans 160 0 0 0 vss
 port 7 nsew
 << end >>

@@ -16,7 +16,7 @@ namespace eval ::fine_latch {
         }
         p {
             {2 d1 {clk 0.15} vdd {clk 0.15} sn {sp 0.15} vdd {sp 0.15} sn}
-            +2
+            +3
             {2 sp {sn 0.15} vdd {sn 0.15} sp {clk 0.15} vdd {clk 0.15} d2}
         }
     }

@@ -1,47 +1,47 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797406465
+timestamp 1797407066
 << checkpaint >>
 rect -1260 -1260 1261 1261
 << nwell >>
-rect 0 1843 552 2720
+rect 0 1591 552 2468
 << nmos >>
-rect 169 136 199 304
-rect 353 136 383 304
+rect 123 136 153 304
+rect 219 136 249 304
 << pmos >>
-rect 169 2411 199 2579
-rect 353 2411 383 2579
+rect 128 2159 158 2327
+rect 264 2159 294 2327
 << ndiff >>
-rect 63 292 169 304
-rect 63 148 75 292
-rect 109 148 169 292
-rect 63 136 169 148
-rect 199 136 353 304
-rect 383 292 489 304
-rect 383 148 443 292
-rect 477 148 489 292
-rect 383 136 489 148
+rect 41 292 123 304
+rect 41 148 53 292
+rect 87 148 123 292
+rect 41 136 123 148
+rect 153 136 219 304
+rect 249 276 306 304
+rect 249 148 260 276
+rect 294 148 306 276
+rect 249 136 306 148
 << pdiff >>
-rect 63 2567 169 2579
-rect 63 2423 75 2567
-rect 109 2423 169 2567
-rect 63 2411 169 2423
-rect 199 2567 353 2579
-rect 199 2423 259 2567
-rect 293 2423 353 2567
-rect 199 2411 353 2423
-rect 383 2567 489 2579
-rect 383 2423 443 2567
-rect 477 2423 489 2567
-rect 383 2411 489 2423
+rect 71 2315 128 2327
+rect 71 2187 83 2315
+rect 117 2187 128 2315
+rect 71 2159 128 2187
+rect 158 2315 264 2327
+rect 158 2171 194 2315
+rect 228 2171 264 2315
+rect 158 2159 264 2171
+rect 294 2315 351 2327
+rect 294 2187 305 2315
+rect 339 2187 351 2315
+rect 294 2159 351 2187
 << ndiffc >>
-rect 75 148 109 292
-rect 443 148 477 292
+rect 53 148 87 292
+rect 260 148 294 276
 << pdiffc >>
-rect 75 2423 109 2567
-rect 259 2423 293 2567
-rect 443 2423 477 2567
+rect 83 2187 117 2315
+rect 194 2171 228 2315
+rect 305 2187 339 2315
 << psubdiff >>
 rect 36 65 516 73
 rect 36 31 75 65
@@ -52,14 +52,14 @@ rect 385 31 443 65
 rect 477 31 516 65
 rect 36 23 516 31
 << nsubdiff >>
-rect 36 2676 516 2684
-rect 36 2642 75 2676
-rect 109 2642 167 2676
-rect 201 2642 259 2676
-rect 293 2642 351 2676
-rect 385 2642 443 2676
-rect 477 2642 516 2676
-rect 36 2634 516 2642
+rect 36 2424 516 2432
+rect 36 2390 75 2424
+rect 109 2390 167 2424
+rect 201 2390 259 2424
+rect 293 2390 351 2424
+rect 385 2390 443 2424
+rect 477 2390 516 2424
+rect 36 2382 516 2390
 << psubdiffcont >>
 rect 75 31 109 65
 rect 167 31 201 65
@@ -67,70 +67,72 @@ rect 259 31 293 65
 rect 351 31 385 65
 rect 443 31 477 65
 << nsubdiffcont >>
-rect 75 2642 109 2676
-rect 167 2642 201 2676
-rect 259 2642 293 2676
-rect 351 2642 385 2676
-rect 443 2642 477 2676
+rect 75 2390 109 2424
+rect 167 2390 201 2424
+rect 259 2390 293 2424
+rect 351 2390 385 2424
+rect 443 2390 477 2424
 << poly >>
-rect 169 2579 199 2605
-rect 353 2579 383 2605
-rect 169 1848 199 2411
-rect 353 1848 383 2411
-rect 157 1832 211 1848
-rect 157 1798 167 1832
-rect 201 1798 211 1832
-rect 157 1782 211 1798
-rect 341 1832 395 1848
-rect 341 1798 351 1832
-rect 385 1798 395 1832
-rect 341 1782 395 1798
-rect 157 908 211 924
-rect 157 874 167 908
-rect 201 874 211 908
-rect 157 858 211 874
-rect 341 908 395 924
-rect 341 874 351 908
-rect 385 874 395 908
-rect 341 858 395 874
-rect 169 304 199 858
-rect 353 304 383 858
-rect 169 110 199 136
-rect 353 110 383 136
+rect 128 2327 158 2353
+rect 264 2327 294 2353
+rect 128 1596 158 2159
+rect 264 1596 294 2159
+rect 116 1580 170 1596
+rect 116 1546 126 1580
+rect 160 1546 170 1580
+rect 116 1530 170 1546
+rect 252 1580 306 1596
+rect 252 1546 262 1580
+rect 296 1546 306 1580
+rect 252 1530 306 1546
+rect 111 908 165 924
+rect 111 874 121 908
+rect 155 874 165 908
+rect 111 858 165 874
+rect 207 908 261 924
+rect 207 874 217 908
+rect 251 874 261 908
+rect 207 858 261 874
+rect 123 304 153 858
+rect 219 304 249 858
+rect 123 110 153 136
+rect 219 110 249 136
 << polycont >>
-rect 167 1798 201 1832
-rect 351 1798 385 1832
-rect 167 874 201 908
-rect 351 874 385 908
+rect 126 1546 160 1580
+rect 262 1546 296 1580
+rect 121 874 155 908
+rect 217 874 251 908
 << locali >>
-rect 36 2642 75 2676
-rect 109 2642 121 2676
-rect 155 2642 167 2676
-rect 201 2642 213 2676
-rect 247 2642 259 2676
-rect 293 2642 305 2676
-rect 339 2642 351 2676
-rect 385 2642 397 2676
-rect 431 2642 443 2676
-rect 477 2642 516 2676
-rect 75 2567 109 2642
-rect 75 2407 109 2423
-rect 259 2567 293 2583
-rect 167 1832 201 1848
-rect 167 1034 201 1798
-rect 75 292 109 916
-rect 167 908 201 1000
-rect 259 950 293 2423
-rect 443 2567 477 2642
-rect 443 2407 477 2423
-rect 351 1832 385 1848
-rect 351 1034 385 1798
-rect 167 858 201 874
-rect 351 908 385 1000
-rect 351 858 385 874
-rect 75 132 109 148
-rect 443 292 477 308
-rect 443 65 477 148
+rect 36 2390 75 2424
+rect 109 2390 121 2424
+rect 155 2390 167 2424
+rect 201 2390 213 2424
+rect 247 2390 259 2424
+rect 293 2390 305 2424
+rect 339 2390 351 2424
+rect 385 2390 397 2424
+rect 431 2390 443 2424
+rect 477 2390 516 2424
+rect 83 2315 117 2390
+rect 83 2171 117 2187
+rect 194 2315 228 2331
+rect 305 2315 339 2390
+rect 305 2171 339 2187
+rect 126 1580 160 1596
+rect 53 292 87 1084
+rect 126 950 160 1546
+rect 194 1118 228 2171
+rect 262 1580 296 1596
+rect 262 1034 296 1546
+rect 155 916 160 950
+rect 251 1000 296 1034
+rect 121 908 155 916
+rect 121 858 155 874
+rect 217 908 251 1000
+rect 217 858 251 874
+rect 53 132 87 148
+rect 260 276 294 292
+rect 260 65 294 148
 rect 36 31 75 65
 rect 109 31 121 65
 rect 155 31 167 65
@@ -142,39 +144,39 @@ rect 385 31 397 65
 rect 431 31 443 65
 rect 477 31 516 65
 << viali >>
-rect 121 2642 155 2676
-rect 213 2642 247 2676
-rect 305 2642 339 2676
-rect 397 2642 431 2676
-rect 167 1000 201 1034
-rect 75 916 109 950
-rect 259 916 293 950
-rect 351 1000 385 1034
+rect 121 2390 155 2424
+rect 213 2390 247 2424
+rect 305 2390 339 2424
+rect 397 2390 431 2424
+rect 53 1084 87 1118
+rect 194 1084 228 1118
+rect 121 916 155 950
+rect 217 1000 251 1034
 rect 121 31 155 65
 rect 213 31 247 65
 rect 305 31 339 65
 rect 397 31 431 65
 << metal1 >>
-rect 0 2676 552 2720
-rect 0 2642 121 2676
-rect 155 2642 213 2676
-rect 247 2642 305 2676
-rect 339 2642 397 2676
-rect 431 2642 552 2676
-rect 0 2624 552 2642
-rect 106 1034 262 1043
-rect 106 1000 167 1034
-rect 201 1000 262 1034
-rect 106 991 262 1000
-rect 290 1034 446 1043
-rect 290 1000 351 1034
-rect 385 1000 446 1034
-rect 290 991 446 1000
-rect 14 950 354 959
-rect 14 916 75 950
-rect 109 916 259 950
-rect 293 916 354 950
-rect 14 907 354 916
+rect 0 2424 552 2468
+rect 0 2390 121 2424
+rect 155 2390 213 2424
+rect 247 2390 305 2424
+rect 339 2390 397 2424
+rect 431 2390 552 2424
+rect 0 2372 552 2390
+rect 30 1118 251 1127
+rect 30 1084 53 1118
+rect 87 1084 194 1118
+rect 228 1084 251 1118
+rect 30 1075 251 1084
+rect 194 1034 319 1043
+rect 194 1000 217 1034
+rect 251 1000 319 1034
+rect 194 991 319 1000
+rect 98 950 183 959
+rect 98 916 121 950
+rect 155 916 183 950
+rect 98 907 183 916
 rect 0 65 552 96
 rect 0 31 121 65
 rect 155 31 213 65
@@ -183,13 +185,13 @@ rect 339 31 397 65
 rect 431 31 552 65
 rect 0 0 552 31
 << labels >>
-flabel metal1 106 991 186 1043 0 FreeSans 160 0 0 0 a
+flabel metal1 98 907 178 959 0 FreeSans 160 0 0 0 a
 port 1 nsew
-flabel metal1 290 991 370 1043 0 FreeSans 160 0 0 0 b
+flabel metal1 194 991 274 1043 0 FreeSans 160 0 0 0 b
 port 2 nsew
-flabel metal1 14 907 94 959 0 FreeSans 160 0 0 0 y
+flabel metal1 30 1075 110 1127 0 FreeSans 160 0 0 0 y
 port 3 nsew
-flabel metal1 0 2624 552 2720 0 FreeSans 160 0 0 0 vdd
+flabel metal1 0 2372 552 2468 0 FreeSans 160 0 0 0 vdd
 port 4 nsew
 flabel metal1 0 0 552 96 0 FreeSans 160 0 0 0 vss
 port 5 nsew

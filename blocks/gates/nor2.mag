@@ -1,47 +1,47 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797406466
+timestamp 1797407067
 << checkpaint >>
 rect -1260 -1260 1261 1261
 << nwell >>
-rect 0 1843 552 2720
+rect 0 1591 552 2468
 << nmos >>
-rect 169 136 199 220
-rect 353 136 383 220
+rect 98 136 128 220
+rect 234 136 264 220
 << pmos >>
-rect 169 2243 199 2579
-rect 353 2243 383 2579
+rect 138 1991 168 2327
+rect 234 1991 264 2327
 << ndiff >>
-rect 63 208 169 220
-rect 63 148 75 208
-rect 109 148 169 208
-rect 63 136 169 148
-rect 199 208 353 220
-rect 199 148 259 208
-rect 293 148 353 208
-rect 199 136 353 148
-rect 383 208 489 220
-rect 383 148 443 208
-rect 477 148 489 208
-rect 383 136 489 148
+rect 41 192 98 220
+rect 41 148 53 192
+rect 87 148 98 192
+rect 41 136 98 148
+rect 128 208 234 220
+rect 128 148 164 208
+rect 198 148 234 208
+rect 128 136 234 148
+rect 264 192 321 220
+rect 264 148 275 192
+rect 309 148 321 192
+rect 264 136 321 148
 << pdiff >>
-rect 63 2567 169 2579
-rect 63 2255 75 2567
-rect 109 2255 169 2567
-rect 63 2243 169 2255
-rect 199 2243 353 2579
-rect 383 2567 489 2579
-rect 383 2255 443 2567
-rect 477 2255 489 2567
-rect 383 2243 489 2255
+rect 81 2315 138 2327
+rect 81 2019 93 2315
+rect 127 2019 138 2315
+rect 81 1991 138 2019
+rect 168 1991 234 2327
+rect 264 2315 346 2327
+rect 264 2003 300 2315
+rect 334 2003 346 2315
+rect 264 1991 346 2003
 << ndiffc >>
-rect 75 148 109 208
-rect 259 148 293 208
-rect 443 148 477 208
+rect 53 148 87 192
+rect 164 148 198 208
+rect 275 148 309 192
 << pdiffc >>
-rect 75 2255 109 2567
-rect 443 2255 477 2567
+rect 93 2019 127 2315
+rect 300 2003 334 2315
 << psubdiff >>
 rect 36 65 516 73
 rect 36 31 75 65
@@ -52,14 +52,14 @@ rect 385 31 443 65
 rect 477 31 516 65
 rect 36 23 516 31
 << nsubdiff >>
-rect 36 2676 516 2684
-rect 36 2642 75 2676
-rect 109 2642 167 2676
-rect 201 2642 259 2676
-rect 293 2642 351 2676
-rect 385 2642 443 2676
-rect 477 2642 516 2676
-rect 36 2634 516 2642
+rect 36 2424 516 2432
+rect 36 2390 75 2424
+rect 109 2390 167 2424
+rect 201 2390 259 2424
+rect 293 2390 351 2424
+rect 385 2390 443 2424
+rect 477 2390 516 2424
+rect 36 2382 516 2390
 << psubdiffcont >>
 rect 75 31 109 65
 rect 167 31 201 65
@@ -67,70 +67,71 @@ rect 259 31 293 65
 rect 351 31 385 65
 rect 443 31 477 65
 << nsubdiffcont >>
-rect 75 2642 109 2676
-rect 167 2642 201 2676
-rect 259 2642 293 2676
-rect 351 2642 385 2676
-rect 443 2642 477 2676
+rect 75 2390 109 2424
+rect 167 2390 201 2424
+rect 259 2390 293 2424
+rect 351 2390 385 2424
+rect 443 2390 477 2424
 << poly >>
-rect 169 2579 199 2605
-rect 353 2579 383 2605
-rect 169 1848 199 2243
-rect 353 1848 383 2243
-rect 157 1832 211 1848
-rect 157 1798 167 1832
-rect 201 1798 211 1832
-rect 157 1782 211 1798
-rect 341 1832 395 1848
-rect 341 1798 351 1832
-rect 385 1798 395 1832
-rect 341 1782 395 1798
-rect 157 908 211 924
-rect 157 874 167 908
-rect 201 874 211 908
-rect 157 858 211 874
-rect 341 908 395 924
-rect 341 874 351 908
-rect 385 874 395 908
-rect 341 858 395 874
-rect 169 220 199 858
-rect 353 220 383 858
-rect 169 110 199 136
-rect 353 110 383 136
+rect 138 2327 168 2353
+rect 234 2327 264 2353
+rect 138 1596 168 1991
+rect 234 1596 264 1991
+rect 126 1580 180 1596
+rect 126 1546 136 1580
+rect 170 1546 180 1580
+rect 126 1530 180 1546
+rect 222 1580 276 1596
+rect 222 1546 232 1580
+rect 266 1546 276 1580
+rect 222 1530 276 1546
+rect 86 908 140 924
+rect 86 874 96 908
+rect 130 874 140 908
+rect 86 858 140 874
+rect 222 908 276 924
+rect 222 874 232 908
+rect 266 874 276 908
+rect 222 858 276 874
+rect 98 220 128 858
+rect 234 220 264 858
+rect 98 110 128 136
+rect 234 110 264 136
 << polycont >>
-rect 167 1798 201 1832
-rect 351 1798 385 1832
-rect 167 874 201 908
-rect 351 874 385 908
+rect 136 1546 170 1580
+rect 232 1546 266 1580
+rect 96 874 130 908
+rect 232 874 266 908
 << locali >>
-rect 36 2642 75 2676
-rect 109 2642 121 2676
-rect 155 2642 167 2676
-rect 201 2642 213 2676
-rect 247 2642 259 2676
-rect 293 2642 305 2676
-rect 339 2642 351 2676
-rect 385 2642 397 2676
-rect 431 2642 443 2676
-rect 477 2642 516 2676
-rect 75 2567 109 2642
-rect 75 2239 109 2255
-rect 443 2567 477 2583
-rect 167 1832 201 1848
-rect 167 950 201 1798
-rect 351 1832 385 1848
-rect 167 908 201 916
-rect 167 858 201 874
-rect 75 208 109 224
-rect 75 65 109 148
-rect 259 208 293 1000
-rect 351 950 385 1798
-rect 443 1034 477 2255
-rect 351 908 385 916
-rect 351 858 385 874
-rect 259 132 293 148
-rect 443 208 477 224
-rect 443 65 477 148
+rect 36 2390 75 2424
+rect 109 2390 121 2424
+rect 155 2390 167 2424
+rect 201 2390 213 2424
+rect 247 2390 259 2424
+rect 293 2390 305 2424
+rect 339 2390 351 2424
+rect 385 2390 397 2424
+rect 431 2390 443 2424
+rect 477 2390 516 2424
+rect 93 2315 127 2390
+rect 93 2003 127 2019
+rect 300 2315 334 2331
+rect 136 1580 170 1596
+rect 136 1034 170 1546
+rect 130 1000 170 1034
+rect 232 1580 266 1596
+rect 232 1118 266 1546
+rect 96 908 130 1000
+rect 96 858 130 874
+rect 164 208 198 916
+rect 232 908 266 1084
+rect 300 950 334 2003
+rect 232 858 266 874
+rect 53 192 87 208
+rect 53 65 87 148
+rect 164 132 198 148
+rect 275 192 309 208
+rect 275 65 309 148
 rect 36 31 75 65
 rect 109 31 121 65
 rect 155 31 167 65
@@ -142,39 +143,39 @@ rect 385 31 397 65
 rect 431 31 443 65
 rect 477 31 516 65
 << viali >>
-rect 121 2642 155 2676
-rect 213 2642 247 2676
-rect 305 2642 339 2676
-rect 397 2642 431 2676
-rect 167 916 201 950
-rect 259 1000 293 1034
-rect 443 1000 477 1034
-rect 351 916 385 950
+rect 121 2390 155 2424
+rect 213 2390 247 2424
+rect 305 2390 339 2424
+rect 397 2390 431 2424
+rect 96 1000 130 1034
+rect 232 1084 266 1118
+rect 164 916 198 950
+rect 300 916 334 950
 rect 121 31 155 65
 rect 213 31 247 65
 rect 305 31 339 65
 rect 397 31 431 65
 << metal1 >>
-rect 0 2676 552 2720
-rect 0 2642 121 2676
-rect 155 2642 213 2676
-rect 247 2642 305 2676
-rect 339 2642 397 2676
-rect 431 2642 552 2676
-rect 0 2624 552 2642
-rect 198 1034 538 1043
-rect 198 1000 259 1034
-rect 293 1000 443 1034
-rect 477 1000 538 1034
-rect 198 991 538 1000
-rect 106 950 262 959
-rect 106 916 167 950
-rect 201 916 262 950
-rect 106 907 262 916
-rect 290 950 446 959
-rect 290 916 351 950
-rect 385 916 446 950
-rect 290 907 446 916
+rect 0 2424 552 2468
+rect 0 2390 121 2424
+rect 155 2390 213 2424
+rect 247 2390 305 2424
+rect 339 2390 397 2424
+rect 431 2390 552 2424
+rect 0 2372 552 2390
+rect 209 1118 289 1127
+rect 209 1084 232 1118
+rect 266 1084 289 1118
+rect 209 1075 289 1084
+rect 73 1034 193 1043
+rect 73 1000 96 1034
+rect 130 1000 193 1034
+rect 73 991 193 1000
+rect 141 950 357 959
+rect 141 916 164 950
+rect 198 916 300 950
+rect 334 916 357 950
+rect 141 907 357 916
 rect 0 65 552 96
 rect 0 31 121 65
 rect 155 31 213 65
@@ -183,13 +184,13 @@ rect 339 31 397 65
 rect 431 31 552 65
 rect 0 0 552 31
 << labels >>
-flabel metal1 106 907 186 959 0 FreeSans 160 0 0 0 a
+flabel metal1 73 991 153 1043 0 FreeSans 160 0 0 0 a
 port 1 nsew
-flabel metal1 290 907 370 959 0 FreeSans 160 0 0 0 b
+flabel metal1 209 1075 289 1127 0 FreeSans 160 0 0 0 b
 port 2 nsew
-flabel metal1 198 991 278 1043 0 FreeSans 160 0 0 0 y
+flabel metal1 141 907 221 959 0 FreeSans 160 0 0 0 y
 port 3 nsew
-flabel metal1 0 2624 552 2720 0 FreeSans 160 0 0 0 vdd
+flabel metal1 0 2372 552 2468 0 FreeSans 160 0 0 0 vdd
 port 4 nsew
 flabel metal1 0 0 552 96 0 FreeSans 160 0 0 0 vss
 port 5 nsew

@@ -1,39 +1,39 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797406466
+timestamp 1797407067
 << checkpaint >>
 rect -1260 -1260 1261 1261
 << nwell >>
-rect 0 1843 368 2720
+rect 0 1591 368 2468
 << nmos >>
-rect 169 136 199 220
+rect 123 136 153 220
 << pmos >>
-rect 169 2411 199 2579
+rect 123 2159 153 2327
 << ndiff >>
-rect 63 208 169 220
-rect 63 148 75 208
-rect 109 148 169 208
-rect 63 136 169 148
-rect 199 208 305 220
-rect 199 148 259 208
-rect 293 148 305 208
-rect 199 136 305 148
+rect 41 208 123 220
+rect 41 148 53 208
+rect 87 148 123 208
+rect 41 136 123 148
+rect 153 208 235 220
+rect 153 148 189 208
+rect 223 148 235 208
+rect 153 136 235 148
 << pdiff >>
-rect 63 2567 169 2579
-rect 63 2423 75 2567
-rect 109 2423 169 2567
-rect 63 2411 169 2423
-rect 199 2567 305 2579
-rect 199 2423 259 2567
-rect 293 2423 305 2567
-rect 199 2411 305 2423
+rect 41 2315 123 2327
+rect 41 2171 53 2315
+rect 87 2171 123 2315
+rect 41 2159 123 2171
+rect 153 2315 235 2327
+rect 153 2171 189 2315
+rect 223 2171 235 2315
+rect 153 2159 235 2171
 << ndiffc >>
-rect 75 148 109 208
-rect 259 148 293 208
+rect 53 148 87 208
+rect 189 148 223 208
 << pdiffc >>
-rect 75 2423 109 2567
-rect 259 2423 293 2567
+rect 53 2171 87 2315
+rect 189 2171 223 2315
 << psubdiff >>
 rect 36 65 332 73
 rect 36 31 75 65
@@ -42,55 +42,55 @@ rect 201 31 259 65
 rect 293 31 332 65
 rect 36 23 332 31
 << nsubdiff >>
-rect 36 2676 332 2684
-rect 36 2642 75 2676
-rect 109 2642 167 2676
-rect 201 2642 259 2676
-rect 293 2642 332 2676
-rect 36 2634 332 2642
+rect 36 2424 332 2432
+rect 36 2390 75 2424
+rect 109 2390 167 2424
+rect 201 2390 259 2424
+rect 293 2390 332 2424
+rect 36 2382 332 2390
 << psubdiffcont >>
 rect 75 31 109 65
 rect 167 31 201 65
 rect 259 31 293 65
 << nsubdiffcont >>
-rect 75 2642 109 2676
-rect 167 2642 201 2676
-rect 259 2642 293 2676
+rect 75 2390 109 2424
+rect 167 2390 201 2424
+rect 259 2390 293 2424
 << poly >>
-rect 169 2579 199 2605
-rect 169 1848 199 2411
-rect 157 1832 211 1848
-rect 157 1798 167 1832
-rect 201 1798 211 1832
-rect 157 1782 211 1798
-rect 157 908 211 924
-rect 157 874 167 908
-rect 201 874 211 908
-rect 157 858 211 874
-rect 169 220 199 858
-rect 169 110 199 136
+rect 123 2327 153 2353
+rect 123 1596 153 2159
+rect 111 1580 165 1596
+rect 111 1546 121 1580
+rect 155 1546 165 1580
+rect 111 1530 165 1546
+rect 111 908 165 924
+rect 111 874 121 908
+rect 155 874 165 908
+rect 111 858 165 874
+rect 123 220 153 858
+rect 123 110 153 136
 << polycont >>
-rect 167 1798 201 1832
-rect 167 874 201 908
+rect 121 1546 155 1580
+rect 121 874 155 908
 << locali >>
-rect 36 2642 75 2676
-rect 109 2642 121 2676
-rect 155 2642 167 2676
-rect 201 2642 213 2676
-rect 247 2642 259 2676
-rect 293 2642 332 2676
-rect 75 2567 109 2583
-rect 75 950 109 2423
-rect 259 2567 293 2583
-rect 167 1832 201 1848
-rect 167 1118 201 1798
-rect 75 208 109 916
-rect 167 908 201 1000
-rect 167 858 201 874
-rect 259 950 293 2423
-rect 75 132 109 148
-rect 259 208 293 916
-rect 259 132 293 148
+rect 36 2390 75 2424
+rect 109 2390 121 2424
+rect 155 2390 167 2424
+rect 201 2390 213 2424
+rect 247 2390 259 2424
+rect 293 2390 332 2424
+rect 53 2315 87 2331
+rect 53 950 87 2171
+rect 189 2315 223 2331
+rect 121 1580 155 1596
+rect 121 1118 155 1546
+rect 189 1202 223 2171
+rect 53 208 87 916
+rect 121 908 155 1000
+rect 121 858 155 874
+rect 53 132 87 148
+rect 189 208 223 1168
+rect 189 132 223 148
 rect 36 31 75 65
 rect 109 31 121 65
 rect 155 31 167 65
@@ -98,51 +98,51 @@ rect 201 31 213 65
 rect 247 31 259 65
 rect 293 31 332 65
 << viali >>
-rect 121 2642 155 2676
-rect 213 2642 247 2676
-rect 167 1084 201 1118
-rect 75 916 109 950
-rect 167 1000 201 1034
-rect 259 916 293 950
+rect 121 2390 155 2424
+rect 213 2390 247 2424
+rect 121 1084 155 1118
+rect 189 1168 223 1202
+rect 53 916 87 950
+rect 121 1000 155 1034
 rect 121 31 155 65
 rect 213 31 247 65
 << metal1 >>
-rect 0 2676 368 2720
-rect 0 2642 121 2676
-rect 155 2642 213 2676
-rect 247 2642 368 2676
-rect 0 2624 368 2642
-rect 106 1118 262 1127
-rect 106 1084 167 1118
-rect 201 1084 262 1118
-rect 106 1075 262 1084
-rect 106 1034 262 1043
-rect 106 1000 167 1034
-rect 201 1000 262 1034
-rect 106 991 262 1000
-rect 14 950 170 959
-rect 14 916 75 950
-rect 109 916 170 950
-rect 14 907 170 916
-rect 198 950 354 959
-rect 198 916 259 950
-rect 293 916 354 950
-rect 198 907 354 916
+rect 0 2424 368 2468
+rect 0 2390 121 2424
+rect 155 2390 213 2424
+rect 247 2390 368 2424
+rect 0 2372 368 2390
+rect 166 1202 246 1211
+rect 166 1168 189 1202
+rect 223 1168 246 1202
+rect 166 1159 246 1168
+rect 98 1118 178 1127
+rect 98 1084 121 1118
+rect 155 1084 178 1118
+rect 98 1075 178 1084
+rect 98 1034 178 1043
+rect 98 1000 121 1034
+rect 155 1000 178 1034
+rect 98 991 178 1000
+rect 30 950 110 959
+rect 30 916 53 950
+rect 87 916 110 950
+rect 30 907 110 916
 rect 0 65 368 96
 rect 0 31 121 65
 rect 155 31 213 65
 rect 247 31 368 65
 rect 0 0 368 31
 << labels >>
-flabel metal1 14 907 94 959 0 FreeSans 160 0 0 0 a
+flabel metal1 30 907 110 959 0 FreeSans 160 0 0 0 a
 port 1 nsew
-flabel metal1 198 907 278 959 0 FreeSans 160 0 0 0 y
+flabel metal1 166 1159 246 1211 0 FreeSans 160 0 0 0 y
 port 2 nsew
-flabel metal1 106 991 186 1043 0 FreeSans 160 0 0 0 en
+flabel metal1 98 991 178 1043 0 FreeSans 160 0 0 0 en
 port 3 nsew
-flabel metal1 106 1075 186 1127 0 FreeSans 160 0 0 0 enb
+flabel metal1 98 1075 178 1127 0 FreeSans 160 0 0 0 enb
 port 4 nsew
-flabel metal1 0 2624 368 2720 0 FreeSans 160 0 0 0 vdd
+flabel metal1 0 2372 368 2468 0 FreeSans 160 0 0 0 vdd
 port 5 nsew
 flabel metal1 0 0 368 96 0 FreeSans 160 0 0 0 vss
 port 6 nsew

@@ -10,19 +10,19 @@
 # then KP1/KP2 (W=0.84) sharing vdd. The p-half sits over the n-half of the same side.
 namespace eval ::ring_cell {
     variable spec {
+        pins 0
         n {
-            {3.5 outp {in1n 0.2} {sn 0.2} vss {s 0.2} {in2n 0.2} outp}
-            +10
-            {3.5 outn {in1p 0.2} {sn 0.2} vss {s 0.2} {in2p 0.2} outn}
-            +6
+            {3.5 vss {sn 0.2} {in1n 0.2} outp {in2n 0.2} {s 0.2} vss}
+            +3
             {0.84 outn {outp 0.2} vss {outn 0.2} outp}
+            {3.5 vss {sn 0.2} {in1p 0.2} outn {in2p 0.2} {s 0.2} vss}
         }
         p {
-            {3.5 pp {in1n 0.2} vdd {in1n 0.2} pp {sn 0.2} vdd {sn 0.2} pp
-                 {in2n 0.2} outp {in2n 0.2} pp {s 0.2} outp {s 0.2} pp}
-            {3.5 pn {in1p 0.2} vdd {in1p 0.2} pn {sn 0.2} vdd {sn 0.2} pn
-                 {in2p 0.2} outn {in2p 0.2} pn {s 0.2} outn {s 0.2} pn}
+            {3.5 vdd {in1n 0.2} pp {s 0.2} outp {s 0.2} pp {sn 0.2} vdd {sn 0.2} pp
+                 {in2n 0.2} outp {in2n 0.2} pp {in1n 0.2} vdd}
             {0.84 outn {outp 0.2} vdd {outn 0.2} outp}
+            {3.5 vdd {in1p 0.2} pn {s 0.2} outn {s 0.2} pn {sn 0.2} vdd {sn 0.2} pn
+                 {in2p 0.2} outn {in2p 0.2} pn {in1p 0.2} vdd}
         }
     }
     variable ports {in1p in1n in2p in2n s sn outp outn vdd vss}

@@ -6,6 +6,7 @@
 # pfet row: XBP (W=8 as 4 x 2.0) out|x|vdd|x|out|x|vdd|x|out, then XP1 (W=3) x|in|vdd.
 namespace eval ::vcdl_cell {
     variable spec {
+        pins 0
         n {
             {2 out {x 0.15} vss {x 0.15} out}
             {3.2 x {vbias 2} t {in 0.15} vss {in 0.15} t {vbias 2} x {vbias 2} t {in 0.15} vss

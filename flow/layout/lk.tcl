@@ -22,7 +22,7 @@
 # of one device must share all their nodes, so multi-finger stacks get contacts).
 namespace eval ::lk {
     variable G     0.46     ;# column pitch
-    variable NT    11       ;# met1 tracks in the channel
+    variable NT    8        ;# met1 tracks in the channel
     variable WNMAX 3.5      ;# widest nfet finger
     variable WPMAX 3.5      ;# widest pfet finger
     variable Y
@@ -84,96 +84,159 @@ proc ::lk::lab {name layer x1 y1 x2 y2 {idx ""}} {
     if {$idx ne ""} { port make $idx }
 }
 
-# xc: x of column c of a block starting at x0
-proc ::lk::xc {x0 c} { variable G; return [expr {$x0 + $G*($c + 1)}] }
+# Spacing between neighbours in a row (um, centre to centre), from the rules they meet:
+#   contact-gate  L/2 + 0.055 (licon.11) + 0.085, and 0.34 (li.3 between the contact's li
+#                 stub and the gate-contact li pad) when the contact is not a supply
+#   gate-gate     pad + pad + 0.21 (poly.2 between the 0.27-wide gate-contact pads),
+#                 also across a contact
+#   island-island 0.145 + 0.27 (diff/tap.3) + 0.145
+variable ::lk::MARGIN 0.35   ;# left edge of a block to its first item
+variable ::lk::SLOTR 0.69    ;# a pin slot lies within this of its net's terminals
 
-# steps: columns needed between two row items (c = contact, {g L} = gate)
-proc ::lk::steps {a b} {
-    variable G
-    set ha [expr {[llength $a] == 2 ? [lindex $a 1]/2.0 : 0.085}]
-    set hb [expr {[llength $b] == 2 ? [lindex $b 1]/2.0 : 0.085}]
-    if {[llength $a] == 2 && [llength $b] == 2} {
-        # two gates in series: gate-contact pads (0.27 wide) 0.21 apart
-        set pa [expr {max($ha, 0.135)}]; set pb [expr {max($hb, 0.135)}]
-        return [expr {int(ceil(($pa + $pb + 0.21)/$G - 1e-6))}]
+# is_sig: a net that has a stub into the channel (everything but the supplies)
+proc ::lk::is_sig {net} { return [expr {$net ni {vss vdd}}] }
+
+# pad: half width of a gate's poly at its contact
+proc ::lk::pad {L} { return [expr {max($L/2.0, 0.135)}] }
+
+# gap: centre-to-centre distance of two neighbour items a b ({c net} or {g net L})
+proc ::lk::gap {a b} {
+    lassign $a ka na la; lassign $b kb nb lb
+    if {$ka eq "g" && $kb eq "g"} {
+        return [expr {max([pad $la] + [pad $lb], ($la + $lb)/2.0) + 0.21}]
     }
-    # contact to gate: licon 0.055 from the gate
-    return [expr {max(1, int(ceil(($ha + $hb + 0.055)/$G - 1e-6)))}]
+    if {$ka eq "c" && $kb eq "c"} { return 0.56 }
+    if {$ka eq "c"} { set L $lb; set cn $na } else { set L $la; set cn $nb }
+    set d [expr {$L/2.0 + 0.14}]
+    if {[is_sig $cn]} { set d [expr {max($d, 0.34)}] }
+    return $d
 }
 
-# place_row: the items of one row -> list of {kind col net W L island}, and the islands
+# snap: a distance rounded up to the 5 nm grid
+proc ::lk::snap {v} { return [expr {ceil($v*200.0 - 1e-6)/200.0}] }
+
+# place_row: the items of one row -> list of {kind x net W L island}, the islands
+# {x_first x_last W}, and the rightmost x. Tokens: "+d" adds d um before the next island,
+# "@x" starts the next island at x um or later.
 proc ::lk::place_row {row side} {
-    variable WNMAX; variable WPMAX
-    set c 0; set items {}; set islands {}; set k 0
+    variable WNMAX; variable WPMAX; variable MARGIN
+    set items {}; set islands {}; set k 0
+    set min $MARGIN          ;# where the next island may start
+    set lastg ""             ;# last gate {x L}
+    set lastx ""
     foreach isl $row {
-        if {[regexp {^\+(\d+)$} $isl -> n]} { incr c $n; continue }
+        if {[regexp {^\+([0-9.]+)$} $isl -> d]} { set min [expr {$min + $d}]; continue }
+        if {[regexp {^@([0-9.]+)$} $isl -> d]} { set min [expr {max($min, $d)}]; continue }
         set W [lindex $isl 0]
         set wmax [expr {$side eq "n" ? $WNMAX : $WPMAX}]
         if {$W > $wmax + 1e-9} { error "finger W=$W above the row maximum $wmax" }
-        set prev ""; set first $c
-        foreach it [lrange $isl 1 end] {
-            if {$prev ne ""} { incr c [steps $prev $it] }
-            if {[llength $it] == 2} {
-                lappend items [list g $c [lindex $it 0] $W [lindex $it 1] $k]
-            } else {
-                lappend items [list c $c $it $W 0 $k]
-            }
-            set prev $it
-        }
         if {[llength [lindex $isl 1]] == 2 || [llength [lindex $isl end]] == 2} {
             error "island must start and end with a contact: $isl"
         }
-        lappend islands [list $first $c $W]
+        set prev ""; set x [snap $min]; set first $x
+        foreach it [lrange $isl 1 end] {
+            set cur [expr {[llength $it] == 2 ? [list g {*}$it] : [list c $it 0]}]
+            if {$prev ne ""} {
+                set x [snap [expr {$x + [gap $prev $cur]}]]
+                if {[lindex $cur 0] eq "g" && $lastg ne ""} {
+                    lassign $lastg gx gl
+                    set x [snap [expr {max($x, $gx + [pad $gl] + [pad [lindex $cur 2]] + 0.21)}]]
+                }
+            }
+            lassign $cur kind net L
+            lappend items [list $kind $x $net $W $L $k]
+            if {$kind eq "g"} { set lastg [list $x $L] }
+            set prev $cur
+        }
+        lappend islands [list $first $x $W]
+        set min [expr {$x + 0.56}]
+        set lastx $x
         incr k
-        incr c 2
     }
-    return [list $items $islands [expr {$c - 2}]]
+    return [list $items $islands [expr {$lastx eq "" ? 0 : $lastx}]]
 }
 
-# plan: columns, islands and tracks of a block; spec is a dict {n ROW p ROW}
-# (supply nets are vss/vdd). Returns a dict used by draw_block and by parents.
+# plan: places the rows and routes the channel of a block; spec is a dict {n ROW p ROW}
+# (supply nets are vss/vdd), optionally {shift {dn dp}}: um added before each row. Without
+# a shift, the shifts 0..1 um (step 0.05) giving the fewest tracks, then the narrowest
+# block, are searched (they decide which stubs face each other across the channel).
+# Returns a dict used by draw_block and by parents (key shift: the shifts used).
 proc ::lk::plan {spec} {
-    variable NT
+    if {[dict exists $spec shift]} {
+        lassign [dict get $spec shift] dn dp
+        set s2 [dict replace $spec n [concat +$dn [dict get $spec n]] p [concat +$dp [dict get $spec p]]]
+        set pl [plan_rows $s2]
+        dict set pl shift [list $dn $dp]
+        return $pl
+    }
+    set best ""; set err ""
+    for {set i 0} {$i <= 20} {incr i} {
+        for {set j 0} {$j <= 20} {incr j} {
+            if {$i > 0 && $j > 0} continue
+            set sh [list [expr {$i*0.05}] [expr {$j*0.05}]]
+            if {[catch {plan [dict replace $spec shift $sh]} pl]} { set err $pl; continue }
+            set key [list [dict get $pl ntracks] [dict get $pl width]]
+            if {$best eq "" || [lindex $key 0] < [lindex $bkey 0] ||
+                ([lindex $key 0] == [lindex $bkey 0] && [lindex $key 1] < [lindex $bkey 1] - 1e-9)} {
+                set best $pl; set bkey $key
+            }
+        }
+    }
+    if {$best eq ""} { error "no row shift routes this block: $err" }
+    return $best
+}
+
+# plan_rows: plan of a spec at fixed row positions (see plan)
+proc ::lk::plan_rows {spec} {
+    variable NT; variable G; variable MARGIN
     lassign [place_row [dict get $spec n] n] nit nisl nlast
     lassign [place_row [dict get $spec p] p] pit pisl plast
-    set ncol [expr {max($nlast, $plast) + 1}]
-    # column occupancy
-    array set colN {}; array set colP {}
-    foreach it $nit { set colN([lindex $it 1]) $it }
-    foreach it $pit { set colP([lindex $it 1]) $it }
-    if {[llength [array names colN]] != [llength $nit] || [llength [array names colP]] != [llength $pit]} {
-        error "two items on one column"
-    }
-    # nets and their terminals
+    set width [expr {$G*ceil(([snap [expr {max($nlast, $plast)}]] + 0.145 + 0.18 + 0.005)/$G - 1e-6)}]
+    # a block a parent may join gets one more column of room for its pin slots
+    if {!([dict exists $spec pins] && ![dict get $spec pins])} { set width [expr {$width + $G}] }
+    # signal terminals {side x kind} of each net
     set nets [dict create]
     foreach it $nit {
-        lassign $it kind col net
+        lassign $it kind x net
+        if {$net eq "vdd"} { error "vdd in the nfet row" }
         if {$net eq "vss"} { if {$kind ne "c"} { error "gate on vss" }; continue }
-        if {$net eq "vdd"} { error "vdd contact in the nfet row" }
-        dict lappend nets $net [list n $col $kind]
+        dict lappend nets $net [list n $x $kind]
     }
     foreach it $pit {
-        lassign $it kind col net
+        lassign $it kind x net
+        if {$net eq "vss"} { error "vss in the pfet row" }
         if {$net eq "vdd"} { if {$kind ne "c"} { error "gate on vdd" }; continue }
-        if {$net eq "vss"} { error "vss contact in the pfet row" }
-        dict lappend nets $net [list p $col $kind]
+        dict lappend nets $net [list p $x $kind]
     }
-    # vertical constraints: below($b) = nets that must lie under net b
+    # vertical constraints: an nfet-side stub and a pfet-side stub closer than 0.34 in x
+    # (li.3) cannot overlap in y: the nfet net's track lies below the pfet net's
     set below [dict create]
     dict for {net terms} $nets { dict set below $net {} }
-    foreach col [array names colN] {
-        if {![info exists colP($col)]} continue
-        set a [lindex $colN($col) 2]; set b [lindex $colP($col) 2]
-        if {$a in {vss vdd} || $b in {vss vdd} || $a eq $b} continue
-        dict lappend below $b $a
+    dict for {a ta} $nets {
+        foreach t1 $ta {
+            if {[lindex $t1 0] ne "n"} continue
+            dict for {b tb} $nets {
+                if {$a eq $b} continue
+                foreach t2 $tb {
+                    if {[lindex $t2 0] ne "p"} continue
+                    if {abs([lindex $t1 1] - [lindex $t2 1]) < 0.34 - 1e-9} {
+                        if {$a ni [dict get $below $b]} { dict lappend below $b $a }
+                    }
+                }
+            }
+        }
     }
-    # intervals
+    # x intervals
     set iv [dict create]
     dict for {net terms} $nets {
-        set cols [lmap t $terms {lindex $t 1}]
-        dict set iv $net [list [tcl::mathfunc::min {*}$cols] [tcl::mathfunc::max {*}$cols]]
+        set xs [lmap t $terms {lindex $t 1}]
+        dict set iv $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     }
-    # constrained left-edge, bottom track first
+    # constrained left-edge, bottom track first; nets sharing a track keep met1 spacing and,
+    # unless the spec says {pins 0} (a leaf never used as a subcell), room for the pin slots
+    # of a parent (0.62 each side)
+    set pins [expr {!([dict exists $spec pins] && ![dict get $spec pins])}]
+    set sep [expr {$pins ? 2*($::lk::SLOTR + 0.16) + 0.14 : 0.54}]
     set todo [lsort -command [list ::lk::by_left $iv] [dict keys $nets]]
     set track [dict create]
     set t 0
@@ -182,7 +245,7 @@ proc ::lk::plan {spec} {
         set end -100; set placed {}
         foreach net $todo {
             lassign [dict get $iv $net] lo hi
-            if {$lo < $end + 2} continue
+            if {$lo - $end < $sep} continue
             set ok 1
             foreach a [dict get $below $net] {
                 if {![dict exists $track $a] || [dict get $track $a] >= $t} { set ok 0 }
@@ -194,27 +257,44 @@ proc ::lk::plan {spec} {
         set todo [lmap n $todo {expr {$n in $placed ? [continue] : $n}}]
         incr t
     }
-    return [dict create nitems $nit pitems $pit nisl $nisl pisl $pisl ncol $ncol \
-                nets $nets iv $iv track $track]
+    return [dict create nitems $nit pitems $pit nisl $nisl pisl $pisl width $width \
+                nets $nets iv $iv track $track ntracks $t]
 }
 
 # by_left: sort nets by the left end of their interval
 proc ::lk::by_left {iv a b} {
     set d [expr {[lindex [dict get $iv $a] 0] - [lindex [dict get $iv $b] 0]}]
-    if {$d != 0} { return $d }
+    if {$d < 0} { return -1 } elseif {$d > 0} { return 1 }
     return [string compare $a $b]
 }
 
-# width: block width for a plan
-proc ::lk::width {pl} { variable G; return [expr {$G*([dict get $pl ncol] + 1)}] }
+# width: block width for a plan (a multiple of the column pitch G)
+proc ::lk::width {pl} { return [dict get $pl width] }
 
 # ty: y of track t
 proc ::lk::ty {t} { variable Y; return [expr {$Y(t0) + 0.42*$t}] }
 
-# seg: x extent of net's track in a block at x0 (with the pin extension, see pins)
+# seg: x extent of a net's met1 track in a block at x0
 proc ::lk::seg {pl x0 net} {
     lassign [dict get $pl iv $net] lo hi
-    return [list [expr {[xc $x0 $lo] - 0.39}] [expr {[xc $x0 $hi] + 0.39}]]
+    return [list [expr {$x0 + $lo - 0.2}] [expr {$x0 + $hi + 0.2}]]
+}
+
+# mcons: x of the mcons of a net on its track (terminals closer than 0.36 share one,
+# joined by an li bridge); returns {mcon_xs bridges}
+proc ::lk::mcons {pl net} {
+    set xs [lsort -real -unique [lmap t [dict get $pl nets $net] {lindex $t 1}]]
+    set out {}; set br {}
+    set prev ""
+    foreach x $xs {
+        if {$prev ne "" && $x - $prev < 0.36} {
+            lappend br [list $prev $x]
+        } else {
+            lappend out $x
+        }
+        set prev $x
+    }
+    return [list $out $br]
 }
 
 # rails_taps: supply rails, tap strips and n-well over [x0, x0+w]
@@ -231,7 +311,7 @@ proc ::lk::rails_taps {x0 w} {
     r locali [expr {$x0 + 0.18}] $yc0 [expr {$x1 - 0.18}] [expr {$yc0 + 0.17}]
     set n [expr {int(round($w/$G)) - 1}]
     for {set c 0} {$c < $n} {incr c} {
-        set x [xc $x0 $c]
+        set x [expr {$x0 + $G*($c + 1)}]
         r psubstratepcontact [expr {$x - 0.085}] $Y(tapc0) [expr {$x + 0.085}] $Y(tapc1)
         r nsubstratencontact [expr {$x - 0.085}] $yc0 [expr {$x + 0.085}] [expr {$yc0 + 0.17}]
         # mcons between the tap contacts (no contact stacked on a contact)
@@ -251,8 +331,8 @@ proc ::lk::draw_block {pl x0} {
     # diffusions
     foreach {side key} {n nisl p pisl} {
         foreach isl [dict get $pl $key] {
-            lassign $isl c0 c1 W
-            set xa [expr {[xc $x0 $c0] - 0.145}]; set xb [expr {[xc $x0 $c1] + 0.145}]
+            lassign $isl xa xb W
+            set xa [expr {$x0 + $xa - 0.145}]; set xb [expr {$x0 + $xb + 0.145}]
             if {$side eq "n"} {
                 r ndiffusion $xa $Y(nb) $xb [expr {$Y(nb) + $W}]
             } else {
@@ -260,12 +340,12 @@ proc ::lk::draw_block {pl x0} {
             }
         }
     }
-    # terminals: top (n) / bottom (p) of each item's li, for the stubs
+    # devices; term(side,x) = the end of an item's li towards the channel
     set term [dict create]
     foreach {side key} {n nitems p pitems} {
         foreach it [dict get $pl $key] {
-            lassign $it kind c net W L
-            set x [xc $x0 $c]
+            lassign $it kind xr net W L
+            set x [expr {$x0 + $xr}]
             if {$side eq "n"} {
                 set d0 $Y(nb); set d1 [expr {$Y(nb) + $W}]
                 set pc0 $Y(npc)
@@ -277,38 +357,52 @@ proc ::lk::draw_block {pl x0} {
             }
             if {$kind eq "c"} {
                 set ctype [expr {$side eq "n" ? "ndcontact" : "pdcontact"}]
-                r $ctype [expr {$x - 0.085}] [expr {$d0 + 0.06}] [expr {$x + 0.085}] [expr {$d1 - 0.06}]
-                set l0 [expr {$d0 - 0.02}]; set l1 [expr {$d1 + 0.02}]
+                set c0 [expr {$d0 + 0.06}]; set c1 [expr {$d1 - 0.06}]
+                # a supply contact stops 0.08 short of the channel side of its diffusion, so
+                # its li keeps 0.17 from the gate-contact pads next to it
+                if {$net eq "vss"} { set c1 [expr {$c1 - 0.08}] }
+                if {$net eq "vdd"} { set c0 [expr {$c0 + 0.08}] }
+                if {$c1 - $c0 < 0.17} { error "W=$W too narrow for a contact" }
+                r $ctype [expr {$x - 0.085}] $c0 [expr {$x + 0.085}] $c1
+                set l0 [expr {$c0 - 0.08}]; set l1 [expr {$c1 + 0.08}]
                 if {$net eq "vss"} { set l0 $Y(tapc0) }
                 if {$net eq "vdd"} { set l1 [expr {($Y(ntap0) + $Y(ntap1))/2 + 0.085}] }
                 r locali [expr {$x - 0.085}] $l0 [expr {$x + 0.085}] $l1
-                dict set term $side,$c [expr {$side eq "n" ? $l1 : $l0}]
+                dict set term $side,$xr [expr {$side eq "n" ? $l1 : $l0}]
             } else {
                 set hl [expr {$L/2.0}]
                 r poly [expr {$x - $hl}] $g0 [expr {$x + $hl}] $g1
-                set hp [expr {max($hl, 0.135)}]
+                set hp [pad $L]
                 r poly [expr {$x - $hp}] [expr {$pc0 - 0.08}] [expr {$x + $hp}] [expr {$pc0 + 0.25}]
                 r polycont [expr {$x - 0.085}] $pc0 [expr {$x + 0.085}] [expr {$pc0 + 0.17}]
                 r locali [expr {$x - 0.085}] [expr {$pc0 - 0.08}] [expr {$x + 0.085}] [expr {$pc0 + 0.25}]
-                dict set term $side,$c [expr {$side eq "n" ? $pc0 + 0.25 : $pc0 - 0.08}]
+                dict set term $side,$xr [expr {$side eq "n" ? $pc0 + 0.25 : $pc0 - 0.08}]
             }
         }
     }
-    # tracks and stubs
+    # tracks, stubs, mcons and li bridges
     dict for {net terms} [dict get $pl nets] {
         set y [ty [dict get $pl track $net]]
         lassign [seg $pl $x0 $net] xa xb
         r metal1 $xa [expr {$y - 0.13}] $xb [expr {$y + 0.13}]
         foreach t $terms {
-            lassign $t side c
-            set x [xc $x0 $c]
-            set e [dict get $term $side,$c]
+            lassign $t side xr
+            set x [expr {$x0 + $xr}]
+            set e [dict get $term $side,$xr]
             if {$side eq "n"} {
                 r locali [expr {$x - 0.085}] [expr {min($e, $y - 0.085)}] [expr {$x + 0.085}] [expr {$y + 0.085}]
             } else {
                 r locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {max($e, $y + 0.085)}]
             }
+        }
+        lassign [mcons $pl $net] mx br
+        foreach xr $mx {
+            set x [expr {$x0 + $xr}]
             r viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        }
+        foreach b $br {
+            lassign $b xa xb
+            r locali [expr {$x0 + $xa - 0.085}] [expr {$y - 0.085}] [expr {$x0 + $xb + 0.085}] [expr {$y + 0.085}]
         }
     }
 }
@@ -334,23 +428,36 @@ proc ::lk::label_block_ports {pl x0 ports} {
 }
 
 # ---- leaves made of blocks ---------------------------------------------------------------
-# pin_slots: via1 slots of a net in a block: x half a column left or right of a column of
-# its track (never on an mcon), y of the track. Returns a list of {x y}.
+# pin_slots: via1 slots of a net in a block at x0: on the parent's met2 grid (x = k*G + G/2,
+# blocks start on multiples of G), within SLOTR of the net's terminals, inside the block,
+# 0.215 or more from the net's mcons. Returns a list of {x y}.
 proc ::lk::pin_slots {pl x0 net} {
     variable G
     lassign [dict get $pl iv $net] lo hi
     set y [ty [dict get $pl track $net]]
+    set w [width $pl]
+    lassign [mcons $pl $net] mx
     set out {}
-    for {set c $lo} {$c <= $hi + 1} {incr c} { lappend out [list [expr {[xc $x0 $c] - $G/2}] $y] }
+    set k0 [expr {int(floor(($x0 + $lo - $::lk::SLOTR)/$G)) - 1}]
+    set k1 [expr {int(ceil(($x0 + $hi + $::lk::SLOTR)/$G)) + 1}]
+    for {set k $k0} {$k <= $k1} {incr k} {
+        set x [expr {$k*$G + $G/2}]
+        if {$x < $x0 + $lo - $::lk::SLOTR - 1e-9 || $x > $x0 + $hi + $::lk::SLOTR + 1e-9} continue
+        if {$x < $x0 + 0.23 - 1e-9 || $x > $x0 + $w - 0.23 + 1e-9} continue
+        set ok 1
+        foreach m $mx { if {abs($x - ($x0 + $m)) < 0.215 - 1e-9} { set ok 0 } }
+        if {$ok} { lappend out [list $x $y] }
+    }
     return $out
 }
 
 # match_slots: give each net of a block its own slot (augmenting-path matching).
-# cand: dict net -> list of slots; returns dict net -> slot
+# cand: dict net -> list of {x y}; returns dict net -> {x y}
 proc ::lk::match_slots {cand} {
     set owner [dict create]
     dict for {net slots} $cand {
-        if {![augment $net $cand owner {}]} { error "no free pin slot for $net" }
+        set seen {}
+        if {![augment $net $cand owner seen]} { error "no free pin slot for $net" }
     }
     set res [dict create]
     dict for {k net} $owner {
@@ -359,23 +466,19 @@ proc ::lk::match_slots {cand} {
     return $res
 }
 
-# augment: one augmenting-path step of match_slots
-proc ::lk::augment {net cand ownerVar seen} {
-    upvar 1 $ownerVar owner
+# augment: one augmenting-path search of match_slots (owner: slot x -> net)
+proc ::lk::augment {net cand ownerVar seenVar} {
+    upvar 1 $ownerVar owner $seenVar seen
     foreach s [dict get $cand $net] {
         set k [lindex $s 0]
         if {$k in $seen} continue
         lappend seen $k
-        if {![dict exists $owner $k]} { dict set owner $k $net; return 1 }
-        set other [dict get $owner $k]
-        # let the other net look for another slot (owner is shared through upvar)
-        if {[augment_up $other $cand owner $seen]} { dict set owner $k $net; return 1 }
+        if {![dict exists $owner $k] || [augment [dict get $owner $k] $cand owner seen]} {
+            dict set owner $k $net
+            return 1
+        }
     }
     return 0
-}
-proc ::lk::augment_up {net cand ownerVar seen} {
-    upvar 1 $ownerVar owner
-    return [augment $net $cand owner $seen]
 }
 
 # route_top: join block tracks of the parent nets with via1/met2 stubs and met3 tracks.
@@ -383,13 +486,21 @@ proc ::lk::augment_up {net cand ownerVar seen} {
 # ports in order (labels: met3 for signal ports, rails for supplies).
 proc ::lk::route_top {blocks width ports} {
     variable Y
-    # pins of each parent net: one per block holding it, slots matched per block
+    # parent nets to join: in two or more blocks, or a port
+    set nblk [dict create]
+    foreach b $blocks {
+        dict for {loc par} [lindex $b 2] {
+            if {[dict exists [lindex $b 0] track $loc]} { dict incr nblk $par }
+        }
+    }
+    # pins of each such net: one per block holding it, slots matched per block
     set pins [dict create]
     foreach b $blocks {
         lassign $b pl x0 map
-        set cand [dict create]; set slotxy [dict create]
+        set cand [dict create]
         dict for {loc par} $map {
             if {$par in {vdd vss} || ![dict exists $pl track $loc]} continue
+            if {[dict get $nblk $par] < 2 && $par ni $ports} continue
             set sl [pin_slots $pl $x0 $loc]
             dict set cand $loc [lmap s $sl {list [format %.3f [lindex $s 0]] [lindex $s 1]}]
         }
@@ -437,7 +548,8 @@ proc ::lk::route_top {blocks width ports} {
         foreach p $ps {
             lassign $p x y pl x0 loc
             # extend the block track over the slot
-            r metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+            lassign [seg $pl $x0 $loc] sa sb
+            r metal1 [expr {min($x - 0.16, $sa)}] [expr {$y - 0.13}] [expr {max($x + 0.16, $sb)}] [expr {$y + 0.13}]
             r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
             if {[dict exists $m3 $par]} {
                 set ym [dict get $m3 $par]
