@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797407111
+timestamp 1797407608
 << checkpaint >>
 rect -1260 -1260 6044 3728
 << metal1 >>
@@ -391,51 +391,51 @@ rect 4521 152 4526 208
 rect 4582 152 4681 208
 rect 4521 147 4681 152
 use inv XI0 ../gates
-timestamp 1797407065
+timestamp 1797407604
 transform 1 0 736 0 1 0
 box 0 0 368 2468
 use inv XI1 ../gates
-timestamp 1797407065
+timestamp 1797407604
 transform 1 0 0 0 1 0
 box 0 0 368 2468
 use inv XI2 ../gates
-timestamp 1797407065
+timestamp 1797407604
 transform 1 0 368 0 1 0
 box 0 0 368 2468
 use inv XI3 ../gates
-timestamp 1797407065
+timestamp 1797407604
 transform 1 0 2024 0 1 0
 box 0 0 368 2468
 use inv XI4 ../gates
-timestamp 1797407065
+timestamp 1797407604
 transform 1 0 3680 0 1 0
 box 0 0 368 2468
 use inv XI5 ../gates
-timestamp 1797407065
+timestamp 1797407604
 transform 1 0 4416 0 1 0
 box 0 0 368 2468
 use nand2 XR1 ../gates
-timestamp 1797407066
+timestamp 1797407605
 transform 1 0 1472 0 1 0
 box 0 0 552 2468
 use nor2 XR2 ../gates
-timestamp 1797407067
+timestamp 1797407605
 transform 1 0 3128 0 1 0
 box 0 0 552 2468
 use tgate XT1 ../gates
-timestamp 1797407067
+timestamp 1797407606
 transform 1 0 1104 0 1 0
 box 0 0 368 2468
 use tgate XT2 ../gates
-timestamp 1797407067
+timestamp 1797407606
 transform 1 0 2392 0 1 0
 box 0 0 368 2468
 use tgate XT3 ../gates
-timestamp 1797407067
+timestamp 1797407606
 transform 1 0 2760 0 1 0
 box 0 0 368 2468
 use tgate XT4 ../gates
-timestamp 1797407067
+timestamp 1797407606
 transform 1 0 4048 0 1 0
 box 0 0 368 2468
 << labels >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797407110
+timestamp 1797407607
 << checkpaint >>
 rect 948 1261 4572 3728
 rect -1260 -1260 4572 1261
@@ -905,11 +905,11 @@ rect 74 152 2778 208
 rect 2834 152 2839 208
 rect 13 147 2839 152
 use nand2 XS1 ../gates
-timestamp 1797407066
+timestamp 1797407605
 transform 1 0 2208 0 1 0
 box 0 0 552 2468
 use nand2 XS2 ../gates
-timestamp 1797407066
+timestamp 1797407605
 transform 1 0 2760 0 1 0
 box 0 0 552 2468
 << labels >>

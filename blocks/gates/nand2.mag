@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797407066
+timestamp 1797407605
 << checkpaint >>
 rect -1260 -1260 1261 1261
 << nwell >>

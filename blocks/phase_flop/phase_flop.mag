@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797407111
+timestamp 1797407608
 << checkpaint >>
 rect 28 1261 3652 3728
 rect -1260 -1260 3652 1261
@@ -610,11 +610,11 @@ rect 74 152 1858 208
 rect 1914 152 1919 208
 rect 13 147 1919 152
 use nand2 XS1 ../gates
-timestamp 1797407066
+timestamp 1797407605
 transform 1 0 1288 0 1 0
 box 0 0 552 2468
 use nand2 XS2 ../gates
-timestamp 1797407066
+timestamp 1797407605
 transform 1 0 1840 0 1 0
 box 0 0 552 2468
 << labels >>

@@ -236,3 +236,69 @@ proc ::lay::klayout_count {db} {
     }
     return [list $n $cats]
 }
+
+# subckt_ports: the port list of subckt name in a SPICE file (continuation lines joined)
+proc ::lay::subckt_ports {file name} {
+    set t [string map [list "\n+" " "] [::accu::slurp $file]]
+    foreach line [split $t \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$name\\s+(.*)$" [string trim $line] -> rest]} {
+            return [lmap w $rest {expr {[string match *=* $w] ? [continue] : [string tolower $w]}}]
+        }
+    }
+    error "no subckt $name in $file"
+}
+
+# port_order: {ok why} whether the extracted subckt has the reference's ports in its order
+proc ::lay::port_order {leaf dir} {
+    set lay [subckt_ports [file join $dir $leaf.lvs.spice] $leaf]
+    set ref {}
+    foreach f [get $leaf refs] { catch {set ref [subckt_ports $f [get $leaf subckt]]} }
+    return [list [expr {$lay eq $ref}] "layout ($lay) vs netlist ($ref)"]
+}
+
+# tile_drc: Magic full DRC of leaves abutted in a row and a second row flipped about the
+# shared vdd rail (rows: lists of leaf names); returns {count why}
+proc ::lay::tile_drc {row1 row2} {
+    set dir [file join $::accu::build layout tile]
+    file delete -force $dir
+    foreach leaf [lsort -unique [concat $row1 $row2]] { stage $leaf $dir }
+    set txt [string map [list @ROW1@ $row1 @ROW2@ $row2] {
+        if {[catch {
+            drc off
+            load tile -silent
+            # (box values are internal units: the "i" suffix gives them back as such)
+            set x 0; set H 0
+            foreach c {@ROW1@} {
+                box ${x}i 0i ${x}i 0i
+                getcell $c
+                set bb [box values]
+                puts "TILECELL $c $bb"
+                set x [lindex $bb 2]; set H [lindex $bb 3]
+            }
+            set x 0
+            foreach c {@ROW2@} {
+                box ${x}i ${H}i ${x}i ${H}i
+                getcell $c v
+                set bb [box values]
+                puts "TILECELL $c $bb"
+                set x [lindex $bb 2]
+            }
+            select top cell
+            expand
+            drc style drc(full)
+            drc on
+            drc check
+            drc catchup
+            puts "DRCCOUNT [drc list count total]"
+            foreach {why boxes} [drc listall why] { puts "DRCWHY [llength $boxes] $why" }
+            puts DRCDONE
+        } e]} { puts "DRCERROR $e" }
+    }]
+    set log [magic $dir tile $txt]
+    if {![regexp {DRCCOUNT (\d+)} $log -> n] || ![string match *DRCDONE* $log]} {
+        error "tiling DRC did not complete (see $dir/tile.log)"
+    }
+    set why {}
+    foreach line [split $log \n] { if {[string match DRCWHY* $line]} { lappend why [string range $line 7 end] } }
+    return [list $n $why]
+}

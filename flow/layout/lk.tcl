@@ -1,30 +1,39 @@
 # lk.tcl: accu-tick layout kit, the drawing procs behind the hand-placed Magic leaves.
-# Sourced inside Magic (sky130A tech) by blocks/*/*_layout.tcl.
+# Sourced inside Magic (sky130A tech) by blocks/*/*_layout.tcl (the placement of each leaf
+# is written there by hand; this file turns it into rule-correct geometry).
 #
 # Cell style (every leaf, so leaves tile by abutment):
-#   * height H, vss rail met1 at the bottom (0..0.48), vdd rail met1 at the top (H-0.48..H);
+#   * height H (12.34 um), vss rail met1 at the bottom (0..0.48), vdd rail met1 at the top;
 #   * a p-tap strip under the vss rail and an n-tap strip (in the n-well) under the vdd rail,
 #     contacted to the rails, in every leaf (LU / nwell.4 clean alone and tiled);
-#   * nfets in a row above the vss rail (diffusions bottom-aligned at y_nb), pfets in a row
-#     under the vdd rail (top-aligned at y_pt), the n-well from just below the pfets to H;
-#   * a column grid of pitch G: every diffusion contact and every gate contact sits on a
-#     column; each column holds at most one nfet item and one pfet item;
+#   * nfets in a row above the vss rail (diffusions bottom-aligned at Y(nb)), pfets in a row
+#     under the vdd rail (top-aligned at Y(pt)), the n-well from just below the pfets to H;
+#     leaf widths are multiples of G = 0.46 um;
+#   * each row is a sequence of diffusion islands; neighbours in an island are spaced by the
+#     rules they meet (see gap), so source/drain diffusions are as small as the routing allows;
 #   * between the rows a routing channel of NT horizontal met1 tracks; every non-supply
 #     terminal goes by a vertical li stub to an mcon on its net's track (tracks chosen by a
-#     constrained left-edge router: at a column the nfet-side net lies below the pfet-side
-#     net); supply contacts go straight to the tap strip / rail in li.
-#   * Leaves made of other leaves (fine_latch, phase_flop, cnt_flop) place blocks side by
+#     constrained left-edge router: where an nfet-side and a pfet-side stub are closer than
+#     li spacing, the nfet-side net's track lies lower); supply contacts go straight to the
+#     tap strip / rail in li;
+#   * leaves made of other leaves (fine_latch, phase_flop, cnt_flop) place blocks side by
 #     side (their own devices drawn flat by the same kit, gate leaves as subcells) and join
 #     the blocks' tracks with via1 + a vertical met2 stub + via2 to horizontal met3 tracks.
-# A row is a list of islands and "+k" skips; an island is {W item item ...} where an item
-# is a word (a contact on that net) or a pair {gate_net L} (a gate). Two gates in a row
-# are a series stack without a contact between them (single-finger devices only: fingers
-# of one device must share all their nodes, so multi-finger stacks get contacts).
+# A row is a list of islands, "+d" (d um more space) and "@x" (start at x um or later); an
+# island is {W item item ...} where an item is a word (a contact on that net) or a pair
+# {gate_net L} (a gate). Two gates in a row are a series stack without a contact between
+# them (single-finger devices only: fingers of one device must share all their nodes for
+# LVS to merge them, so multi-finger stacks get contacts on every node).
 namespace eval ::lk {
     variable G     0.46     ;# column pitch
     variable NT    8        ;# met1 tracks in the channel
     variable WNMAX 3.5      ;# widest nfet finger
     variable WPMAX 3.5      ;# widest pfet finger
+    variable MARGIN 0.35    ;# left edge of a block to its first item
+    variable SLOTR  0.69    ;# a parent's pin slot lies within this of its net's terminals
+    variable LAYERS {nwell ndiffusion pdiffusion psubstratepdiff nsubstratendiff poly locali
+                     ndcontact pdcontact psubstratepcontact nsubstratencontact polycont
+                     viali metal1 via1 metal2 via2 metal3}
     variable Y
     # vertical plan (um), all leaves
     set Y(rail)   0.48
@@ -56,22 +65,14 @@ proc ::lk::r {layer x1 y1 x2 y2} {
 # flush: paint the queued rectangles bottom layer first, contacts after the layers they
 # join (Magic turns a contact painted over by one of its own layers into plain layers)
 proc ::lk::flush {} {
-    variable buf
-    foreach layer {nwell ndiffusion pdiffusion psubstratepdiff nsubstratendiff poly locali
-                   ndcontact pdcontact psubstratepcontact nsubstratencontact polycont
-                   viali metal1 via1 metal2 via2 metal3} {
+    variable buf; variable LAYERS
+    foreach l [array names buf] { if {$l ni $LAYERS} { error "layer $l not in the paint order" } }
+    foreach layer $LAYERS {
         if {![info exists buf($layer)]} continue
         foreach b $buf($layer) {
             lassign $b x1 y1 x2 y2
             box ${x1}um ${y1}um ${x2}um ${y2}um
             paint $layer
-        }
-    }
-    if {[llength [array names buf]] > 0} {
-        foreach l [array names buf] {
-            if {$l ni {nwell ndiffusion pdiffusion psubstratepdiff nsubstratendiff poly locali
-                   ndcontact pdcontact psubstratepcontact nsubstratencontact polycont
-                   viali metal1 via1 metal2 via2 metal3}} { error "layer $l not in the paint order" }
         }
     }
     array unset buf
@@ -90,8 +91,6 @@ proc ::lk::lab {name layer x1 y1 x2 y2 {idx ""}} {
 #   gate-gate     pad + pad + 0.21 (poly.2 between the 0.27-wide gate-contact pads),
 #                 also across a contact
 #   island-island 0.145 + 0.27 (diff/tap.3) + 0.145
-variable ::lk::MARGIN 0.35   ;# left edge of a block to its first item
-variable ::lk::SLOTR 0.69    ;# a pin slot lies within this of its net's terminals
 
 # is_sig: a net that has a stub into the channel (everything but the supplies)
 proc ::lk::is_sig {net} { return [expr {$net ni {vss vdd}}] }
@@ -622,8 +621,7 @@ proc ::lk::compose {items ports} {
     return $x
 }
 
-# by_dist / by_lo: sort helpers
-proc ::lk::by_dist {mid a b} { return [expr {abs($a - $mid) - abs($b - $mid)}] }
+# by_lo: sort nets by the left end of their met3 interval
 proc ::lk::by_lo {iv a b} {
     set d [expr {[lindex [dict get $iv $a] 0] - [lindex [dict get $iv $b] 0]}]
     return [expr {$d < 0 ? -1 : ($d > 0 ? 1 : 0)}]
