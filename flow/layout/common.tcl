@@ -231,7 +231,7 @@ proc ::lay::klayout_count {db} {
     set t [::accu::slurp $db]
     set n [regexp -all {<item>} $t]
     set cats {}
-    foreach {m c} [regexp -all -inline {<item>\s*<tags>[^<]*</tags>\s*<category>'?([^<']*)'?</category>} $t] {
+    foreach {m c} [regexp -all -inline {<item>\s*<tags[^>]*>(?:[^<]*</tags>)?\s*<category>'?([^<']*)'?</category>} $t] {
         dict incr cats $c
     }
     return [list $n $cats]

@@ -5,6 +5,7 @@
 #   short  a met1 strap between two signal tracks                   -> LVS fails
 #   open   one pfet drain stub of outp cut (li erased)               -> LVS fails
 #   space  a met1 track widened to 0.10 um from its neighbour track  -> Magic DRC count > 0
+#                                                                    (and KLayout m1.2)
 # Usage: tclsh flow/layout/faults.tcl <fault|all>   one "PASS  fault <f>" / "FAIL  fault <f>: why"
 # line per fault; exit 1 when a fault is not caught.
 source [file join [file dirname [info script]] common.tcl]
@@ -114,7 +115,8 @@ proc ::lay::fault::check {name} {
         space {
             lassign [::lay::drc $leaf $dir] n why
             set sp [string match "*Metal1 spacing*" $why]
-            return [list [expr {$n > 0 && $sp}] "Magic DRC count $n ([join $why {; }])"]
+            lassign [::lay::klayout $leaf $dir] nk cats
+            return [list [expr {$n > 0 && $sp && $nk > 0}] "Magic DRC count $n ([join $why {; }]), KLayout $nk ($cats)"]
         }
     }
 }
