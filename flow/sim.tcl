@@ -93,7 +93,11 @@ proc ::accu::finish {bench log figures dir} {
     }
     set errs {}
     foreach f $figures {
-        if {![dict exists $figs $f]} { lappend errs "figure '$f' missing from the bench output" }
+        if {![dict exists $figs $f]} {
+            lappend errs "figure '$f' missing from the bench output"
+        } elseif {![is_number [dict get $figs $f]]} {
+            lappend errs "figure '$f' is not a finite number: '[dict get $figs $f]'"
+        }
     }
     foreach {f op v} [dict get $h assert] {
         if {![dict exists $figs $f]} { lappend errs "assert: figure '$f' missing"; continue }

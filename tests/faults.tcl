@@ -14,7 +14,7 @@ dict set ::faults ring_xcp_sized_off {
     derive {blocks/ring_cell/ring_cell.spice blocks/ring_cell/ring_cell_xcp.spice
             {".subckt ring_cell " ".subckt ring_cell_xcp " ".ends ring_cell" ".ends ring_cell_xcp"
              "W=0.84 L=0.2" "W=3.36 L=0.2"}}
-    edit   {blocks/coarse/coarse.spice
+    edit   {blocks/coarse/coarse_ring.spice
             "XR3 ph2 ph10 vss vss vss vddr ph3 ph11 vddr vss ring_cell"
             "XR3 ph2 ph10 vss vss vss vddr ph3 ph11 vddr vss ring_cell_xcp"}
     edit2  {blocks/coarse/coarse_inc.spice
@@ -26,7 +26,7 @@ dict set ::faults ring_xcp_sized_off {
 
 dict set ::faults flop_clock_swapped {
     why    "phase flop 5 has its clock and data inputs swapped"
-    edit   {blocks/coarse/coarse.spice
+    edit   {blocks/coarse/coarse_ring.spice
             "XF5 ph5 ph13 stopc q5 q13 vdd vss phase_flop"
             "XF5 stopc ph13 ph5 q5 q13 vdd vss phase_flop"}
     run    {coarse_t1 tt_27}

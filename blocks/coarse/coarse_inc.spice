@@ -5,4 +5,5 @@
 .include ../phase_flop/phase_flop.spice
 .include ../cnt_flop/cnt_flop.spice
 .include ../cnt_flop/lap_counter.spice
+.include coarse_ring.spice
 .include coarse.spice

@@ -1,6 +1,7 @@
 # fine_dnl.tcl: post script of tb_fine_dnl (sourced by flow/sim.tcl).
 # The behavioural code-density loop of the fine stage, fed only by the measured per-cell
-# delays d_n and latch offsets off_n of each draw (DRAW lines).
+# delays d_n and latch offsets off_n of each draw (DRAW lines), and its DLL lock point
+# (LOCK lines).
 
 # density: {dnl_max inl_max} of one draw, thresholds r (16 values) over one coarse tau
 proc ::post::density {r tau} {
@@ -26,13 +27,31 @@ proc ::post::density {r tau} {
     return [list $dmax $imax $hist]
 }
 
-# figures: worst DNL/INL over the draws, and tau_c statistics of the first draw
+# stats: {mean sigma} of a list (sigma 0 for one value)
+proc ::post::stats {xs} {
+    set n [llength $xs]
+    set m [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
+    if {$n < 2} { return [list $m 0.0] }
+    set ss 0.0
+    foreach x $xs { set ss [expr {$ss + ($x - $m) ** 2}] }
+    return [list $m [expr {sqrt($ss / ($n - 1))}]]
+}
+
+# figures: worst DNL/INL over the draws, tau_c (first draw's steps; sigma over the draws),
+# per-cell delay sigma, the worst residual 16 tau_c - tau, the DLL's lock point
 proc ::post::figures {log figs dir} {
     set tau [dict get $figs tau_ref]
-    set dw 0; set iw 0; set nd 0
-    set rows "# draw\tdnl_max\tinl_max\thistogram\n"
+    set lsb [expr {$tau / 16.0}]
+    set dw 0; set iw 0; set nd 0; set rw 0
+    set tcs {}; set cells [lrepeat 16 {}]; set vcs {}; set vbs {}
+    set rows "# draw\tdnl_max\tinl_max\tresidual_lsb\thistogram\n"
     foreach line [split $log \n] {
-        if {![regexp {^"?DRAW\s+(\S+)\s+([^"]*)"?$} [string trim $line] -> j rest]} continue
+        set l [string trim $line \"]
+        if {[regexp {^LOCK\s+\S+\s+(\S+)\s+(\S+)$} $l -> vc vb]} {
+            lappend vcs $vc; lappend vbs $vb
+            continue
+        }
+        if {![regexp {^DRAW\s+(\S+)\s+(.*)$} $l -> j rest]} continue
         set v $rest
         if {[llength $v] != 32} { error "DRAW $j has [llength $v] numbers, 32 expected" }
         set d [lrange $v 0 15]
@@ -41,16 +60,29 @@ proc ::post::figures {log figs dir} {
         lassign [density $r $tau] dm im hist
         set dw [expr {max($dw, $dm)}]
         set iw [expr {max($iw, $im)}]
+        set tc [expr {([lindex $d end] - [lindex $d 0]) / 15.0}]
+        lappend tcs $tc
+        set res [expr {abs(16 * $tc - $tau) / $lsb}]
+        set rw [expr {max($rw, $res)}]
+        # each cell's delay about its draw's straight line d_1 + (n-1) tau_c
+        for {set n 0} {$n < 16} {incr n} {
+            lset cells $n [concat [lindex $cells $n] [expr {[lindex $d $n] - [lindex $d 0] - $n * $tc}]]
+        }
         if {$nd == 0} {
             set steps [lmap a [lrange $d 1 end] b [lrange $d 0 end-1] {expr {$a - $b}}]
             set tmin [tcl::mathfunc::min {*}$steps]
             set tmax [tcl::mathfunc::max {*}$steps]
-            set tmean [expr {([lindex $d end] - [lindex $d 0]) / 15.0}]
         }
-        append rows "[expr {round($j)}]\t[format %.3f $dm]\t[format %.3f $im]\t$hist\n"
+        append rows "[expr {round($j)}]\t[format %.3f $dm]\t[format %.3f $im]\t[format %.3f $res]\t$hist\n"
         incr nd
     }
     if {$nd == 0} { error "no DRAW lines in the log" }
+    if {[llength $vcs] != $nd} { error "[llength $vcs] LOCK lines for $nd draws" }
     ::accu::spit [file join $dir density.tsv] $rows
-    return [dict create dnl_max $dw inl_max $iw tauc_mean $tmean tauc_min $tmin tauc_max $tmax]
+    lassign [stats $tcs] tmean tsig
+    set csig 0.0
+    foreach c $cells { set csig [expr {max($csig, [lindex [stats $c] 1])}] }
+    return [dict create dnl_max $dw inl_max $iw tauc_mean $tmean tauc_min $tmin tauc_max $tmax \
+                tauc_sigma $tsig cell_sigma $csig residual_max_lsb $rw \
+                vctrl_lock [lindex [stats $vcs] 0] vb_lock [lindex $vbs 0]]
 }

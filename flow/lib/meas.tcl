@@ -9,6 +9,10 @@ proc ::accu::parse_log {log expected} {
     set errs {}
     foreach line [split $log \n] {
         set l [string trim $line]
+        # ngspice tries dynamic gmin stepping first and falls back to source stepping: a
+        # warning that only the first method failed is not a failure (a failed operating
+        # point still ends in 'simulation interrupted' or a failed meas)
+        if {[regexp -nocase {^warning: dynamic gmin stepping failed} $l]} continue
         if {[regexp -nocase {failed|out of interval|no such variable|simulation interrupted|timestep too small|singular matrix} $l]} {
             lappend errs "ngspice: $l"
         }

@@ -1,0 +1,87 @@
+# dll_lock.tcl: post script of tb_dll_lock (sourced by flow/sim.tcl).
+# Phase error per reference cycle from the path edges the deck wrote (dll_edges.txt),
+# lock time, settled offset and dither at the phase detector; the fine line's delay
+# against its number of load caps (DCELL lines) and the residual of 16 tau_c against tau.
+
+# rising: times where column col of rows crosses level upward (linear interpolation)
+proc ::post::rising {rows col level} {
+    set out {}
+    set prev {}
+    foreach r $rows {
+        set t [lindex $r 0]; set v [lindex $r $col]
+        if {$prev ne "" && [lindex $prev 1] < $level && $v >= $level} {
+            lassign $prev t0 v0
+            lappend out [expr {$t0 + ($level - $v0) / ($v - $v0) * ($t - $t0)}]
+        }
+        set prev [list $t $v]
+    }
+    return $out
+}
+
+# errors: {t_a e} per cycle, e = t_b - t_a for the pb edge nearest each pa edge
+# (within 5 ns; a cycle without a pb edge gets e = 5 ns, far outside any lock band)
+proc ::post::errors {ta tb} {
+    set out {}
+    foreach a $ta {
+        set e 5e-9
+        foreach b $tb { if {abs($b - $a) < abs($e)} { set e [expr {$b - $a}] } }
+        lappend out [list $a $e]
+    }
+    return $out
+}
+
+# fit: least-squares slope and intercept of y over x
+proc ::post::fit {xs ys} {
+    set n [llength $xs]; set sx 0; set sy 0; set sxx 0; set sxy 0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]; set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]; set sxy [expr {$sxy + $x * $y}]
+    }
+    set b [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
+    return [list $b [expr {($sy - $b * $sx) / $n}]]
+}
+
+# figures: lock time, phase-detector offset and dither, tau_c, linearity, residual
+proc ::post::figures {log figs dir} {
+    set tau [dict get $figs tau_ref]
+    set lsb [expr {$tau / 16.0}]
+    set vh [expr {[dict get $figs vdd_half_meas]}]
+    set rows {}
+    set f [open [file join $dir dll_edges.txt]]
+    while {[gets $f line] >= 0} {
+        set v [regexp -all -inline {\S+} $line]
+        if {[llength $v] >= 4} { lappend rows [list [lindex $v 0] [lindex $v 1] [lindex $v 3]] }
+    }
+    close $f
+    set cyc [errors [rising $rows 1 $vh] [rising $rows 2 $vh]]
+    if {[llength $cyc] < 12} { error "only [llength $cyc] reference cycles in the run" }
+    # settled: the last 8 cycles; locked from the first cycle after which |e| <= 1 LSB
+    set last [lrange $cyc end-7 end]
+    set es [lmap c $last {lindex $c 1}]
+    set eoff [expr {([tcl::mathop::+ {*}$es]) / [llength $es]}]
+    set dither [expr {([tcl::mathfunc::max {*}$es] - [tcl::mathfunc::min {*}$es]) / 2.0 / $lsb}]
+    set tlock Inf
+    for {set i [expr {[llength $cyc] - 1}]} {$i >= 0} {incr i -1} {
+        if {abs([lindex $cyc $i 1]) > $lsb} break
+        set tlock [expr {[lindex $cyc $i 0] - [dict get $figs t_release]}]
+    }
+    if {$i == [llength $cyc] - 1} { set tlock Inf }
+    set rep "# cycle\tt_a (s)\te = t_b - t_a (s)\n"
+    set n 0
+    foreach c $cyc { append rep "[incr n]\t[lindex $c 0]\t[lindex $c 1]\n" }
+    ::accu::spit [file join $dir phase_error.tsv] $rep
+    # fine line: d_n against n
+    set ns {}; set ds {}
+    foreach line [split $log \n] {
+        if {[regexp {^"?DCELL\s+(\d+)\s+(\S+?)"?$} [string trim $line] -> c d]} { lappend ns $c; lappend ds $d }
+    }
+    if {[llength $ds] != 16} { error "[llength $ds] cell delays in the log, 16 expected" }
+    lassign [fit $ns $ds] tauc d0
+    set lin 0
+    foreach n $ns d $ds { set lin [expr {max($lin, abs($d - ($d0 + $tauc * $n)))}] }
+    set rep "# caps\tdelay (s)\tfit (s)\n"
+    foreach n $ns d $ds { append rep "$n\t$d\t[expr {$d0 + $tauc * $n}]\n" }
+    ::accu::spit [file join $dir delay_vs_caps.tsv] $rep
+    return [dict create t_lock $tlock pd_offset $eoff dither_lsb $dither tauc $tauc \
+                lin_lsb [expr {$lin / $lsb}] residual_lsb [expr {abs(16 * $tauc - $tau) / $lsb}]]
+}
