@@ -13,14 +13,17 @@ RING_SRC  := $(wildcard blocks/ring_cell/*.spice) flow/config.tcl
 VCDL_SRC  := $(wildcard char/vcdl_mismatch/*.spice) flow/config.tcl
 LATCH_SRC := $(wildcard char/latch_offset/*.spice) flow/config.tcl
 MOS_SRC   := $(wildcard char/mos_match/*.spice) flow/config.tcl
-FINE_SRC  := $(wildcard blocks/gates/*.spice blocks/ring_cell/*.spice blocks/vcdl_cell/*.spice \
-              blocks/fine_latch/*.spice blocks/fine_line/*.spice) \
-              blocks/fine_line/fine_dnl.tcl flow/config.tcl
+# the fine line and the DLL hang together (bias slices, replica ring): any netlist counts
+ALL_SPICE := $(wildcard blocks/*/*.spice)
+FINE_SRC  := $(ALL_SPICE) blocks/fine_line/fine_dnl.tcl flow/lib/decode.tcl flow/config.tcl
+DLL_SRC   := $(ALL_SPICE) blocks/dll/dll_lock.tcl flow/config.tcl
+ENC_SRC   := $(wildcard blocks/gates/*.spice blocks/fine_enc/*.spice) blocks/fine_enc/fine_enc.tcl \
+              flow/lib/decode.tcl flow/config.tcl
 COARSE_SRC := $(wildcard blocks/gates/*.spice blocks/ring_cell/*.spice blocks/start_conv/*.spice \
               blocks/phase_flop/*.spice blocks/cnt_flop/*.spice blocks/coarse/*.spice) \
               blocks/coarse/coarse_t1.tcl flow/lib/decode.tcl flow/config.tcl
 
-.PHONY: help all test prereq sim sim-ring sim-char sim-coarse sim-fine sim-list spec hand hand-check hand-doc clean clean-meas
+.PHONY: help all test prereq sim sim-ring sim-char sim-coarse sim-fine sim-dll sim-enc sim-list spec hand hand-check hand-doc clean clean-meas
 .DELETE_ON_ERROR:
 
 help:            ## list the targets
@@ -41,10 +44,16 @@ SIM_COARSE := $(foreach c,$(CI),$(M)/coarse_tau/$(c).tsv $(M)/coarse_t1/$(c).tsv
                 $(M)/flop_window/$(c).tsv) $(M)/coarse_tau/mc.tsv
 
 SIM_FINE := $(foreach c,$(CI) mc,$(M)/fine_dnl/$(c).tsv)
+SIM_DLL  := $(foreach c,$(CI) mc,$(M)/dll_lock/$(c).tsv)
+SIM_ENC  := $(foreach c,$(CI),$(M)/fine_enc/$(c).tsv)
 
-sim: sim-ring sim-char sim-coarse sim-fine   ## every bench at its corners (FORM=short|full)
+sim: sim-ring sim-char sim-coarse sim-dll sim-fine sim-enc   ## every bench at its corners (FORM=short|full)
 
-sim-fine: $(SIM_FINE)    ## fine stage: code-density DNL/INL at the corners and over MC
+sim-fine: $(SIM_FINE)    ## fine stage: code-density DNL/INL at the DLL's lock point, corners and MC
+
+sim-dll: $(SIM_DLL)      ## DLL: cold-start lock, residual, delay vs caps, current (corners, one MC draw)
+
+sim-enc: $(SIM_ENC)      ## fine encoder (thermometer -> A, bubbles) against its Tcl rule
 
 sim-coarse: $(SIM_COARSE)   ## coarse stage: tau per phase, T1 transfer, range, flop window, MC
 
@@ -53,7 +62,7 @@ sim-ring: $(SIM_RING)    ## coarse ring tau at the main corners
 sim-char: $(SIM_CHAR)    ## hand-analysis characterisation decks
 
 sim-list:        ## print the figure files `make sim` produces (the tests count them)
-	@echo $(SIM_RING) $(SIM_CHAR) $(SIM_COARSE) $(SIM_FINE)
+	@echo $(SIM_RING) $(SIM_CHAR) $(SIM_COARSE) $(SIM_DLL) $(SIM_FINE) $(SIM_ENC)
 
 $(M)/ring_tau/%.tsv: $(RING_SRC)
 	$(TCL) flow/sim.tcl ring_tau $* $(FORM)
@@ -75,6 +84,15 @@ $(M)/fine_dnl/mc.tsv: $(M)/coarse_tau/tt_27.tsv $(FINE_SRC)
 
 $(M)/fine_dnl/%.tsv: $(M)/coarse_tau/%.tsv $(FINE_SRC)
 	$(TCL) flow/sim.tcl fine_dnl $* $(FORM)
+
+$(M)/dll_lock/mc.tsv: $(M)/coarse_tau/tt_27.tsv $(DLL_SRC)
+	$(TCL) flow/sim.tcl dll_lock mc $(FORM)
+
+$(M)/dll_lock/%.tsv: $(M)/coarse_tau/%.tsv $(DLL_SRC)
+	$(TCL) flow/sim.tcl dll_lock $* $(FORM)
+
+$(M)/fine_enc/%.tsv: $(ENC_SRC)
+	$(TCL) flow/sim.tcl fine_enc $* $(FORM)
 
 $(M)/vcdl_tune/%.tsv: $(M)/ring_tau/%.tsv $(VCDL_SRC)
 	$(TCL) flow/sim.tcl vcdl_tune $* short

@@ -41,3 +41,12 @@ dict set ::faults fine_cap_doubled {
     run    {fine_dnl tt_27}
     expect {spec fine_dnl tt_27}
 }
+
+dict set ::faults pd_inputs_swapped {
+    why    "the DLL's phase-detector inputs swapped (a <-> b)"
+    edit   {blocks/dll/dll.spice
+            "XPD  pa pb slow fast both vdd vss dll_pd"
+            "XPD  pb pa slow fast both vdd vss dll_pd"}
+    run    {dll_lock tt_27}
+    expect {bench dll_lock tt_27}
+}

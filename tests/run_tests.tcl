@@ -65,6 +65,14 @@ foreach line [split [string trim [::accu::slurp [file join $cases decode cases.t
     result [expr {$got eq [list $c $n]}] "decode: $what -> C=$c N=$n" "got C,N = $got"
 }
 
+# ---- 2b'. the fine code rule (the encoder circuit is checked against it by tb_fine_enc) --
+foreach line [split [string trim [::accu::slurp [file join $cases fine_code cases.tsv]]] \n] {
+    if {[string index $line 0] eq "#"} continue
+    lassign [split $line \t] therm want what
+    set got [::accu::fine_code [split $therm ""]]
+    result [expr {$got == $want}] "fine_code: $what -> A=$want" "got A=$got"
+}
+
 # ---- 2c. the spec checker ---------------------------------------------------------------
 foreach dir [lsort [glob -directory [file join $cases spec_check] -type d *]] {
     set name [file tail $dir]

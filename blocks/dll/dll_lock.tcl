@@ -30,17 +30,6 @@ proc ::post::errors {ta tb} {
     return $out
 }
 
-# fit: least-squares slope and intercept of y over x
-proc ::post::fit {xs ys} {
-    set n [llength $xs]; set sx 0; set sy 0; set sxx 0; set sxy 0
-    foreach x $xs y $ys {
-        set sx [expr {$sx + $x}]; set sy [expr {$sy + $y}]
-        set sxx [expr {$sxx + $x * $x}]; set sxy [expr {$sxy + $x * $y}]
-    }
-    set b [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
-    return [list $b [expr {($sy - $b * $sx) / $n}]]
-}
-
 # figures: lock time, phase-detector offset and dither, tau_c, linearity, residual
 proc ::post::figures {log figs dir} {
     set tau [dict get $figs tau_ref]
@@ -71,15 +60,26 @@ proc ::post::figures {log figs dir} {
     foreach c $cyc { append rep "[incr n]\t[lindex $c 0]\t[lindex $c 1]\n" }
     ::accu::spit [file join $dir phase_error.tsv] $rep
     # fine line: d_n against n
-    set ns {}; set ds {}
+    # (each cell's delay averaged over the four conversions)
+    set sum [dict create]
     foreach line [split $log \n] {
-        if {[regexp {^"?DCELL\s+(\d+)\s+(\S+?)"?$} [string trim $line] -> c d]} { lappend ns $c; lappend ds $d }
+        if {[regexp {^"?DCELL\s+(\d+)\s+(\d+)\s+(\S+?)"?$} [string trim $line] -> c k d]} { dict lappend sum $c $d }
     }
-    if {[llength $ds] != 16} { error "[llength $ds] cell delays in the log, 16 expected" }
-    lassign [fit $ns $ds] tauc d0
+    set ns [lsort -integer [dict keys $sum]]
+    if {[llength $ns] != 16} { error "[llength $ns] cells in the log, 16 expected" }
+    set ds {}
+    foreach n $ns {
+        set v [dict get $sum $n]
+        if {[llength $v] != 4} { error "cell $n: [llength $v] conversions, 4 expected" }
+        lappend ds [expr {[tcl::mathop::+ {*}$v] / 4.0}]
+    }
+    # tau_c from the end points (what sets the line's span, and so the wrap bin
+    # tau - (d_16 - d_1)); linearity against the end-point line, in LSB
+    set tauc [expr {([lindex $ds end] - [lindex $ds 0]) / 15.0}]
+    set d0 [expr {[lindex $ds 0] - $tauc}]
     set lin 0
     foreach n $ns d $ds { set lin [expr {max($lin, abs($d - ($d0 + $tauc * $n)))}] }
-    set rep "# caps\tdelay (s)\tfit (s)\n"
+    set rep "# caps\tdelay (s)\tend-point line (s)\n"
     foreach n $ns d $ds { append rep "$n\t$d\t[expr {$d0 + $tauc * $n}]\n" }
     ::accu::spit [file join $dir delay_vs_caps.tsv] $rep
     return [dict create t_lock $tlock pd_offset $eoff dither_lsb $dither tauc $tauc \

@@ -2,6 +2,7 @@
 # The behavioural code-density loop of the fine stage, fed only by the measured per-cell
 # delays d_n and latch offsets off_n of each draw (DRAW lines), and its DLL lock point
 # (LOCK lines).
+source [file join $::accu::root flow lib decode.tcl]
 
 # density: {dnl_max inl_max} of one draw, thresholds r (16 values) over one coarse tau
 proc ::post::density {r tau} {
@@ -11,10 +12,10 @@ proc ::post::density {r tau} {
     set hist [lrepeat $k 0]
     for {set s 0} {$s < $n} {incr s} {
         set x [expr {$r1 + ($s + 0.5) * $tau / $n}]
-        # ones-count of the thermometer (bubble-tolerant); all k ones = the last bin
-        set ones 0
-        foreach t $r { if {$t <= $x} { incr ones } }
-        lset hist [expr {$ones - 1}] [expr {[lindex $hist [expr {$ones - 1}]] + 1}]
+        # the thermometer the latches see, encoded by the fine encoder's rule
+        # (blocks/fine_enc, flow/lib/decode.tcl): a neighbour swap is taken as one code
+        set code [::accu::fine_code [lmap t $r {expr {$t <= $x}}]]
+        lset hist $code [expr {[lindex $hist $code] + 1}]
     }
     set avg [expr {double($n) / $k}]
     set dmax 0; set imax 0; set inl 0

@@ -1,36 +1,31 @@
 * tb_fine_dnl: the fine stage's code density (review eq. 10-11), k = 16, at the DLL's lock.
-* The line (16 vcdl_cells with 1..16 unit caps, 16 fine_latches) sits on the DLL's bias
-* slices (one per cell, from the DLL's mirror gate pr). Its bias is the DLL's own lock
-* point: with vctrl held by the bench, the DLL's replica paths (blocks/dll/dll_paths) fire
-* once and its arbiter (dll_pd) says which path came first; a bisection on vctrl finds
-* where the arbiter flips, the point the bang-bang loop dithers around (tb_dll_lock runs
-* the closed loop itself). For each draw the deck then measures
-* every cell's delay d_n (START_RES to the crossing of the cell's output and its node x,
-* which is what the latch compares) and every latch's time offset off_n (a separate bank
-* of 16 latches fed by ideal crossing edges, one bisection each).
+* The line (16 vcdl_cells with 1..16 unit caps on their own bias slices, 16 fine_latches)
+* hangs from the DLL's bias chain (dll_bias, the pump's reference mirror) with vctrl at the
+* value the closed loop settled to in tb_dll_lock at this corner (mc: at tt). For each draw
+* the deck measures every cell's delay d_n (START_RES to the crossing of the cell's output
+* and its node x, which is what the latch compares) and every latch's time offset off_n (a
+* separate bank of 16 latches fed by ideal crossing edges, one bisection each).
 * The thresholds r_n = d_n - off_n go to fine_dnl.tcl, a behavioural code-density loop fed
-* only by these measured numbers: residues spread evenly over one coarse tau, a histogram
-* of the thermometer's ones-count, DNL_i = n_i/n_avg - 1, INL = running sum of DNL.
+* only by these measured numbers: residues spread evenly over one coarse tau, the fine
+* encoder's code (flow/lib/decode.tcl fine_code) for each, DNL_i = n_i/n_avg - 1, INL =
+* running sum of DNL.
 * Nominal corners: one draw, latch offsets all equal (mismatch off). mc: accu_runs draws
-* (20 in the short form), each with its own DLL lock point (replica, VCDL and arbiter
-* mismatch included), line delays and latch offsets.
-* needs: coarse_tau.tau
+* (20 in the short form) of the line's and the latches' mismatch at the nominal lock point;
+* the DLL's own mismatch is tb_dll_lock's mc draw.
+* needs: coarse_tau.tau dll_lock.vctrl_lock
 * post: fine_dnl.tcl
 * figures: k vb_lock vctrl_lock tauc_mean tauc_min tauc_max tauc_sigma cell_sigma residual_max_lsb dnl_max inl_max
 .include ../dll/dll_inc.spice
-.param vc=0.8 tsr=1n tck=1n tcr=100n
+.param tsr=1n tck=1n
 
 
 VDD vdd 0 {vdd}
-* the DLL's bias chain and replica paths, vctrl held by the bench; the pump is parked
-* (init high, no decisions) and only lends its reference mirror vbp
+* the DLL's bias chain at its locked vctrl; the pump is parked (init high, no decisions)
+* and only lends its reference mirror vbp
 IB vdd ibias 10u
-VC vctrl 0 {vc}
+VC vctrl 0 {dll_lock_vctrl_lock}
 XCP 0 0 0 vdd ibias vbp vctrl vdd 0 dll_cp
 XB vctrl pr vdd 0 dll_bias
-VCR clk 0 PWL(0 0 {tcr} 0 {tcr+100p} {vdd})
-XP clk pr vbp pa pb vdd 0 dll_paths
-XPD pa pb slow fast both vdd 0 dll_pd
 VSR sr 0 PWL(0 0 {tsr} 0 {tsr+30p} {vdd})
 VST st 0 0
 XF sr st pr vbp a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 vdd 0 fine_line
@@ -111,16 +106,8 @@ let clo = 0
 let chi = 0
 let txv = 0
 let it = 0
-let vcv = 0
-let vcl = 0
-let vcp = 0
-let vcn = 0
+let vcl = $dll_lock_vctrl_lock
 let vbl = 0
-let vlo = 0
-let vhi = 0
-let vf = 0
-* the DLL's replica paths are parked (clock edges after every run) unless a bisection runs
-alterparam tcr=100n
 alterparam MC_MM_SWITCH=0
 alterparam tck=10n
 * the latches' common decision instant (mismatch off), the centre of every later bisection
@@ -156,41 +143,13 @@ if $accu_mc = 1
 end
 while const.j < $ndraw
   let const.seed = $accu_seed + const.j
-  * -- the DLL's lock point for this draw: the vctrl where its arbiter flips
-  alterparam tsr=100n
-  alterparam tck=100n
-  * the reference edge rises at 1 ns: the replica ring starts, the arbiter decides
-  alterparam tcr=1n
-  let vlo = 0.4
-  let vhi = 1.4
-  let it = 0
-  while it < 11
-    let vcv = (vlo + vhi) / 2
-    alterparam vc=$&vcv
-    setseed $&seed
-    reset
-    tran 5p 6n 0 0.2n
-    meas tran vf find v(fast) at=5.5n
-    * fast: the 17-cap cell came first, less bias; otherwise (slow, or no edge yet) more
-    if vf > const.vh
-      let const.vhi = const.vcv
-    else
-      let const.vlo = const.vcv
-    end
-    let const.it = const.it + 1
-    destroy all
-  end
-  let vcp = (vlo + vhi) / 2
-  let const.vcl = const.vcp
-  alterparam vc=$&vcl
-  alterparam tcr=100n
   alterparam tsr=1n
   alterparam tck=10n
   * cell delays at the lock point
   setseed $&seed
   reset
   tran 5p 3n
-  meas tran vbm find v(xf.vb1) at=0.9n
+  meas tran vbm find v(xf.vbf) at=0.9n
   let const.vbl = vbm
   meas tran t0 when v(sr)=$&vh rise=1
   let n = 0

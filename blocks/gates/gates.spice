@@ -41,3 +41,24 @@ XPB y  b pa  vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
 XN a en  y vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XP a enb y vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 .ends tgate
+
+* nor3 : n 0.42 / p 2.52 (stack of three)   nor4 : n 0.42 / p 3.36 (stack of four)
+.subckt nor3 a b c y vdd vss
+XNA y  a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XNB y  b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XNC y  c vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XPA pa a vdd vdd sky130_fd_pr__pfet_01v8 W=2.52 L=0.15
+XPB pb b pa  vdd sky130_fd_pr__pfet_01v8 W=2.52 L=0.15
+XPC y  c pb  vdd sky130_fd_pr__pfet_01v8 W=2.52 L=0.15
+.ends nor3
+
+.subckt nor4 a b c d y vdd vss
+XNA y  a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XNB y  b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XNC y  c vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XND y  d vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XPA pa a vdd vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15
+XPB pb b pa  vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15
+XPC pc c pb  vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15
+XPD y  d pc  vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15
+.ends nor4

@@ -36,3 +36,19 @@ proc ::accu::lap_decode {q a b0} {
     }
     return [list [expr {$l - 1}] $n]
 }
+
+# fine_code: the fine code A from the latch thermometer (list a1..a16), the rule of
+# blocks/fine_enc/fine_enc.spice: transitions t_n = a_(n-1) & a_n & !a_(n+1) (a_0 = 1,
+# a_17 = 0), A = bitwise OR of (n - 1) over the transitions (one for a clean code or a
+# single bubble), 0 when there is none.
+proc ::accu::fine_code {a} {
+    set k [llength $a]
+    set ext [concat 1 $a 0]
+    set code 0
+    for {set n 1} {$n <= $k} {incr n} {
+        if {[lindex $ext [expr {$n - 1}]] && [lindex $ext $n] && ![lindex $ext [expr {$n + 1}]]} {
+            set code [expr {$code | ($n - 1)}]
+        }
+    }
+    return $code
+}

@@ -135,6 +135,32 @@ reports 3 ps at a 4.8 ps LSB (0.6 LSB). Not in this estimate: the mismatch betwe
 coarse cell in the DLL and the ring's cells, and between the DLL's loaded cell and the line's;
 issue 4 measures both by Monte Carlo.
 
+**As built (issue 4; the limits above did not move).** Transistor-level simulation overturned
+three assumptions of this estimate, and the DLL was redesigned (`blocks/dll/`):
+- *Kickback.* A VCDL cell's bias device pulls about 0.12 pC out of its gate at every edge; on
+  a shared high-impedance Vbias that is a 0.5 V swing. Every cell (two in the DLL, sixteen in
+  the line) therefore gets its own bias slice (`vcdl_slice`: pfet mirror, nfet diode, 0.3 pF
+  MOS decap) hanging from one mirror gate, so the dip is the same for every cell and the DLL
+  calibrates it; the reference runs at about 16 MHz so that each slice recovers (tau about
+  5 ns) before the next DLL edge, as the line's slices do between conversions.
+- *Charge pump offset.* With a picosecond phase error the pump's charge per cycle is tens of
+  aC, less than its switches inject (0.6 fC measured): a linear PFD/pump locked 37 ps off. The
+  loop is bang-bang instead: an arbiter decides which path came first, and fixed charge packets
+  (coarse until the first crossing, then medium, then fine, about 1 mV) move vctrl; unequal up
+  and down packets only change the duty, not the lock point.
+- *Replica.* A single-edge chain of ring cells gave a tau that depends on which half rises
+  (4 % at ss/125 C); the reference is now a replica of the whole coarse ring, launched by each
+  reference edge, phases 3 and 4 of its first lap. The arbiter sees the 1-cap and 17-cap
+  cells' output edges with different slopes, 3 ps apart from the crossing the line's latches
+  use; a longer nfet in the a-side input inverter trims that out.
+Measured (tb_dll_lock, short form, cold start with vctrl at VSS): lock in 0.5..0.8 us, residual
+0.02..0.05 LSB at tt/ss-125/ff-m40; the DLL and the line's bias slices draw about 0.75..0.9 mA
+(the 0.03 mA estimate of sec. 5 did not contain them). Under mismatch one fixed-seed draw
+of the closed loop gives 0.40 LSB: the replica's single phase pair, the arbiter and the two
+path cells are not averaged; the rows hold the residual at the nominal corners (as fixed
+here), and mismatch is held by the fine and whole-TDC DNL/INL rows at mc, where every draw
+carries its own DLL lock point.
+
 ## 5. Supply current
 
     I = sum over blocks of C * V * f (+ static)
