@@ -1,10 +1,15 @@
 * tb_ring_pex: the 8-cell differential ring of tb_ring_tau built from the EXTRACTED ring cell
 * (Magic, ext2spice cthresh 0: device ad/as/pd/ps and wiring caps of blocks/ring_cell/ring_cell.mag),
 * same launch, same stand-in phase loads, same tau measurement. Post-layout check of the
-* coarse-tau spec (60..150 ps at tt/27C). Needs the extraction first:
-*   tclsh flow/layout/magic_ext.tcl ring_cell   (or make pex-ring_cell)
-* Run by flow/layout/pex_ring.tcl (make pex-ring_cell); not part of `make sim`.
-* figures: tau tau_min tau_max tau_spread_lsb tau_first first_lap_excess_lsb i_ring
+* coarse-tau spec (60..150 ps). Needs the extraction first:
+*   tclsh flow/layout/magic_ext.tcl ring_cell   (or make pex-ring_cell, which also runs this at tt_27)
+* then: tclsh flow/sim.tcl ring_pex <corner> short. Not part of `make sim`.
+* A missing extraction stops ngspice (include not found: every figure missing -> FAIL); the post
+* script ring_pex.tcl also fails the run when the included netlist is not the flow's current C
+* extraction of ring_cell (wrong build folder, stale against the .mag, LVS/schematic netlist,
+* port order), and reports pex_caps / c_outp (fF of wiring on outp).
+* figures: tau tau_min tau_max tau_spread_lsb tau_first first_lap_excess_lsb i_ring pex_caps c_outp
+* post: ring_pex.tcl
 * assert: tau >= 60e-12
 * assert: tau <= 150e-12
 .include ../../build/layout/ring_cell/ring_cell.c.spice

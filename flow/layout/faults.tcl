@@ -2,10 +2,11 @@
 # faults.tcl: planted layout faults. Each is planted by Magic on a COPY of ring_cell.mag in
 # build/layout/faults/<fault>/ (never on the committed source) and must be caught:
 #   size   the cross-coupled nfet pair KN1/KN2 drawn W=1.0 instead of 0.84 -> LVS property error
-#   short  a met1 strap between two signal tracks                   -> LVS fails
-#   open   one pfet drain stub of outp cut (li erased)               -> LVS fails
-#   space  a met1 track widened to 0.10 um from its neighbour track  -> Magic DRC count > 0
+#   short  a met1 bridge from the outp horizontal to the outn strap -> LVS fails
+#   open   the met1 strap of one pfet drain contact of outp cut     -> LVS fails
+#   space  the outp horizontal grown to 0.10 um from the outn strap -> Magic DRC count > 0
 #                                                                    (and KLayout m1.2)
+# Coordinates come from the leaf's layout script (::ring_cell::geo, ::ring_cell::ys).
 # Usage: tclsh flow/layout/faults.tcl <fault|all>   one "PASS  fault <f>" / "FAIL  fault <f>: why"
 # line per fault; exit 1 when a fault is not caught.
 source [file join [file dirname [info script]] common.tcl]
@@ -16,7 +17,7 @@ namespace eval ::lay::fault {
 }
 
 # plant: copy the leaf into the fault's folder and apply the Magic edit text (which sees the
-# kit, the leaf's spec and its plan in $pl)
+# kit and the leaf script: $g = ::<leaf>::geo, $x0, $v = ::<leaf>::ys, $TA)
 proc ::lay::fault::plant {name edit} {
     variable leaf
     set dir [::lay::rundir $leaf $name]
@@ -26,7 +27,8 @@ proc ::lay::fault::plant {name edit} {
     append txt "source [file join $::lay::dir lk.tcl]\n"
     append txt "source [::lay::get $leaf script]\n"
     append txt "load $leaf\n"
-    append txt "set pl \[::lk::plan \$::${leaf}::spec\]\n"
+    append txt "set g \[::${leaf}::geo\]; set x0 \[dict get \$g x0\]; set v \[::${leaf}::ys\]\n"
+    append txt "set TA \$::${leaf}::TA\n"
     append txt "$edit\n"
     append txt "::lk::flush\n"
     append txt "save $leaf\n"
@@ -39,57 +41,36 @@ proc ::lay::fault::plant {name edit} {
     return $dir
 }
 
-# edits: the Magic text planting each fault (coordinates from the leaf's own plan)
+# edits: the Magic text planting each fault (coordinates from the leaf script)
 proc ::lay::fault::edit {name} {
     switch -- $name {
         size {
-            # widen the W=0.84 nfet island (KN1, KN2) to W=1.0
+            # widen the pair's W=0.84 nfet island (KN1, KN2) to W=1.0 (upwards, under its gates)
             return {
-                foreach isl [dict get $pl nisl] {
-                    lassign $isl xa xb W
-                    if {abs($W - 0.84) < 1e-6} {
-                        ::lk::r ndiffusion [expr {$xa - 0.145}] [expr {$::lk::Y(nb) + $W}] [expr {$xb + 0.145}] [expr {$::lk::Y(nb) + 1.0}]
-                    }
-                }
+                set kt [dict get $v kt]
+                ::lk::r ndiffusion [expr {$x0 - 0.145}] $kt [expr {$x0 + 1.105}] [expr {$kt + 0.16}]
             }
         }
         short {
-            # a vertical met1 strap from the outp track to the outn track where both run
+            # a met1 bridge at TA from the outp strap (x0) to the outn strap (x0 + 0.96)
             return {
-                set ya [::lk::ty [dict get $pl track outp]]; set yb [::lk::ty [dict get $pl track outn]]
-                lassign [dict get $pl iv outp] a1 b1; lassign [dict get $pl iv outn] a2 b2
-                set x [expr {(max($a1, $a2) + min($b1, $b2))/2.0}]
-                if {min($b1, $b2) < max($a1, $a2)} { error "outp and outn tracks do not overlap" }
-                ::lk::r metal1 [expr {$x - 0.07}] [expr {min($ya, $yb)}] [expr {$x + 0.07}] [expr {max($ya, $yb)}]
+                ::lk::r metal1 $x0 [expr {$TA - 0.13}] [expr {$x0 + 0.96}] [expr {$TA + 0.13}]
             }
         }
         open {
-            # cut the li stub of the first pfet-side outp contact halfway to its track
+            # cut the met1 strap of half P's outer outp pfet contact (k=2) between the
+            # pfets and the outp horizontal
             return {
-                set y [::lk::ty [dict get $pl track outp]]
-                foreach t [dict get $pl nets outp] {
-                    lassign $t side x kind
-                    if {$side eq "p" && $kind eq "c"} break
-                }
-                set yc [expr {$y + 0.5}]
-                box [::lk::f [expr {$x - 0.1}]]um [::lk::f [expr {$yc - 0.1}]]um [::lk::f [expr {$x + 0.1}]]um [::lk::f [expr {$yc + 0.1}]]um
-                erase locali
+                set x [::ring_cell::hx P 2]
+                set yc [expr {([dict get $v pb] + $TA)/2.0}]
+                box [::lk::f [expr {$x - 0.2}]]um [::lk::f [expr {$yc - 0.05}]]um [::lk::f [expr {$x + 0.2}]]um [::lk::f [expr {$yc + 0.05}]]um
+                erase metal1
             }
         }
         space {
-            # grow the outp track towards the track above it to 0.10 um (met1.2 is 0.14)
+            # grow the outp horizontal towards the outn strap, leaving 0.10 um (met1.2 is 0.14)
             return {
-                set t [dict get $pl track outp]
-                set y [::lk::ty $t]
-                set above ""
-                dict for {n tn} [dict get $pl track] {
-                    if {$tn == $t + 1} {
-                        lassign [dict get $pl iv outp] a1 b1; lassign [dict get $pl iv $n] a2 b2
-                        if {min($b1, $b2) - max($a1, $a2) > 0.6} { set above $n; set xa [expr {max($a1, $a2)}]; set xb [expr {min($b1, $b2)}] }
-                    }
-                }
-                if {$above eq ""} { error "no track above outp to crowd" }
-                ::lk::r metal1 $xa [expr {$y + 0.13}] [expr {$xa + 0.5}] [expr {$y + 0.42 - 0.13 - 0.10}]
+                ::lk::r metal1 $x0 [expr {$TA - 0.13}] [expr {$x0 + 0.96 - 0.115 - 0.10}] [expr {$TA + 0.13}]
             }
         }
         default { error "unknown fault '$name' (known: $::lay::fault::names)" }
