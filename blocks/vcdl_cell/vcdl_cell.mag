@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797407607
+timestamp 1797411286
 << checkpaint >>
 rect -1260 -1260 1261 1261
 << nwell >>
@@ -25,6 +25,7 @@ rect 219 1927 249 2327
 rect 355 1927 385 2327
 rect 451 1927 481 2327
 rect 699 1727 729 2327
+rect 922 2127 952 2327
 << ndiff >>
 rect 385 764 442 776
 rect 41 524 123 536
@@ -110,6 +111,14 @@ rect 617 1727 699 1739
 rect 729 2315 786 2327
 rect 729 1755 740 2315
 rect 774 1755 786 2315
+rect 840 2315 922 2327
+rect 840 2139 852 2315
+rect 886 2139 922 2315
+rect 840 2127 922 2139
+rect 952 2315 1009 2327
+rect 952 2155 963 2315
+rect 997 2155 1009 2315
+rect 952 2127 1009 2155
 rect 729 1727 786 1755
 << ndiffc >>
 rect 53 148 87 524
@@ -134,6 +143,8 @@ rect 396 1955 430 2315
 rect 517 1939 551 2315
 rect 629 1739 663 2315
 rect 740 1755 774 2315
+rect 852 2139 886 2315
+rect 963 2155 997 2315
 << psubdiff >>
 rect 36 65 3368 73
 rect 36 31 75 65
@@ -294,11 +305,13 @@ rect 219 2327 249 2353
 rect 355 2327 385 2353
 rect 451 2327 481 2353
 rect 699 2327 729 2353
+rect 922 2327 952 2353
 rect 123 1596 153 1927
 rect 219 1596 249 1927
 rect 355 1596 385 1927
 rect 451 1596 481 1927
 rect 699 1596 729 1727
+rect 922 1596 952 2127
 rect 111 1580 165 1596
 rect 111 1546 121 1580
 rect 155 1546 165 1580
@@ -319,6 +332,10 @@ rect 687 1580 741 1596
 rect 687 1546 697 1580
 rect 731 1546 741 1580
 rect 687 1530 741 1546
+rect 910 1580 964 1596
+rect 910 1546 920 1580
+rect 954 1546 964 1580
+rect 910 1530 964 1546
 rect 111 908 165 924
 rect 111 874 121 908
 rect 155 874 165 908
@@ -392,6 +409,7 @@ rect 217 1546 251 1580
 rect 353 1546 387 1580
 rect 449 1546 483 1580
 rect 697 1546 731 1580
+rect 920 1546 954 1580
 rect 121 874 155 908
 rect 217 874 251 908
 rect 625 874 659 908
@@ -510,18 +528,26 @@ rect 517 950 551 1939
 rect 629 2315 663 2331
 rect 740 2315 774 2390
 rect 740 1739 774 1755
+rect 852 2315 886 2331
+rect 963 2315 997 2390
+rect 963 2139 997 2155
 rect 629 1034 663 1739
 rect 697 1580 731 1596
-rect 697 1118 731 1546
+rect 697 1202 731 1546
+rect 852 1118 886 2139
+rect 920 1580 954 1596
+rect 920 1202 954 1546
+rect 954 1168 955 1202
+rect 886 1084 887 1118
 rect 625 908 659 916
 rect 625 858 659 874
 rect 397 132 431 148
-rect 853 764 887 1168
-rect 921 908 955 1084
+rect 853 764 887 1084
+rect 921 908 955 1168
 rect 921 858 955 874
-rect 1017 908 1051 1084
+rect 1017 908 1051 1168
 rect 1017 858 1051 874
-rect 1085 764 1119 1168
+rect 1085 764 1119 1084
 rect 1313 908 1347 916
 rect 1313 858 1347 874
 rect 853 132 887 148
@@ -532,12 +558,12 @@ rect 1541 764 1575 1000
 rect 1769 908 1803 916
 rect 1769 858 1803 874
 rect 1541 132 1575 148
-rect 1997 764 2031 1168
-rect 2065 908 2099 1084
+rect 1997 764 2031 1084
+rect 2065 908 2099 1168
 rect 2065 858 2099 874
-rect 2161 908 2195 1084
+rect 2161 908 2195 1168
 rect 2161 858 2195 874
-rect 2229 764 2263 1168
+rect 2229 764 2263 1084
 rect 2457 908 2491 916
 rect 2457 858 2491 874
 rect 1997 132 2031 148
@@ -548,8 +574,8 @@ rect 2685 764 2719 1000
 rect 2913 908 2947 916
 rect 2913 858 2947 874
 rect 2685 132 2719 148
-rect 3141 764 3175 1168
-rect 3209 908 3243 1084
+rect 3141 764 3175 1084
+rect 3209 908 3243 1168
 rect 3209 858 3243 874
 rect 3141 132 3175 148
 rect 3252 748 3286 764
@@ -667,26 +693,26 @@ rect 121 1000 155 1034
 rect 217 1000 251 1034
 rect 353 1000 387 1034
 rect 285 916 319 950
-rect 697 1084 731 1118
-rect 853 1168 887 1202
+rect 697 1168 731 1202
+rect 920 1168 954 1202
+rect 852 1084 886 1118
 rect 629 1000 663 1034
 rect 517 916 551 950
 rect 625 916 659 950
-rect 1085 1168 1119 1202
-rect 921 1084 955 1118
-rect 1017 1084 1051 1118
-rect 1997 1168 2031 1202
+rect 1017 1168 1051 1202
+rect 2065 1168 2099 1202
+rect 1085 1084 1119 1118
+rect 1997 1084 2031 1118
 rect 1541 1000 1575 1034
 rect 1313 916 1347 950
 rect 1769 916 1803 950
-rect 2229 1168 2263 1202
-rect 2065 1084 2099 1118
-rect 2161 1084 2195 1118
-rect 3141 1168 3175 1202
+rect 2161 1168 2195 1202
+rect 3209 1168 3243 1202
+rect 2229 1084 2263 1118
+rect 3141 1084 3175 1118
 rect 2685 1000 2719 1034
 rect 2457 916 2491 950
 rect 2913 916 2947 950
-rect 3209 1084 3243 1118
 rect 121 31 155 65
 rect 213 31 247 65
 rect 305 31 339 65
@@ -761,23 +787,23 @@ rect 3099 2390 3157 2424
 rect 3191 2390 3249 2424
 rect 3283 2390 3404 2424
 rect 0 2372 3404 2390
-rect 830 1202 3198 1211
-rect 830 1168 853 1202
-rect 887 1168 1085 1202
-rect 1119 1168 1997 1202
-rect 2031 1168 2229 1202
-rect 2263 1168 3141 1202
-rect 3175 1168 3198 1202
-rect 830 1159 3198 1168
-rect 674 1118 3266 1127
-rect 674 1084 697 1118
-rect 731 1084 921 1118
-rect 955 1084 1017 1118
-rect 1051 1084 2065 1118
-rect 2099 1084 2161 1118
-rect 2195 1084 3209 1118
-rect 3243 1084 3266 1118
-rect 674 1075 3266 1084
+rect 674 1202 3266 1211
+rect 674 1168 697 1202
+rect 731 1168 920 1202
+rect 954 1168 1017 1202
+rect 1051 1168 2065 1202
+rect 2099 1168 2161 1202
+rect 2195 1168 3209 1202
+rect 3243 1168 3266 1202
+rect 674 1159 3266 1168
+rect 829 1118 3198 1127
+rect 829 1084 852 1118
+rect 886 1084 1085 1118
+rect 1119 1084 1997 1118
+rect 2031 1084 2229 1118
+rect 2263 1084 3141 1118
+rect 3175 1084 3198 1118
+rect 829 1075 3198 1084
 rect 98 1034 2742 1043
 rect 98 1000 121 1034
 rect 155 1000 217 1034
@@ -840,7 +866,7 @@ rect 3191 31 3249 65
 rect 3283 31 3404 65
 rect 0 0 3404 31
 << labels >>
-flabel metal1 674 1075 754 1127 0 FreeSans 160 0 0 0 in
+flabel metal1 674 1159 754 1211 0 FreeSans 160 0 0 0 in
 port 1 nsew
 flabel metal1 30 907 110 959 0 FreeSans 160 0 0 0 out
 port 2 nsew

@@ -3,7 +3,8 @@
 # nfet row: XBN (W=4 as 2 x 2.0) out|x|vss|x|out, then the starved stack as 5 fingers of
 #   3.2: XN2 (vbias, L=2, drain on x) and XN1 (in, L=0.15) sharing the contacted node t:
 #   x|vbias|t|in|vss|in|t|vbias|x|vbias|t|in|vss|in|t|vbias|x|vbias|t|in|vss
-# pfet row: XBP (W=8 as 4 x 2.0) out|x|vdd|x|out|x|vdd|x|out, then XP1 (W=3) x|in|vdd.
+# pfet row: XBP (W=8 as 4 x 2.0) out|x|vdd|x|out|x|vdd|x|out, then XP1 (W=3) x|in|vdd, then
+#   XP2 (W=1, precharges the stack node t at rest) t|in|vdd.
 namespace eval ::vcdl_cell {
     variable spec {
         pins 0
@@ -15,6 +16,7 @@ namespace eval ::vcdl_cell {
         p {
             {2 out {x 0.15} vdd {x 0.15} out {x 0.15} vdd {x 0.15} out}
             {3 x {in 0.15} vdd}
+            {1 t {in 0.15} vdd}
         }
     }
     variable ports {in out x vbias vdd vss}
