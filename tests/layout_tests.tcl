@@ -6,7 +6,7 @@
 #   Magic full DRC == 0) and the planted faults of flow/layout/faults.tcl, each of which
 #   must be caught.
 # One line per check: "PASS  <name>" or "FAIL  <name>: <why>"; last line "N passed, N failed";
-# exit 1 on any failure. Leaves run two at a time (flow/layout/check_leaf.tcl).
+# exit 1 on any failure. Leaves run four at a time (env LAYOUT_JOBS; flow/layout/check_leaf.tcl).
 #   tclsh tests/layout_tests.tcl ?leaf ...?
 source [file join [file dirname [info script]] .. flow layout common.tcl]
 
@@ -25,7 +25,8 @@ proc result {ok name {why ""}} {
 set t0 [clock seconds]
 set leaves [expr {[llength $argv] ? $argv : [::lay::names]}]
 
-# run the per-leaf checks, two leaves at a time (pipes; each leaf's lines kept in order)
+# run the per-leaf checks, LAYOUT_JOBS (4) leaves at a time (pipes; each leaf's lines kept in order)
+set jobs [expr {[info exists ::env(LAYOUT_JOBS)] ? $::env(LAYOUT_JOBS) : 4}]
 set script [file join $::lay::dir check_leaf.tcl]
 array set out {}
 set ::running 0
@@ -47,7 +48,7 @@ proc collect {leaf fh} {
 }
 set queue $leaves
 while {[llength $queue] || $::running} {
-    while {[llength $queue] && $::running < 2} {
+    while {[llength $queue] && $::running < $jobs} {
         start [lindex $queue 0]; set queue [lrange $queue 1 end]
     }
     vwait ::tick
@@ -69,8 +70,8 @@ foreach leaf $leaves {
 }
 
 # tiling: leaves abutted in a row, and a row flipped onto the shared vdd rail
-if {[catch {::lay::tile_drc {ring_cell inv nand2 tgate nor2 ring_cell vcdl_cell} \
-                            {inv_x4 fine_latch inv_x16 phase_flop cnt_flop inv_x64}} r]} {
+if {[catch {::lay::tile_drc {ring_cell inv nand2 tgate nor2 ring_cell vcdl_cell vcdl_slice dll_bias dll_ro_inv dll_dly} \
+                            {inv_x4 fine_latch inv_x16 phase_flop cnt_flop inv_x64 dll_pd start_conv}} r]} {
     result 0 "drc/magic tiled leaves == 0" $r
 } else {
     lassign $r n why

@@ -33,4 +33,23 @@ set ::lay::leaves {
     cnt_flop  {mag blocks/cnt_flop/cnt_flop.mag script blocks/cnt_flop/cnt_flop_layout.tcl
                netlist blocks/cnt_flop/cnt_flop.spice subckt cnt_flop
                refs {blocks/gates/gates.spice blocks/cnt_flop/cnt_flop.spice} subs {inv nand2 nor2 tgate}}
+    vcdl_slice {mag blocks/dll/vcdl_slice.mag script blocks/dll/dll_layout.tcl
+               netlist blocks/dll/dll_bias.spice subckt vcdl_slice
+               refs {blocks/dll/dll_bias.spice} subs {}}
+    dll_bias  {mag blocks/dll/dll_bias.mag script blocks/dll/dll_layout.tcl
+               netlist blocks/dll/dll_bias.spice subckt dll_bias
+               refs {blocks/dll/dll_bias.spice} subs {}}
+    dll_ro_inv {mag blocks/dll/dll_ro_inv.mag script blocks/dll/dll_layout.tcl
+               netlist blocks/dll/dll_ro.spice subckt dll_ro_inv
+               refs {blocks/gates/gates.spice blocks/dll/dll_ro.spice} subs {}}
+    dll_dly   {mag blocks/dll/dll_dly.mag script blocks/dll/dll_layout.tcl
+               netlist blocks/dll/dll_cp.spice subckt dll_dly
+               refs {blocks/gates/gates.spice blocks/dll/dll_cp.spice} subs {}}
+    dll_pd    {mag blocks/dll/dll_pd.mag script blocks/dll/dll_layout.tcl
+               netlist blocks/dll/dll_pd.spice subckt dll_pd
+               refs {blocks/gates/gates.spice blocks/dll/dll_pd.spice} subs {inv nand2}}
+    start_conv {mag blocks/start_conv/start_conv.mag script blocks/start_conv/start_conv_layout.tcl
+               netlist blocks/start_conv/start_conv.spice subckt start_conv
+               refs {blocks/gates/gates.spice blocks/start_conv/start_conv.spice}
+               subs {inv inv_x4 nand2 tgate}}
 }

@@ -492,21 +492,38 @@ proc ::lk::route_top {blocks width ports} {
             if {[dict exists [lindex $b 0] track $loc]} { dict incr nblk $par }
         }
     }
-    # pins of each such net: one per block holding it, slots matched per block
+    # pins of each such net: one per block holding it, slots matched per block; a block
+    # net mapped to a supply (a subcell's signal pin tied to vdd/vss) gets a slot too: a
+    # tie (via1, met2 stub to the rail, via1)
     set pins [dict create]
+    set ties {}
     foreach b $blocks {
         lassign $b pl x0 map
         set cand [dict create]
         dict for {loc par} $map {
-            if {$par in {vdd vss} || ![dict exists $pl track $loc]} continue
-            if {[dict get $nblk $par] < 2 && $par ni $ports} continue
+            if {![dict exists $pl track $loc]} continue
+            if {$par ni {vdd vss} && [dict get $nblk $par] < 2 && $par ni $ports} continue
             set sl [pin_slots $pl $x0 $loc]
             dict set cand $loc [lmap s $sl {list [format %.3f [lindex $s 0]] [lindex $s 1]}]
         }
         dict for {loc slot} [match_slots $cand] {
             lassign $slot x y
-            dict lappend pins [dict get $map $loc] [list $x $y $pl $x0 $loc]
+            set par [dict get $map $loc]
+            if {$par in {vdd vss}} {
+                lappend ties [list $x $y $pl $x0 $loc $par]
+            } else {
+                dict lappend pins $par [list $x $y $pl $x0 $loc]
+            }
         }
+    }
+    foreach tie $ties {
+        lassign $tie x y pl x0 loc par
+        set yr [expr {$par eq "vss" ? $Y(rail)/2.0 : $Y(H) - $Y(rail)/2.0}]
+        lassign [seg $pl $x0 $loc] sa sb
+        r metal1 [expr {min($x - 0.16, $sa)}] [expr {$y - 0.13}] [expr {max($x + 0.16, $sb)}] [expr {$y + 0.13}]
+        r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        r metal2 [expr {$x - 0.14}] [expr {min($y, $yr) - 0.16}] [expr {$x + 0.14}] [expr {max($y, $yr) + 0.16}]
+        r via1 [expr {$x - 0.13}] [expr {$yr - 0.13}] [expr {$x + 0.13}] [expr {$yr + 0.13}]
     }
     # nets needing met3: two or more pins, or a port
     set rows {}

@@ -1,0 +1,75 @@
+# dll_layout.tcl: hand placement of the DLL's leaves, drawn with the layout kit
+# (flow/layout/lk.tcl); writes blocks/dll/<leaf>.mag. Flat leaves (rows of diffusion
+# islands, see lk.tcl): vcdl_slice and dll_bias (blocks/dll/dll_bias.spice), dll_ro_inv
+# (dll_ro.spice), dll_dly (dll_cp.spice). dll_pd (dll_pd.spice) is a row of gate leaves
+# (blocks/gates/*.mag as subcells) joined on met2/met3 by the kit.
+# Long-channel devices are single rows of fingers no wider than the row maximum (3.5 um);
+# fingers of a device share every node, so netgen merges them (W adds, L kept).
+namespace eval ::dll {
+    variable spec
+    variable ports
+    # vcdl_slice: XP pfet 8/2 (4 x 2.0, gate pr) and XM pfet 0.5/2 (gate vbp), both vdd -> vb;
+    # XN nfet diode 1/2 (vb), XC nfet MOS cap 6/6 (gate vb, 2 x 3.0, source/drain vss)
+    set spec(vcdl_slice) {
+        n { {1 vb {vb 2} vss} {3 vss {vb 6} vss {vb 6} vss} }
+        p { {2 vb {pr 2} vdd {pr 2} vb {pr 2} vdd {pr 2} vb} {0.5 vb {vbp 2} vdd} }
+    }
+    set ports(vcdl_slice) {pr vbp vb vdd vss}
+    # dll_bias: XVI nfet 4/1 (2 x 2.0, gate vctrl, drain pr), XPR pfet diode 8/2 (4 x 2.0)
+    set spec(dll_bias) {
+        n { {2 pr {vctrl 1} vss {vctrl 1} pr} }
+        p { {2 pr {pr 2} vdd {pr 2} pr {pr 2} vdd {pr 2} pr} }
+    }
+    set ports(dll_bias) {vctrl pr vdd vss}
+    # dll_ro_inv: XN 0.42/1.5, XP 1.26/1.5, load XC nfet 4/2 (2 x 2.0, gate y) on vss
+    set spec(dll_ro_inv) {
+        n { {0.42 y {a 1.5} vss} {2 vss {y 2} vss {y 2} vss} }
+        p { {1.26 y {a 1.5} vdd} }
+    }
+    set ports(dll_ro_inv) {a y vdd vss}
+    # dll_dly: XN 0.42/1, XP 1.26/1, load XC nfet 2/1 (gate y) on vss
+    set spec(dll_dly) {
+        n { {0.42 y {a 1} vss} {2 vss {y 1} vss} }
+        p { {1.26 y {a 1} vdd} }
+    }
+    set ports(dll_dly) {a y vdd vss}
+    # dll_pd: the two input buffers, the arbiter (cross-coupled nand2), the output inverters
+    # and the 'both' gate, in signal-flow order
+    variable pd_cells {
+        {cell inv   XA1 {a a y an}}
+        {cell inv   XA2 {a an y ab}}
+        {cell nand2 XM1 {a ab b o2 y o1}}
+        {cell inv   XS  {a o1 y slow}}
+        {cell nand2 XN1 {a ab b bb y nb}}
+        {cell inv   XN2 {a nb y both}}
+        {cell inv   XF  {a o2 y fast}}
+        {cell nand2 XM2 {a bb b o1 y o2}}
+        {cell inv   XB2 {a bn y bb}}
+        {cell inv   XB1 {a b y bn}}
+    }
+    set ports(dll_pd) {a b slow fast both vdd vss}
+}
+
+# ::dll::draw: draw flat leaf $name and save it into dir
+proc ::dll::draw {name dir} {
+    variable spec; variable ports
+    ::lk::new_cell $name
+    set pl [::lk::plan $spec($name)]
+    ::lk::draw_block $pl 0
+    ::lk::flush
+    ::lk::label_block_ports $pl 0 $ports($name)
+    ::lk::save_cell $dir $name
+}
+
+if {[info exists ::leaf]} {
+    set here [file dirname [info script]]
+    if {[info exists ::dll::spec($::leaf)]} {
+        ::dll::draw $::leaf $here
+    } elseif {$::leaf eq "dll_pd"} {
+        source [file join $here .. gates gates_layout.tcl]
+        addpath [file normalize [file join $here .. gates]]
+        ::lk::new_cell dll_pd
+        ::lk::compose $::dll::pd_cells $::dll::ports(dll_pd)
+        ::lk::save_cell $here dll_pd
+    }
+}
