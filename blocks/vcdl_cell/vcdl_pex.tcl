@@ -1,0 +1,5 @@
+# vcdl_pex.tcl: post script of tb_vcdl_pex (sourced by flow/sim.tcl): fails the run unless the
+# bench used the current C extraction of vcdl_cell (flow/layout/pex_check.tcl); figures
+# pex_caps and c_x (fF of wiring on x).
+source [file join $::accu::root flow layout pex_check.tcl]
+proc ::post::figures {log figs dir} { return [::pexcheck::check vcdl_cell vcdl_cell x] }
