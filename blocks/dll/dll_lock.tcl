@@ -1,6 +1,7 @@
 # dll_lock.tcl: post script of tb_dll_lock (sourced by flow/sim.tcl).
 # Phase error per reference cycle from the path edges the deck wrote (dll_edges.txt),
-# lock time, settled offset and dither at the phase detector; the fine line's delay
+# lock time, settled offset and dither at the phase detector, the error conversions leave
+# on the next DLL edges; the fine line's delay
 # against its number of load caps (DCELL lines) and the residual of 16 tau_c against tau.
 
 # rising: times where column col of rows crosses level upward (linear interpolation)
@@ -42,8 +43,15 @@ proc ::post::figures {log figs dir} {
         if {[llength $v] >= 4} { lappend rows [list [lindex $v 0] [lindex $v 1] [lindex $v 3]] }
     }
     close $f
-    set cyc [errors [rising $rows 1 $vh] [rising $rows 2 $vh]]
-    if {[llength $cyc] < 12} { error "only [llength $cyc] reference cycles in the run" }
+    set all [errors [rising $rows 1 $vh] [rising $rows 2 $vh]]
+    # the loop on its own: the cycles before the first conversion; after it, the largest
+    # error a conversion's kick leaves on the next DLL edges
+    set tf [dict get $figs t_fire]
+    set cyc {}; set after {}
+    foreach c $all { if {[lindex $c 0] < $tf} { lappend cyc $c } else { lappend after [expr {abs([lindex $c 1])}] } }
+    if {[llength $cyc] < 12} { error "only [llength $cyc] reference cycles before the conversions" }
+    if {[llength $after] < 2} { error "only [llength $after] reference cycles after the first conversion" }
+    set conv [expr {[tcl::mathfunc::max {*}$after] / $lsb}]
     # settled: the last 8 cycles; locked from the first cycle after which |e| <= 1 LSB
     set last [lrange $cyc end-7 end]
     set es [lmap c $last {lindex $c 1}]
@@ -57,7 +65,7 @@ proc ::post::figures {log figs dir} {
     if {$i == [llength $cyc] - 1} { set tlock Inf }
     set rep "# cycle\tt_a (s)\te = t_b - t_a (s)\n"
     set n 0
-    foreach c $cyc { append rep "[incr n]\t[lindex $c 0]\t[lindex $c 1]\n" }
+    foreach c $all { append rep "[incr n]\t[lindex $c 0]\t[lindex $c 1]\n" }
     ::accu::spit [file join $dir phase_error.tsv] $rep
     # fine line: d_n against n
     # (each cell's delay averaged over the four conversions)
@@ -82,6 +90,6 @@ proc ::post::figures {log figs dir} {
     set rep "# caps\tdelay (s)\tend-point line (s)\n"
     foreach n $ns d $ds { append rep "$n\t$d\t[expr {$d0 + $tauc * $n}]\n" }
     ::accu::spit [file join $dir delay_vs_caps.tsv] $rep
-    return [dict create t_lock $tlock pd_offset $eoff dither_lsb $dither tauc $tauc \
+    return [dict create t_lock $tlock pd_offset $eoff dither_lsb $dither conv_err_lsb $conv tauc $tauc \
                 lin_lsb [expr {$lin / $lsb}] residual_lsb [expr {abs(16 * $tauc - $tau) / $lsb}]]
 }

@@ -1,7 +1,7 @@
 * tb_dll_lock: the DLL from a cold start, and the fine line on its bias (issue 4).
 * Cold start: init is high for the first 40 ns, holding vctrl at VSS (the bias slices at
 * their floor, about 0.75 V: the slowest VCDL, which still fires) with the pump in coarse
-* mode; then the DLL runs free (2 us short form, 6 us full). The path edges pa, pb are
+* mode; then the DLL runs free (1.3 us short form, 6 us full). The path edges pa, pb are
 * written out and dll_lock.tcl takes the phase error e = t(pb) - t(pa) at VDD/2 of every
 * reference cycle.
 * Near the end (t_fire) START_RES rises four times, 70 ns apart, on the fine line (16 cells
@@ -13,15 +13,15 @@
 * statistics of the lock point and the line are in tb_fine_dnl).
 * needs: coarse_tau.tau
 * post: dll_lock.tcl
-* figures: t_lock pd_offset dither_lsb tauc lin_lsb residual_lsb vb_lock vctrl_lock i_dll
+* figures: t_lock pd_offset dither_lsb conv_err_lsb tauc lin_lsb residual_lsb vb_lock vctrl_lock i_dll
 .include dll_inc.spice
-.param tfire=1.994u
+.param tfire=1.294u
 VDD vdd 0 {vdd}
 VINIT init 0 PWL(0 {vdd} 40n {vdd} 40.1n 0)
 IB vdd ibias 10u
-XD init ibias pr vbp vctrl vdd 0 dll
+XD init ibias prf vbp vctrl vdd 0 dll
 VSR sr 0 PULSE(0 {vdd} {tfire} 30p 30p 30n 70n)
-XF sr 0 pr vbp a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 vdd 0 fine_line
+XF sr 0 prf vbp a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 vdd 0 fine_line
 .option trtol=1
 .save v(xd.pa) v(xd.pb) v(vctrl) v(xf.vbf) v(sr) i(vdd)
 .save v(xf.o1) v(xf.x1) v(xf.o2) v(xf.x2) v(xf.o3) v(xf.x3) v(xf.o4) v(xf.x4)
@@ -33,7 +33,7 @@ let vh = $vdd_half
 if $accu_full = 1
   let tf = 5.994u
 else
-  let tf = 1.994u
+  let tf = 1.294u
 end
 alterparam tfire=$&tf
 setseed $accu_seed
@@ -53,6 +53,7 @@ echo "MEAS vctrl_lock $&vcl"
 echo "MEAS vb_lock $&vbl"
 echo "MEAS tau_ref $coarse_tau_tau"
 echo "MEAS t_release 40.1e-9"
+echo "MEAS t_fire $&tf"
 echo "MEAS vdd_half_meas $vdd_half"
 * fine line delays at the locked bias
 * (trig/targ: a difference is kept to 7 digits, an absolute time near 2 us only to 1 ps);

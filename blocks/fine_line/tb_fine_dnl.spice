@@ -25,10 +25,10 @@ VDD vdd 0 {vdd}
 IB vdd ibias 10u
 VC vctrl 0 {dll_lock_vctrl_lock}
 XCP 0 0 0 vdd ibias vbp vctrl vdd 0 dll_cp
-XB vctrl pr vdd 0 dll_bias
+XB vctrl pr prf vdd 0 dll_bias
 VSR sr 0 PWL(0 0 {tsr} 0 {tsr+30p} {vdd})
 VST st 0 0
-XF sr st pr vbp a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 vdd 0 fine_line
+XF sr st prf vbp a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 vdd 0 fine_line
 * latch offset bank: clock at tck (1 ns when it is measured), data crossing at tck + tx_n;
 * each part is parked (its edges after the run) while the other one is simulated
 .param tx1=0 tx2=0 tx3=0 tx4=0 tx5=0 tx6=0 tx7=0 tx8=0 tx9=0 tx10=0 tx11=0 tx12=0 tx13=0 tx14=0 tx15=0 tx16=0

@@ -80,6 +80,10 @@ correct operation, not spec limits.
 | phase flops | 16 D flops | 8 StrongARM sense-amp flops, each sampling a phase against its complement (16 bits) | a TSPC flop took rising and falling phases 56 ps apart: bubbles |
 | lap counter | counter on the ring output | 11-bit static ripple counter on PHI0 & /STOP, plus a parity bit on PHI8 | the parity settles the count when STOP races PHI0 at the lap edge (decode in `flow/lib/decode.tcl`) |
 | VCDL cell | fig. 9 (drawing not in the text) | current-starved falling stage, bias device above the input switch, only the used edge starved | no charge sharing at the edge (that cost 6 LSB INL at large size) |
+| VCDL internal node | not given | the node between bias device and switch is precharged to VDD at rest | left floating it crept up in subthreshold for as long as the cell rested: a cell fired 31 ns after its last edge (the DLL) ran 18 ps (16 steps) faster than one fired from rest (the line) |
+| VCDL bias | one Vbias from the DLL | each cell brings a bias slice (mirror, diode, 0.3 pF MOS decap) from the DLL's mirror gate; the line's 16 slices share one node | a bias device pulls 0.12 pC per edge: on a shared high-impedance Vbias that is a 0.5 V swing; with a slice per cell every cell sees the same dip and the DLL calibrates it; one slice per line cell gave 3.4 ps delay sigma, so the line's slices are paralleled |
+| DLL | ring oscillator, PD, charge pump (figs. 12-13) | 16 MHz reference; replica of the whole coarse ring launched by each edge (phases 3, 4 of its first lap); arbiter (mutex) with a 3 ps trim; charge packets coarse / medium / fine into 5 pF; cold start with vctrl at VSS | a linear PFD/pump locked 37 ps off (switch charge 0.6 fC against tens of aC per ps of error); a single-edge chain of ring cells gave a polarity-dependent tau (4 % at ss); the trim cancels the 1-cap and 17-cap cells' edge-slope difference at the arbiter |
+| fine encoder | thermometer to binary | a transition needs two ones to end (t_n = a_(n-1) a_n /a_(n+1)), one-hot ORed to 4 bits | a neighbour swap at the run's end (the bubble mismatch makes) gives no second transition |
 | fine line drivers | not given | START_RES/STOP_RES through x16 then x64 inverters | a slow shared START_RES edge tripled the cells' delay mismatch |
 | load caps | MOS caps | nfet gate W=0.42 L=0.3 units on a node that swings 1.8 -> 0.9 V | stays in the flat (inversion) part of the C-V curve |
 | sampling latch | latch array | StrongARM deciding the crossing of the cell output and its internal node | no reference voltage, 0.15 ps time-offset sigma at the chosen size |
