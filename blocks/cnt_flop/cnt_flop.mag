@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797407608
+timestamp 1797414018
 << checkpaint >>
 rect -1260 -1260 6044 3728
 << metal1 >>
@@ -26,8 +26,8 @@ rect 3234 1075 3240 1127
 rect 3292 1075 3417 1127
 rect 4062 1075 4068 1127
 rect 4120 1075 4226 1127
-rect 14 991 20 1043
-rect 72 991 178 1043
+rect 98 991 204 1043
+rect 256 991 262 1043
 rect 382 991 388 1043
 rect 440 991 546 1043
 rect 750 991 756 1043
@@ -86,7 +86,7 @@ rect 2412 1075 2464 1127
 rect 2780 1075 2832 1127
 rect 3240 1075 3292 1127
 rect 4068 1075 4120 1127
-rect 20 991 72 1043
+rect 204 991 256 1043
 rect 388 991 440 1043
 rect 756 991 808 1043
 rect 1308 991 1360 1043
@@ -117,28 +117,27 @@ rect 1452 1159 1454 1211
 rect 1122 1127 1178 1133
 rect 1122 1075 1124 1127
 rect 1176 1075 1178 1127
-rect 18 1043 74 1049
-rect 18 991 20 1043
-rect 72 991 74 1043
-rect 18 208 74 991
-rect 386 1043 442 1049
-rect 386 991 388 1043
-rect 440 991 442 1043
+rect 202 1043 258 1049
+rect 202 991 204 1043
+rect 256 991 258 1043
 rect 110 959 166 965
 rect 110 907 112 959
 rect 164 907 166 959
-rect 110 334 166 907
-rect 110 269 166 278
-rect 386 334 442 991
+rect 110 208 166 907
+rect 202 334 258 991
+rect 202 269 258 278
+rect 386 1043 442 1049
+rect 386 991 388 1043
+rect 440 991 442 1043
+rect 110 143 166 152
+rect 386 208 442 991
 rect 754 1043 810 1049
 rect 754 991 756 1043
 rect 808 991 810 1043
-rect 386 269 442 278
 rect 478 959 534 965
 rect 478 907 480 959
 rect 532 907 534 959
-rect 18 143 74 152
-rect 478 208 534 907
+rect 478 334 534 907
 rect 754 460 810 991
 rect 846 959 902 965
 rect 846 907 848 959
@@ -146,8 +145,8 @@ rect 900 907 902 959
 rect 846 586 902 907
 rect 846 521 902 530
 rect 754 395 810 404
-rect 478 143 534 152
-rect 1122 208 1178 1075
+rect 478 269 534 278
+rect 1122 334 1178 1075
 rect 1306 1043 1362 1049
 rect 1306 991 1308 1043
 rect 1360 991 1362 1043
@@ -156,7 +155,9 @@ rect 1214 907 1216 959
 rect 1268 907 1270 959
 rect 1214 712 1270 907
 rect 1214 647 1270 656
-rect 1306 334 1362 991
+rect 1122 269 1178 278
+rect 386 143 442 152
+rect 1306 208 1362 991
 rect 1398 838 1454 1159
 rect 2686 1211 2742 1217
 rect 2686 1159 2688 1211
@@ -190,8 +191,8 @@ rect 2188 907 2190 959
 rect 1766 521 1822 530
 rect 2134 586 2190 907
 rect 2134 521 2190 530
-rect 1306 269 1362 278
-rect 2410 334 2466 1075
+rect 1306 143 1362 152
+rect 2410 208 2466 1075
 rect 2594 1043 2650 1049
 rect 2594 991 2596 1043
 rect 2648 991 2650 1043
@@ -200,9 +201,7 @@ rect 2502 907 2504 959
 rect 2556 907 2558 959
 rect 2502 586 2558 907
 rect 2502 521 2558 530
-rect 2410 269 2466 278
-rect 1122 143 1178 152
-rect 2594 208 2650 991
+rect 2594 334 2650 991
 rect 2686 838 2742 1159
 rect 3054 1211 3110 1217
 rect 3054 1159 3056 1211
@@ -211,7 +210,9 @@ rect 2686 773 2742 782
 rect 2778 1127 2834 1133
 rect 2778 1075 2780 1127
 rect 2832 1075 2834 1127
-rect 2778 334 2834 1075
+rect 2594 269 2650 278
+rect 2410 143 2466 152
+rect 2778 208 2834 1075
 rect 2962 1043 3018 1049
 rect 2962 991 2964 1043
 rect 3016 991 3018 1043
@@ -220,9 +221,7 @@ rect 2870 907 2872 959
 rect 2924 907 2926 959
 rect 2870 712 2926 907
 rect 2870 647 2926 656
-rect 2778 269 2834 278
-rect 2594 143 2650 152
-rect 2962 208 3018 991
+rect 2962 334 3018 991
 rect 3054 586 3110 1159
 rect 4342 1211 4398 1217
 rect 4342 1159 4344 1211
@@ -256,8 +255,8 @@ rect 3330 521 3386 530
 rect 3238 395 3294 404
 rect 3790 460 3846 907
 rect 3790 395 3846 404
-rect 2962 143 3018 152
-rect 4066 208 4122 1075
+rect 2962 269 3018 278
+rect 4066 334 4122 1075
 rect 4250 1043 4306 1049
 rect 4250 991 4252 1043
 rect 4304 991 4306 1043
@@ -266,7 +265,9 @@ rect 4158 907 4160 959
 rect 4212 907 4214 959
 rect 4158 460 4214 907
 rect 4158 395 4214 404
-rect 4250 334 4306 991
+rect 4066 269 4122 278
+rect 2778 143 2834 152
+rect 4250 208 4306 991
 rect 4342 586 4398 1159
 rect 4434 1043 4490 1049
 rect 4434 991 4436 1043
@@ -277,44 +278,43 @@ rect 4526 959 4582 965
 rect 4526 907 4528 959
 rect 4580 907 4582 959
 rect 4342 521 4398 530
-rect 4250 269 4306 278
-rect 4066 143 4122 152
+rect 4250 143 4306 152
 rect 4526 208 4582 907
 rect 4526 143 4582 152
 << via2 >>
-rect 110 278 166 334
-rect 386 278 442 334
-rect 18 152 74 208
+rect 202 278 258 334
+rect 110 152 166 208
 rect 846 530 902 586
 rect 754 404 810 460
-rect 478 152 534 208
+rect 478 278 534 334
 rect 1214 656 1270 712
+rect 1122 278 1178 334
+rect 386 152 442 208
 rect 1398 782 1454 838
 rect 1490 782 1546 838
 rect 1582 656 1638 712
 rect 2042 656 2098 712
 rect 1766 530 1822 586
 rect 2134 530 2190 586
-rect 1306 278 1362 334
+rect 1306 152 1362 208
 rect 2502 530 2558 586
-rect 2410 278 2466 334
-rect 1122 152 1178 208
 rect 2686 782 2742 838
+rect 2594 278 2650 334
+rect 2410 152 2466 208
 rect 2870 656 2926 712
-rect 2778 278 2834 334
-rect 2594 152 2650 208
 rect 3146 656 3202 712
 rect 3054 530 3110 586
 rect 3698 656 3754 712
 rect 3330 530 3386 586
 rect 3238 404 3294 460
 rect 3790 404 3846 460
-rect 2962 152 3018 208
+rect 2962 278 3018 334
 rect 4158 404 4214 460
+rect 4066 278 4122 334
+rect 2778 152 2834 208
 rect 4434 656 4490 712
 rect 4342 530 4398 586
-rect 4250 278 4306 334
-rect 4066 152 4122 208
+rect 4250 152 4306 208
 rect 4526 152 4582 208
 << metal3 >>
 rect 1393 838 2747 843
@@ -365,27 +365,27 @@ rect 3785 404 3790 460
 rect 3846 404 4158 460
 rect 4214 404 4219 460
 rect 3785 399 4219 404
-rect 105 334 4311 339
-rect 105 278 110 334
-rect 166 278 386 334
-rect 442 278 1306 334
-rect 1362 278 2410 334
-rect 2466 278 2778 334
-rect 2834 278 4250 334
-rect 4306 278 4311 334
-rect 105 273 4311 278
-rect 13 208 173 213
-rect 13 152 18 208
-rect 74 152 173 208
-rect 13 147 173 152
-rect 473 208 4127 213
-rect 473 152 478 208
-rect 534 152 1122 208
-rect 1178 152 2594 208
-rect 2650 152 2962 208
-rect 3018 152 4066 208
-rect 4122 152 4127 208
-rect 473 147 4127 152
+rect 197 334 357 339
+rect 197 278 202 334
+rect 258 278 357 334
+rect 197 273 357 278
+rect 473 334 4127 339
+rect 473 278 478 334
+rect 534 278 1122 334
+rect 1178 278 2594 334
+rect 2650 278 2962 334
+rect 3018 278 4066 334
+rect 4122 278 4127 334
+rect 473 273 4127 278
+rect 105 208 4311 213
+rect 105 152 110 208
+rect 166 152 386 208
+rect 442 152 1306 208
+rect 1362 152 2410 208
+rect 2466 152 2778 208
+rect 2834 152 4250 208
+rect 4306 152 4311 208
+rect 105 147 4311 152
 rect 4521 208 4681 213
 rect 4521 152 4526 208
 rect 4582 152 4681 208
@@ -441,7 +441,7 @@ box 0 0 368 2468
 << labels >>
 flabel metal3 1209 651 1289 717 0 FreeSans 160 0 0 0 d
 port 1 nsew
-flabel metal3 13 147 93 213 0 FreeSans 160 0 0 0 ck
+flabel metal3 197 273 277 339 0 FreeSans 160 0 0 0 ck
 port 2 nsew
 flabel metal3 749 399 829 465 0 FreeSans 160 0 0 0 rst
 port 3 nsew

@@ -33,20 +33,34 @@ namespace eval ::dll {
         p { {1.26 y {a 1} vdd} }
     }
     set ports(dll_dly) {a y vdd vss}
-    # dll_pd: the two input buffers, the arbiter (cross-coupled nand2), the output inverters
-    # and the 'both' gate, in signal-flow order
+    # dll_trim_inv (dll_pd.spice): the arbiter's a-side input inverter, nfet 0.42/0.2,
+    # pfet 0.84/0.15; same width and pin tracks as the inv leaf (the a and b halves of
+    # dll_pd route alike)
+    set spec(dll_trim_inv) {
+        n { {0.42 y {a 0.2} vss} }
+        p { {0.84 y {a 0.15} vdd} }
+    }
+    set ports(dll_trim_inv) {a y vdd vss}
+    # dll_pd: the a half (input buffer XA1 XA2, arbiter nand2 XM1, output inverter XS) left
+    # to right, the 'both' gate in the middle (an empty stretch as wide as XN2, XN1 on the
+    # axis of symmetry, XN2), then the b half as the mirror image of the a half
+    # (XF XM2 XB2 XB1, each subcell flipped left to right). The nets of the two halves are
+    # routed as mirror pairs with equal wire length (::lk::route_top pairs; XN1's own a/b
+    # pins are not mirror images, so the shorter of ab/bb gets its met3 lengthened)
     variable pd_cells {
-        {cell inv   XA1 {a a y an}}
+        {cell dll_trim_inv XA1 {a a y an}}
         {cell inv   XA2 {a an y ab}}
         {cell nand2 XM1 {a ab b o2 y o1}}
         {cell inv   XS  {a o1 y slow}}
+        {fill 1.84}
         {cell nand2 XN1 {a ab b bb y nb}}
         {cell inv   XN2 {a nb y both}}
-        {cell inv   XF  {a o2 y fast}}
-        {cell nand2 XM2 {a bb b o1 y o2}}
-        {cell inv   XB2 {a bn y bb}}
-        {cell inv   XB1 {a b y bn}}
+        {cell inv   XF  {a o2 y fast} x}
+        {cell nand2 XM2 {a bb b o1 y o2} x}
+        {cell inv   XB2 {a bn y bb} x}
+        {cell inv   XB1 {a b y bn} x}
     }
+    variable pd_pairs {{a b} {an bn} {ab bb} {o1 o2} {slow fast}}
     set ports(dll_pd) {a b slow fast both vdd vss}
 }
 
@@ -68,8 +82,10 @@ if {[info exists ::leaf]} {
     } elseif {$::leaf eq "dll_pd"} {
         source [file join $here .. gates gates_layout.tcl]
         addpath [file normalize [file join $here .. gates]]
+        addpath [file normalize $here]
         ::lk::new_cell dll_pd
-        ::lk::compose $::dll::pd_cells $::dll::ports(dll_pd)
+        ::lk::compose $::dll::pd_cells $::dll::ports(dll_pd) $::dll::pd_pairs
+        dict for {net len} $::lk::wirelen { puts [format "WIRELEN %-5s %.3f um" $net $len] }
         ::lk::save_cell $here dll_pd
     }
 }

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797407607
+timestamp 1797414015
 << checkpaint >>
 rect 948 1261 4572 3728
 rect -1260 -1260 4572 1261
@@ -700,16 +700,18 @@ rect 1219 1336 1689 1370
 rect 1723 1336 1785 1370
 rect 1819 1336 1842 1370
 rect 256 1327 1842 1336
-rect 14 1243 20 1295
-rect 72 1286 2046 1295
-rect 72 1252 121 1286
-rect 155 1252 513 1286
+rect 98 1286 296 1295
+rect 98 1252 121 1286
+rect 155 1252 296 1286
+rect 98 1243 296 1252
+rect 348 1286 2046 1295
+rect 348 1252 513 1286
 rect 547 1252 609 1286
 rect 643 1252 1365 1286
 rect 1399 1252 1621 1286
 rect 1655 1252 1989 1286
 rect 2023 1252 2046 1286
-rect 72 1243 2046 1252
+rect 348 1243 2046 1252
 rect 342 1202 1734 1211
 rect 342 1168 365 1202
 rect 399 1168 789 1202
@@ -793,7 +795,7 @@ rect 2087 31 3312 65
 rect 0 0 3312 31
 << via1 >>
 rect 204 1327 256 1379
-rect 20 1243 72 1295
+rect 296 1243 348 1295
 rect 112 1075 164 1127
 rect 2320 1075 2372 1127
 rect 2872 1075 2924 1127
@@ -807,15 +809,15 @@ rect 2780 907 2832 959
 rect 202 1379 258 1385
 rect 202 1327 204 1379
 rect 256 1327 258 1379
-rect 18 1295 74 1301
-rect 18 1243 20 1295
-rect 72 1243 74 1295
-rect 18 208 74 1243
 rect 110 1127 166 1133
 rect 110 1075 112 1127
 rect 164 1075 166 1127
-rect 110 334 166 1075
-rect 202 460 258 1327
+rect 110 208 166 1075
+rect 202 334 258 1327
+rect 294 1295 350 1301
+rect 294 1243 296 1295
+rect 348 1243 350 1295
+rect 294 460 350 1243
 rect 2318 1127 2374 1133
 rect 2318 1075 2320 1127
 rect 2372 1075 2374 1127
@@ -827,83 +829,83 @@ rect 386 907 388 959
 rect 440 907 442 959
 rect 386 586 442 907
 rect 386 521 442 530
-rect 202 395 258 404
-rect 1490 460 1546 991
-rect 1490 395 1546 404
+rect 294 395 350 404
+rect 202 269 258 278
+rect 1490 334 1546 991
+rect 1490 269 1546 278
 rect 2226 959 2282 965
 rect 2226 907 2228 959
 rect 2280 907 2282 959
-rect 110 269 166 278
-rect 2226 334 2282 907
-rect 2318 460 2374 1075
+rect 110 143 166 152
+rect 2226 208 2282 907
+rect 2318 334 2374 1075
 rect 2870 1127 2926 1133
 rect 2870 1075 2872 1127
 rect 2924 1075 2926 1127
-rect 2318 395 2374 404
+rect 2318 269 2374 278
 rect 2502 1043 2558 1049
 rect 2502 991 2504 1043
 rect 2556 991 2558 1043
-rect 2226 269 2282 278
-rect 2502 334 2558 991
-rect 2502 269 2558 278
+rect 2226 143 2282 152
+rect 2502 208 2558 991
 rect 2778 959 2834 965
 rect 2778 907 2780 959
 rect 2832 907 2834 959
-rect 18 143 74 152
-rect 2778 208 2834 907
-rect 2870 334 2926 1075
+rect 2778 460 2834 907
+rect 2778 395 2834 404
+rect 2502 143 2558 152
+rect 2870 208 2926 1075
 rect 3054 1043 3110 1049
 rect 3054 991 3056 1043
 rect 3108 991 3110 1043
-rect 3054 460 3110 991
-rect 3054 395 3110 404
-rect 2870 269 2926 278
-rect 2778 143 2834 152
+rect 3054 334 3110 991
+rect 3054 269 3110 278
+rect 2870 143 2926 152
 << via2 >>
 rect 386 530 442 586
-rect 202 404 258 460
-rect 1490 404 1546 460
-rect 110 278 166 334
-rect 2318 404 2374 460
-rect 2226 278 2282 334
-rect 2502 278 2558 334
-rect 18 152 74 208
-rect 3054 404 3110 460
-rect 2870 278 2926 334
-rect 2778 152 2834 208
+rect 294 404 350 460
+rect 202 278 258 334
+rect 1490 278 1546 334
+rect 110 152 166 208
+rect 2318 278 2374 334
+rect 2226 152 2282 208
+rect 2778 404 2834 460
+rect 2502 152 2558 208
+rect 3054 278 3110 334
+rect 2870 152 2926 208
 << metal3 >>
 rect 381 586 541 591
 rect 381 530 386 586
 rect 442 530 541 586
 rect 381 525 541 530
-rect 197 460 357 465
-rect 197 404 202 460
-rect 258 404 357 460
-rect 197 399 357 404
-rect 1485 460 1645 465
-rect 1485 404 1490 460
-rect 1546 404 1645 460
-rect 1485 399 1645 404
-rect 2313 460 3115 465
-rect 2313 404 2318 460
-rect 2374 404 3054 460
-rect 3110 404 3115 460
-rect 2313 399 3115 404
-rect 105 334 2287 339
-rect 105 278 110 334
-rect 166 278 2226 334
-rect 2282 278 2287 334
-rect 105 273 2287 278
-rect 2497 334 2931 339
-rect 2497 278 2502 334
-rect 2558 278 2870 334
-rect 2926 278 2931 334
-rect 2497 273 2931 278
-rect 13 208 2839 213
-rect 13 152 18 208
-rect 74 152 2778 208
-rect 2834 152 2839 208
-rect 13 147 2839 152
+rect 289 460 2839 465
+rect 289 404 294 460
+rect 350 404 2778 460
+rect 2834 404 2839 460
+rect 289 399 2839 404
+rect 197 334 357 339
+rect 197 278 202 334
+rect 258 278 357 334
+rect 197 273 357 278
+rect 1485 334 1645 339
+rect 1485 278 1490 334
+rect 1546 278 1645 334
+rect 1485 273 1645 278
+rect 2313 334 3115 339
+rect 2313 278 2318 334
+rect 2374 278 3054 334
+rect 3110 278 3115 334
+rect 2313 273 3115 278
+rect 105 208 2287 213
+rect 105 152 110 208
+rect 166 152 2226 208
+rect 2282 152 2287 208
+rect 105 147 2287 152
+rect 2497 208 2931 213
+rect 2497 152 2502 208
+rect 2558 152 2870 208
+rect 2926 152 2931 208
+rect 2497 147 2931 152
 use nand2 XS1 ../gates
 timestamp 1797407605
 transform 1 0 2208 0 1 0
@@ -913,15 +915,15 @@ timestamp 1797407605
 transform 1 0 2760 0 1 0
 box 0 0 552 2468
 << labels >>
-flabel metal3 197 399 277 465 0 FreeSans 160 0 0 0 clk
+flabel metal3 197 273 277 339 0 FreeSans 160 0 0 0 clk
 port 1 nsew
 flabel metal3 381 525 461 591 0 FreeSans 160 0 0 0 inp
 port 2 nsew
-flabel metal3 1485 399 1565 465 0 FreeSans 160 0 0 0 inn
+flabel metal3 1485 273 1565 339 0 FreeSans 160 0 0 0 inn
 port 3 nsew
-flabel metal3 2313 399 2393 465 0 FreeSans 160 0 0 0 q
+flabel metal3 2313 273 2393 339 0 FreeSans 160 0 0 0 q
 port 4 nsew
-flabel metal3 2497 273 2577 339 0 FreeSans 160 0 0 0 qb
+flabel metal3 2497 147 2577 213 0 FreeSans 160 0 0 0 qb
 port 5 nsew
 flabel metal1 0 2372 3312 2468 0 FreeSans 160 0 0 0 vdd
 port 6 nsew

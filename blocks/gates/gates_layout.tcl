@@ -42,6 +42,19 @@ namespace eval ::gates {
         p { {1.68 vdd {a 0.15} {b 0.15} y} }
     }
     set ports(nor2) {a b y vdd vss}
+    # nor3: parallel n (a, b | c around a shared vss), series p stack
+    # vdd-a-(pa)-b-(pb)-c-y, one 2.52 finger each
+    set spec(nor3) {
+        n { {0.42 vss {a 0.15} y {b 0.15} vss {c 0.15} y} }
+        p { {2.52 vdd {a 0.15} {b 0.15} {c 0.15} y} }
+    }
+    set ports(nor3) {a b c y vdd vss}
+    # nor4: parallel n (y shared by a|b and c|d), series p stack vdd-a-b-c-d-y, 3.36 each
+    set spec(nor4) {
+        n { {0.42 vss {a 0.15} y {b 0.15} vss {c 0.15} y {d 0.15} vss} }
+        p { {3.36 vdd {a 0.15} {b 0.15} {c 0.15} {d 0.15} y} }
+    }
+    set ports(nor4) {a b c d y vdd vss}
     # tgate: n gate en, p gate enb, both between a and y
     set spec(tgate) {
         n { {0.42 a {en 0.15} y} }

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797407608
+timestamp 1797414017
 << checkpaint >>
 rect 28 1261 3652 3728
 rect -1260 -1260 3652 1261
@@ -416,16 +416,14 @@ rect 983 2390 1041 2424
 rect 1075 2390 1133 2424
 rect 1167 2390 2392 2424
 rect 0 2372 2392 2390
-rect 30 1538 112 1547
+rect 30 1538 572 1547
 rect 30 1504 53 1538
-rect 87 1504 112 1538
-rect 30 1495 112 1504
-rect 164 1538 594 1547
-rect 164 1504 193 1538
+rect 87 1504 193 1538
 rect 227 1504 357 1538
 rect 391 1504 529 1538
-rect 563 1504 594 1538
-rect 164 1495 594 1504
+rect 563 1504 572 1538
+rect 30 1495 572 1504
+rect 624 1495 630 1547
 rect 166 1454 826 1463
 rect 166 1420 189 1454
 rect 223 1420 769 1454
@@ -440,15 +438,17 @@ rect 811 1336 949 1370
 rect 983 1336 1045 1370
 rect 1079 1336 1102 1370
 rect 532 1327 1102 1336
-rect 14 1243 20 1295
-rect 72 1286 938 1295
-rect 72 1252 121 1286
-rect 155 1252 261 1286
+rect 98 1286 204 1295
+rect 98 1252 121 1286
+rect 155 1252 204 1286
+rect 98 1243 204 1252
+rect 256 1286 938 1295
+rect 256 1252 261 1286
 rect 295 1252 425 1286
 rect 459 1252 597 1286
 rect 631 1252 881 1286
 rect 915 1252 938 1286
-rect 72 1243 938 1252
+rect 256 1243 938 1252
 rect 438 1202 1170 1211
 rect 438 1168 461 1202
 rect 495 1168 1113 1202
@@ -472,11 +472,11 @@ rect 1482 991 1584 1043
 rect 1636 991 1642 1043
 rect 2034 991 2136 1043
 rect 2188 991 2194 1043
-rect 198 907 204 959
-rect 256 950 314 959
-rect 256 916 257 950
+rect 106 907 112 959
+rect 164 950 314 959
+rect 164 916 257 950
 rect 291 916 314 950
-rect 256 907 314 916
+rect 164 907 314 916
 rect 1302 907 1308 959
 rect 1360 907 1471 959
 rect 1854 907 1860 959
@@ -497,118 +497,118 @@ rect 1075 31 1133 65
 rect 1167 31 2392 65
 rect 0 0 2392 31
 << via1 >>
-rect 112 1495 164 1547
+rect 572 1495 624 1547
 rect 480 1327 532 1379
-rect 20 1243 72 1295
+rect 204 1243 256 1295
 rect 296 1075 348 1127
 rect 1400 1075 1452 1127
 rect 1952 1075 2004 1127
 rect 1584 991 1636 1043
 rect 2136 991 2188 1043
-rect 204 907 256 959
+rect 112 907 164 959
 rect 1308 907 1360 959
 rect 1860 907 1912 959
 << metal2 >>
-rect 110 1547 166 1553
-rect 110 1495 112 1547
-rect 164 1495 166 1547
-rect 18 1295 74 1301
-rect 18 1243 20 1295
-rect 72 1243 74 1295
-rect 18 208 74 1243
-rect 110 334 166 1495
+rect 570 1547 626 1553
+rect 570 1495 572 1547
+rect 624 1495 626 1547
 rect 478 1379 534 1385
 rect 478 1327 480 1379
 rect 532 1327 534 1379
+rect 202 1295 258 1301
+rect 202 1243 204 1295
+rect 256 1243 258 1295
+rect 110 959 166 965
+rect 110 907 112 959
+rect 164 907 166 959
+rect 110 208 166 907
+rect 202 334 258 1243
 rect 294 1127 350 1133
 rect 294 1075 296 1127
 rect 348 1075 350 1127
-rect 202 959 258 965
-rect 202 907 204 959
-rect 256 907 258 959
-rect 202 460 258 907
-rect 294 586 350 1075
-rect 294 521 350 530
-rect 202 395 258 404
-rect 478 460 534 1327
+rect 294 460 350 1075
+rect 294 395 350 404
+rect 202 269 258 278
+rect 110 143 166 152
+rect 478 208 534 1327
+rect 570 460 626 1495
 rect 1398 1127 1454 1133
 rect 1398 1075 1400 1127
 rect 1452 1075 1454 1127
-rect 478 395 534 404
+rect 570 395 626 404
 rect 1306 959 1362 965
 rect 1306 907 1308 959
 rect 1360 907 1362 959
-rect 110 269 166 278
-rect 1306 334 1362 907
-rect 1398 460 1454 1075
+rect 1306 460 1362 907
+rect 1306 395 1362 404
+rect 478 143 534 152
+rect 1398 208 1454 1075
 rect 1950 1127 2006 1133
 rect 1950 1075 1952 1127
 rect 2004 1075 2006 1127
-rect 1398 395 1454 404
 rect 1582 1043 1638 1049
 rect 1582 991 1584 1043
 rect 1636 991 1638 1043
-rect 1306 269 1362 278
-rect 1582 334 1638 991
-rect 1582 269 1638 278
+rect 1582 460 1638 991
+rect 1582 395 1638 404
 rect 1858 959 1914 965
 rect 1858 907 1860 959
 rect 1912 907 1914 959
-rect 18 143 74 152
-rect 1858 208 1914 907
-rect 1950 334 2006 1075
+rect 1858 334 1914 907
+rect 1950 460 2006 1075
+rect 1950 395 2006 404
 rect 2134 1043 2190 1049
 rect 2134 991 2136 1043
 rect 2188 991 2190 1043
-rect 2134 460 2190 991
-rect 2134 395 2190 404
-rect 1950 269 2006 278
-rect 1858 143 1914 152
+rect 1858 269 1914 278
+rect 1398 143 1454 152
+rect 2134 208 2190 991
+rect 2134 143 2190 152
 << via2 >>
-rect 294 530 350 586
-rect 202 404 258 460
-rect 478 404 534 460
-rect 110 278 166 334
-rect 1398 404 1454 460
-rect 1306 278 1362 334
-rect 1582 278 1638 334
-rect 18 152 74 208
-rect 2134 404 2190 460
-rect 1950 278 2006 334
-rect 1858 152 1914 208
+rect 294 404 350 460
+rect 202 278 258 334
+rect 110 152 166 208
+rect 570 404 626 460
+rect 1306 404 1362 460
+rect 478 152 534 208
+rect 1582 404 1638 460
+rect 1950 404 2006 460
+rect 1858 278 1914 334
+rect 1398 152 1454 208
+rect 2134 152 2190 208
 << metal3 >>
-rect 289 586 449 591
-rect 289 530 294 586
-rect 350 530 449 586
-rect 289 525 449 530
-rect 197 460 357 465
-rect 197 404 202 460
-rect 258 404 357 460
-rect 197 399 357 404
-rect 473 460 633 465
-rect 473 404 478 460
-rect 534 404 633 460
-rect 473 399 633 404
-rect 1393 460 2195 465
-rect 1393 404 1398 460
-rect 1454 404 2134 460
-rect 2190 404 2195 460
-rect 1393 399 2195 404
-rect 105 334 1367 339
-rect 105 278 110 334
-rect 166 278 1306 334
-rect 1362 278 1367 334
-rect 105 273 1367 278
-rect 1577 334 2011 339
-rect 1577 278 1582 334
-rect 1638 278 1950 334
-rect 2006 278 2011 334
-rect 1577 273 2011 278
-rect 13 208 1919 213
-rect 13 152 18 208
-rect 74 152 1858 208
-rect 1914 152 1919 208
-rect 13 147 1919 152
+rect 289 460 449 465
+rect 289 404 294 460
+rect 350 404 449 460
+rect 289 399 449 404
+rect 565 460 1367 465
+rect 565 404 570 460
+rect 626 404 1306 460
+rect 1362 404 1367 460
+rect 565 399 1367 404
+rect 1577 460 2011 465
+rect 1577 404 1582 460
+rect 1638 404 1950 460
+rect 2006 404 2011 460
+rect 1577 399 2011 404
+rect 197 334 1919 339
+rect 197 278 202 334
+rect 258 278 1858 334
+rect 1914 278 1919 334
+rect 197 273 1919 278
+rect 105 208 265 213
+rect 105 152 110 208
+rect 166 152 265 208
+rect 105 147 265 152
+rect 473 208 633 213
+rect 473 152 478 208
+rect 534 152 633 208
+rect 473 147 633 152
+rect 1393 208 2195 213
+rect 1393 152 1398 208
+rect 1454 152 2134 208
+rect 2190 152 2195 208
+rect 1393 147 2195 152
 use nand2 XS1 ../gates
 timestamp 1797407605
 transform 1 0 1288 0 1 0
@@ -618,15 +618,15 @@ timestamp 1797407605
 transform 1 0 1840 0 1 0
 box 0 0 552 2468
 << labels >>
-flabel metal3 197 399 277 465 0 FreeSans 160 0 0 0 d
+flabel metal3 105 147 185 213 0 FreeSans 160 0 0 0 d
 port 1 nsew
-flabel metal3 289 525 369 591 0 FreeSans 160 0 0 0 db
+flabel metal3 289 399 369 465 0 FreeSans 160 0 0 0 db
 port 2 nsew
-flabel metal3 473 399 553 465 0 FreeSans 160 0 0 0 clk
+flabel metal3 473 147 553 213 0 FreeSans 160 0 0 0 clk
 port 3 nsew
-flabel metal3 1393 399 1473 465 0 FreeSans 160 0 0 0 q
+flabel metal3 1393 147 1473 213 0 FreeSans 160 0 0 0 q
 port 4 nsew
-flabel metal3 1577 273 1657 339 0 FreeSans 160 0 0 0 qb
+flabel metal3 1577 399 1657 465 0 FreeSans 160 0 0 0 qb
 port 5 nsew
 flabel metal1 0 2372 2392 2468 0 FreeSans 160 0 0 0 vdd
 port 6 nsew

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797411336
+timestamp 1797414020
 << checkpaint >>
 rect -1260 -1260 8252 3728
 << metal1 >>
@@ -18,8 +18,8 @@ rect 1134 1075 1216 1127
 rect 1268 1075 1355 1127
 rect 2422 1075 2504 1127
 rect 2556 1075 2643 1127
-rect 14 991 20 1043
-rect 72 991 178 1043
+rect 98 991 204 1043
+rect 256 991 262 1043
 rect 382 991 388 1043
 rect 440 991 546 1043
 rect 834 991 940 1043
@@ -101,7 +101,7 @@ rect 1032 1159 1084 1211
 rect 756 1075 808 1127
 rect 1216 1075 1268 1127
 rect 2504 1075 2556 1127
-rect 20 991 72 1043
+rect 204 991 256 1043
 rect 388 991 440 1043
 rect 940 991 992 1043
 rect 1400 991 1452 1043
@@ -145,26 +145,26 @@ rect 992 2394 994 2446
 rect 754 1127 810 1133
 rect 754 1075 756 1127
 rect 808 1075 810 1127
-rect 18 1043 74 1049
-rect 18 991 20 1043
-rect 72 991 74 1043
-rect 18 208 74 991
-rect 386 1043 442 1049
-rect 386 991 388 1043
-rect 440 991 442 1043
+rect 202 1043 258 1049
+rect 202 991 204 1043
+rect 256 991 258 1043
 rect 110 959 166 965
 rect 110 907 112 959
 rect 164 907 166 959
-rect 110 334 166 907
-rect 110 269 166 278
-rect 18 143 74 152
-rect 386 208 442 991
+rect 110 208 166 907
+rect 202 334 258 991
+rect 202 269 258 278
+rect 386 1043 442 1049
+rect 386 991 388 1043
+rect 440 991 442 1043
+rect 386 334 442 991
+rect 386 269 442 278
 rect 478 959 534 965
 rect 478 907 480 959
 rect 532 907 534 959
-rect 478 334 534 907
-rect 478 269 534 278
-rect 386 143 442 152
+rect 110 143 166 152
+rect 478 208 534 907
+rect 478 143 534 152
 rect 754 74 810 1075
 rect 938 1043 994 2394
 rect 1398 2446 1454 2452
@@ -179,17 +179,16 @@ rect 1084 1159 1086 1211
 rect 846 959 902 965
 rect 846 907 848 959
 rect 900 907 902 959
-rect 846 334 902 907
-rect 846 269 902 278
-rect 1030 208 1086 1159
+rect 846 208 902 907
+rect 1030 334 1086 1159
 rect 1214 1127 1270 1133
 rect 1214 1075 1216 1127
 rect 1268 1075 1270 1127
-rect 1030 143 1086 152
+rect 1030 269 1086 278
 rect 1122 959 1178 965
 rect 1122 907 1124 959
 rect 1176 907 1178 959
-rect 1122 208 1178 907
+rect 1122 334 1178 907
 rect 1214 460 1270 1075
 rect 1398 1043 1454 2394
 rect 2502 1127 2558 1133
@@ -210,21 +209,23 @@ rect 1674 395 1730 404
 rect 1766 959 1822 965
 rect 1766 907 1768 959
 rect 1820 907 1822 959
-rect 1122 143 1178 152
-rect 1766 208 1822 907
-rect 2042 334 2098 991
-rect 2042 269 2098 278
+rect 1122 269 1178 278
+rect 1766 334 1822 907
+rect 1766 269 1822 278
+rect 846 143 902 152
+rect 2042 208 2098 991
 rect 2134 959 2190 965
 rect 2134 907 2136 959
 rect 2188 907 2190 959
-rect 1766 143 1822 152
-rect 2134 208 2190 907
-rect 2134 143 2190 152
+rect 2134 334 2190 907
+rect 2134 269 2190 278
 rect 2410 959 2466 965
 rect 2410 907 2412 959
 rect 2464 907 2466 959
-rect 2410 208 2466 907
-rect 2502 334 2558 1075
+rect 2410 334 2466 907
+rect 2410 269 2466 278
+rect 2042 143 2098 152
+rect 2502 208 2558 1075
 rect 2686 1043 2742 1049
 rect 2686 991 2688 1043
 rect 2740 991 2742 1043
@@ -233,8 +234,8 @@ rect 2686 395 2742 404
 rect 2962 1043 3018 1049
 rect 2962 991 2964 1043
 rect 3016 991 3018 1043
-rect 2502 269 2558 278
-rect 2962 334 3018 991
+rect 2502 143 2558 152
+rect 2962 208 3018 991
 rect 3330 1043 3386 1049
 rect 3330 991 3332 1043
 rect 3384 991 3386 1043
@@ -243,146 +244,145 @@ rect 3054 907 3056 959
 rect 3108 907 3110 959
 rect 3054 586 3110 907
 rect 3054 521 3110 530
-rect 2962 269 3018 278
-rect 2410 143 2466 152
-rect 3330 208 3386 991
+rect 3330 334 3386 991
 rect 3698 1043 3754 1049
 rect 3698 991 3700 1043
 rect 3752 991 3754 1043
+rect 3330 269 3386 278
 rect 3422 959 3478 965
 rect 3422 907 3424 959
 rect 3476 907 3478 959
-rect 3422 334 3478 907
-rect 3422 269 3478 278
-rect 3698 334 3754 991
+rect 2962 143 3018 152
+rect 3422 208 3478 907
+rect 3422 143 3478 152
+rect 3698 208 3754 991
 rect 4066 1043 4122 1049
 rect 4066 991 4068 1043
 rect 4120 991 4122 1043
-rect 3698 269 3754 278
 rect 3790 959 3846 965
 rect 3790 907 3792 959
 rect 3844 907 3846 959
-rect 3330 143 3386 152
-rect 3790 208 3846 907
-rect 3790 143 3846 152
-rect 4066 208 4122 991
+rect 3790 334 3846 907
+rect 3790 269 3846 278
+rect 4066 334 4122 991
 rect 4434 1043 4490 1049
 rect 4434 991 4436 1043
 rect 4488 991 4490 1043
+rect 4066 269 4122 278
 rect 4158 959 4214 965
 rect 4158 907 4160 959
 rect 4212 907 4214 959
-rect 4158 334 4214 907
-rect 4158 269 4214 278
-rect 4434 334 4490 991
+rect 3698 143 3754 152
+rect 4158 208 4214 907
+rect 4158 143 4214 152
+rect 4434 208 4490 991
 rect 4802 1043 4858 1049
 rect 4802 991 4804 1043
 rect 4856 991 4858 1043
-rect 4434 269 4490 278
 rect 4526 959 4582 965
 rect 4526 907 4528 959
 rect 4580 907 4582 959
-rect 4066 143 4122 152
-rect 4526 208 4582 907
-rect 4526 143 4582 152
-rect 4802 208 4858 991
+rect 4526 334 4582 907
+rect 4526 269 4582 278
+rect 4802 334 4858 991
 rect 5170 1043 5226 1049
 rect 5170 991 5172 1043
 rect 5224 991 5226 1043
+rect 4802 269 4858 278
 rect 4894 959 4950 965
 rect 4894 907 4896 959
 rect 4948 907 4950 959
-rect 4894 334 4950 907
-rect 4894 269 4950 278
-rect 5170 334 5226 991
+rect 4434 143 4490 152
+rect 4894 208 4950 907
+rect 4894 143 4950 152
+rect 5170 208 5226 991
 rect 5538 1043 5594 1049
 rect 5538 991 5540 1043
 rect 5592 991 5594 1043
-rect 5170 269 5226 278
 rect 5262 959 5318 965
 rect 5262 907 5264 959
 rect 5316 907 5318 959
-rect 4802 143 4858 152
-rect 5262 208 5318 907
-rect 5262 143 5318 152
-rect 5538 208 5594 991
+rect 5262 334 5318 907
+rect 5262 269 5318 278
+rect 5538 334 5594 991
 rect 5906 1043 5962 1049
 rect 5906 991 5908 1043
 rect 5960 991 5962 1043
+rect 5538 269 5594 278
 rect 5630 959 5686 965
 rect 5630 907 5632 959
 rect 5684 907 5686 959
-rect 5630 334 5686 907
-rect 5630 269 5686 278
-rect 5538 143 5594 152
-rect 5906 208 5962 991
+rect 5170 143 5226 152
+rect 5630 208 5686 907
+rect 5906 334 5962 991
 rect 6274 1043 6330 1049
 rect 6274 991 6276 1043
 rect 6328 991 6330 1043
+rect 5906 269 5962 278
 rect 5998 959 6054 965
 rect 5998 907 6000 959
 rect 6052 907 6054 959
-rect 5998 334 6054 907
-rect 5998 269 6054 278
-rect 6274 334 6330 991
+rect 5630 143 5686 152
+rect 5998 208 6054 907
+rect 5998 143 6054 152
+rect 6274 208 6330 991
 rect 6642 1043 6698 1049
 rect 6642 991 6644 1043
 rect 6696 991 6698 1043
-rect 6274 269 6330 278
 rect 6366 959 6422 965
 rect 6366 907 6368 959
 rect 6420 907 6422 959
-rect 5906 143 5962 152
-rect 6366 208 6422 907
-rect 6366 143 6422 152
-rect 6642 208 6698 991
+rect 6366 334 6422 907
+rect 6366 269 6422 278
+rect 6642 334 6698 991
 rect 6734 959 6790 965
 rect 6734 907 6736 959
 rect 6788 907 6790 959
 rect 6734 460 6790 907
 rect 6734 395 6790 404
-rect 6642 143 6698 152
+rect 6642 269 6698 278
+rect 6274 143 6330 152
 rect 754 22 756 74
 rect 808 22 810 74
 rect 754 16 810 22
 << via2 >>
-rect 110 278 166 334
-rect 18 152 74 208
-rect 478 278 534 334
-rect 386 152 442 208
-rect 846 278 902 334
-rect 1030 152 1086 208
+rect 202 278 258 334
+rect 386 278 442 334
+rect 110 152 166 208
+rect 478 152 534 208
+rect 1030 278 1086 334
 rect 1214 404 1270 460
 rect 1674 404 1730 460
-rect 1122 152 1178 208
-rect 2042 278 2098 334
-rect 1766 152 1822 208
-rect 2134 152 2190 208
+rect 1122 278 1178 334
+rect 1766 278 1822 334
+rect 846 152 902 208
+rect 2134 278 2190 334
+rect 2410 278 2466 334
+rect 2042 152 2098 208
 rect 2686 404 2742 460
-rect 2502 278 2558 334
+rect 2502 152 2558 208
 rect 3054 530 3110 586
-rect 2962 278 3018 334
-rect 2410 152 2466 208
-rect 3422 278 3478 334
-rect 3698 278 3754 334
-rect 3330 152 3386 208
-rect 3790 152 3846 208
-rect 4158 278 4214 334
-rect 4434 278 4490 334
-rect 4066 152 4122 208
-rect 4526 152 4582 208
-rect 4894 278 4950 334
-rect 5170 278 5226 334
-rect 4802 152 4858 208
-rect 5262 152 5318 208
-rect 5630 278 5686 334
-rect 5538 152 5594 208
-rect 5998 278 6054 334
-rect 6274 278 6330 334
-rect 5906 152 5962 208
-rect 6366 152 6422 208
+rect 3330 278 3386 334
+rect 2962 152 3018 208
+rect 3422 152 3478 208
+rect 3790 278 3846 334
+rect 4066 278 4122 334
+rect 3698 152 3754 208
+rect 4158 152 4214 208
+rect 4526 278 4582 334
+rect 4802 278 4858 334
+rect 4434 152 4490 208
+rect 4894 152 4950 208
+rect 5262 278 5318 334
+rect 5538 278 5594 334
+rect 5170 152 5226 208
+rect 5906 278 5962 334
+rect 5630 152 5686 208
+rect 5998 152 6054 208
+rect 6366 278 6422 334
 rect 6734 404 6790 460
-rect 6642 152 6698 208
+rect 6642 278 6698 334
+rect 6274 152 6330 208
 << metal3 >>
 rect 3049 586 3209 591
 rect 3049 530 3054 586
@@ -398,86 +398,86 @@ rect 2681 404 2686 460
 rect 2742 404 6734 460
 rect 6790 404 6795 460
 rect 2681 399 6795 404
-rect 105 334 265 339
-rect 105 278 110 334
-rect 166 278 265 334
-rect 105 273 265 278
-rect 473 334 2103 339
-rect 473 278 478 334
-rect 534 278 846 334
-rect 902 278 2042 334
-rect 2098 278 2103 334
-rect 473 273 2103 278
-rect 2497 334 3023 339
-rect 2497 278 2502 334
-rect 2558 278 2962 334
-rect 3018 278 3023 334
-rect 2497 273 3023 278
-rect 3417 334 3759 339
-rect 3417 278 3422 334
-rect 3478 278 3698 334
-rect 3754 278 3759 334
-rect 3417 273 3759 278
-rect 4153 334 4495 339
-rect 4153 278 4158 334
-rect 4214 278 4434 334
-rect 4490 278 4495 334
-rect 4153 273 4495 278
-rect 4889 334 5231 339
-rect 4889 278 4894 334
-rect 4950 278 5170 334
-rect 5226 278 5231 334
-rect 4889 273 5231 278
-rect 5625 334 5785 339
-rect 5625 278 5630 334
-rect 5686 278 5785 334
-rect 5625 273 5785 278
-rect 5993 334 6335 339
-rect 5993 278 5998 334
-rect 6054 278 6274 334
-rect 6330 278 6335 334
-rect 5993 273 6335 278
-rect 13 208 447 213
-rect 13 152 18 208
-rect 74 152 386 208
-rect 442 152 447 208
-rect 13 147 447 152
-rect 1025 208 1185 213
-rect 1025 152 1030 208
-rect 1086 152 1122 208
-rect 1178 152 1185 208
-rect 1025 147 1185 152
-rect 1761 208 1921 213
-rect 1761 152 1766 208
-rect 1822 152 1921 208
-rect 1761 147 1921 152
-rect 2129 208 3391 213
-rect 2129 152 2134 208
-rect 2190 152 2410 208
-rect 2466 152 3330 208
-rect 3386 152 3391 208
-rect 2129 147 3391 152
-rect 3785 208 4127 213
-rect 3785 152 3790 208
-rect 3846 152 4066 208
-rect 4122 152 4127 208
-rect 3785 147 4127 152
-rect 4521 208 4863 213
-rect 4521 152 4526 208
-rect 4582 152 4802 208
-rect 4858 152 4863 208
-rect 4521 147 4863 152
-rect 5257 208 5967 213
-rect 5257 152 5262 208
-rect 5318 152 5538 208
-rect 5594 152 5906 208
-rect 5962 152 5967 208
-rect 5257 147 5967 152
-rect 6361 208 6703 213
-rect 6361 152 6366 208
-rect 6422 152 6642 208
-rect 6698 152 6703 208
-rect 6361 147 6703 152
+rect 197 334 447 339
+rect 197 278 202 334
+rect 258 278 386 334
+rect 442 278 447 334
+rect 197 273 447 278
+rect 1025 334 1185 339
+rect 1025 278 1030 334
+rect 1086 278 1122 334
+rect 1178 278 1185 334
+rect 1025 273 1185 278
+rect 1761 334 1921 339
+rect 1761 278 1766 334
+rect 1822 278 1921 334
+rect 1761 273 1921 278
+rect 2129 334 3391 339
+rect 2129 278 2134 334
+rect 2190 278 2410 334
+rect 2466 278 3330 334
+rect 3386 278 3391 334
+rect 2129 273 3391 278
+rect 3785 334 4127 339
+rect 3785 278 3790 334
+rect 3846 278 4066 334
+rect 4122 278 4127 334
+rect 3785 273 4127 278
+rect 4521 334 4863 339
+rect 4521 278 4526 334
+rect 4582 278 4802 334
+rect 4858 278 4863 334
+rect 4521 273 4863 278
+rect 5257 334 5967 339
+rect 5257 278 5262 334
+rect 5318 278 5538 334
+rect 5594 278 5906 334
+rect 5962 278 5967 334
+rect 5257 273 5967 278
+rect 6361 334 6703 339
+rect 6361 278 6366 334
+rect 6422 278 6642 334
+rect 6698 278 6703 334
+rect 6361 273 6703 278
+rect 105 208 265 213
+rect 105 152 110 208
+rect 166 152 265 208
+rect 105 147 265 152
+rect 473 208 2103 213
+rect 473 152 478 208
+rect 534 152 846 208
+rect 902 152 2042 208
+rect 2098 152 2103 208
+rect 473 147 2103 152
+rect 2497 208 3023 213
+rect 2497 152 2502 208
+rect 2558 152 2962 208
+rect 3018 152 3023 208
+rect 2497 147 3023 152
+rect 3417 208 3759 213
+rect 3417 152 3422 208
+rect 3478 152 3698 208
+rect 3754 152 3759 208
+rect 3417 147 3759 152
+rect 4153 208 4495 213
+rect 4153 152 4158 208
+rect 4214 152 4434 208
+rect 4490 152 4495 208
+rect 4153 147 4495 152
+rect 4889 208 5231 213
+rect 4889 152 4894 208
+rect 4950 152 5170 208
+rect 5226 152 5231 208
+rect 4889 147 5231 152
+rect 5625 208 5785 213
+rect 5625 152 5630 208
+rect 5686 152 5785 208
+rect 5625 147 5785 152
+rect 5993 208 6335 213
+rect 5993 152 5998 208
+rect 6054 152 6274 208
+rect 6330 152 6335 208
+rect 5993 147 6335 152
 use inv XC1 ../gates
 timestamp 1797407604
 transform 1 0 368 0 1 0
@@ -551,17 +551,17 @@ timestamp 1797407606
 transform 1 0 736 0 1 0
 box 0 0 368 2468
 << labels >>
-flabel metal3 13 147 93 213 0 FreeSans 160 0 0 0 start
+flabel metal3 197 273 277 339 0 FreeSans 160 0 0 0 start
 port 1 nsew
 flabel metal3 3049 525 3129 591 0 FreeSans 160 0 0 0 in2p
 port 2 nsew
-flabel metal3 1761 147 1841 213 0 FreeSans 160 0 0 0 in2n
+flabel metal3 1761 273 1841 339 0 FreeSans 160 0 0 0 in2n
 port 3 nsew
-flabel metal3 5625 273 5705 339 0 FreeSans 160 0 0 0 s
+flabel metal3 5625 147 5705 213 0 FreeSans 160 0 0 0 s
 port 4 nsew
-flabel metal3 6361 147 6441 213 0 FreeSans 160 0 0 0 sn
+flabel metal3 6361 273 6441 339 0 FreeSans 160 0 0 0 sn
 port 5 nsew
-flabel metal3 105 273 185 339 0 FreeSans 160 0 0 0 rst
+flabel metal3 105 147 185 213 0 FreeSans 160 0 0 0 rst
 port 6 nsew
 flabel metal1 0 2372 6992 2468 0 FreeSans 160 0 0 0 vdd
 port 7 nsew

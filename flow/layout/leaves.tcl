@@ -15,6 +15,10 @@ set ::lay::leaves {
                netlist blocks/gates/gates.spice subckt nand2 refs {blocks/gates/gates.spice} subs {}}
     nor2      {mag blocks/gates/nor2.mag script blocks/gates/gates_layout.tcl
                netlist blocks/gates/gates.spice subckt nor2 refs {blocks/gates/gates.spice} subs {}}
+    nor3      {mag blocks/gates/nor3.mag script blocks/gates/gates_layout.tcl
+               netlist blocks/gates/gates.spice subckt nor3 refs {blocks/gates/gates.spice} subs {}}
+    nor4      {mag blocks/gates/nor4.mag script blocks/gates/gates_layout.tcl
+               netlist blocks/gates/gates.spice subckt nor4 refs {blocks/gates/gates.spice} subs {}}
     tgate     {mag blocks/gates/tgate.mag script blocks/gates/gates_layout.tcl
                netlist blocks/gates/gates.spice subckt tgate refs {blocks/gates/gates.spice} subs {}}
     inv_x16   {mag blocks/gates/inv_x16.mag script blocks/gates/gates_layout.tcl
@@ -45,11 +49,18 @@ set ::lay::leaves {
     dll_dly   {mag blocks/dll/dll_dly.mag script blocks/dll/dll_layout.tcl
                netlist blocks/dll/dll_cp.spice subckt dll_dly
                refs {blocks/gates/gates.spice blocks/dll/dll_cp.spice} subs {}}
+    dll_trim_inv {mag blocks/dll/dll_trim_inv.mag script blocks/dll/dll_layout.tcl
+               netlist blocks/dll/dll_pd.spice subckt dll_trim_inv
+               refs {blocks/gates/gates.spice blocks/dll/dll_pd.spice} subs {}}
     dll_pd    {mag blocks/dll/dll_pd.mag script blocks/dll/dll_layout.tcl
                netlist blocks/dll/dll_pd.spice subckt dll_pd
-               refs {blocks/gates/gates.spice blocks/dll/dll_pd.spice} subs {inv nand2}}
+               refs {blocks/gates/gates.spice blocks/dll/dll_pd.spice} subs {inv nand2 dll_trim_inv}}
     start_conv {mag blocks/start_conv/start_conv.mag script blocks/start_conv/start_conv_layout.tcl
                netlist blocks/start_conv/start_conv.spice subckt start_conv
                refs {blocks/gates/gates.spice blocks/start_conv/start_conv.spice}
                subs {inv inv_x4 nand2 tgate}}
+    fine_enc  {mag blocks/fine_enc/fine_enc.mag script blocks/fine_enc/fine_enc_layout.tcl
+               netlist blocks/fine_enc/fine_enc.spice subckt fine_enc
+               refs {blocks/gates/gates.spice blocks/fine_enc/fine_enc.spice}
+               subs {inv nor3 nor4 nand2}}
 }

@@ -482,8 +482,10 @@ proc ::lk::augment {net cand ownerVar seenVar} {
 
 # route_top: join block tracks of the parent nets with via1/met2 stubs and met3 tracks.
 # blocks: list of {pl x0 map} with map = local net -> parent net. ports: parent subckt
-# ports in order (labels: met3 for signal ports, rails for supplies).
-proc ::lk::route_top {blocks width ports} {
+# ports in order (labels: met3 for signal ports, rails for supplies). pairs: {{p q} ...}
+# nets routed as mirror pairs of equal wire length (see the row choice below; the lengths
+# are left in ::lk::wirelen).
+proc ::lk::route_top {blocks width ports {pairs {}}} {
     variable Y
     # parent nets to join: in two or more blocks, or a port
     set nblk [dict create]
@@ -503,7 +505,13 @@ proc ::lk::route_top {blocks width ports} {
         dict for {loc par} $map {
             if {![dict exists $pl track $loc]} continue
             if {$par ni {vdd vss} && [dict get $nblk $par] < 2 && $par ni $ports} continue
-            set sl [pin_slots $pl $x0 $loc]
+            # slots keep the met3 track (0.165 past the via) 0.15 inside the leaf's edges, so
+            # abutted leaves keep met3 spacing
+            set sl [lmap sx [pin_slots $pl $x0 $loc] {
+                expr {[lindex $sx 0] < 0.315 - 1e-9 || [lindex $sx 0] > $width - 0.315 + 1e-9 ? [continue] : $sx}
+            }]
+            # a mirrored block prefers its slots from the right (the mirror of the unflipped choice)
+            if {[dict exists $pl flip] && [dict get $pl flip]} { set sl [lreverse $sl] }
             dict set cand $loc [lmap s $sl {list [format %.3f [lindex $s 0]] [lindex $s 1]}]
         }
         dict for {loc slot} [match_slots $cand] {
@@ -540,24 +548,67 @@ proc ::lk::route_top {blocks width ports} {
         set lo [expr {[tcl::mathfunc::min {*}$xs] - 0.165}]
         set hi [expr {[tcl::mathfunc::max {*}$xs] + 0.165}]
         if {$hi - $lo < 0.8} { set hi [expr {$lo + 0.8}] }
+        if {$hi > $width - 0.15} { set lo [expr {$width - 0.15 - 0.8}]; set hi [expr {$width - 0.15}] }
         dict set iv $par [list $lo $hi]
     }
     set need [lsort -real -command [list ::lk::by_lo $iv] $need]
-    array set rowend {}
+    # rows: left-edge in order of the left ends, each row a list of occupied intervals
+    # (met3 spacing 0.3). A net of a mirrored pair (pairs: {p q} ...) is placed together with
+    # its partner, both with the same total wire length (met3 + met2 stubs): of the row
+    # pairs that fit, the one needing the least met3 lengthening of the shorter net (then
+    # the same row for both, then the lowest rows); the lengthening is reserved at once
+    set partner [dict create]
+    foreach pq $pairs {
+        lassign $pq p q
+        if {$p in $need && $q in $need} { dict set partner $p $q; dict set partner $q $p }
+    }
+    set occ [dict create]
+    for {set k 0} {$k < $nrow} {incr k} { dict set occ $k {} }
     set m3 [dict create]
+    variable wirelen [dict create]
     foreach par $need {
-        lassign [dict get $iv $par] lo hi
-        set done 0
-        for {set k 0} {$k < $nrow && !$done} {incr k} {
-            set y [expr {$y0 + $pitch*$k}]
-            if {[info exists rowend($k)] && $lo < $rowend($k) + 0.3} continue
-            # keep via2 off via1 of the same stub
-            set clash 0
-            foreach p [dict get $pins $par] { if {abs([lindex $p 1] - $y) < 0.32} { set clash 1 } }
-            if {$clash} continue
-            set rowend($k) $hi; dict set m3 $par $y; set done 1
+        if {[dict exists $m3 $par]} continue
+        if {[dict exists $partner $par]} {
+            set q [dict get $partner $par]
+            set best ""
+            for {set k1 0} {$k1 < $nrow} {incr k1} {
+                if {![row_ok $occ $k1 [dict get $iv $par] [dict get $pins $par] $y0 $pitch]} continue
+                set occ1 [dict replace $occ $k1 [concat [dict get $occ $k1] [list [dict get $iv $par]]]]
+                for {set k2 0} {$k2 < $nrow} {incr k2} {
+                    if {![row_ok $occ1 $k2 [dict get $iv $q] [dict get $pins $q] $y0 $pitch]} continue
+                    set r [pair_fit $occ $iv $pins $par $q $k1 $k2 $y0 $pitch $width]
+                    if {$r eq ""} continue
+                    lassign $r d ivp ivq
+                    # parallel run next to other nets in the neighbour rows (coupling)
+                    set occ2 [dict replace $occ1 $k2 [concat [dict get $occ1 $k2] [list $ivq]]]
+                    set adj [expr {[adjacent $occ2 $k1 $ivp $nrow] + [adjacent $occ2 $k2 $ivq $nrow]}]
+                    set key [list [format %.3f $d] [format %.2f $adj] [expr {$k1 != $k2}] [expr {max($k1, $k2)}]]
+                    if {$best eq "" || [by_key $key $bkey] < 0} {
+                        set best [list $k1 $k2 $r]; set bkey $key
+                    }
+                }
+            }
+            if {$best eq ""} { error "no met3 rows for the mirror pair $par $q" }
+            lassign $best k1 k2 r
+            lassign $r d ivp ivq
+            dict set iv $par $ivp; dict set iv $q $ivq
+            dict lappend occ $k1 $ivp; dict set m3 $par [expr {$y0 + $pitch*$k1}]
+            dict lappend occ $k2 $ivq; dict set m3 $q   [expr {$y0 + $pitch*$k2}]
+            dict set wirelen $par [wlen $iv $pins $m3 $par]
+            dict set wirelen $q [wlen $iv $pins $m3 $q]
+            continue
         }
-        if {!$done} { error "no met3 row for $par" }
+        # first fit; in a leaf with mirror pairs, the row with the least parallel run next
+        # to other nets (lowest first)
+        set best ""
+        for {set k 0} {$k < $nrow} {incr k} {
+            if {![row_ok $occ $k [dict get $iv $par] [dict get $pins $par] $y0 $pitch]} continue
+            set adj [expr {[llength $pairs] ? [adjacent $occ $k [dict get $iv $par] $nrow] : 0}]
+            if {$best eq "" || $adj < $badj - 1e-9} { set best $k; set badj $adj }
+            if {![llength $pairs]} break
+        }
+        if {$best eq ""} { error "no met3 row for $par" }
+        dict lappend occ $best [dict get $iv $par]; dict set m3 $par [expr {$y0 + $pitch*$best}]
     }
     # draw
     dict for {par ps} $pins {
@@ -602,10 +653,13 @@ proc ::lk::route_top {blocks width ports} {
 }
 
 # compose: a leaf made of blocks placed left to right, then joined on met2/met3.
-# items: {dev SPEC} (devices of this leaf, drawn flat by the kit) or
-#        {cell CELL INST {port net ...}} (a gate leaf as a subcell; its plan is read from
-#        ::gates::spec so its tracks are known). ports: the leaf's subckt ports in order.
-proc ::lk::compose {items ports} {
+# items: {dev SPEC} (devices of this leaf, drawn flat by the kit),
+#        {cell CELL INST {port net ...} ?x?} (a gate leaf as a subcell, x: mirrored left to
+#        right; its plan is read from ::gates::spec (or another script's spec, cellspec) so
+#        its tracks are known) or {fill W} (rails and taps only).
+# ports: the leaf's subckt ports in order. pairs: {{p q} ...} nets routed as mirror pairs
+# with equal wire length (route_top); the lengths are left in ::lk::wirelen.
+proc ::lk::compose {items ports {pairs {}}} {
     variable Y
     set x 0; set blocks {}
     foreach it $items {
@@ -618,12 +672,30 @@ proc ::lk::compose {items ports} {
                 lappend blocks [list $pl $x $map]
             }
             cell {
-                lassign $it - cell inst conns
-                set pl [plan $::gates::spec($cell)]
+                lassign $it - cell inst conns flip
+                set pl [plan [cellspec $cell]]
                 box [f $x]um 0um [f $x]um 0um
                 getcell $cell
                 identify $inst
+                if {$flip eq "x"} {
+                    # mirrored left to right in place (same bounding box)
+                    box [f $x]um 0um [f [expr {$x + [width $pl]}]]um [f $Y(H)]um
+                    set bb0 [box values]
+                    sideways
+                    # (Magic flips about x = 0: move it back over its slot)
+                    move e [expr {[lindex $bb0 0] - [lindex [box values] 0]}]i
+                    if {[box values] ne $bb0} { error "$inst: mirrored cell moved ($bb0 -> [box values])" }
+                    set pl [mirror_plan $pl]
+                } elseif {$flip ne ""} { error "$inst: unknown orientation '$flip'" }
                 lappend blocks [list $pl $x $conns]
+            }
+            fill {
+                # an empty stretch (rails, taps and n-well only), W a multiple of G
+                set fw [lindex $it 1]
+                if {abs($fw/$::lk::G - round($fw/$::lk::G)) > 1e-6} { error "fill $fw not on the $::lk::G grid" }
+                rails_taps $x $fw
+                set x [expr {$x + $fw}]
+                continue
             }
             default { error "unknown item [lindex $it 0]" }
         }
@@ -632,10 +704,128 @@ proc ::lk::compose {items ports} {
     # rails over the whole leaf (the blocks' own rails lie under them)
     r metal1 0 0 $x $Y(rail)
     r metal1 0 [expr {$Y(H) - $Y(rail)}] $x $Y(H)
-    set labels [route_top $blocks $x $ports]
+    set labels [route_top $blocks $x $ports $pairs]
     flush
     foreach l $labels { lab {*}$l }
     return $x
+}
+
+# cellspec: the kit spec of a leaf usable as a subcell (::gates::spec, or ::<ns>::spec of
+# another layout script already sourced, e.g. ::dll::spec(dll_trim_inv))
+proc ::lk::cellspec {cell} {
+    if {[info exists ::gates::spec($cell)]} { return $::gates::spec($cell) }
+    foreach ns [namespace children ::] {
+        if {[info exists ${ns}::spec($cell)]} { return [set ${ns}::spec($cell)] }
+    }
+    error "no kit spec for cell $cell"
+}
+
+# mirror_plan: the plan of a block mirrored left to right about its own centre (x -> w - x);
+# the parent flips the subcell with `sideways` in place. Key flip = 1.
+proc ::lk::mirror_plan {pl} {
+    set w [width $pl]
+    foreach key {nitems pitems} {
+        dict set pl $key [lmap it [dict get $pl $key] {lreplace $it 1 1 [expr {$w - [lindex $it 1]}]}]
+    }
+    foreach key {nisl pisl} {
+        dict set pl $key [lmap is [dict get $pl $key] {
+            lassign $is a b W; list [expr {$w - $b}] [expr {$w - $a}] $W
+        }]
+    }
+    set nets [dict create]
+    dict for {net terms} [dict get $pl nets] {
+        dict set nets $net [lmap t $terms {lreplace $t 1 1 [expr {$w - [lindex $t 1]}]}]
+    }
+    dict set pl nets $nets
+    set iv [dict create]
+    dict for {net v} [dict get $pl iv] {
+        lassign $v lo hi
+        dict set iv $net [list [expr {$w - $hi}] [expr {$w - $lo}]]
+    }
+    dict set pl iv $iv
+    dict set pl flip 1
+    return $pl
+}
+
+# row_ok: whether met3 interval v of a net with pins fits row k (occ: row -> intervals):
+# met3 spacing to the row's intervals, and no via2 within 0.32 of a via1 of the net's stubs
+proc ::lk::row_ok {occ k v pins y0 pitch} {
+    lassign $v lo hi
+    foreach ov [dict get $occ $k] {
+        if {$lo < [lindex $ov 1] + 0.3 && $hi > [lindex $ov 0] - 0.3} { return 0 }
+    }
+    set y [expr {$y0 + $pitch*$k}]
+    foreach p $pins { if {abs([lindex $p 1] - $y) < 0.32} { return 0 } }
+    return 1
+}
+
+# pair_fit: mirror pair p (row k1) and q (row k2) with equal wire length: the shorter net's
+# met3 lengthened outward (away from its partner) or else inward, clear of the rows'
+# other intervals. Returns {lengthening iv_p iv_q} or "" when it does not fit.
+proc ::lk::pair_fit {occ iv pins p q k1 k2 y0 pitch width} {
+    set ivp [dict get $iv $p]; set ivq [dict get $iv $q]
+    set lp [expr {[lindex $ivp 1] - [lindex $ivp 0] + [stublen [dict get $pins $p] [expr {$y0 + $pitch*$k1}]]}]
+    set lq [expr {[lindex $ivq 1] - [lindex $ivq 0] + [stublen [dict get $pins $q] [expr {$y0 + $pitch*$k2}]]}]
+    set d [snap [expr {abs($lp - $lq)}]]
+    if {$d <= 0.0025} { return [list 0.0 $ivp $ivq] }
+    if {$lp < $lq} {
+        set s $ivp; set o $ivq; set ks $k1; set ko $k2
+    } else {
+        set s $ivq; set o $ivp; set ks $k2; set ko $k1
+    }
+    set others [dict get $occ $ks]
+    if {$ks == $ko} { lappend others $o }
+    lassign $s lo hi
+    set left [expr {$lo < [lindex $o 0]}]
+    set tries [expr {$left ? [list [list [expr {$lo - $d}] $hi] [list $lo [expr {$hi + $d}]]]
+                           : [list [list $lo [expr {$hi + $d}]] [list [expr {$lo - $d}] $hi]]}]
+    foreach t $tries {
+        lassign $t a b
+        if {$a < 0.15 - 1e-9 || $b > $width - 0.15 + 1e-9} continue
+        set free 1
+        foreach ov $others {
+            if {$a < [lindex $ov 1] + 0.3 && $b > [lindex $ov 0] - 0.3} { set free 0 }
+        }
+        if {$free} {
+            return [expr {$lp < $lq ? [list $d $t $ivq] : [list $d $ivp $t]}]
+        }
+    }
+    return ""
+}
+
+# adjacent: length of met3 interval v in row k running alongside intervals in rows k-1, k+1
+proc ::lk::adjacent {occ k v nrow} {
+    lassign $v lo hi
+    set s 0.0
+    foreach j [list [expr {$k - 1}] [expr {$k + 1}]] {
+        if {$j < 0 || $j >= $nrow} continue
+        foreach ov [dict get $occ $j] {
+            set s [expr {$s + max(0.0, min($hi, [lindex $ov 1]) - max($lo, [lindex $ov 0]))}]
+        }
+    }
+    return $s
+}
+
+# stublen: total met2 stub length of a net's pins to met3 row y
+proc ::lk::stublen {pins y} {
+    set s 0.0
+    foreach p $pins { set s [expr {$s + abs([lindex $p 1] - $y)}] }
+    return $s
+}
+
+# wlen: a routed net's wire length (met3 track + met2 stubs, um)
+proc ::lk::wlen {iv pins m3 net} {
+    lassign [dict get $iv $net] lo hi
+    return [expr {$hi - $lo + [stublen [dict get $pins $net] [dict get $m3 $net]]}]
+}
+
+# by_key: compare two lists of numbers element by element
+proc ::lk::by_key {a b} {
+    foreach x $a y $b {
+        if {$x < $y - 1e-9} { return -1 }
+        if {$x > $y + 1e-9} { return 1 }
+    }
+    return 0
 }
 
 # by_lo: sort nets by the left end of their met3 interval
@@ -648,8 +838,12 @@ proc ::lk::by_lo {iv a b} {
 proc ::lk::new_cell {name} {
     drc off
     load $name -silent
-    select top cell
+    # the search path may hold the committed layout of this very cell (a parent whose
+    # subcells live in its own folder): clear whatever was read, paint, labels and uses
+    box -100000i -100000i 100000i 100000i
+    select area
     catch {delete}
+    select clear
     box 0 0 0 0
 }
 
