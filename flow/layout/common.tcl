@@ -94,9 +94,10 @@ proc ::lay::gen {leaf} {
     return [get $leaf mag]
 }
 
-# drc: Magic full DRC of the staged leaf in dir; writes dir/<leaf>.gds. Returns {count why}
-proc ::lay::drc {leaf dir} {
-    set txt [string map [list @CHECK@ $::lay::loadcheck @LEAF@ $leaf] {
+# drc_text: the Magic snippet of a full DRC of the loaded leaf (prints DRCCOUNT, DRCWHY
+# lines, writes <leaf>.gds, DRCDONE)
+proc ::lay::drc_text {leaf} {
+    return [string map [list @CHECK@ $::lay::loadcheck @LEAF@ $leaf] {
         if {[catch {
             load @LEAF@
             @CHECK@
@@ -111,20 +112,30 @@ proc ::lay::drc {leaf dir} {
             puts DRCDONE
         } e]} { puts "DRCERROR $e" }
     }]
-    set log [magic $dir drc $txt]
+}
+
+# drc_result: {count why} from a log holding drc_text's output
+proc ::lay::drc_result {leaf dir log logname} {
     if {![regexp {DRCCOUNT (\d+)} $log -> n] || ![string match *DRCDONE* $log]} {
-        error "magic DRC of $leaf did not complete (see $dir/drc.log)"
+        error "magic DRC of $leaf did not complete (see $dir/$logname)"
     }
     set why {}
     foreach line [split $log \n] { if {[string match DRCWHY* $line]} { lappend why [string range $line 7 end] } }
     return [list $n $why]
 }
 
-# ext: extract the staged leaf in dir: <leaf>.lvs.spice (LVS), <leaf>.c.spice (C, cthresh 0),
-# <leaf>.rc.spice (flattened, extresist R + C). Returns the list of netlists written.
-proc ::lay::ext {leaf dir {rc 1}} {
-    set txt [string map [list @CHECK@ $::lay::loadcheck @LEAF@ $leaf @RC@ $rc] {
+# drc: Magic full DRC of the staged leaf in dir; writes dir/<leaf>.gds. Returns {count why}
+proc ::lay::drc {leaf dir} {
+    set log [magic $dir drc [drc_text $leaf]]
+    return [drc_result $leaf $dir $log drc.log]
+}
+
+# ext_text: the Magic snippet extracting the loaded leaf: <leaf>.lvs.spice (LVS),
+# <leaf>.c.spice (C, cthresh 0) and, when rc, <leaf>.rc.spice (flattened, extresist R + C)
+proc ::lay::ext_text {leaf rc} {
+    return [string map [list @CHECK@ $::lay::loadcheck @LEAF@ $leaf @RC@ $rc] {
         if {[catch {
+            drc off
             load @LEAF@
             @CHECK@
             extract all
@@ -150,17 +161,37 @@ proc ::lay::ext {leaf dir {rc 1}} {
             }
         } e]} { puts "EXTERROR $e" }
     }]
-    set log [magic $dir ext $txt]
+}
+
+# ext_result: the netlists written, from a log holding ext_text's output
+proc ::lay::ext_result {leaf dir rc log logname} {
     if {[string match *EXTERROR* $log] || ![string match *EXTDONE* $log]} {
-        error "extraction of $leaf failed (see $dir/ext.log)"
+        error "extraction of $leaf failed (see $dir/$logname)"
     }
     set out [list [file join $dir $leaf.lvs.spice] [file join $dir $leaf.c.spice]]
     if {$rc} {
-        if {![string match *RCDONE* $log]} { error "R+C extraction of $leaf failed (see $dir/ext.log)" }
+        if {![string match *RCDONE* $log]} { error "R+C extraction of $leaf failed (see $dir/$logname)" }
         lappend out [file join $dir $leaf.rc.spice]
     }
     foreach f $out { if {![file exists $f] || [file size $f] == 0} { error "extraction wrote no $f" } }
     return $out
+}
+
+# ext: extract the staged leaf in dir: <leaf>.lvs.spice (LVS), <leaf>.c.spice (C, cthresh 0),
+# <leaf>.rc.spice (flattened, extresist R + C). Returns the list of netlists written.
+proc ::lay::ext {leaf dir {rc 1}} {
+    set log [magic $dir ext [ext_text $leaf $rc]]
+    return [ext_result $leaf $dir $rc $log ext.log]
+}
+
+# drc_ext: drc and ext of the staged leaf in ONE Magic session (log dir/drcext.log; the DRC
+# runs on the cell as read from its file, before extraction). Returns
+# {{count why} netlists}; a failing half is an error text in its place: {ERROR msg}.
+proc ::lay::drc_ext {leaf dir {rc 1}} {
+    set log [magic $dir drcext "[drc_text $leaf]\n[ext_text $leaf $rc]"]
+    if {[catch {drc_result $leaf $dir $log drcext.log} d]} { set d [list ERROR $d] }
+    if {[catch {ext_result $leaf $dir $rc $log drcext.log} e]} { set e [list ERROR $e] }
+    return [list $d $e]
 }
 
 # ref: the LVS reference netlist of a leaf (its refs concatenated) written into dir
@@ -226,6 +257,50 @@ proc ::lay::klayout {leaf dir} {
     return [klayout_count $db]
 }
 
+# klayout_batch: the kit deck (feol+beol+offgrid) on several leaves in one run
+# (flow/layout/klayout_batch.rb: each leaf flattened into its own cell of one layout,
+# 30 um apart, markers given back to their leaves). jobs: list of {leaf gds}; out: the
+# folder for the merged GDS, its report and the log. Returns a dict leaf -> {OK count
+# categories} or {ERROR message}.
+proc ::lay::klayout_batch {jobs out} {
+    file mkdir $out
+    set res [dict create]
+    set run {}
+    foreach j $jobs {
+        lassign $j leaf gds
+        if {![file exists $gds]} {
+            dict set res $leaf [list ERROR "no GDS $gds (run the Magic DRC first)"]
+        } else {
+            lappend run $j
+        }
+    }
+    if {![llength $run]} { return $res }
+    set jf [file join $out kbatch.jobs]
+    set log [file join $out kbatch.log]
+    set db [file join $out kbatch.lyrdb]
+    file delete -force $db
+    ::accu::spit $jf [join [lmap j $run {lassign $j leaf gds; list $gds $leaf}] \n]\n
+    catch {exec klayout -b -r [file join $::lay::dir klayout_batch.rb] -rd deck=$::lay::kdeck \
+               -rd jobs=$jf -rd merged=[file join $out kbatch.gds] -rd report=$db \
+               -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1 \
+               < /dev/null > $log 2>@1} msg
+    set text [expr {[file exists $log] ? [::accu::slurp $log] : ""}]
+    set done [regexp -line {^KLBATCH DONE$} $text]
+    foreach j $run {
+        lassign $j leaf gds
+        if {[regexp -line "^KLBATCH ERROR $leaf (.*)\$" $text -> m]} {
+            dict set res $leaf [list ERROR "KLayout DRC failed: $m (see $log)"]
+        } elseif {$done && [regexp -line "^KLBATCH COUNT $leaf (\\d+) ?(.*)\$" $text -> n cats]} {
+            set c [dict create]
+            foreach kv $cats { lassign [split $kv =] k v; dict set c $k $v }
+            dict set res $leaf [list OK $n $c]
+        } else {
+            dict set res $leaf [list ERROR "KLayout DRC did not complete ($msg; see $log)"]
+        }
+    }
+    return $res
+}
+
 # klayout_count: {count categories} of the items in a .lyrdb
 proc ::lay::klayout_count {db} {
     set t [::accu::slurp $db]
@@ -254,6 +329,14 @@ proc ::lay::port_order {leaf dir} {
     set ref {}
     foreach f [get $leaf refs] { catch {set ref [subckt_ports $f [get $leaf subckt]]} }
     return [list [expr {$lay eq $ref}] "layout ($lay) vs netlist ($ref)"]
+}
+
+# tile_rows: the leaves of the tiling check: a row abutted left to right, and a second row
+# flipped about the shared vdd rail (every leaf at least once)
+set ::lay::tile_rows {
+    {ring_cell inv nand2 tgate nor2 nor3 nor4 ring_cell vcdl_cell vcdl_slice dll_bias dll_ro_inv
+     dll_dly dll_trim_inv}
+    {inv_x4 fine_latch inv_x16 phase_flop cnt_flop inv_x64 dll_pd start_conv fine_enc}
 }
 
 # tile_drc: Magic full DRC of leaves abutted in a row and a second row flipped about the

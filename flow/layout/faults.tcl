@@ -5,7 +5,7 @@
 #   short  a met1 bridge from the outp horizontal to the outn strap -> LVS fails
 #   open   the met1 strap of one pfet drain contact of outp cut     -> LVS fails
 #   space  the outp horizontal grown to 0.10 um from the outn strap -> Magic DRC count > 0
-#                                                                    (and KLayout m1.2)
+#                                                 (and KLayout m1.2, as the leaf checks run it)
 # Coordinates come from the leaf's layout script (::ring_cell::geo, ::ring_cell::ys).
 # Usage: tclsh flow/layout/faults.tcl <fault|all>   one "PASS  fault <f>" / "FAIL  fault <f>: why"
 # line per fault; exit 1 when a fault is not caught.
@@ -96,8 +96,14 @@ proc ::lay::fault::check {name} {
         space {
             lassign [::lay::drc $leaf $dir] n why
             set sp [string match "*Metal1 spacing*" $why]
-            lassign [::lay::klayout $leaf $dir] nk cats
-            return [list [expr {$n > 0 && $sp && $nk > 0}] "Magic DRC count $n ([join $why {; }]), KLayout $nk ($cats)"]
+            # KLayout as the leaf checks run it (::lay::klayout_batch): the marker must come
+            # back to the leaf as a met1 spacing error
+            set r [dict get [::lay::klayout_batch [list [list $leaf [file join $dir $leaf.gds]]] \
+                                 [file join $dir kbatch]] $leaf]
+            if {[lindex $r 0] ne "OK"} { error [lindex $r 1] }
+            lassign $r - nk cats
+            set km [dict exists $cats m1.2]
+            return [list [expr {$n > 0 && $sp && $nk > 0 && $km}] "Magic DRC count $n ([join $why {; }]), KLayout $nk ($cats)"]
         }
     }
 }

@@ -9,11 +9,12 @@ All tools run in batch from `tclsh`; everything built lands in `build/layout/`.
 |---|---|
 | layout kit (cell style, rule-driven spacing, channel router, hierarchical join) | `flow/layout/lk.tcl` |
 | placement of each leaf (islands, finger order, row shifts) | `blocks/<leaf>/<leaf>_layout.tcl`, gates in `blocks/gates/gates_layout.tcl`, the DLL's leaves in `blocks/dll/dll_layout.tcl` |
-| the committed layouts | `blocks/ring_cell/ring_cell.mag`, `blocks/gates/{inv,inv_x4,nand2,nor2,tgate,inv_x16,inv_x64}.mag`, `blocks/vcdl_cell/vcdl_cell.mag`, `blocks/fine_latch/fine_latch.mag`, `blocks/phase_flop/phase_flop.mag`, `blocks/cnt_flop/cnt_flop.mag`, `blocks/dll/{vcdl_slice,dll_bias,dll_ro_inv,dll_dly,dll_pd}.mag`, `blocks/start_conv/start_conv.mag` |
+| the committed layouts | `blocks/ring_cell/ring_cell.mag`, `blocks/gates/{inv,inv_x4,nand2,nor2,nor3,nor4,tgate,inv_x16,inv_x64}.mag`, `blocks/vcdl_cell/vcdl_cell.mag`, `blocks/fine_latch/fine_latch.mag`, `blocks/phase_flop/phase_flop.mag`, `blocks/cnt_flop/cnt_flop.mag`, `blocks/dll/{vcdl_slice,dll_bias,dll_ro_inv,dll_dly,dll_trim_inv,dll_pd}.mag`, `blocks/start_conv/start_conv.mag`, `blocks/fine_enc/fine_enc.mag` |
 | leaf list (mag, script, LVS reference files, subckt, subcells) | `flow/layout/leaves.tcl` |
 | flow procs (stage, Magic DRC/extraction, netgen LVS + report parser, KLayout DRC, tiling DRC) | `flow/layout/common.tcl` |
 | check of a post-extraction bench's netlist (current C extraction, not stale) | `pex_check.tcl` (used by the benches' post scripts) |
-| CLIs | `gen.tcl`, `magic_drc.tcl`, `klayout_drc.tcl`, `magic_ext.tcl`, `lvs.tcl`, `faults.tcl`, `check_leaf.tcl` |
+| CLIs | `gen.tcl`, `magic_drc.tcl`, `klayout_drc.tcl`, `magic_ext.tcl`, `lvs.tcl`, `faults.tcl`, `check_leaf.tcl` (one or more leaves), `tile.tcl` (the tiling check) |
+| KLayout DRC of several leaves in one run (used by `check_leaf.tcl`) | `klayout_batch.rb` |
 | Make targets | `flow/layout.mk` (include it from the main Makefile) |
 | tests | `tests/layout_tests.tcl` |
 | post-extraction ring check | `blocks/ring_cell/tb_ring_pex.spice` (bench `ring_pex`, post script `ring_pex.tcl`: fails unless it ran on the current C extraction) |
@@ -40,6 +41,23 @@ the subckt's names and port indices in the subckt's order (checked on the extrac
 Fingers of a multi-finger device share every node, so netgen merges them into the
 netlist's single device (W adds, L must match).
 
+Composite leaves may mirror a subcell left to right (`{cell CELL INST conns x}`), leave an
+empty stretch with rails and taps (`{fill W}`), and route named net pairs as mirror pairs
+(`::lk::compose items ports pairs`): each pair's met3 rows are chosen together and the
+shorter net's met3 is lengthened so both have the same wire length (met3 + met2 stubs, left
+in `::lk::wirelen`); in such a leaf every met3 row is chosen for the least parallel run next
+to other nets. Met3 tracks stay 0.15 inside the leaf's edges (leaves abut with met3 spacing).
+
+`dll_pd` is drawn that way: the a half (XA1 = `dll_trim_inv`, XA2, XM1, XS), an empty stretch,
+XN1 on the axis of symmetry, XN2, then the b half as the a half's mirror image (XF, XM2, XB2,
+XB1 flipped). The pairs a/b, an/bn, ab/bb, o1/o2, slow/fast have equal wire lengths (3.7,
+9.7, 12.5, 19.6, 4.6 um). What is left: XN1's a and b pins are not mirror images and XN2 lies
+on the b side, so the routing capacitance of the parent (extracted, without the subcells'
+own) is ab 2.04 / bb 1.94 fF and o1 2.70 / o2 2.59 fF.
+
+`fine_enc` is one row of 44 gate leaves (121.4 um): each complement next to its transition
+gate in bit order, the first-level nor4 of bits 0..2 after XT08, the rest at the end.
+
 ## Targets
 
     make drc            # Magic drc(full) + KLayout sky130A_mr.drc (feol, beol, offgrid) per leaf
@@ -48,7 +66,15 @@ netlist's single device (W adds, L must match).
                         # and for ring_cell the extracted 8-cell ring tau at tt/27C
     make drc-<leaf> lvs-<leaf> pex-<leaf> mag-<leaf>
     make layout-faults  # the four planted faults of flow/layout/faults.tcl
-    make layout-test    # tclsh tests/layout_tests.tcl
+    make layout-test    # tclsh tests/layout_tests.tcl (LAYOUT_JOBS processes at a time, default 4)
+
+The tests run the leaves in groups (two per job slot, `check_leaf.tcl`: Magic DRC and
+extraction in one Magic session per leaf, then ONE KLayout run for the whole group, the
+leaves flattened side by side 30 um apart in one layout, each marker given back to its leaf;
+`klayout_batch.rb`), the tiling check and each planted fault as separate jobs. The KLayout
+start-up (about 3 s) and the deck's fixed cost (about 2 s) were most of a small leaf's check
+time. The `space` fault checks that the batch run finds the planted met1 spacing error and
+gives it to its leaf. `make drc-<leaf>` still runs the kit deck on the leaf alone.
 
 LVS passes only when the whole report has `Circuits match uniquely` with no property
 error, no `do not match`, no `Mismatch`, no pin-matching failure, and the extracted subckt
