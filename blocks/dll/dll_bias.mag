@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797411334
+timestamp 1797415667
 << checkpaint >>
 rect -1260 -1260 1261 1261
 << nwell >>
@@ -9,6 +9,7 @@ rect 0 1591 2116 2468
 << nmos >>
 rect 98 136 298 536
 rect 354 136 554 536
+rect 722 136 1122 220
 << pmos >>
 rect 98 1927 498 2327
 rect 554 1927 954 2327
@@ -27,6 +28,14 @@ rect 554 524 611 536
 rect 554 148 565 524
 rect 599 148 611 524
 rect 554 136 611 148
+rect 665 208 722 220
+rect 665 148 677 208
+rect 711 148 722 208
+rect 665 136 722 148
+rect 1122 208 1179 220
+rect 1122 148 1133 208
+rect 1167 148 1179 208
+rect 1122 136 1179 148
 << pdiff >>
 rect 41 2315 98 2327
 rect 41 1939 53 2315
@@ -52,6 +61,8 @@ rect 1866 1927 1923 1939
 rect 53 148 87 524
 rect 309 148 343 508
 rect 565 148 599 524
+rect 677 148 711 208
+rect 1133 148 1167 208
 << pdiffc >>
 rect 53 1939 87 2315
 rect 509 1955 543 2315
@@ -185,8 +196,13 @@ rect 354 908 554 924
 rect 354 874 437 908
 rect 471 874 554 908
 rect 354 536 554 874
+rect 722 908 1122 924
+rect 722 874 905 908
+rect 939 874 1122 908
+rect 722 220 1122 874
 rect 98 110 298 136
 rect 354 110 554 136
+rect 722 110 1122 136
 << polycont >>
 rect 281 1546 315 1580
 rect 737 1546 771 1580
@@ -194,6 +210,7 @@ rect 1193 1546 1227 1580
 rect 1649 1546 1683 1580
 rect 181 874 215 908
 rect 437 874 471 908
+rect 905 874 939 908
 << locali >>
 rect 36 2390 75 2424
 rect 109 2390 121 2424
@@ -246,27 +263,34 @@ rect 965 2315 999 2331
 rect 1421 2315 1455 2390
 rect 1421 1939 1455 1955
 rect 1877 2315 1911 2331
-rect 53 950 87 1939
+rect 53 1118 87 1939
 rect 281 1580 315 1596
-rect 53 524 87 916
-rect 181 908 215 1000
-rect 281 950 315 1546
+rect 281 1118 315 1546
 rect 737 1580 771 1596
+rect 737 1118 771 1546
+rect 53 524 87 1084
+rect 181 908 215 916
 rect 181 858 215 874
-rect 437 908 471 1000
-rect 737 950 771 1546
+rect 437 908 471 916
 rect 437 858 471 874
-rect 965 950 999 1939
-rect 1193 1580 1227 1596
-rect 1193 950 1227 1546
-rect 1649 1580 1683 1596
-rect 1649 950 1683 1546
-rect 1877 950 1911 1939
-rect 565 524 599 916
+rect 565 524 599 1084
 rect 53 132 87 148
 rect 309 508 343 524
 rect 309 65 343 148
 rect 565 132 599 148
+rect 711 1084 771 1118
+rect 965 1118 999 1939
+rect 1193 1580 1227 1596
+rect 1193 1118 1227 1546
+rect 1649 1580 1683 1596
+rect 1649 1118 1683 1546
+rect 1877 1118 1911 1939
+rect 677 208 711 1084
+rect 905 908 939 916
+rect 905 858 939 874
+rect 677 132 711 148
+rect 1133 208 1167 1000
+rect 1133 132 1167 148
 rect 36 31 75 65
 rect 109 31 121 65
 rect 155 31 167 65
@@ -333,16 +357,18 @@ rect 1685 2390 1719 2424
 rect 1777 2390 1811 2424
 rect 1869 2390 1903 2424
 rect 1961 2390 1995 2424
-rect 53 916 87 950
-rect 181 1000 215 1034
-rect 281 916 315 950
-rect 437 1000 471 1034
-rect 565 916 599 950
-rect 737 916 771 950
-rect 965 916 999 950
-rect 1193 916 1227 950
-rect 1649 916 1683 950
-rect 1877 916 1911 950
+rect 53 1084 87 1118
+rect 281 1084 315 1118
+rect 565 1084 599 1118
+rect 181 916 215 950
+rect 437 916 471 950
+rect 677 1084 711 1118
+rect 965 1084 999 1118
+rect 1193 1084 1227 1118
+rect 1649 1084 1683 1118
+rect 1877 1084 1911 1118
+rect 1133 1000 1167 1034
+rect 905 916 939 950
 rect 121 31 155 65
 rect 213 31 247 65
 rect 305 31 339 65
@@ -365,7 +391,9 @@ rect 1777 31 1811 65
 rect 1869 31 1903 65
 rect 1961 31 1995 65
 << metal1 >>
-rect 0 2424 2116 2468
+rect 0 2446 2116 2468
+rect 0 2424 966 2446
+rect 1018 2424 2116 2446
 rect 0 2390 121 2424
 rect 155 2390 213 2424
 rect 247 2390 305 2424
@@ -376,7 +404,8 @@ rect 615 2390 673 2424
 rect 707 2390 765 2424
 rect 799 2390 857 2424
 rect 891 2390 949 2424
-rect 983 2390 1041 2424
+rect 1018 2394 1041 2424
+rect 983 2390 1041 2394
 rect 1075 2390 1133 2424
 rect 1167 2390 1225 2424
 rect 1259 2390 1317 2424
@@ -389,22 +418,31 @@ rect 1811 2390 1869 2424
 rect 1903 2390 1961 2424
 rect 1995 2390 2116 2424
 rect 0 2372 2116 2390
-rect 158 1034 494 1043
-rect 158 1000 181 1034
-rect 215 1000 437 1034
-rect 471 1000 494 1034
-rect 158 991 494 1000
-rect 30 950 1934 959
-rect 30 916 53 950
-rect 87 916 281 950
-rect 315 916 565 950
-rect 599 916 737 950
-rect 771 916 965 950
-rect 999 916 1193 950
-rect 1227 916 1649 950
-rect 1683 916 1877 950
-rect 1911 916 1934 950
-rect 30 907 1934 916
+rect 30 1118 1934 1127
+rect 30 1084 53 1118
+rect 87 1084 281 1118
+rect 315 1084 565 1118
+rect 599 1084 677 1118
+rect 711 1084 965 1118
+rect 999 1084 1193 1118
+rect 1227 1084 1649 1118
+rect 1683 1084 1877 1118
+rect 1911 1084 1934 1118
+rect 30 1075 1934 1084
+rect 1110 1034 1190 1043
+rect 1110 1000 1133 1034
+rect 1167 1000 1190 1034
+rect 1110 991 1190 1000
+rect 158 950 494 959
+rect 158 916 181 950
+rect 215 916 437 950
+rect 471 916 494 950
+rect 158 907 494 916
+rect 882 950 966 959
+rect 882 916 905 950
+rect 939 916 966 950
+rect 882 907 966 916
+rect 1018 907 1024 959
 rect 0 65 2116 96
 rect 0 31 121 65
 rect 155 31 213 65
@@ -429,13 +467,28 @@ rect 1811 31 1869 65
 rect 1903 31 1961 65
 rect 1995 31 2116 65
 rect 0 0 2116 31
+<< via1 >>
+rect 966 2424 1018 2446
+rect 966 2394 983 2424
+rect 983 2394 1018 2424
+rect 966 907 1018 959
+<< metal2 >>
+rect 964 2446 1020 2452
+rect 964 2394 966 2446
+rect 1018 2394 1020 2446
+rect 964 959 1020 2394
+rect 964 907 966 959
+rect 1018 907 1020 959
+rect 964 901 1020 907
 << labels >>
-flabel metal1 158 991 238 1043 0 FreeSans 160 0 0 0 vctrl
+flabel metal1 158 907 238 959 0 FreeSans 160 0 0 0 vctrl
 port 1 nsew
-flabel metal1 30 907 110 959 0 FreeSans 160 0 0 0 pr
+flabel metal1 30 1075 110 1127 0 FreeSans 160 0 0 0 pr
 port 2 nsew
-flabel metal1 0 2372 2116 2468 0 FreeSans 160 0 0 0 vdd
+flabel metal1 1110 991 1190 1043 0 FreeSans 160 0 0 0 prf
 port 3 nsew
-flabel metal1 0 0 2116 96 0 FreeSans 160 0 0 0 vss
+flabel metal1 0 2372 1961 2468 0 FreeSans 160 0 0 0 vdd
 port 4 nsew
+flabel metal1 0 0 2116 96 0 FreeSans 160 0 0 0 vss
+port 5 nsew
 << end >>

@@ -15,12 +15,13 @@ namespace eval ::dll {
         p { {2 vb {pr 2} vdd {pr 2} vb {pr 2} vdd {pr 2} vb} {0.5 vb {vbp 2} vdd} }
     }
     set ports(vcdl_slice) {pr vbp vb vdd vss}
-    # dll_bias: XVI nfet 4/1 (2 x 2.0, gate vctrl, drain pr), XPR pfet diode 8/2 (4 x 2.0)
+    # dll_bias: XVI nfet 4/1 (2 x 2.0, gate vctrl, drain pr), XPR pfet diode 8/2 (4 x 2.0),
+    # XRI nfet 0.42/2 (gate at vdd: a tie strapped to the vdd rail by the kit) from pr to prf
     set spec(dll_bias) {
-        n { {2 pr {vctrl 1} vss {vctrl 1} pr} }
+        n { {2 pr {vctrl 1} vss {vctrl 1} pr} {0.42 pr {vdd 2} prf} }
         p { {2 pr {pr 2} vdd {pr 2} pr {pr 2} vdd {pr 2} pr} }
     }
-    set ports(dll_bias) {vctrl pr vdd vss}
+    set ports(dll_bias) {vctrl pr prf vdd vss}
     # dll_ro_inv: XN 0.42/1.5, XP 1.26/1.5, load XC nfet 4/2 (2 x 2.0, gate y) on vss
     set spec(dll_ro_inv) {
         n { {0.42 y {a 1.5} vss} {2 vss {y 2} vss {y 2} vss} }

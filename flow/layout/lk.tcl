@@ -197,14 +197,17 @@ proc ::lk::plan_rows {spec} {
     set nets [dict create]
     foreach it $nit {
         lassign $it kind x net
-        if {$net eq "vdd"} { error "vdd in the nfet row" }
-        if {$net eq "vss"} { if {$kind ne "c"} { error "gate on vss" }; continue }
+        # a gate on vdd in the nfet row (a tie, e.g. an nfet used as a resistor) gets a track
+        # like a signal net and is strapped to the vdd rail by draw_block (tie_strap)
+        if {$net eq "vdd" && $kind eq "c"} { error "vdd contact in the nfet row" }
+        if {$net eq "vss"} { if {$kind ne "c"} { error "gate on vss in the nfet row" }; continue }
         dict lappend nets $net [list n $x $kind]
     }
     foreach it $pit {
         lassign $it kind x net
-        if {$net eq "vss"} { error "vss in the pfet row" }
-        if {$net eq "vdd"} { if {$kind ne "c"} { error "gate on vdd" }; continue }
+        # a gate on vss in the pfet row: a tie, as above (strapped to the vss rail)
+        if {$net eq "vss" && $kind eq "c"} { error "vss contact in the pfet row" }
+        if {$net eq "vdd"} { if {$kind ne "c"} { error "gate on vdd in the pfet row" }; continue }
         dict lappend nets $net [list p $x $kind]
     }
     # vertical constraints: an nfet-side stub and a pfet-side stub closer than 0.34 in x
@@ -403,7 +406,31 @@ proc ::lk::draw_block {pl x0} {
             lassign $b xa xb
             r locali [expr {$x0 + $xa - 0.085}] [expr {$y - 0.085}] [expr {$x0 + $xb + 0.085}] [expr {$y + 0.085}]
         }
+        if {$net in {vdd vss}} { tie_strap $pl $x0 $net $y }
     }
+}
+
+# tie_strap: join the track of a gate tied to a supply (a vdd gate in the nfet row, a vss
+# gate in the pfet row) to its rail: the track is lengthened to a via1 0.35 right of its
+# last terminal (clear of its mcons), a met2 strap runs over the channel and the other row
+# to a via1 on the rail (the shapes of route_top's ties). Same-track neighbours are 0.54 or
+# more away, the block ends 0.79 or more right of its last item.
+proc ::lk::tie_strap {pl x0 net y} {
+    variable Y
+    lassign [dict get $pl iv $net] lo hi
+    set x [expr {$x0 + $hi + 0.35}]
+    if {$x + 0.14 > $x0 + [width $pl] - 0.15 + 1e-9} { error "no room for the $net tie strap" }
+    foreach {n2 v2} [dict get $pl iv] {
+        if {$n2 ne $net && [dict get $pl track $n2] == [dict get $pl track $net] &&
+            [lindex $v2 0] > $hi && $x0 + [lindex $v2 0] - 0.2 < $x + 0.16 + 0.14 - 1e-9} {
+            error "the $net tie strap runs into $n2"
+        }
+    }
+    set yr [expr {$net eq "vss" ? $Y(rail)/2.0 : $Y(H) - $Y(rail)/2.0}]
+    r metal1 [expr {$x0 + $hi}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    r metal2 [expr {$x - 0.14}] [expr {min($y, $yr) - 0.16}] [expr {$x + 0.14}] [expr {max($y, $yr) + 0.16}]
+    r via1 [expr {$x - 0.13}] [expr {$yr - 0.13}] [expr {$x + 0.13}] [expr {$yr + 0.13}]
 }
 
 # label_block_ports: port labels of a flat leaf; ports = subckt port list in order

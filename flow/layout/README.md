@@ -39,7 +39,10 @@ via1 / met2 stubs / via2 / met3 tracks over the cells. Leaves abut in a row and 
 flipped onto the shared vdd rail (the tiling check of the tests). Ports are labelled with
 the subckt's names and port indices in the subckt's order (checked on the extraction).
 Fingers of a multi-finger device share every node, so netgen merges them into the
-netlist's single device (W adds, L must match).
+netlist's single device (W adds, L must match). A gate tied to the other row's supply (an nfet
+with its gate at vdd, as dll_bias's isolation resistor XRI) is a tie: it gets a channel
+track like a signal net, lengthened past its last terminal to a via1 and a met2 strap up to
+the rail (`::lk::tie_strap`, the shapes of a composite leaf's ties).
 
 Composite leaves may mirror a subcell left to right (`{cell CELL INST conns x}`), leave an
 empty stretch with rails and taps (`{fill W}`), and route named net pairs as mirror pairs
