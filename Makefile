@@ -27,10 +27,10 @@ COARSE_SRC := $(wildcard blocks/gates/*.spice blocks/ring_cell/*.spice blocks/st
 .DELETE_ON_ERROR:
 
 help:            ## list the targets
-	@grep -E '^[a-z%-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 18
+	@grep -hE '^[a-z%-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 18
 
-all: clean-meas prereq   ## main job: every bench over the main corners, spec check, hand analysis
-	$(MAKE) -k -j2 sim FORM=full; $(MAKE) -k spec hand-check
+all: clean-meas prereq   ## main job: every bench over the main corners, spec check, hand analysis, layout sign-off
+	$(MAKE) -k -j2 sim FORM=full; $(MAKE) -k spec hand-check layout-test
 
 test:            ## the test suite CI runs (short benches, checker self-tests, spec table, faults)
 	$(TCL) tests/run_tests.tcl
@@ -126,3 +126,6 @@ clean:           ## remove everything built
 
 hand-doc:        ## rewrite the numbers table of docs/hand_analysis.md (after a design change)
 	$(TCL) flow/hand_analysis.tcl -write
+
+# layout sign-off of the hand-drawn Magic leaves (drc, lvs, pex, per-leaf targets)
+include flow/layout.mk

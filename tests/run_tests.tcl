@@ -7,7 +7,9 @@
 #   3. every bench, short form, at its corners (make -k -j2 sim)
 #   4. the spec table: every measured row x corner must PASS (PENDING rows are listed)
 #   5. the planted faults of tests/faults.tcl, each of which must be caught
-#   6. the hand-analysis numbers against docs/hand_analysis.md
+#   6. the layout sign-off of every hand-drawn leaf (DRC both decks, LVS, extraction,
+#      planted layout faults): tests/layout_tests.tcl
+#   7. the hand-analysis numbers against docs/hand_analysis.md
 # Last line: 'N passed, N failed'; exit 1 on any failure.
 source [file join [file dirname [info script]] .. flow lib spec.tcl]
 source [file join $::accu::root flow lib meas.tcl]
@@ -146,7 +148,23 @@ foreach name [dict keys $::faults] {
     result [expr {$rc == 0}] "fault $name is caught ([dict get $::faults $name why])" [lindex [split $out \n] end]
 }
 
-# ---- 6. hand analysis ---------------------------------------------------------------------
+# ---- 6. layout sign-off of the hand-drawn leaves (tests/layout_tests.tcl) ------------------
+puts "running the layout sign-off (tests/layout_tests.tcl) ..."
+flush stdout
+lassign [run tclsh tests/layout_tests.tcl] rc out
+set nlay 0
+foreach line [split $out \n] {
+    if {[regexp {^(PASS|FAIL)  (.*)$} $line -> verdict rest]} {
+        incr nlay
+        if {$verdict eq "PASS"} { result 1 "layout: $rest" } else {
+            set i [string first ": " $rest]
+            result 0 "layout: [string range $rest 0 [expr {$i - 1}]]" [string range $rest [expr {$i + 2}] end]
+        }
+    } elseif {[string match "#*" $line]} { puts $line }
+}
+result [expr {$nlay > 0 && ($rc == 0) == ([string first "FAIL  " $out] < 0)}] "layout: the sign-off ran and its exit code agrees with its checks" "exit $rc, $nlay checks"
+
+# ---- 7. hand analysis ---------------------------------------------------------------------
 lassign [run tclsh flow/hand_analysis.tcl -check] rc out
 puts $out
 result [expr {$rc == 0}] "hand analysis: docs/hand_analysis.md agrees with the rerun" [lindex [split $out \n] end]

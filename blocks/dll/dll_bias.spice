@@ -1,17 +1,17 @@
 * dll_bias: vctrl -> the mirror gates the VCDL bias slices hang from.
-* An nfet V-to-I (W=4 L=1, gate vctrl: the loop capacitor sees only this small gate) into a
-* pfet diode (W=8 L=2) makes pr, the DLL's own slices' gate line. The fine line's sixteen
-* slices hang from prf, the same voltage through an nfet of about 60 kOhm (W=0.42 L=2, gate
-* at VDD): no current flows in a gate line, so prf = pr with no offset between the DLL and
-* the line, while a conversion's kick (sixteen slices dipping at once, coupled into their
-* mirrors' gates) stays on prf and reaches pr filtered over ~0.1 us. With one gate line the
-* kick put a 10 ps error on the next DLL edge at ss/125 C. pr, prf and vbp (the 10 uA
-* reference's pfet gate, from dll_cp) are gate-only lines; each VCDL cell brings its own
-* vcdl_slice. vctrl high = more current = faster cells.
+* Two identical branches, each an nfet V-to-I (W=4 L=1, gate vctrl: the loop capacitor
+* sees only these small gates) into a pfet diode (W=8 L=2): pr for the DLL's own two
+* slices, prf for the fine line's sixteen. With one shared gate line a conversion's kick
+* (sixteen slices dipping at once, coupled into their mirrors' gates) put a 10 ps error on
+* the next DLL edge at ss/125 C; with two it stays below 0.2 LSB (tb_dll_lock conv_err).
+* The two branches' mismatch is a gain error of the line against the DLL (Monte Carlo).
+* pr, prf and vbp (the 10 uA reference's pfet gate, from dll_cp) are gate-only lines; each
+* VCDL cell brings its own vcdl_slice. vctrl high = more current = faster cells.
 .subckt dll_bias vctrl pr prf vdd vss
 XVI pr  vctrl vss vss sky130_fd_pr__nfet_01v8 W=4 L=1
 XPR pr  pr    vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2
-XRI pr  vdd   prf vss sky130_fd_pr__nfet_01v8 W=0.42 L=2
+XVF prf vctrl vss vss sky130_fd_pr__nfet_01v8 W=4 L=1
+XPF prf prf   vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2
 .ends dll_bias
 
 * vcdl_slice: one VCDL cell's bias: a pfet mirror (W=8 L=2, gate pr) plus a floor source

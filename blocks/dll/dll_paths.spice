@@ -11,12 +11,11 @@
 *   b: phase 3 -> SR latch -> buffers -> VCDL cell with 17 unit caps  3 tau + t0 + 17 tau_c
 * pa and pb meet when 16 tau_c = tau. The latches (set by the phase buffer's falling
 * output, cleared while clk is low) hold the VCDL inputs high after the replica stops.
-* Each VCDL cell brings its bias slice (vcdl_slice, from the mirror gates pr and vbp) and
-* the two share one node vbd, as the line's sixteen share theirs: a slice's current
-* mismatch then moves both cells together and only scales the locked tau_c (about 1 % of
-* tau) instead of shifting the 17-cap cell's whole delay (1 % of 450 ps: 0.9 LSB in one
-* Monte Carlo draw with a slice each). Each cell carries a parked fine latch, as every
-* cell of the line does, and is driven by an inv_x4 (the line's x64 driver over 16 cells).
+* Each VCDL cell has its own bias slice (vcdl_slice, from the mirror gates pr and vbp):
+* the 17-cap cell fires one tau before the 1-cap one, and on a shared node its kick would
+* dip the other's bias (tried: the loop dithered by 0.5 LSB and missed lock at ss/125 C).
+* Each cell carries a parked fine latch, as every cell of the line does, and is driven by
+* an inv_x4 (the line's x64 driver over 16 cells).
 * Uses gates, ring_cell, start_conv, phase_flop, coarse_ring, vcdl_cell, fine_latch,
 * dll_cp (dll_dly), dll_bias (vcdl_slice).
 .subckt dll_paths clk pr vbp pa pb vdd vss
@@ -40,11 +39,11 @@ XBA1 la  ba  vdd vss inv
 XBA2 ba  ina vdd vss inv_x4
 XBB1 lb  bb  vdd vss inv
 XBB2 bb  inb vdd vss inv_x4
-XSA pr vbp vbd vdd vss vcdl_slice
-XSB pr vbp vbd vdd vss vcdl_slice
-XCA ina pa xa vbd vdd vss vcdl_cell
+XSA pr vbp vba vdd vss vcdl_slice
+XSB pr vbp vbb vdd vss vcdl_slice
+XCA ina pa xa vba vdd vss vcdl_cell
 XKA vss xa vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 m=1
-XCB inb pb xb vbd vdd vss vcdl_cell
+XCB inb pb xb vbb vdd vss vcdl_cell
 XKB vss xb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 m=17
 * a fine latch on each cell, parked in precharge (clock low) as the line's latches are
 * until STOP_RES: its input devices load out and x exactly as in the line (plain gate
