@@ -15,11 +15,22 @@ namespace eval ::dll {
         p { {2 vb {pr 2} vdd {pr 2} vb {pr 2} vdd {pr 2} vb} {0.5 vb {vbp 2} vdd} }
     }
     set ports(vcdl_slice) {pr vbp vb vdd vss}
-    # dll_bias: XVI nfet 4/1 (2 x 2.0, gate vctrl, drain pr), XPR pfet diode 8/2 (4 x 2.0),
-    # XRI nfet 0.42/2 (gate at vdd: a tie strapped to the vdd rail by the kit) from pr to prf
+    # dll_bias: two identical V-to-I branches drawn as a matched pair, A = XVI/XPR (pr, the
+    # DLL's) and B = XVF/XPF (prf, the fine line's). Same finger sizes (nfets 2 x 2.0 L=1,
+    # pfet diodes 4 x 2.0 L=2), every finger in the same direction (vertical gates), 1-D
+    # common centroid in both rows with the same number of island-edge fingers per device and
+    # as many drain-left as drain-right fingers per device:
+    #   nfets  |A B|  |B A|      (islands: pr A vss B prf, prf B vss A pr)
+    #   pfets  |A B B A| |B A A B|  (pr A vdd B prf B vdd A pr, prf B vdd A pr A vdd B prf)
+    # The leaf mirrored left to right with A and B swapped is itself (pfets; the nfets are
+    # mirror-symmetric as they stand): both branches see the same surroundings. The shift
+    # puts the pfet row 0.95 from both cell edges and centres the nfet row under it (axis of
+    # symmetry x = 10.35 of a 20.70 cell).
     set spec(dll_bias) {
-        n { {2 pr {vctrl 1} vss {vctrl 1} pr} {0.42 pr {vdd 2} prf} }
-        p { {2 pr {pr 2} vdd {pr 2} pr {pr 2} vdd {pr 2} pr} }
+        shift {7.16 0.6}
+        n { {2 pr {vctrl 1} vss {vctrl 1} prf} {2 prf {vctrl 1} vss {vctrl 1} pr} }
+        p { {2 pr {pr 2} vdd {prf 2} prf {prf 2} vdd {pr 2} pr}
+            {2 prf {prf 2} vdd {pr 2} pr {pr 2} vdd {prf 2} prf} }
     }
     set ports(dll_bias) {vctrl pr prf vdd vss}
     # dll_ro_inv: XN 0.42/1.5, XP 1.26/1.5, load XC nfet 4/2 (2 x 2.0, gate y) on vss

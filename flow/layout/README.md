@@ -40,7 +40,7 @@ flipped onto the shared vdd rail (the tiling check of the tests). Ports are labe
 the subckt's names and port indices in the subckt's order (checked on the extraction).
 Fingers of a multi-finger device share every node, so netgen merges them into the
 netlist's single device (W adds, L must match). A gate tied to the other row's supply (an nfet
-with its gate at vdd, as dll_bias's isolation resistor XRI) is a tie: it gets a channel
+with its gate at vdd, e.g. an nfet used as a resistor; no leaf uses one at present) is a tie: it gets a channel
 track like a signal net, lengthened past its last terminal to a via1 and a met2 strap up to
 the rail (`::lk::tie_strap`, the shapes of a composite leaf's ties).
 
@@ -50,6 +50,14 @@ empty stretch with rails and taps (`{fill W}`), and route named net pairs as mir
 shorter net's met3 is lengthened so both have the same wire length (met3 + met2 stubs, left
 in `::lk::wirelen`); in such a leaf every met3 row is chosen for the least parallel run next
 to other nets. Met3 tracks stay 0.15 inside the leaf's edges (leaves abut with met3 spacing).
+
+`dll_bias` is its two identical V-to-I branches as a matched pair (A = XVI/XPR on pr, B =
+XVF/XPF on prf), all fingers the same direction, a 1-D common centroid in each row with two
+islands: nfets `|A B| |B A|`, pfets `|A B B A| |B A A B|`. Each device has as many
+drain-left as drain-right fingers and the same number of fingers at island edges; the pfet
+row sits 0.95 from both cell edges and the nfet row is centred under it, so the leaf mirrored
+about x = 10.35 with A and B swapped is the same drawing (the nfet row is mirror-symmetric
+as it stands). The one asymmetry left is the channel: pr and prf take different met1 tracks.
 
 `dll_pd` is drawn that way: the a half (XA1 = `dll_trim_inv`, XA2, XM1, XS), an empty stretch,
 XN1 on the axis of symmetry, XN2, then the b half as the a half's mirror image (XF, XM2, XB2,
