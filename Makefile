@@ -43,13 +43,13 @@ SIM_CHAR := $(foreach c,$(MAIN),$(M)/vcdl_tune/$(c).tsv) $(M)/vcdl_mm/mc.tsv $(M
 SIM_COARSE := $(foreach c,$(CI),$(M)/coarse_tau/$(c).tsv $(M)/coarse_t1/$(c).tsv $(M)/coarse_range/$(c).tsv \
                 $(M)/flop_window/$(c).tsv) $(M)/coarse_tau/mc.tsv
 
-SIM_FINE := $(foreach c,$(CI) mc,$(M)/fine_dnl/$(c).tsv)
+SIM_FINE := $(M)/latch_bank/mc.tsv $(foreach c,$(CI) mc,$(M)/fine_dnl/$(c).tsv)
 SIM_DLL  := $(foreach c,$(CI) mc,$(M)/dll_lock/$(c).tsv)
 SIM_ENC  := $(foreach c,$(CI),$(M)/fine_enc/$(c).tsv)
 
 sim: sim-ring sim-char sim-coarse sim-dll sim-fine sim-enc   ## every bench at its corners (FORM=short|full)
 
-sim-fine: $(SIM_FINE)    ## fine stage: code-density DNL/INL at the DLL's lock point, corners and MC
+sim-fine: $(SIM_FINE)    ## fine stage: latch offsets (MC), code-density DNL/INL at the DLL's lock, corners and MC
 
 sim-dll: $(SIM_DLL)      ## DLL: cold-start lock, residual, delay vs caps, current (corners, one MC draw)
 
@@ -79,10 +79,13 @@ $(M)/coarse_t1/%.tsv: $(M)/coarse_tau/%.tsv $(M)/flop_window/%.tsv $(COARSE_SRC)
 $(M)/coarse_range/%.tsv: $(M)/coarse_tau/%.tsv $(COARSE_SRC)
 	$(TCL) flow/sim.tcl coarse_range $* $(FORM)
 
-$(M)/fine_dnl/mc.tsv: $(M)/coarse_tau/tt_27.tsv $(FINE_SRC)
+$(M)/latch_bank/mc.tsv: $(wildcard blocks/gates/*.spice blocks/fine_latch/*.spice) blocks/fine_latch/latch_bank.tcl flow/config.tcl
+	$(TCL) flow/sim.tcl latch_bank mc $(FORM)
+
+$(M)/fine_dnl/mc.tsv: $(M)/coarse_tau/tt_27.tsv $(M)/dll_lock/tt_27.tsv $(M)/latch_bank/mc.tsv $(FINE_SRC)
 	$(TCL) flow/sim.tcl fine_dnl mc $(FORM)
 
-$(M)/fine_dnl/%.tsv: $(M)/coarse_tau/%.tsv $(FINE_SRC)
+$(M)/fine_dnl/%.tsv: $(M)/coarse_tau/%.tsv $(M)/dll_lock/%.tsv $(FINE_SRC)
 	$(TCL) flow/sim.tcl fine_dnl $* $(FORM)
 
 $(M)/dll_lock/mc.tsv: $(M)/coarse_tau/tt_27.tsv $(DLL_SRC)

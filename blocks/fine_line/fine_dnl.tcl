@@ -1,7 +1,7 @@
 # fine_dnl.tcl: post script of tb_fine_dnl (sourced by flow/sim.tcl).
 # The behavioural code-density loop of the fine stage, fed only by the measured per-cell
-# delays d_n and latch offsets off_n of each draw (DRAW lines), and its DLL lock point
-# (LOCK lines).
+# delays d_n of each draw (DRAW lines), the latch offsets off_n of the same draw
+# (tb_latch_bank's figures) and the DLL lock point (LOCK lines).
 source [file join $::accu::root flow lib decode.tcl]
 
 # density: {dnl_max inl_max} of one draw, thresholds r (16 values) over one coarse tau
@@ -28,6 +28,18 @@ proc ::post::density {r tau} {
     return [list $dmax $imax $hist]
 }
 
+# offsets: the 16 latch offsets of draw j (tb_latch_bank's figures off_<j>_<n>), zeros
+# when there are none (nominal corners)
+proc ::post::offsets {offs j} {
+    if {![dict size $offs]} { return [lrepeat 16 0.0] }
+    set out {}
+    for {set n 1} {$n <= 16} {incr n} {
+        if {![dict exists $offs off_${j}_$n]} { error "latch offsets of draw $j missing from tb_latch_bank's figures" }
+        lappend out [dict get $offs off_${j}_$n]
+    }
+    return $out
+}
+
 # stats: {mean sigma} of a list (sigma 0 for one value)
 proc ::post::stats {xs} {
     set n [llength $xs]
@@ -43,8 +55,15 @@ proc ::post::stats {xs} {
 proc ::post::figures {log figs dir} {
     set tau [dict get $figs tau_ref]
     set lsb [expr {$tau / 16.0}]
-    set dw 0; set iw 0; set nd 0; set rw 0
+    set dw 0; set iw 0; set nd 0; set rw 0; set lw 0
     set tcs {}; set cells [lrepeat 16 {}]; set vcs {}; set vbs {}
+    # latch offsets: tb_latch_bank's draws under mismatch, all equal (zero) otherwise
+    set offs {}
+    if {[dict get $figs with_offsets] == 1} {
+        set p [::accu::meas_path latch_bank mc]
+        if {![file exists $p]} { error "latch offsets missing: run bench latch_bank at mc first ($p)" }
+        set offs [::accu::read_meas $p]
+    }
     set rows "# draw\tdnl_max\tinl_max\tresidual_lsb\thistogram\n"
     foreach line [split $log \n] {
         set l [string trim $line \"]
@@ -53,10 +72,9 @@ proc ::post::figures {log figs dir} {
             continue
         }
         if {![regexp {^DRAW\s+(\S+)\s+(.*)$} $l -> j rest]} continue
-        set v $rest
-        if {[llength $v] != 32} { error "DRAW $j has [llength $v] numbers, 32 expected" }
-        set d [lrange $v 0 15]
-        set off [lrange $v 16 31]
+        set d $rest
+        if {[llength $d] != 16} { error "DRAW $j has [llength $d] numbers, 16 expected" }
+        set off [offsets $offs [expr {round($j)}]]
         set r [lmap a $d b $off {expr {$a - $b}}]
         lassign [density $r $tau] dm im hist
         set dw [expr {max($dw, $dm)}]
@@ -65,6 +83,9 @@ proc ::post::figures {log figs dir} {
         lappend tcs $tc
         set res [expr {abs(16 * $tc - $tau) / $lsb}]
         set rw [expr {max($rw, $res)}]
+        for {set n 0} {$n < 16} {incr n} {
+            set lw [expr {max($lw, abs([lindex $d $n] - [lindex $d 0] - $n * $tc) / $lsb)}]
+        }
         # each cell's delay about its draw's straight line d_1 + (n-1) tau_c
         for {set n 0} {$n < 16} {incr n} {
             lset cells $n [concat [lindex $cells $n] [expr {[lindex $d $n] - [lindex $d 0] - $n * $tc}]]
@@ -84,6 +105,6 @@ proc ::post::figures {log figs dir} {
     set csig 0.0
     foreach c $cells { set csig [expr {max($csig, [lindex [stats $c] 1])}] }
     return [dict create dnl_max $dw inl_max $iw tauc_mean $tmean tauc_min $tmin tauc_max $tmax \
-                tauc_sigma $tsig cell_sigma $csig residual_max_lsb $rw \
+                tauc_sigma $tsig cell_sigma $csig lin_max_lsb $lw residual_max_lsb $rw \
                 vctrl_lock [lindex [stats $vcs] 0] vb_lock [lindex $vbs 0]]
 }

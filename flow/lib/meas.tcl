@@ -13,7 +13,7 @@ proc ::accu::parse_log {log expected} {
         # warning that only the first method failed is not a failure (a failed operating
         # point still ends in 'simulation interrupted' or a failed meas)
         if {[regexp -nocase {^warning: dynamic gmin stepping failed} $l]} continue
-        if {[regexp -nocase {failed|out of interval|no such variable|simulation interrupted|timestep too small|singular matrix} $l]} {
+        if {[regexp -nocase {failed|out of interval|no such variable|simulation interrupted|timestep too small|singular matrix|is not available or has zero length} $l]} {
             lappend errs "ngspice: $l"
         }
         if {[regexp {^MEAS\s+(\S+)\s*(.*)$} $l -> name val]} {

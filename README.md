@@ -63,9 +63,10 @@ correct operation, not spec limits.
 |---|---|---|
 | 2 | hand analysis, spec table, runner, checker, first figures | done: coarse tau, phase spread, first lap and ring current measured at the three CI corners |
 | 3 | coarse stage at transistor level | done: tau, spread, first lap, ring current, range measured at the three corners; T1 transfer decoded exactly away from phase edges; MC of the phase delays; two planted faults caught |
-| 4 | fine stage and DLL | in part: the fine line (cells, latches, drivers) is measured for k, DNL and INL at the three corners and over a 20-draw MC, with Vbias set by the bench's bisection where the DLL will set it; the DLL netlists are a draft with no bench yet (DLL rows PENDING) |
+| 4 | fine stage and DLL | done: VCDL line with per-cell bias slices, StrongARM latch array, fine encoder with bubble handling, DLL (replica coarse ring, arbiter, charge packets, loop cap) at transistor level; lock from a cold start, fine LSB, residual, DNL/INL at the three corners and over MC; two planted faults caught |
 | 5 | residue transfer, whole conversion | open |
-| 6, 7 | Magic leaves, sign-off, core layout, datasheet | open |
+| 6 | Magic leaves, sign-off | in part: 23 hand-drawn leaves (ring cell, gates, VCDL cell and slice, latch, flops, converter, DLL parts, encoder) pass both DRC decks and LVS with sizes and pins, four planted layout faults caught, all in `make test`; post-extraction figures in the spec table still to come (the extracted ring cell misses the tau limit at ss/125 C) |
+| 7 | core layout, datasheet | open |
 
 ## What changed from the original and why
 
@@ -82,7 +83,7 @@ correct operation, not spec limits.
 | VCDL cell | fig. 9 (drawing not in the text) | current-starved falling stage, bias device above the input switch, only the used edge starved | no charge sharing at the edge (that cost 6 LSB INL at large size) |
 | VCDL internal node | not given | the node between bias device and switch is precharged to VDD at rest | left floating it crept up in subthreshold for as long as the cell rested: a cell fired 31 ns after its last edge (the DLL) ran 18 ps (16 steps) faster than one fired from rest (the line) |
 | VCDL bias | one Vbias from the DLL | each cell brings a bias slice (mirror, diode, 0.3 pF MOS decap) from the DLL's mirror gate; the line's 16 slices share one node | a bias device pulls 0.12 pC per edge: on a shared high-impedance Vbias that is a 0.5 V swing; with a slice per cell every cell sees the same dip and the DLL calibrates it; one slice per line cell gave 3.4 ps delay sigma, so the line's slices are paralleled |
-| DLL | ring oscillator, PD, charge pump (figs. 12-13) | 16 MHz reference; replica of the whole coarse ring launched by each edge (phases 3, 4 of its first lap); arbiter (mutex) with a 3 ps trim; charge packets coarse / medium / fine into 5 pF; cold start with vctrl at VSS | a linear PFD/pump locked 37 ps off (switch charge 0.6 fC against tens of aC per ps of error); a single-edge chain of ring cells gave a polarity-dependent tau (4 % at ss); the trim cancels the 1-cap and 17-cap cells' edge-slope difference at the arbiter |
+| DLL | ring oscillator, PD, charge pump (figs. 12-13) | 16 MHz reference; replica of the whole coarse ring launched by each edge (phases 3, 4 of its first lap); arbiter (mutex) with a 3 ps trim; charge packets coarse / medium / fine into 5 pF; two bias gate lines from vctrl (the DLL's, the line's); cold start with vctrl at VSS | a linear PFD/pump locked 37 ps off (switch charge 0.6 fC against tens of aC per ps of error); a single-edge chain of ring cells gave a polarity-dependent tau (4 % at ss); the trim cancels the 1-cap and 17-cap cells' edge-slope difference at the arbiter; with one gate line a conversion's kick reached the DLL's slices (10 ps on the next DLL edge at ss/125 C) |
 | fine encoder | thermometer to binary | a transition needs two ones to end (t_n = a_(n-1) a_n /a_(n+1)), one-hot ORed to 4 bits | a neighbour swap at the run's end (the bubble mismatch makes) gives no second transition |
 | fine line drivers | not given | START_RES/STOP_RES through x16 then x64 inverters | a slow shared START_RES edge tripled the cells' delay mismatch |
 | load caps | MOS caps | nfet gate W=0.42 L=0.3 units on a node that swings 1.8 -> 0.9 V | stays in the flat (inversion) part of the C-V curve |

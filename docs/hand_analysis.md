@@ -153,13 +153,15 @@ three assumptions of this estimate, and the DLL was redesigned (`blocks/dll/`):
   reference edge, phases 3 and 4 of its first lap. The arbiter sees the 1-cap and 17-cap
   cells' output edges with different slopes, 3 ps apart from the crossing the line's latches
   use; a longer nfet in the a-side input inverter trims that out.
-Measured (tb_dll_lock, short form, cold start with vctrl at VSS): lock in 0.5..0.8 us, residual
-0.02..0.05 LSB at tt/ss-125/ff-m40; the DLL and the line's bias slices draw about 0.75..0.9 mA
-(the 0.03 mA estimate of sec. 5 did not contain them). Under mismatch one fixed-seed draw
-of the closed loop gives 0.40 LSB: the replica's single phase pair, the arbiter and the two
-path cells are not averaged; the rows hold the residual at the nominal corners (as fixed
-here), and mismatch is held by the fine and whole-TDC DNL/INL rows at mc, where every draw
-carries its own DLL lock point.
+The figures are measured by CI, not quoted here: lock time (tb_dll_lock, cold start with
+vctrl at VSS, three corners and one fixed-seed mismatch draw of the whole loop), tau_c,
+the residual |16 tau_c - tau| and the line's DNL/INL at the DLL's settled vctrl
+(tb_fine_dnl); see `build/report/spec_check.tsv`. The residual is held at the nominal
+corners, as fixed here: under mismatch the replica's single phase pair, the arbiter and
+the two path cells are not averaged, and their spread is held by the fine and whole-TDC
+DNL/INL rows at mc. The DLL's bias slices and the line's draw far more than the 0.03 mA of
+the estimate in sec. 5 (tb_dll_lock i_dll, tb_fine_dnl i_line); the supply-current row
+holds the whole core (issue 5).
 
 ## 5. Supply current
 
