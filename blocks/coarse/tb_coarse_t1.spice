@@ -50,7 +50,7 @@ while lap <= 3
   end
   let lap = lap + 1
 end
-meas tran tck when v(xc.stopc)=$&vh rise=1
+meas tran tck when v(xc.xring.stopc)=$&vh rise=1
 let const.dclk = tck - (tsp1 + 15e-12) + tsamp
 * ---- the points: flop decision instants
 setplot const
@@ -89,7 +89,7 @@ while j < np
   reset
   let tend = tspv + 3e-9
   tran 10p $&tend
-  meas tran tck0 when v(xc.stopc)=$&vh rise=1
+  meas tran tck0 when v(xc.xring.stopc)=$&vh rise=1
   let tck = tck0 + const.tsamp
   let ideal = 0
   let dmin = 1
