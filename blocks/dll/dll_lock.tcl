@@ -46,7 +46,8 @@ proc ::post::figures {log figs dir} {
     # settled: the mean and spread of the last 8 cycles. Locked from the first cycle after
     # which the error stays within 0.5 LSB of that settled value, provided the settled
     # value itself is within 2 LSB of zero (the arbiter's own offset under mismatch is a few
-    # ps; a loop that ran to a rail settles too, far away) and all 8 settled cycles are in
+    # ps; a loop that ran to a rail settles too, far away) and all 8 settled cycles are inside
+    # that band.
     set last [lrange $cyc end-7 end]
     set es [lmap c $last {lindex $c 1}]
     set eoff [expr {([tcl::mathop::+ {*}$es]) / [llength $es]}]
