@@ -7,12 +7,15 @@ source [file join [file dirname [info script]] common.tcl]
 proc ::accu::parse_log {log expected} {
     set figs [dict create]
     set errs {}
+    # ngspice tries dynamic gmin stepping, then true gmin stepping, then source stepping,
+    # then a transient operating point: a warning that one method failed is not a failure
+    # when a later one succeeded (a failed operating point still ends in 'simulation
+    # interrupted' or a failed meas)
+    set optran [regexp -nocase {transient op finished successfully} $log]
     foreach line [split $log \n] {
         set l [string trim $line]
-        # ngspice tries dynamic gmin stepping first and falls back to source stepping: a
-        # warning that only the first method failed is not a failure (a failed operating
-        # point still ends in 'simulation interrupted' or a failed meas)
-        if {[regexp -nocase {^warning: dynamic gmin stepping failed} $l]} continue
+        if {[regexp -nocase {^warning: (dynamic|true) gmin stepping failed} $l]} continue
+        if {$optran && [regexp -nocase {^warning: source stepping failed} $l]} continue
         if {[regexp -nocase {failed|out of interval|no such variable|simulation interrupted|timestep too small|singular matrix|is not available or has zero length} $l]} {
             lappend errs "ngspice: $l"
         }
