@@ -45,11 +45,11 @@ namespace eval ::dll {
         p { {1.26 y {a 1} vdd} }
     }
     set ports(dll_dly) {a y vdd vss}
-    # dll_trim_inv (dll_pd.spice): the arbiter's a-side input inverter, nfet 0.42/0.2,
-    # pfet 0.84/0.15; same width and pin tracks as the inv leaf (the a and b halves of
-    # dll_pd route alike)
+    # dll_trim_inv (dll_pd.spice): the arbiter's a-side input inverter, the trim position:
+    # nfet 0.42/0.15 (no trim), pfet 0.84/0.15; same width and pin tracks as the inv leaf
+    # (the a and b halves of dll_pd route alike)
     set spec(dll_trim_inv) {
-        n { {0.42 y {a 0.2} vss} }
+        n { {0.42 y {a 0.15} vss} }
         p { {0.84 y {a 0.15} vdd} }
     }
     set ports(dll_trim_inv) {a y vdd vss}

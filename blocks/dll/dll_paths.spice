@@ -25,7 +25,7 @@ XPD2 clk ckd stn vdd vss nand2
 XPD3 stn st vdd vss inv
 * the replica ring (its own START converter, counter-clock loads on pb0/pb8 as in coarse)
 XRR st vss r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pb0 pb3 pb4 pb8 stopb rst vdd vdd vss coarse_ring
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pb10 pb11 pb12 pb13 pb14 pb15 stopb stopc rst vdd vdd vss coarse_ring
 XS3 stopb stopd vdd vss inv
 XGA pb0 stopd ga vdd vss nor2
 XGB pb8 stopd gb vdd vss nor2
@@ -41,13 +41,19 @@ XBB1 lb  bb  vdd vss inv
 XBB2 bb  inb vdd vss inv_x4
 XSA pr vbp vba vdd vss vcdl_slice
 XSB pr vbp vbb vdd vss vcdl_slice
-XCA ina pa xa vba vdd vss vcdl_cell
+XCA ina oca xa vba vdd vss vcdl_cell
 XKA vss xa vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 m=1
-XCB inb pb xb vbb vdd vss vcdl_cell
+XCB inb ocb xb vbb vdd vss vcdl_cell
 XKB vss xb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 m=17
-* a fine latch on each cell, parked in precharge (clock low) as the line's latches are
-* until STOP_RES: its input devices load out and x exactly as in the line (plain gate
+* the line's two output stages (inv_x4 each) after each cell; pa/pb are their second (od) edges,
+* which the line's latches see (blocks/fine_line/fine_line.spice)
+XOBA oca oba vdd vss inv_x4
+XODA oba pa vdd vss inv_x4
+XOBB ocb obb vdd vss inv_x4
+XODB obb pb vdd vss inv_x4
+* a fine latch on each cell's ob/od, parked in precharge (clock low) as the line's latches
+* are until STOP_RES: every node carries exactly the line's load (plain gate
 * loads with the channel at VSS gave the DLL's cells a 20 % smaller tau_c step)
-XLA vss pa xa qa qab vdd vss fine_latch
-XLB vss pb xb qb qbb vdd vss fine_latch
+XLA vss pa oba qa qab vdd vss fine_latch
+XLB vss pb obb qb qbb vdd vss fine_latch
 .ends dll_paths

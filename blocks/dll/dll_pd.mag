@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797414022
+timestamp 1797445020
 << checkpaint >>
 rect -1260 -1260 5941 3728
 << nwell >>
@@ -328,7 +328,7 @@ rect 4214 152 4434 208
 rect 4490 152 4495 208
 rect 4153 147 4495 152
 use dll_trim_inv XA1 ../dll
-timestamp 1797413597
+timestamp 1797445019
 transform 1 0 0 0 1 0
 box 0 0 368 2468
 use inv XA2 ../gates

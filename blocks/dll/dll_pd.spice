@@ -7,11 +7,11 @@
 *   both = a and b have arrived (times the charge packet, dll_cp)
 * The arbiter resets itself when the paths precharge (a, b low). Uses gates.
 .subckt dll_pd a b slow fast both vdd vss
-* two-inverter buffers square both edges before the arbiter; a's first inverter has a
-* longer nfet (L=0.2, b's 0.15): +3 ps on a (2.99 / 3.16 / 2.66 ps at tt / ss-125 /
-* ff-m40), the systematic offset tb_dll_lock measured between the arbiter's decision and
-* the crossing the line's latches see (16 tau_c short of tau by 2.95 / 2.50 / 3.53 ps
-* before the trim: the 1-cap and 17-cap cells' output edges differ in slope)
+* two-inverter buffers square both edges before the arbiter. a's first inverter is the trim
+* position (dll_trim_inv, its own leaf): no trim now (nfet L=0.15 as b's). With the cells'
+* raw outputs on a and b, a trim of +3 ps (L=0.2) cancelled the 1-cap and 17-cap cells'
+* different output slopes; a and b are now the line's second output stage (od, sharp
+* edges: blocks/dll/dll_paths.spice), and that trim left 16 tau_c 2.6 ps long at tt.
 XA1 a  an vdd vss dll_trim_inv
 XA2 an ab vdd vss inv
 XB1 b  bn vdd vss inv
@@ -25,8 +25,8 @@ XN2 nb both vdd vss inv
 .ends dll_pd
 
 
-* dll_trim_inv: the arbiter's a-side input inverter, nfet L=0.2 (the trim above)
+* dll_trim_inv: the arbiter's a-side input inverter, the trim position (nfet L: 0.15 = none)
 .subckt dll_trim_inv a y vdd vss
-XN y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.2
+XN y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 .ends dll_trim_inv

@@ -1,24 +1,24 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797413597
+timestamp 1797445019
 << checkpaint >>
 rect -1260 -1260 1261 1261
 << nwell >>
 rect 0 1591 368 2468
 << nmos >>
-rect 118 136 158 220
+rect 123 136 153 220
 << pmos >>
 rect 123 2159 153 2327
 << ndiff >>
-rect 41 208 118 220
+rect 41 208 123 220
 rect 41 148 53 208
-rect 87 148 118 208
-rect 41 136 118 148
-rect 158 192 215 220
-rect 158 148 169 192
-rect 203 148 215 192
-rect 158 136 215 148
+rect 87 148 123 208
+rect 41 136 123 148
+rect 153 192 210 220
+rect 153 148 164 192
+rect 198 148 210 192
+rect 153 136 210 148
 << pdiff >>
 rect 41 2315 123 2327
 rect 41 2171 53 2315
@@ -30,7 +30,7 @@ rect 198 2187 210 2315
 rect 153 2159 210 2187
 << ndiffc >>
 rect 53 148 87 208
-rect 169 148 203 192
+rect 164 148 198 192
 << pdiffc >>
 rect 53 2171 87 2315
 rect 164 2187 198 2315
@@ -67,8 +67,8 @@ rect 111 908 165 924
 rect 111 874 121 908
 rect 155 874 165 908
 rect 111 858 165 874
-rect 118 220 158 858
-rect 118 110 158 136
+rect 123 220 153 858
+rect 123 110 153 136
 << polycont >>
 rect 121 1546 155 1580
 rect 121 874 155 908
@@ -89,8 +89,8 @@ rect 121 1034 155 1546
 rect 121 908 155 1000
 rect 121 858 155 874
 rect 53 132 87 148
-rect 169 192 203 208
-rect 169 65 203 148
+rect 164 192 198 208
+rect 164 65 198 148
 rect 36 31 75 65
 rect 109 31 121 65
 rect 155 31 167 65

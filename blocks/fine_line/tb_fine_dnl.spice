@@ -3,7 +3,7 @@
 * hangs from the DLL's bias chain (dll_bias, the pump's reference mirror) with vctrl at the
 * value the closed loop settled to in tb_dll_lock at this corner (mc: at tt). For each draw
 * the deck measures every cell's delay d_n (START_RES to the crossing of the cell's output
-* and its node x, which is what the latch compares); the latches' time offsets off_n come
+* stages od_n and ob_n, which is what the latch compares); the latches' time offsets off_n come
 * from tb_latch_bank (mc; all equal at the nominal corners).
 * The thresholds r_n = d_n - off_n go to fine_dnl.tcl, a behavioural code-density loop fed
 * only by these measured numbers: residues spread evenly over one coarse tau, the fine
@@ -71,7 +71,7 @@ while const.j < $ndraw
   meas tran t0 when v(sr)=$&vh rise=1
   let n = 0
   foreach c 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-    meas tran tc when v(xf.o$c)=v(xf.x$c) rise=1
+    meas tran tc when v(xf.od$c)=v(xf.ob$c) rise=1
     let const.d[n] = tc - t0
     let n = n + 1
   end
