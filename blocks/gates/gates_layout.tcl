@@ -61,6 +61,33 @@ namespace eval ::gates {
         p { {0.84 a {enb 0.15} y} }
     }
     set ports(tgate) {a y en enb vdd vss}
+    # residue block gates (blocks/residue): the symmetric nand2s/nor2s of the first-arrival
+    # tree (two series stacks in parallel, each input at the top of one and the bottom of
+    # the other), the select's aoi22 and the delay lines' long-channel inverter
+    # nand2s: one n island y-a-(n1)-b-vss-a-(n2)-b-y, parallel p
+    set spec(nand2s) {
+        n { {0.42 y {a 0.15} n1 {b 0.15} vss {a 0.15} n2 {b 0.15} y} }
+        p { {0.84 y {a 0.15} vdd {b 0.15} y} }
+    }
+    set ports(nand2s) {a b y vdd vss}
+    # nor2s: parallel n, one p island vdd-a-(p1)-b-y-a-(p2)-b-vdd
+    set spec(nor2s) {
+        n { {0.42 y {a 0.15} vss {b 0.15} y} }
+        p { {0.84 vdd {a 0.15} p1 {b 0.15} y {a 0.15} p2 {b 0.15} vdd} }
+    }
+    set ports(nor2s) {a b y vdd vss}
+    # aoi22: n stacks y-a1-(na)-a2-vss-b2-(nb)-b1-y; p: a1 | a2 from vdd to pm, b1 | b2 from pm to y
+    set spec(aoi22) {
+        n { {0.84 y {a1 0.15} na {a2 0.15} vss {b2 0.15} nb {b1 0.15} y} }
+        p { {1.68 pm {a1 0.15} vdd {a2 0.15} pm {b1 0.15} y {b2 0.15} pm} }
+    }
+    set ports(aoi22) {a1 a2 b1 b2 y vdd vss}
+    # inv_d: n 0.42 / p 0.84, L = 0.55
+    set spec(inv_d) {
+        n { {0.42 y {a 0.55} vss} }
+        p { {0.84 y {a 0.55} vdd} }
+    }
+    set ports(inv_d) {a y vdd vss}
 }
 
 # ::gates::draw: draw gate $name as its own leaf and save it into dir

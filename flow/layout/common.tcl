@@ -335,8 +335,9 @@ proc ::lay::port_order {leaf dir} {
 # flipped about the shared vdd rail (every leaf at least once)
 set ::lay::tile_rows {
     {ring_cell inv nand2 tgate nor2 nor3 nor4 ring_cell vcdl_cell vcdl_slice dll_bias dll_ro_inv
-     dll_dly dll_trim_inv}
-    {inv_x4 fine_latch inv_x16 phase_flop cnt_flop inv_x64 dll_pd start_conv fine_enc}
+     dll_dly dll_trim_inv nand2s nor2s aoi22 inv_d res_path res_sel}
+    {inv_x4 fine_latch inv_x16 phase_flop cnt_flop inv_x64 dll_pd start_conv fine_enc res_qlat
+     res_latch res_rtree res_tree}
 }
 
 # tile_drc: Magic full DRC of leaves abutted in a row and a second row flipped about the

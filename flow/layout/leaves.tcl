@@ -25,6 +25,14 @@ set ::lay::leaves {
                netlist blocks/gates/gates.spice subckt inv_x16 refs {blocks/gates/gates.spice} subs {}}
     inv_x64   {mag blocks/gates/inv_x64.mag script blocks/gates/gates_layout.tcl
                netlist blocks/gates/gates.spice subckt inv_x64 refs {blocks/gates/gates.spice} subs {}}
+    nand2s    {mag blocks/gates/nand2s.mag script blocks/gates/gates_layout.tcl
+               netlist blocks/gates/gates.spice subckt nand2s refs {blocks/gates/gates.spice} subs {}}
+    nor2s     {mag blocks/gates/nor2s.mag script blocks/gates/gates_layout.tcl
+               netlist blocks/gates/gates.spice subckt nor2s refs {blocks/gates/gates.spice} subs {}}
+    aoi22     {mag blocks/gates/aoi22.mag script blocks/gates/gates_layout.tcl
+               netlist blocks/gates/gates.spice subckt aoi22 refs {blocks/gates/gates.spice} subs {}}
+    inv_d     {mag blocks/gates/inv_d.mag script blocks/gates/gates_layout.tcl
+               netlist blocks/gates/gates.spice subckt inv_d refs {blocks/gates/gates.spice} subs {}}
     vcdl_cell {mag blocks/vcdl_cell/vcdl_cell.mag script blocks/vcdl_cell/vcdl_cell_layout.tcl
                netlist blocks/vcdl_cell/vcdl_cell.spice subckt vcdl_cell
                refs {blocks/vcdl_cell/vcdl_cell.spice} subs {}}
@@ -63,4 +71,22 @@ set ::lay::leaves {
                netlist blocks/fine_enc/fine_enc.spice subckt fine_enc
                refs {blocks/gates/gates.spice blocks/fine_enc/fine_enc.spice}
                subs {inv nor3 nor4 nand2}}
+    res_path {mag blocks/residue/res_path.mag script blocks/residue/residue_layout.tcl
+               netlist blocks/residue/residue.spice subckt res_path
+               refs {blocks/gates/gates.spice blocks/residue/residue.spice} subs {inv_d nand2}}
+    res_qlat {mag blocks/residue/res_qlat.mag script blocks/residue/residue_layout.tcl
+               netlist blocks/residue/residue.spice subckt res_qlat
+               refs {blocks/gates/gates.spice blocks/residue/residue.spice} subs {tgate inv inv_x4}}
+    res_sel {mag blocks/residue/res_sel.mag script blocks/residue/residue_layout.tcl
+               netlist blocks/residue/residue.spice subckt res_sel
+               refs {blocks/gates/gates.spice blocks/residue/residue.spice} subs {aoi22 nor3}}
+    res_latch {mag blocks/residue/res_latch.mag script blocks/residue/residue_layout.tcl
+               netlist blocks/residue/residue.spice subckt res_latch
+               refs {blocks/gates/gates.spice blocks/residue/residue.spice} subs {nand2 inv inv_x4}}
+    res_tree {mag blocks/residue/res_tree.mag script blocks/residue/residue_layout.tcl
+               netlist blocks/residue/residue.spice subckt res_tree
+               refs {blocks/gates/gates.spice blocks/residue/residue.spice} subs {nand2s nor2s}}
+    res_rtree {mag blocks/residue/res_rtree.mag script blocks/residue/residue_layout.tcl
+               netlist blocks/residue/residue.spice subckt res_rtree
+               refs {blocks/gates/gates.spice blocks/residue/residue.spice} subs {nand2s nor2s}}
 }

@@ -8,8 +8,8 @@ All tools run in batch from `tclsh`; everything built lands in `build/layout/`.
 | what | where |
 |---|---|
 | layout kit (cell style, rule-driven spacing, channel router, hierarchical join) | `flow/layout/lk.tcl` |
-| placement of each leaf (islands, finger order, row shifts) | `blocks/<leaf>/<leaf>_layout.tcl`, gates in `blocks/gates/gates_layout.tcl`, the DLL's leaves in `blocks/dll/dll_layout.tcl` |
-| the committed layouts | `blocks/ring_cell/ring_cell.mag`, `blocks/gates/{inv,inv_x4,nand2,nor2,nor3,nor4,tgate,inv_x16,inv_x64}.mag`, `blocks/vcdl_cell/vcdl_cell.mag`, `blocks/fine_latch/fine_latch.mag`, `blocks/phase_flop/phase_flop.mag`, `blocks/cnt_flop/cnt_flop.mag`, `blocks/dll/{vcdl_slice,dll_bias,dll_ro_inv,dll_dly,dll_trim_inv,dll_pd}.mag`, `blocks/start_conv/start_conv.mag`, `blocks/fine_enc/fine_enc.mag` |
+| placement of each leaf (islands, finger order, row shifts) | `blocks/<leaf>/<leaf>_layout.tcl`, gates in `blocks/gates/gates_layout.tcl`, the DLL's leaves in `blocks/dll/dll_layout.tcl`, the residue block's in `blocks/residue/residue_layout.tcl` |
+| the committed layouts | `blocks/ring_cell/ring_cell.mag`, `blocks/gates/{inv,inv_x4,nand2,nor2,nor3,nor4,tgate,inv_x16,inv_x64,nand2s,nor2s,aoi22,inv_d}.mag`, `blocks/vcdl_cell/vcdl_cell.mag`, `blocks/fine_latch/fine_latch.mag`, `blocks/phase_flop/phase_flop.mag`, `blocks/cnt_flop/cnt_flop.mag`, `blocks/dll/{vcdl_slice,dll_bias,dll_ro_inv,dll_dly,dll_trim_inv,dll_pd}.mag`, `blocks/start_conv/start_conv.mag`, `blocks/fine_enc/fine_enc.mag`, `blocks/residue/{res_path,res_qlat,res_sel,res_latch,res_tree,res_rtree}.mag` |
 | leaf list (mag, script, LVS reference files, subckt, subcells) | `flow/layout/leaves.tcl` |
 | flow procs (stage, Magic DRC/extraction, netgen LVS + report parser, KLayout DRC, tiling DRC) | `flow/layout/common.tcl` |
 | check of a post-extraction bench's netlist (current C extraction, not stale) | `pex_check.tcl` (used by the benches' post scripts) |
