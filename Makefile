@@ -19,11 +19,13 @@ FINE_SRC  := $(ALL_SPICE) blocks/fine_line/fine_dnl.tcl flow/lib/decode.tcl flow
 DLL_SRC   := $(ALL_SPICE) blocks/dll/dll_lock.tcl flow/config.tcl
 ENC_SRC   := $(wildcard blocks/gates/*.spice blocks/fine_enc/*.spice) blocks/fine_enc/fine_enc.tcl \
               flow/lib/decode.tcl flow/config.tcl
+# the whole conversion (residue block, core) hangs on every netlist
+TDC_SRC   := $(ALL_SPICE) blocks/residue/residue_sweep.tcl blocks/tdc/tdc_conv.tcl flow/lib/decode.tcl flow/config.tcl
 COARSE_SRC := $(wildcard blocks/gates/*.spice blocks/ring_cell/*.spice blocks/start_conv/*.spice \
               blocks/phase_flop/*.spice blocks/cnt_flop/*.spice blocks/coarse/*.spice) \
               blocks/coarse/coarse_t1.tcl flow/lib/decode.tcl flow/config.tcl
 
-.PHONY: help all test prereq sim sim-ring sim-char sim-coarse sim-fine sim-dll sim-enc sim-list spec hand hand-check hand-doc clean clean-meas
+.PHONY: help all test prereq sim sim-ring sim-char sim-coarse sim-fine sim-dll sim-enc sim-tdc sim-list spec hand hand-check hand-doc clean clean-meas
 .DELETE_ON_ERROR:
 
 help:            ## list the targets
@@ -46,14 +48,18 @@ SIM_COARSE := $(foreach c,$(CI),$(M)/coarse_tau/$(c).tsv $(M)/coarse_t1/$(c).tsv
 SIM_FINE := $(M)/latch_bank/mc.tsv $(foreach c,$(CI) mc,$(M)/fine_dnl/$(c).tsv)
 SIM_DLL  := $(foreach c,$(CI) mc,$(M)/dll_lock/$(c).tsv)
 SIM_ENC  := $(foreach c,$(CI),$(M)/fine_enc/$(c).tsv)
+SIM_TDC  := $(foreach c,$(CI),$(M)/residue_sweep/$(c).tsv $(M)/tdc_conv/$(c).tsv) \
+            $(foreach c,$(CI) mc,$(M)/tdc_density/$(c).tsv)
 
-sim: sim-ring sim-char sim-coarse sim-dll sim-fine sim-enc   ## every bench at its corners (FORM=short|full)
+sim: sim-ring sim-char sim-coarse sim-dll sim-fine sim-enc sim-tdc   ## every bench at its corners (FORM=short|full)
 
 sim-fine: $(SIM_FINE)    ## fine stage: latch offsets (MC), code-density DNL/INL at the DLL's lock, corners and MC
 
 sim-dll: $(SIM_DLL)      ## DLL: cold-start lock, residual, delay vs caps, current (corners, one MC draw)
 
 sim-enc: $(SIM_ENC)      ## fine encoder (thermometer -> A, bubbles) against its Tcl rule
+
+sim-tdc: $(SIM_TDC)      ## whole conversion: residue sweep, conversions + current (corners), whole-TDC code density (corners, MC)
 
 sim-coarse: $(SIM_COARSE)   ## coarse stage: tau per phase, T1 transfer, range, flop window, MC
 
@@ -62,7 +68,7 @@ sim-ring: $(SIM_RING)    ## coarse ring tau at the main corners
 sim-char: $(SIM_CHAR)    ## hand-analysis characterisation decks
 
 sim-list:        ## print the figure files `make sim` produces (the tests count them)
-	@echo $(SIM_RING) $(SIM_CHAR) $(SIM_COARSE) $(SIM_DLL) $(SIM_FINE) $(SIM_ENC)
+	@echo $(SIM_RING) $(SIM_CHAR) $(SIM_COARSE) $(SIM_DLL) $(SIM_FINE) $(SIM_ENC) $(SIM_TDC)
 
 $(M)/ring_tau/%.tsv: $(RING_SRC)
 	$(TCL) flow/sim.tcl ring_tau $* $(FORM)
@@ -93,6 +99,18 @@ $(M)/dll_lock/mc.tsv: $(M)/coarse_tau/tt_27.tsv $(DLL_SRC)
 
 $(M)/dll_lock/%.tsv: $(M)/coarse_tau/%.tsv $(DLL_SRC)
 	$(TCL) flow/sim.tcl dll_lock $* $(FORM)
+
+$(M)/residue_sweep/%.tsv: $(M)/coarse_tau/%.tsv $(M)/flop_window/%.tsv $(TDC_SRC)
+	$(TCL) flow/sim.tcl residue_sweep $* $(FORM)
+
+$(M)/tdc_conv/%.tsv: $(M)/coarse_tau/%.tsv $(M)/flop_window/%.tsv $(M)/dll_lock/%.tsv $(TDC_SRC)
+	$(TCL) flow/sim.tcl tdc_conv $* $(FORM)
+
+$(M)/tdc_density/mc.tsv: $(M)/coarse_tau/mc.tsv $(M)/fine_dnl/mc.tsv $(M)/residue_sweep/tt_27.tsv flow/tdc_density.tcl flow/lib/decode.tcl
+	$(TCL) flow/tdc_density.tcl mc
+
+$(M)/tdc_density/%.tsv: $(M)/coarse_tau/%.tsv $(M)/fine_dnl/%.tsv $(M)/residue_sweep/%.tsv flow/tdc_density.tcl flow/lib/decode.tcl
+	$(TCL) flow/tdc_density.tcl $*
 
 $(M)/fine_enc/%.tsv: $(ENC_SRC)
 	$(TCL) flow/sim.tcl fine_enc $* $(FORM)

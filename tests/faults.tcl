@@ -50,3 +50,12 @@ dict set ::faults pd_inputs_swapped {
     run    {dll_lock tt_27}
     expect {bench dll_lock tt_27}
 }
+
+dict set ::faults residue_qm1_dropped {
+    why    "the residue select's Q_N-1 term dropped (its input tied low in res_sel: the falling boundary N+8 is selected too)"
+    edit   {blocks/residue/residue.spice
+            "XS xn qm1b armb sel vdd vss nor3"
+            "XS xn vss armb sel vdd vss nor3"}
+    run    {residue_sweep tt_27}
+    expect {spec residue_err tt_27}
+}

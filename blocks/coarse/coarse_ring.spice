@@ -3,12 +3,13 @@
 * the 16 phases ph0..ph15 = o0p..o7p, o0n..o7n (rising-edge order, one tau apart) go out
 * to the residue block and to 8 differential phase_flops clocked by STOP (q0..q15: flop i
 * samples ph i against its complement ph i+8 and gives q i and q i+8). Each phase also
-* drives one phase-buffer inverter (pb), so every phase sees the same load; pb0/pb8 clock
+* drives one phase-buffer inverter (pb), so every phase sees the same load; all sixteen
+* pb go out to the residue block (blocks/residue), the clock stopc and rst too; pb0/pb8 clock
 * the lap counters (blocks/coarse/coarse.spice), pb3/pb4 are the DLL's taps when this
 * block is the DLL's replica ring (blocks/dll/dll_paths.spice).
 * The eight ring cells have their own supply vddr (quiet ring, and its current is measured
 * apart); everything else is on vdd. Uses gates, ring_cell, start_conv, phase_flop.
-.subckt coarse_ring start stop ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pb0 pb3 pb4 pb8 stopb rst vddr vdd vss
+.subckt coarse_ring start stop ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pb10 pb11 pb12 pb13 pb14 pb15 stopb stopc rst vddr vdd vss
 XCONV start in2p in2n s sn rst vdd vss start_conv
 * the ring
 XR0 ph15 ph7 in2p in2n s sn ph0 ph8 vddr vss ring_cell
@@ -36,8 +37,9 @@ XPB12 ph12 pb12 vdd vss inv
 XPB13 ph13 pb13 vdd vss inv
 XPB14 ph14 pb14 vdd vss inv
 XPB15 ph15 pb15 vdd vss inv
-* STOP clock tree and the 8 differential phase flops (16 phase bits)
-XS1 stop stopb vdd vss inv
+* STOP clock tree (x4 then x4: stopb also drives the x4 of the counter gates' stopd) and
+* the 8 differential phase flops (16 phase bits)
+XS1 stop stopb vdd vss inv_x4
 XS2 stopb stopc vdd vss inv_x4
 XF0 ph0 ph8 stopc q0 q8 vdd vss phase_flop
 XF1 ph1 ph9 stopc q1 q9 vdd vss phase_flop

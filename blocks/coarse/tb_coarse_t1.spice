@@ -23,7 +23,7 @@ VST start 0 PWL(0 0 1n 0 1.03n {vdd})
 VSP stop  0 PWL(0 0 {tsp} 0 {tsp+30p} {vdd})
 XC start stop ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+ a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 b0 vddr vdd 0 coarse
++ a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 b0 pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pb10 pb11 pb12 pb13 pb14 pb15 stopc rst vddr vdd 0 coarse
 .control
 setplot const
 let vh = $vdd_half
@@ -50,7 +50,7 @@ while lap <= 3
   end
   let lap = lap + 1
 end
-meas tran tck when v(xc.xring.stopc)=$&vh rise=1
+meas tran tck when v(stopc)=$&vh rise=1
 let const.dclk = tck - (tsp1 + 15e-12) + tsamp
 * ---- the points: flop decision instants
 setplot const
@@ -89,7 +89,7 @@ while j < np
   reset
   let tend = tspv + 3e-9
   tran 10p $&tend
-  meas tran tck0 when v(xc.xring.stopc)=$&vh rise=1
+  meas tran tck0 when v(stopc)=$&vh rise=1
   let tck = tck0 + const.tsamp
   let ideal = 0
   let dmin = 1

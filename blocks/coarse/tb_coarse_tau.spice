@@ -4,7 +4,9 @@
 * sigma, the first lap's excess per phase, the ring's own supply current (vddr) and the
 * whole coarse stage's (vddr + vdd: ring, phase buffers, flops, lap counter).
 * At the mc corner the bench reruns fixed-seed mismatch draws (10 short, accu_runs full) and reports the
-* mean tau, the worst spread and the pooled sigma of the phase delays (coarse DNL).
+* mean tau, the worst spread and the pooled sigma of the phase delays (coarse DNL); every
+* draw's 16 phase delays are printed (TAUS lines) for the whole-TDC code density
+* (flow/tdc_density.tcl).
 * figures: tau tau_spread_lsb tau_sigma_lsb first_lap_excess_lsb i_ring i_coarse
 .include coarse_inc.spice
 VDD vdd 0 {vdd}
@@ -13,7 +15,7 @@ VST start 0 PWL(0 0 1n 0 1.03n {vdd})
 VSP stop  0 0
 XC start stop ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+ a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 b0 vddr vdd 0 coarse
++ a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 b0 pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pb10 pb11 pb12 pb13 pb14 pb15 stopc rst vddr vdd 0 coarse
 .control
 if $accu_full = 1
   set nlaps = 16
@@ -82,6 +84,7 @@ while d < $ndraw
   meas tran iavg avg i(VDDR) from=$&tl2 to=$&tb
   meas tran iavgd avg i(VDD) from=$&tl2 to=$&tb
   echo "DRAW $&d tau $&tau spread $&spread first $&first"
+  echo "TAUS $&d $&taus"
   let const.w_tau = const.w_tau + tau / $ndraw
   let const.w_s2 = const.w_s2 + s2 / $ndraw
   let const.w_i = const.w_i - iavg / $ndraw

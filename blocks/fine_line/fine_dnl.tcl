@@ -65,6 +65,7 @@ proc ::post::figures {log figs dir} {
         set offs [::accu::read_meas $p]
     }
     set rows "# draw\tdnl_max\tinl_max\tresidual_lsb\thistogram\n"
+    set thr "# draw\tthresholds r_1..r_16 (s): cell delay minus latch offset (flow/tdc_density.tcl)\n"
     foreach line [split $log \n] {
         set l [string trim $line \"]
         if {[regexp {^LOCK\s+\S+\s+(\S+)\s+(\S+)$} $l -> vc vb]} {
@@ -76,6 +77,7 @@ proc ::post::figures {log figs dir} {
         if {[llength $d] != 16} { error "DRAW $j has [llength $d] numbers, 16 expected" }
         set off [offsets $offs [expr {round($j)}]]
         set r [lmap a $d b $off {expr {$a - $b}}]
+        append thr "[expr {round($j)}]\t[join $r \t]\n"
         lassign [density $r $tau] dm im hist
         set dw [expr {max($dw, $dm)}]
         set iw [expr {max($iw, $im)}]
@@ -101,6 +103,7 @@ proc ::post::figures {log figs dir} {
     if {$nd == 0} { error "no DRAW lines in the log" }
     if {[llength $vcs] != $nd} { error "[llength $vcs] LOCK lines for $nd draws" }
     ::accu::spit [file join $dir density.tsv] $rows
+    ::accu::spit [file join $dir thresholds.tsv] $thr
     lassign [stats $tcs] tmean tsig
     set csig 0.0
     foreach c $cells { set csig [expr {max($csig, [lindex [stats $c] 1])}] }

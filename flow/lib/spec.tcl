@@ -75,7 +75,9 @@ proc ::accu::check_row {row} {
     set scale [dict get $::accu::units $unit]
     set lim [parse_limit [dict get $row project_limit]]
     set bench [dict get $row bench]
-    set exists [expr {[bench_file $bench] ne ""}]
+    # a bench is a deck (blocks/*/tb_<bench>.spice) or a Tcl loop over other benches'
+    # figures (flow/<bench>.tcl, e.g. the whole-TDC code density)
+    set exists [expr {[bench_file $bench] ne "" || [file exists [file join $::accu::root flow $bench.tcl]]}]
     foreach view [split [dict get $row views] ,] {
         foreach corner [split [dict get $row corners] ,] {
             set r [list [dict get $row id] [dict get $row figure] $corner $view - \

@@ -1,0 +1,40 @@
+# tdc_conv.tcl: post script of tb_tdc_conv (sourced by flow/sim.tcl).
+# Decodes every conversion of the train (phase bits, lap count, parity, fine thermometer)
+# with the readout's rules (flow/lib/decode.tcl) into code = (16 C + N) 16 + A, holds it
+# against the ideal (t_dec - launch edge) / LSB, LSB = tau/16 with tau the mean phase step
+# of conversion 0, and gives the worst error about the best constant offset (half the
+# spread of code - ideal), in LSB; also the conversion current i_conv.
+source [file join $::accu::root flow lib decode.tcl]
+source [file join $::accu::root blocks residue residue_sweep.tcl]
+
+# bits: the low n bits of the integer w as a list, bit 0 first
+proc ::post::bits {w n} {
+    set w [expr {round($w)}]
+    return [lmap i [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} 0 [expr {$n - 1}]] {expr {($w >> $i) & 1}}]
+}
+
+# figures: conv_err_lsb, launch_dev_ps, npts, i_conv (table in conv.tsv)
+proc ::post::figures {log figs dir} {
+    lassign [train $log 10] edges pts l0
+    set e0 [dict get $edges 0]
+    set lsb [expr {([dict get $edges 32] - $e0) / 32.0 / 16.0}]
+    set errs {}; set ldev 0.0
+    set rows "# point\tC\tN\tA\tcode\tideal\terr\n"
+    foreach p $pts {
+        lassign $p j qw tdm tsr ttr lrel ts aw bw fw
+        set ldev [expr {max($ldev, abs($lrel - $l0))}]
+        lassign [::accu::lap_decode [bits $qw 16] [expr {round($aw)}] [expr {round($bw)}]] c n
+        set a [::accu::fine_code [bits $fw 16]]
+        set code [expr {(16 * $c + $n) * 16 + $a}]
+        set ideal [expr {($tdm - ($ts + $lrel)) / $lsb}]
+        set e [expr {$code - $ideal}]
+        lappend errs $e
+        append rows "[expr {round($j)}]\t$c\t$n\t$a\t$code\t[format %.2f $ideal]\t[format %.2f $e]\n"
+    }
+    set lo [tcl::mathfunc::min {*}$errs]; set hi [tcl::mathfunc::max {*}$errs]
+    append rows "# offset (mid-range) [format %.2f [expr {($hi + $lo) / 2}]] LSB\n"
+    ::accu::spit [file join $dir conv.tsv] $rows
+    set iconv [expr {[dict get $figs i_core_run] + [dict get $figs i_dll_ref] + [dict get $figs q_end] / 1e-6}]
+    return [dict create conv_err_lsb [expr {($hi - $lo) / 2}] launch_dev_ps [expr {$ldev * 1e12}] \
+                npts [llength $pts] i_conv $iconv]
+}
