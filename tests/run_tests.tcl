@@ -4,9 +4,9 @@
 #   2. the figure parser, the coarse decode and the spec checker on the cases in
 #      tests/cases (each must FAIL where the case says so: a checker that cannot fail is a
 #      defect)
-#   3. every bench, short form, at its corners (make -k -j2 sim)
+#   3. every bench, short form, at its corners (make -k -jN sim, N = cores, at least 2)
 #   4. the spec table: every measured row x corner must PASS (PENDING rows are listed)
-#   5. the planted faults of tests/faults.tcl, each of which must be caught
+#   5. the planted faults of tests/faults.tcl, each of which must be caught (all at once)
 #   6. the layout sign-off of every hand-drawn leaf (DRC both decks, LVS, extraction,
 #      planted layout faults): tests/layout_tests.tcl
 #   7. the hand-analysis numbers against docs/hand_analysis.md
@@ -112,10 +112,13 @@ foreach dir [lsort [glob -directory [file join $cases spec_check] -type d *]] {
 
 # ---- 3. benches -----------------------------------------------------------------------
 set targets [lindex [run make -s sim-list] 1]
-puts "running [llength $targets] bench runs (make -k -j2 sim) ..."
+# as many bench runs at a time as the machine has cores (at least 2)
+set ::jobs 2
+catch { set ::jobs [expr {max(2, [string trim [exec nproc]])}] }
+puts "running [llength $targets] bench runs (make -k -j$::jobs sim) ..."
 flush stdout
 set t0 [clock seconds]
-lassign [run make -k -j2 sim FORM=short] rc out
+lassign [run make -k -j$::jobs sim FORM=short] rc out
 puts "benches done in [expr {[clock seconds]-$t0}] s"
 foreach t $targets {
     set bench [file tail [file dirname $t]]
@@ -142,15 +145,25 @@ if {![file exists $rep]} {
 }
 
 # ---- 5. planted faults: each must be caught -------------------------------------------------
+# the faults are independent (each on its own copy in build/faults/): all run at once
 source [file join $::accu::root tests faults.tcl]
+set t0 [clock seconds]
+set pipes {}
 foreach name [dict keys $::faults] {
-    lassign [run tclsh flow/fault.tcl $name] rc out
+    lappend pipes $name [open "|tclsh flow/fault.tcl $name 2>@1" r]
+}
+foreach {name ch} $pipes {
+    set out [string trim [read $ch]]
+    set rc [expr {[catch {close $ch}] ? 1 : 0}]
     result [expr {$rc == 0}] "fault $name is caught ([dict get $::faults $name why])" [lindex [split $out \n] end]
 }
+puts "faults done in [expr {[clock seconds]-$t0}] s"
+
 
 # ---- 6. layout sign-off of the hand-drawn leaves (tests/layout_tests.tcl) ------------------
 puts "running the layout sign-off (tests/layout_tests.tcl) ..."
 flush stdout
+set ::env(LAYOUT_JOBS) [expr {[info exists ::env(LAYOUT_JOBS)] ? $::env(LAYOUT_JOBS) : max(4, $::jobs)}]
 lassign [run tclsh tests/layout_tests.tcl] rc out
 set nlay 0
 foreach line [split $out \n] {

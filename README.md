@@ -41,6 +41,7 @@ the kit's files are read where they lie (run folders get their `.spiceinit` in `
 | `flow/spec_check.tcl` | holds every figure against the spec -> `build/report/spec_check.tsv` |
 | `flow/hand_analysis.tcl` | recomputes the hand-analysis numbers from the measured figures |
 | `flow/lib/decode.tcl` | the coarse readout's digital decode (thermometer -> N, lap count -> C) |
+| `flow/tdc_density.tcl` | whole-TDC code density (DNL/INL) fed by the measured phase delays, residue error and fine thresholds |
 | `flow/fault.tcl`, `tests/faults.tcl` | planted faults, planted on a copy in `build/faults/`, each must be caught |
 | `tests/run_tests.tcl` | the test suite; `tests/cases/` inputs the project wrote, `tests/fixtures/` published figures |
 
@@ -64,8 +65,8 @@ correct operation, not spec limits.
 | 2 | hand analysis, spec table, runner, checker, first figures | done: coarse tau, phase spread, first lap and ring current measured at the three CI corners |
 | 3 | coarse stage at transistor level | done: tau, spread, first lap, ring current, range measured at the three corners; T1 transfer decoded exactly away from phase edges; MC of the phase delays; two planted faults caught |
 | 4 | fine stage and DLL | done: VCDL line with per-cell bias slices, StrongARM latch array, fine encoder with bubble handling, DLL (replica coarse ring, arbiter, charge packets, loop cap) at transistor level; lock from a cold start, fine LSB, residual, DNL/INL at the three corners and over MC; two planted faults caught |
-| 5 | residue transfer, whole conversion | open |
-| 6 | Magic leaves, sign-off | in part: 23 hand-drawn leaves (ring cell, gates, VCDL cell and slice, latch, flops, converter, DLL parts, encoder) pass both DRC decks and LVS with sizes and pins, four planted layout faults caught, all in `make test`; post-extraction figures in the spec table still to come (the extracted ring cell misses the tau limit at ss/125 C) |
+| 5 | residue transfer, whole conversion | done: residue block (delay lines, selects on bits held at ARM, first-arrival tree and latch, STOP replica path) and the whole core at transistor level; residue sweep across a phase boundary and the wrap, whole conversions 20 ns apart, whole-TDC code density (corners and MC) and the core's current at the three corners; planted fault (select's Q_N-1 term dropped) caught. Not in CI: a conversion near the 3 us range limit (the counter's wrap is `tb_coarse_range`'s) |
+| 6 | Magic leaves, sign-off | in part: 33 hand-drawn leaves (ring cell, gates, VCDL cell and slice, latch, flops, converter, DLL parts, encoder, the residue block's gates, delay line, select, bit latch, tree and latch) pass both DRC decks and LVS with sizes and pins, four planted layout faults caught, all in `make test`; post-extraction figures in the spec table still to come (the extracted ring cell misses the tau limit at ss/125 C) |
 | 7 | core layout, datasheet | open |
 
 ## What changed from the original and why
@@ -83,13 +84,19 @@ correct operation, not spec limits.
 | VCDL cell | fig. 9 (drawing not in the text) | current-starved falling stage, bias device above the input switch, only the used edge starved | no charge sharing at the edge (that cost 6 LSB INL at large size) |
 | VCDL internal node | not given | the node between bias device and switch is precharged to VDD at rest | left floating it crept up in subthreshold for as long as the cell rested: a cell fired 31 ns after its last edge (the DLL) ran 18 ps (16 steps) faster than one fired from rest (the line) |
 | VCDL bias | one Vbias from the DLL | each cell brings a bias slice (mirror, diode, 0.3 pF MOS decap) from the DLL's mirror gate; the line's 16 slices share one node | a bias device pulls 0.12 pC per edge: on a shared high-impedance Vbias that is a 0.5 V swing; with a slice per cell every cell sees the same dip and the DLL calibrates it; one slice per line cell gave 3.4 ps delay sigma, so the line's slices are paralleled |
-| DLL | ring oscillator, PD, charge pump (figs. 12-13) | 16 MHz reference; replica of the whole coarse ring launched by each edge (phases 3, 4 of its first lap); arbiter (mutex) with a 3 ps trim; charge packets coarse / medium / fine into 5 pF; two bias gate lines from vctrl (the DLL's, the line's); cold start with vctrl at VSS | a linear PFD/pump locked 37 ps off (switch charge 0.6 fC against tens of aC per ps of error); a single-edge chain of ring cells gave a polarity-dependent tau (4 % at ss); the trim cancels the 1-cap and 17-cap cells' edge-slope difference at the arbiter; with one gate line a conversion's kick reached the DLL's slices (10 ps on the next DLL edge at ss/125 C) |
+| DLL | ring oscillator, PD, charge pump (figs. 12-13) | 16 MHz reference; replica of the whole coarse ring launched by each edge (phases 3, 4 of its first lap); arbiter (mutex) on the cells' second output stage (the edges the line's latches see), its trim position at zero; charge packets coarse / medium / fine into 5 pF; two bias gate lines from vctrl (the DLL's, the line's); cold start with vctrl at VSS | a linear PFD/pump locked 37 ps off (switch charge 0.6 fC against tens of aC per ps of error); a single-edge chain of ring cells gave a polarity-dependent tau (4 % at ss); on the cells' raw outputs a 3 ps trim had to cancel the 1-cap and 17-cap cells' edge-slope difference; with one gate line a conversion's kick reached the DLL's slices (10 ps on the next DLL edge at ss/125 C) |
 | fine encoder | thermometer to binary | a transition needs two ones to end (t_n = a_(n-1) a_n /a_(n+1)), one-hot ORed to 4 bits | a neighbour swap at the run's end (the bubble mismatch makes) gives no second transition |
 | fine line drivers | not given | START_RES/STOP_RES through x16 then x64 inverters | a slow shared START_RES edge tripled the cells' delay mismatch |
 | load caps | MOS caps | nfet gate W=0.42 L=0.3 units on a node that swings 1.8 -> 0.9 V | stays in the flat (inversion) part of the C-V curve |
-| sampling latch | latch array | StrongARM deciding the crossing of the cell output and its internal node | no reference voltage, 0.15 ps time-offset sigma at the chosen size |
+| sampling latch | latch array | StrongARM deciding the crossing of two inv_x4 stages after the cell output (ob, od) | no reference voltage, 0.15 ps time-offset sigma at the chosen size; on the cell's output and its starved internal node (tried first) the latch clock kicked that node and the line's gain read 1.19 in whole conversions |
+| line alignment | not given | STOP_RES clocks the latches through a reference VCDL cell with 14 unit caps | its delay tracks the cells' t0 and tau_c over the corners; 14 puts latch 1's threshold at the residue block's zero at tt |
+| conversion interval | not given | at least 20 ns between conversions | each START_RES edge kicks the line's bias slices, which take it back in about 10 ns: 8 ns apart the latch clock ran 13 ps early, 20 ns apart within 2 ps |
+| residue transfer | fig. 8 | per phase a 5-stage delay line and a select on the bits held at ARM; symmetric first-arrival tree and NAND latch; STOP through the same line, a replica branch and latch; every phase buffer carries the same counter gate nor2(pb, STOP) | a phase buffer whose dummy gate had a vss input ran 2-4 ps apart from pb0/pb8 near STOP (the gate's Miller load changes when STOP rises) |
 | counter | not given | 11 bits | 2.9x the 1 us range at the fastest corner |
 | range | 1.26 us | >= 2.88 us (estimate) | 11-bit counter |
+
+Use condition: conversions at least 20 ns apart (the fine line's bias slices take a
+conversion's kick back in about 10 ns; `tb_tdc_conv` runs its conversions 20 ns apart).
 
 Measured results against the paper's table 1 and the 180 nm peer
 (`tests/fixtures/`) come with the whole converter (issues 5 and 7).
