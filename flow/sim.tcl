@@ -31,6 +31,9 @@ proc ::accu::write_deck {bench corner form dir} {
     set np [needs_params [dict get $h needs] $corner]
     set runs [dict get $::accu::mc_runs $form]
     set init [slurp $::accu::spinit]
+    # one thread per ngspice: the benches run as many at a time as there are cores, and a
+    # second OpenMP thread bought 13 % of wall time for 49 % more CPU (coarse_tau, tt)
+    append init "set num_threads=1\n"
     append init "set accu_full=[expr {$form eq "full"}]\nset accu_runs=$runs\nset accu_seed=$::accu::mc_seed\n"
     append init "set accu_mc=[string match *_mm [dict get $c lib]]\nset vdd_half=[expr {[dict get $c vdd]/2.0}]\n"
     dict for {k v} $np { append init "set $k=$v\n" }
@@ -39,6 +42,8 @@ proc ::accu::write_deck {bench corner form dir} {
     set deck "* accu-tick: $bench at $corner ($form form)\n"
     append deck ".lib $::accu::models [dict get $c lib]\n"
     append deck ".temp [dict get $c temp]\n"
+    # KLU sparse solver: the same figures as SPARSE 1.3, 15 % less CPU (coarse_tau, tt)
+    append deck ".options klu\n"
     append deck ".param vdd=[dict get $c vdd]\n"
     dict for {k v} $np { append deck ".param $k=$v\n" }
     dict for {k v} $::accu::param { append deck ".param p_$k=$v\n" }

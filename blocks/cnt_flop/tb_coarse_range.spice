@@ -43,7 +43,9 @@ let tend = tend1
 if tend2 > tend1
   let tend = tend2
 end
-tran 20p $&tend
+* run 0.5 ns past the last read: a read at the very end of the run can fall out of interval
+let tstop = tend + 0.5e-9
+tran 20p $&tstop
 let c1 = (v(p0) gt vh)+2*(v(p1) gt vh)+4*(v(p2) gt vh)+8*(v(p3) gt vh)+16*(v(p4) gt vh)+32*(v(p5) gt vh)+64*(v(p6) gt vh)+128*(v(p7) gt vh)+256*(v(p8) gt vh)+512*(v(p9) gt vh)+1024*(v(p10) gt vh)
 let c2 = (v(w0) gt vh)+2*(v(w1) gt vh)+4*(v(w2) gt vh)+8*(v(w3) gt vh)+16*(v(w4) gt vh)+32*(v(w5) gt vh)+64*(v(w6) gt vh)+128*(v(w7) gt vh)+256*(v(w8) gt vh)+512*(v(w9) gt vh)+1024*(v(w10) gt vh)
 meas tran count_run find c1 at=$&tend1

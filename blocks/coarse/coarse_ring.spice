@@ -37,9 +37,12 @@ XPB12 ph12 pb12 vdd vss inv
 XPB13 ph13 pb13 vdd vss inv
 XPB14 ph14 pb14 vdd vss inv
 XPB15 ph15 pb15 vdd vss inv
-* STOP clock tree (x4 then x4: stopb also drives the x4 of the counter gates' stopd) and
-* the 8 differential phase flops (16 phase bits)
-XS1 stop stopb vdd vss inv_x4
+* STOP clock tree (inv, then inv_x4 to the flops' clocks; stopb also drives the inv_x4 of
+* the counter gates' stopd in coarse) and the 8 differential phase flops (16 phase bits).
+* An inv_x4 first stage (tried) sharpened stopb and moved the flops' decision 15-40 ps
+* ahead of stopc's 50 % crossing + tb_flop_window's sampling delay at ff/-40 C, the
+* estimate the benches place STOP with.
+XS1 stop stopb vdd vss inv
 XS2 stopb stopc vdd vss inv_x4
 XF0 ph0 ph8 stopc q0 q8 vdd vss phase_flop
 XF1 ph1 ph9 stopc q1 q9 vdd vss phase_flop

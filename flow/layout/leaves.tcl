@@ -71,22 +71,13 @@ set ::lay::leaves {
                netlist blocks/fine_enc/fine_enc.spice subckt fine_enc
                refs {blocks/gates/gates.spice blocks/fine_enc/fine_enc.spice}
                subs {inv nor3 nor4 nand2}}
-    res_path {mag blocks/residue/res_path.mag script blocks/residue/residue_layout.tcl
-               netlist blocks/residue/residue.spice subckt res_path
-               refs {blocks/gates/gates.spice blocks/residue/residue.spice} subs {inv_d nand2}}
-    res_qlat {mag blocks/residue/res_qlat.mag script blocks/residue/residue_layout.tcl
-               netlist blocks/residue/residue.spice subckt res_qlat
-               refs {blocks/gates/gates.spice blocks/residue/residue.spice} subs {tgate inv inv_x4}}
-    res_sel {mag blocks/residue/res_sel.mag script blocks/residue/residue_layout.tcl
-               netlist blocks/residue/residue.spice subckt res_sel
-               refs {blocks/gates/gates.spice blocks/residue/residue.spice} subs {aoi22 nor3}}
-    res_latch {mag blocks/residue/res_latch.mag script blocks/residue/residue_layout.tcl
-               netlist blocks/residue/residue.spice subckt res_latch
-               refs {blocks/gates/gates.spice blocks/residue/residue.spice} subs {nand2 inv inv_x4}}
-    res_tree {mag blocks/residue/res_tree.mag script blocks/residue/residue_layout.tcl
-               netlist blocks/residue/residue.spice subckt res_tree
-               refs {blocks/gates/gates.spice blocks/residue/residue.spice} subs {nand2s nor2s}}
-    res_rtree {mag blocks/residue/res_rtree.mag script blocks/residue/residue_layout.tcl
-               netlist blocks/residue/residue.spice subckt res_rtree
-               refs {blocks/gates/gates.spice blocks/residue/residue.spice} subs {nand2s nor2s}}
+}
+# the residue block's leaves (blocks/residue/residue_layout.tcl): leaf -> its gate subcells
+foreach {leaf subs} {
+    res_path {inv_d nand2}  res_qlat {tgate inv inv_x4}  res_sel {aoi22 nor3}
+    res_latch {nand2 inv inv_x4}  res_tree {nand2s nor2s}  res_rtree {nand2s nor2s}
+} {
+    dict set ::lay::leaves $leaf [list mag blocks/residue/$leaf.mag script blocks/residue/residue_layout.tcl \
+        netlist blocks/residue/residue.spice subckt $leaf \
+        refs {blocks/gates/gates.spice blocks/residue/residue.spice} subs $subs]
 }
