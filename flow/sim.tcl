@@ -42,8 +42,6 @@ proc ::accu::write_deck {bench corner form dir} {
     set deck "* accu-tick: $bench at $corner ($form form)\n"
     append deck ".lib $::accu::models [dict get $c lib]\n"
     append deck ".temp [dict get $c temp]\n"
-    # KLU sparse solver: the same figures as SPARSE 1.3, 15 % less CPU (coarse_tau, tt)
-    append deck ".options klu\n"
     append deck ".param vdd=[dict get $c vdd]\n"
     dict for {k v} $np { append deck ".param $k=$v\n" }
     dict for {k v} $::accu::param { append deck ".param p_$k=$v\n" }

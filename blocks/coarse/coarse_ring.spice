@@ -39,9 +39,10 @@ XPB14 ph14 pb14 vdd vss inv
 XPB15 ph15 pb15 vdd vss inv
 * STOP clock tree (inv, then inv_x4 to the flops' clocks; stopb also drives the inv_x4 of
 * the counter gates' stopd in coarse) and the 8 differential phase flops (16 phase bits).
-* An inv_x4 first stage (tried) sharpened stopb and moved the flops' decision 15-40 ps
-* ahead of stopc's 50 % crossing + tb_flop_window's sampling delay at ff/-40 C, the
-* estimate the benches place STOP with.
+* The flops' decision instant against stopc's 50 % crossing moves with stopb's edge: an
+* inv_x4 as first stage (tried) moved it 15-40 ps ahead of the estimate the benches place
+* STOP with (stopc's crossing + tb_flop_window's sampling delay) at ff/-40 C, and
+* tb_coarse_t1 failed.
 XS1 stop stopb vdd vss inv
 XS2 stopb stopc vdd vss inv_x4
 XF0 ph0 ph8 stopc q0 q8 vdd vss phase_flop
