@@ -6,33 +6,38 @@ TCL    := tclsh
 FORM   ?= short
 MAIN   := $(shell $(TCL) flow/corners.tcl main)
 CI     := $(shell $(TCL) flow/corners.tcl ci)
-M      := build/meas
+# VIEW=pex runs the benches on build/pex/src (every drawn leaf replaced by its C extraction,
+# flow/layout/pex_src.tcl) and keeps their figures in build/meas_pex
+VIEW   ?= sch
+export ACCU_VIEW := $(VIEW)
+M      := build/meas$(if $(filter-out sch,$(VIEW)),_$(VIEW))
+CFG    := flow/config.tcl $(if $(filter pex,$(VIEW)),build/pex/src/stamp)
 
 # bench sources each bench result depends on
-RING_SRC  := $(wildcard blocks/ring_cell/*.spice) flow/config.tcl
-VCDL_SRC  := $(wildcard char/vcdl_mismatch/*.spice) flow/config.tcl
-LATCH_SRC := $(wildcard char/latch_offset/*.spice) flow/config.tcl
-MOS_SRC   := $(wildcard char/mos_match/*.spice) flow/config.tcl
+RING_SRC  := $(wildcard blocks/ring_cell/*.spice) $(CFG)
+VCDL_SRC  := $(wildcard char/vcdl_mismatch/*.spice) $(CFG)
+LATCH_SRC := $(wildcard char/latch_offset/*.spice) $(CFG)
+MOS_SRC   := $(wildcard char/mos_match/*.spice) $(CFG)
 # the fine line and the DLL hang together (bias slices, replica ring): any netlist counts
 ALL_SPICE := $(wildcard blocks/*/*.spice)
-FINE_SRC  := $(ALL_SPICE) blocks/fine_line/fine_dnl.tcl flow/lib/decode.tcl flow/config.tcl
-DLL_SRC   := $(ALL_SPICE) blocks/dll/dll_lock.tcl flow/config.tcl
+FINE_SRC  := $(ALL_SPICE) blocks/fine_line/fine_dnl.tcl flow/lib/decode.tcl $(CFG)
+DLL_SRC   := $(ALL_SPICE) blocks/dll/dll_lock.tcl $(CFG)
 ENC_SRC   := $(wildcard blocks/gates/*.spice blocks/fine_enc/*.spice) blocks/fine_enc/fine_enc.tcl \
-              flow/lib/decode.tcl flow/config.tcl
+              flow/lib/decode.tcl $(CFG)
 # the whole conversion (residue block, core) hangs on every netlist
-TDC_SRC   := $(ALL_SPICE) blocks/residue/residue_sweep.tcl blocks/tdc/tdc_conv.tcl flow/lib/decode.tcl flow/config.tcl
+TDC_SRC   := $(ALL_SPICE) blocks/residue/residue_sweep.tcl blocks/tdc/tdc_conv.tcl flow/lib/decode.tcl $(CFG)
 COARSE_SRC := $(wildcard blocks/gates/*.spice blocks/ring_cell/*.spice blocks/start_conv/*.spice \
               blocks/phase_flop/*.spice blocks/cnt_flop/*.spice blocks/coarse/*.spice) \
-              blocks/coarse/coarse_t1.tcl flow/lib/decode.tcl flow/config.tcl
+              blocks/coarse/coarse_t1.tcl flow/lib/decode.tcl $(CFG)
 
-.PHONY: help all test prereq sim sim-ring sim-char sim-coarse sim-fine sim-dll sim-enc sim-tdc sim-list spec hand hand-check hand-doc clean clean-meas
+.PHONY: help all test prereq sim sim-pex sim-pexset sim-ring sim-char sim-coarse sim-fine sim-dll sim-enc sim-tdc sim-list spec hand hand-check hand-doc clean clean-meas
 .DELETE_ON_ERROR:
 
 help:            ## list the targets
 	@grep -hE '^[a-z%-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 18
 
-all: clean-meas prereq   ## main job: every bench over the main corners, spec check, hand analysis, layout sign-off
-	$(MAKE) -k -j2 sim FORM=full; $(MAKE) -k spec hand-check layout-test
+all: clean-meas prereq   ## main job: every bench over the main corners and on the extracted leaves, spec check, hand analysis, layout sign-off
+	$(MAKE) -k -j2 sim FORM=full; $(MAKE) -k -j2 sim-pex; $(MAKE) -k spec hand-check layout-test
 
 test:            ## the test suite CI runs (short benches, checker self-tests, spec table, faults)
 	$(TCL) tests/run_tests.tcl
@@ -67,6 +72,17 @@ sim-ring: $(SIM_RING)    ## coarse ring tau at the main corners
 
 sim-char: $(SIM_CHAR)    ## hand-analysis characterisation decks
 
+# the post-extraction view: the CI set of benches (corners and MC) on build/pex/src
+SIM_PEX := $(SIM_COARSE) $(SIM_DLL) $(SIM_FINE) $(SIM_ENC) $(SIM_TDC)
+
+sim-pex:         ## every CI bench on the extracted leaves (VIEW=pex: build/meas_pex)
+	$(MAKE) VIEW=pex sim-pexset
+
+sim-pexset: $(SIM_PEX)
+
+build/pex/src/stamp: $(wildcard blocks/*/*.mag blocks/*/*.spice) flow/layout/pex_src.tcl flow/layout/leaves.tcl
+	$(TCL) flow/layout/pex_src.tcl
+
 sim-list:        ## print the figure files `make sim` produces (the tests count them)
 	@echo $(SIM_RING) $(SIM_CHAR) $(SIM_COARSE) $(SIM_DLL) $(SIM_FINE) $(SIM_ENC) $(SIM_TDC)
 
@@ -85,7 +101,7 @@ $(M)/coarse_t1/%.tsv: $(M)/coarse_tau/%.tsv $(M)/flop_window/%.tsv $(COARSE_SRC)
 $(M)/coarse_range/%.tsv: $(M)/coarse_tau/%.tsv $(COARSE_SRC)
 	$(TCL) flow/sim.tcl coarse_range $* $(FORM)
 
-$(M)/latch_bank/mc.tsv: $(wildcard blocks/gates/*.spice blocks/fine_latch/*.spice) blocks/fine_latch/latch_bank.tcl flow/config.tcl
+$(M)/latch_bank/mc.tsv: $(wildcard blocks/gates/*.spice blocks/fine_latch/*.spice) blocks/fine_latch/latch_bank.tcl $(CFG)
 	$(TCL) flow/sim.tcl latch_bank mc $(FORM)
 
 $(M)/fine_dnl/mc.tsv: $(M)/coarse_tau/tt_27.tsv $(M)/dll_lock/tt_27.tsv $(M)/latch_bank/mc.tsv $(FINE_SRC)
@@ -140,7 +156,7 @@ fault-%:         ## plant one fault of tests/faults.tcl and check that it is cau
 	$(TCL) flow/fault.tcl $*
 
 clean-meas:      ## forget measured figures (forces every bench to rerun)
-	rm -rf build/meas build/sim build/report
+	rm -rf build/meas build/sim build/meas_pex build/sim_pex build/report
 
 clean:           ## remove everything built
 	rm -rf build

@@ -3,9 +3,15 @@
 
 set ::accu::root   [file normalize [file join [file dirname [info script]] ..]]
 set ::accu::build  [file join $::accu::root build]
-# where blocks/ and char/ are read from (a fault run points this at an edited copy)
-set ::accu::src    [expr {[info exists ::env(ACCU_SRC)] ? [file normalize $::env(ACCU_SRC)] : $::accu::root}]
 if {[info exists ::env(ACCU_BUILD)]} { set ::accu::build [file normalize $::env(ACCU_BUILD)] }
+# the view the benches run on: sch (the written netlists) or pex (build/pex/src: blocks/ with
+# every drawn leaf replaced by its C extraction, flow/layout/pex_src.tcl); figures of a view
+# other than sch go to build/meas_<view>/ and runs to build/sim_<view>/
+set ::accu::view   [expr {[info exists ::env(ACCU_VIEW)] && $::env(ACCU_VIEW) ne "" ? $::env(ACCU_VIEW) : "sch"}]
+if {$::accu::view ni {sch pex}} { error "ACCU_VIEW must be sch or pex, not '$::accu::view'" }
+# where blocks/ and char/ are read from (a fault run points this at an edited copy)
+set ::accu::src    [expr {$::accu::view eq "pex" ? [file join $::accu::build pex src] : $::accu::root}]
+if {[info exists ::env(ACCU_SRC)]} { set ::accu::src [file normalize $::env(ACCU_SRC)] }
 set ::accu::pdk    [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
 set ::accu::pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 set ::accu::models [file join $::accu::pdk_root $::accu::pdk libs.tech combined sky130.lib.spice]

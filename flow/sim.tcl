@@ -52,7 +52,7 @@ proc ::accu::write_deck {bench corner form dir} {
 
 # run_bench: simulate, parse, and write the figures; returns {ok figs} or {fail msgs}
 proc ::accu::run_bench {bench corner form} {
-    set dir [file join $::accu::build sim $bench $corner]
+    set dir [sim_dir $bench $corner]
     file delete -force $dir
     set out [meas_path $bench $corner]
     set failp [file rootname $out].fail
@@ -74,7 +74,7 @@ proc ::accu::simulate {bench corner form dir} {
     set log [expr {[file exists $dir/ngspice.log] ? [slurp $dir/ngspice.log] : ""}]
     if {$log eq ""} { return [list fail [list "ngspice produced no output: $err"]] }
     set r [finish $bench $log $figures $dir]
-    puts stdout "  $bench @ $corner ($form): [lindex $r 0] in [expr {([clock milliseconds]-$t0)/1000.0}] s"
+    puts stdout "  $bench @ $corner ($form[expr {$::accu::view eq "sch" ? "" : ", $::accu::view"}]): [lindex $r 0] in [expr {([clock milliseconds]-$t0)/1000.0}] s"
     flush stdout
     return $r
 }

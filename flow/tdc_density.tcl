@@ -17,7 +17,7 @@ source [file join $::accu::root flow lib decode.tcl]
 # phase_draws: list of 16-delay lists (one per draw) from tb_coarse_tau at corner c
 proc ::accu::phase_draws {c} {
     if {$c eq "mc"} {
-        set log [file join $::accu::build sim coarse_tau mc ngspice.log]
+        set log [file join [::accu::sim_dir coarse_tau mc] ngspice.log]
         if {![file exists $log]} { error "coarse_tau at mc has no log ($log): run it first" }
         set out {}
         foreach line [split [slurp $log] \n] {
@@ -32,7 +32,7 @@ proc ::accu::phase_draws {c} {
 
 # fine_draws: list of 16-threshold lists (one per draw) from tb_fine_dnl at corner c
 proc ::accu::fine_draws {c} {
-    set p [file join $::accu::build sim fine_dnl $c thresholds.tsv]
+    set p [file join [::accu::sim_dir fine_dnl $c] thresholds.tsv]
     if {![file exists $p]} { error "fine_dnl thresholds missing ($p): run fine_dnl at $c first" }
     set out {}
     foreach line [split [string trim [slurp $p]] \n] {
@@ -45,7 +45,7 @@ proc ::accu::fine_draws {c} {
 # residue_err: sorted {r err} pairs (s) of the residue sweep at corner c, err about the offset
 proc ::accu::residue_err {c} {
     set src [expr {$c eq "mc" ? "tt_27" : $c}]
-    set p [file join $::accu::build sim residue_sweep $src residue.tsv]
+    set p [file join [::accu::sim_dir residue_sweep $src] residue.tsv]
     if {![file exists $p]} { error "residue sweep table missing ($p): run residue_sweep at $src first" }
     set pts {}
     foreach line [split [string trim [slurp $p]] \n] {

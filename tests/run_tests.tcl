@@ -83,8 +83,10 @@ foreach dir [lsort [glob -directory [file join $cases spec_check] -type d *]] {
     file mkdir [file dirname $work]
     file copy $dir $work
     file mkdir $work/build
-    if {[file exists $work/meas]} { file rename $work/meas $work/build/meas }
-    lassign [run tclsh flow/spec_check.tcl -spec $work/spec.tsv -build $work/build] rc out
+    foreach m {meas meas_pex} { if {[file exists $work/$m]} { file rename $work/$m $work/build/$m } }
+    # args: extra options of the case (e.g. -views sch: the views this job holds)
+    set extra [expr {[file exists $dir/args] ? [string trim [::accu::slurp $dir/args]] : ""}]
+    lassign [run tclsh flow/spec_check.tcl -spec $work/spec.tsv -build $work/build {*}$extra] rc out
     set rep [file join $work build report spec_check.tsv]
     if {![file exists $rep]} { result 0 "spec_check/$name" "no report written: $out"; continue }
     set got {}
@@ -129,7 +131,9 @@ foreach t $targets {
 }
 
 # ---- 4. spec table ----------------------------------------------------------------------
-lassign [run tclsh flow/spec_check.tcl] rc out
+# CI holds the schematic view; the post-extraction view (make sim-pex) is the main job's, and
+# its rows show here as PENDING
+lassign [run tclsh flow/spec_check.tcl -views sch] rc out
 puts $out
 set rep [file join $::accu::build report spec_check.tsv]
 if {![file exists $rep]} {

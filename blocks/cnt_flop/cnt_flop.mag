@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797414018
+timestamp 1797452985
 << checkpaint >>
 rect -1260 -1260 6044 3728
 << metal1 >>
@@ -391,51 +391,51 @@ rect 4521 152 4526 208
 rect 4582 152 4681 208
 rect 4521 147 4681 152
 use inv XI0 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 736 0 1 0
 box 0 0 368 2468
 use inv XI1 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 0 0 1 0
 box 0 0 368 2468
 use inv XI2 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 368 0 1 0
 box 0 0 368 2468
 use inv XI3 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 2024 0 1 0
 box 0 0 368 2468
 use inv XI4 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 3680 0 1 0
 box 0 0 368 2468
 use inv XI5 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 4416 0 1 0
 box 0 0 368 2468
 use nand2 XR1 ../gates
-timestamp 1797407605
+timestamp 1797452979
 transform 1 0 1472 0 1 0
 box 0 0 552 2468
 use nor2 XR2 ../gates
-timestamp 1797407605
+timestamp 1797452979
 transform 1 0 3128 0 1 0
 box 0 0 552 2468
 use tgate XT1 ../gates
-timestamp 1797407606
+timestamp 1797452981
 transform 1 0 1104 0 1 0
 box 0 0 368 2468
 use tgate XT2 ../gates
-timestamp 1797407606
+timestamp 1797452981
 transform 1 0 2392 0 1 0
 box 0 0 368 2468
 use tgate XT3 ../gates
-timestamp 1797407606
+timestamp 1797452981
 transform 1 0 2760 0 1 0
 box 0 0 368 2468
 use tgate XT4 ../gates
-timestamp 1797407606
+timestamp 1797452981
 transform 1 0 4048 0 1 0
 box 0 0 368 2468
 << labels >>
@@ -453,4 +453,12 @@ flabel metal1 0 2372 4784 2468 0 FreeSans 160 0 0 0 vdd
 port 6 nsew
 flabel metal1 0 0 4784 96 0 FreeSans 160 0 0 0 vss
 port 7 nsew
+flabel metal3 105 147 185 213 0 FreeSans 160 0 0 0 ckb
+flabel metal3 473 273 553 339 0 FreeSans 160 0 0 0 ckp
+flabel metal3 1393 777 1473 843 0 FreeSans 160 0 0 0 m
+flabel metal3 1577 651 1657 717 0 FreeSans 160 0 0 0 mb
+flabel metal3 2129 525 2209 591 0 FreeSans 160 0 0 0 mf
+flabel metal3 841 525 921 591 0 FreeSans 160 0 0 0 rstb
+flabel metal3 3049 525 3129 591 0 FreeSans 160 0 0 0 s
+flabel metal3 3785 399 3865 465 0 FreeSans 160 0 0 0 sf
 << end >>

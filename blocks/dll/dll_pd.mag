@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797445020
+timestamp 1797452987
 << checkpaint >>
 rect -1260 -1260 5941 3728
 << nwell >>
@@ -328,43 +328,43 @@ rect 4214 152 4434 208
 rect 4490 152 4495 208
 rect 4153 147 4495 152
 use dll_trim_inv XA1 ../dll
-timestamp 1797445019
+timestamp 1797452987
 transform 1 0 0 0 1 0
 box 0 0 368 2468
 use inv XA2 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 368 0 1 0
 box 0 0 368 2468
 use inv XB1 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform -1 0 4600 0 1 0
 box 0 0 368 2468
 use inv XB2 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform -1 0 4232 0 1 0
 box 0 0 368 2468
 use inv XF ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform -1 0 3312 0 1 0
 box 0 0 368 2468
 use nand2 XM1 ../gates
-timestamp 1797407605
+timestamp 1797452979
 transform 1 0 736 0 1 0
 box 0 0 552 2468
 use nand2 XM2 ../gates
-timestamp 1797407605
+timestamp 1797452979
 transform -1 0 3864 0 1 0
 box 0 0 552 2468
 use nand2 XN1 ../gates
-timestamp 1797407605
+timestamp 1797452979
 transform 1 0 2024 0 1 0
 box 0 0 552 2468
 use inv XN2 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 2576 0 1 0
 box 0 0 368 2468
 use inv XS ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 1288 0 1 0
 box 0 0 368 2468
 << labels >>
@@ -382,4 +382,11 @@ flabel metal1 0 2372 4600 2468 0 FreeSans 160 0 0 0 vdd
 port 6 nsew
 flabel metal1 0 0 4600 96 0 FreeSans 160 0 0 0 vss
 port 7 nsew
+flabel metal3 373 1155 453 1221 0 FreeSans 160 0 0 0 ab
+flabel metal3 105 147 185 213 0 FreeSans 160 0 0 0 an
+flabel metal3 2313 1155 2393 1221 0 FreeSans 160 0 0 0 bb
+flabel metal3 4153 147 4233 213 0 FreeSans 160 0 0 0 bn
+flabel metal3 2129 147 2209 213 0 FreeSans 160 0 0 0 nb
+flabel metal3 831 651 911 717 0 FreeSans 160 0 0 0 o1
+flabel metal3 1025 1407 1105 1473 0 FreeSans 160 0 0 0 o2
 << end >>

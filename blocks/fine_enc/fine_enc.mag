@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797414024
+timestamp 1797452988
 << checkpaint >>
 rect -1260 -1260 25548 3728
 << metal1 >>
@@ -1665,179 +1665,179 @@ rect 23841 152 23846 208
 rect 23902 152 24001 208
 rect 23841 147 24001 152
 use nor4 XB0A ../gates
-timestamp 1797413605
+timestamp 1797452980
 transform 1 0 8096 0 1 0
 box 0 0 736 2468
 use nor4 XB0B ../gates
-timestamp 1797413605
+timestamp 1797452980
 transform 1 0 19136 0 1 0
 box 0 0 736 2468
 use nand2 XB0C ../gates
-timestamp 1797407605
+timestamp 1797452979
 transform 1 0 22080 0 1 0
 box 0 0 552 2468
 use nor4 XB1A ../gates
-timestamp 1797413605
+timestamp 1797452980
 transform 1 0 8832 0 1 0
 box 0 0 736 2468
 use nor4 XB1B ../gates
-timestamp 1797413605
+timestamp 1797452980
 transform 1 0 19872 0 1 0
 box 0 0 736 2468
 use nand2 XB1C ../gates
-timestamp 1797407605
+timestamp 1797452979
 transform 1 0 22632 0 1 0
 box 0 0 552 2468
 use nor4 XB2A ../gates
-timestamp 1797413605
+timestamp 1797452980
 transform 1 0 9568 0 1 0
 box 0 0 736 2468
 use nor4 XB2B ../gates
-timestamp 1797413605
+timestamp 1797452980
 transform 1 0 20608 0 1 0
 box 0 0 736 2468
 use nand2 XB2C ../gates
-timestamp 1797407605
+timestamp 1797452979
 transform 1 0 23184 0 1 0
 box 0 0 552 2468
 use nor4 XB3A ../gates
-timestamp 1797413605
+timestamp 1797452980
 transform 1 0 18400 0 1 0
 box 0 0 736 2468
 use nor4 XB3B ../gates
-timestamp 1797413605
+timestamp 1797452980
 transform 1 0 21344 0 1 0
 box 0 0 736 2468
 use nand2 XB3C ../gates
-timestamp 1797407605
+timestamp 1797452979
 transform 1 0 23736 0 1 0
 box 0 0 552 2468
 use inv XI01 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 0 0 1 0
 box 0 0 368 2468
 use inv XI02 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 1012 0 1 0
 box 0 0 368 2468
 use inv XI03 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 2024 0 1 0
 box 0 0 368 2468
 use inv XI04 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 3036 0 1 0
 box 0 0 368 2468
 use inv XI05 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 4048 0 1 0
 box 0 0 368 2468
 use inv XI06 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 5060 0 1 0
 box 0 0 368 2468
 use inv XI07 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 6072 0 1 0
 box 0 0 368 2468
 use inv XI08 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 7084 0 1 0
 box 0 0 368 2468
 use inv XI09 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 10304 0 1 0
 box 0 0 368 2468
 use inv XI10 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 11316 0 1 0
 box 0 0 368 2468
 use inv XI11 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 12328 0 1 0
 box 0 0 368 2468
 use inv XI12 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 13340 0 1 0
 box 0 0 368 2468
 use inv XI13 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 14352 0 1 0
 box 0 0 368 2468
 use inv XI14 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 15364 0 1 0
 box 0 0 368 2468
 use inv XI15 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 16376 0 1 0
 box 0 0 368 2468
 use inv XI16 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 17388 0 1 0
 box 0 0 368 2468
 use nor3 XT01 ../gates
-timestamp 1797413604
+timestamp 1797452980
 transform 1 0 368 0 1 0
 box 0 0 644 2468
 use nor3 XT02 ../gates
-timestamp 1797413604
+timestamp 1797452980
 transform 1 0 1380 0 1 0
 box 0 0 644 2468
 use nor3 XT03 ../gates
-timestamp 1797413604
+timestamp 1797452980
 transform 1 0 2392 0 1 0
 box 0 0 644 2468
 use nor3 XT04 ../gates
-timestamp 1797413604
+timestamp 1797452980
 transform 1 0 3404 0 1 0
 box 0 0 644 2468
 use nor3 XT05 ../gates
-timestamp 1797413604
+timestamp 1797452980
 transform 1 0 4416 0 1 0
 box 0 0 644 2468
 use nor3 XT06 ../gates
-timestamp 1797413604
+timestamp 1797452980
 transform 1 0 5428 0 1 0
 box 0 0 644 2468
 use nor3 XT07 ../gates
-timestamp 1797413604
+timestamp 1797452980
 transform 1 0 6440 0 1 0
 box 0 0 644 2468
 use nor3 XT08 ../gates
-timestamp 1797413604
+timestamp 1797452980
 transform 1 0 7452 0 1 0
 box 0 0 644 2468
 use nor3 XT09 ../gates
-timestamp 1797413604
+timestamp 1797452980
 transform 1 0 10672 0 1 0
 box 0 0 644 2468
 use nor3 XT10 ../gates
-timestamp 1797413604
+timestamp 1797452980
 transform 1 0 11684 0 1 0
 box 0 0 644 2468
 use nor3 XT11 ../gates
-timestamp 1797413604
+timestamp 1797452980
 transform 1 0 12696 0 1 0
 box 0 0 644 2468
 use nor3 XT12 ../gates
-timestamp 1797413604
+timestamp 1797452980
 transform 1 0 13708 0 1 0
 box 0 0 644 2468
 use nor3 XT13 ../gates
-timestamp 1797413604
+timestamp 1797452980
 transform 1 0 14720 0 1 0
 box 0 0 644 2468
 use nor3 XT14 ../gates
-timestamp 1797413604
+timestamp 1797452980
 transform 1 0 15732 0 1 0
 box 0 0 644 2468
 use nor3 XT15 ../gates
-timestamp 1797413604
+timestamp 1797452980
 transform 1 0 16744 0 1 0
 box 0 0 644 2468
 use nor3 XT16 ../gates
-timestamp 1797413604
+timestamp 1797452980
 transform 1 0 17756 0 1 0
 box 0 0 644 2468
 << labels >>
@@ -1885,4 +1885,43 @@ flabel metal1 0 2372 24288 2468 0 FreeSans 160 0 0 0 vdd
 port 21 nsew
 flabel metal1 0 0 24288 96 0 FreeSans 160 0 0 0 vss
 port 22 nsew
+flabel metal3 105 147 185 213 0 FreeSans 160 0 0 0 an1
+flabel metal3 11421 777 11501 843 0 FreeSans 160 0 0 0 an10
+flabel metal3 12433 1281 12513 1347 0 FreeSans 160 0 0 0 an11
+flabel metal3 13445 1407 13525 1473 0 FreeSans 160 0 0 0 an12
+flabel metal3 14457 1281 14537 1347 0 FreeSans 160 0 0 0 an13
+flabel metal3 15469 1407 15549 1473 0 FreeSans 160 0 0 0 an14
+flabel metal3 16481 1533 16561 1599 0 FreeSans 160 0 0 0 an15
+flabel metal3 17493 1659 17573 1725 0 FreeSans 160 0 0 0 an16
+flabel metal3 1117 399 1197 465 0 FreeSans 160 0 0 0 an2
+flabel metal3 2129 525 2209 591 0 FreeSans 160 0 0 0 an3
+flabel metal3 3141 651 3221 717 0 FreeSans 160 0 0 0 an4
+flabel metal3 4153 777 4233 843 0 FreeSans 160 0 0 0 an5
+flabel metal3 5165 1281 5245 1347 0 FreeSans 160 0 0 0 an6
+flabel metal3 6177 1407 6257 1473 0 FreeSans 160 0 0 0 an7
+flabel metal3 7189 1281 7269 1347 0 FreeSans 160 0 0 0 an8
+flabel metal3 10409 399 10489 465 0 FreeSans 160 0 0 0 an9
+flabel metal3 8109 1029 8189 1095 0 FreeSans 160 0 0 0 o0a
+flabel metal3 19149 525 19229 591 0 FreeSans 160 0 0 0 o0b
+flabel metal3 8845 273 8925 339 0 FreeSans 160 0 0 0 o1a
+flabel metal3 19885 651 19965 717 0 FreeSans 160 0 0 0 o1b
+flabel metal3 9581 147 9661 213 0 FreeSans 160 0 0 0 o2a
+flabel metal3 20621 399 20701 465 0 FreeSans 160 0 0 0 o2b
+flabel metal3 18413 1533 18493 1599 0 FreeSans 160 0 0 0 o3a
+flabel metal3 21357 777 21437 843 0 FreeSans 160 0 0 0 o3b
+flabel metal3 11697 651 11777 717 0 FreeSans 160 0 0 0 t10
+flabel metal3 12709 399 12789 465 0 FreeSans 160 0 0 0 t11
+flabel metal3 13721 777 13801 843 0 FreeSans 160 0 0 0 t12
+flabel metal3 14733 903 14813 969 0 FreeSans 160 0 0 0 t13
+flabel metal3 15745 1155 15825 1221 0 FreeSans 160 0 0 0 t14
+flabel metal3 16757 1281 16837 1347 0 FreeSans 160 0 0 0 t15
+flabel metal3 17769 1407 17849 1473 0 FreeSans 160 0 0 0 t16
+flabel metal3 1393 273 1473 339 0 FreeSans 160 0 0 0 t2
+flabel metal3 2405 147 2485 213 0 FreeSans 160 0 0 0 t3
+flabel metal3 3417 399 3497 465 0 FreeSans 160 0 0 0 t4
+flabel metal3 4429 525 4509 591 0 FreeSans 160 0 0 0 t5
+flabel metal3 5441 651 5521 717 0 FreeSans 160 0 0 0 t6
+flabel metal3 6453 777 6533 843 0 FreeSans 160 0 0 0 t7
+flabel metal3 7465 903 7545 969 0 FreeSans 160 0 0 0 t8
+flabel metal3 10685 525 10765 591 0 FreeSans 160 0 0 0 t9
 << end >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797414015
+timestamp 1797452984
 << checkpaint >>
 rect 948 1261 4572 3728
 rect -1260 -1260 4572 1261
@@ -907,11 +907,11 @@ rect 2558 152 2870 208
 rect 2926 152 2931 208
 rect 2497 147 2931 152
 use nand2 XS1 ../gates
-timestamp 1797407605
+timestamp 1797452979
 transform 1 0 2208 0 1 0
 box 0 0 552 2468
 use nand2 XS2 ../gates
-timestamp 1797407605
+timestamp 1797452979
 transform 1 0 2760 0 1 0
 box 0 0 552 2468
 << labels >>
@@ -929,4 +929,6 @@ flabel metal1 0 2372 3312 2468 0 FreeSans 160 0 0 0 vdd
 port 6 nsew
 flabel metal1 0 0 3312 96 0 FreeSans 160 0 0 0 vss
 port 7 nsew
+flabel metal3 105 147 185 213 0 FreeSans 160 0 0 0 sn
+flabel metal3 289 399 369 465 0 FreeSans 160 0 0 0 sp
 << end >>

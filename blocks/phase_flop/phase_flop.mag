@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797414017
+timestamp 1797452984
 << checkpaint >>
 rect 28 1261 3652 3728
 rect -1260 -1260 3652 1261
@@ -610,11 +610,11 @@ rect 1454 152 2134 208
 rect 2190 152 2195 208
 rect 1393 147 2195 152
 use nand2 XS1 ../gates
-timestamp 1797407605
+timestamp 1797452979
 transform 1 0 1288 0 1 0
 box 0 0 552 2468
 use nand2 XS2 ../gates
-timestamp 1797407605
+timestamp 1797452979
 transform 1 0 1840 0 1 0
 box 0 0 552 2468
 << labels >>
@@ -632,4 +632,6 @@ flabel metal1 0 2372 2392 2468 0 FreeSans 160 0 0 0 vdd
 port 6 nsew
 flabel metal1 0 0 2392 96 0 FreeSans 160 0 0 0 vss
 port 7 nsew
+flabel metal3 565 399 645 465 0 FreeSans 160 0 0 0 sn
+flabel metal3 197 273 277 339 0 FreeSans 160 0 0 0 sp
 << end >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797444048
+timestamp 1797452990
 << checkpaint >>
 rect -1260 -1260 3100 3728
 << metal1 >>
@@ -130,19 +130,19 @@ rect 1577 152 1582 208
 rect 1638 152 1737 208
 rect 1577 147 1737 152
 use inv XB1 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 1104 0 1 0
 box 0 0 368 2468
 use inv_x4 XB2 ../gates
-timestamp 1797407604
+timestamp 1797452979
 transform 1 0 1472 0 1 0
 box 0 0 368 2468
 use nand2 XL1 ../gates
-timestamp 1797407605
+timestamp 1797452979
 transform 1 0 0 0 1 0
 box 0 0 552 2468
 use nand2 XL2 ../gates
-timestamp 1797407605
+timestamp 1797452979
 transform 1 0 552 0 1 0
 box 0 0 552 2468
 << labels >>
@@ -156,4 +156,7 @@ flabel metal1 0 2372 1840 2468 0 FreeSans 160 0 0 0 vdd
 port 4 nsew
 flabel metal1 0 0 1840 96 0 FreeSans 160 0 0 0 vss
 port 5 nsew
+flabel metal3 105 147 185 213 0 FreeSans 160 0 0 0 q
+flabel metal3 289 399 369 465 0 FreeSans 160 0 0 0 qb
+flabel metal3 1209 273 1289 339 0 FreeSans 160 0 0 0 qn
 << end >>

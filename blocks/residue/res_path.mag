@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797444053
+timestamp 1797452989
 << checkpaint >>
 rect -1260 -1260 4112 3728
 << metal1 >>
@@ -166,27 +166,27 @@ rect 2589 152 2594 208
 rect 2650 152 2749 208
 rect 2589 147 2749 152
 use inv_d XD1 ../gates
-timestamp 1797444017
+timestamp 1797452983
 transform 1 0 0 0 1 0
 box 0 0 460 2468
 use inv_d XD2 ../gates
-timestamp 1797444017
+timestamp 1797452983
 transform 1 0 460 0 1 0
 box 0 0 460 2468
 use inv_d XD3 ../gates
-timestamp 1797444017
+timestamp 1797452983
 transform 1 0 920 0 1 0
 box 0 0 460 2468
 use inv_d XD4 ../gates
-timestamp 1797444017
+timestamp 1797452983
 transform 1 0 1380 0 1 0
 box 0 0 460 2468
 use inv_d XD5 ../gates
-timestamp 1797444017
+timestamp 1797452983
 transform 1 0 1840 0 1 0
 box 0 0 460 2468
 use nand2 XG ../gates
-timestamp 1797407605
+timestamp 1797452979
 transform 1 0 2300 0 1 0
 box 0 0 552 2468
 << labels >>
@@ -200,4 +200,9 @@ flabel metal1 0 2372 2852 2468 0 FreeSans 160 0 0 0 vdd
 port 4 nsew
 flabel metal1 0 0 2852 96 0 FreeSans 160 0 0 0 vss
 port 5 nsew
+flabel metal3 105 147 185 213 0 FreeSans 160 0 0 0 d1
+flabel metal3 565 273 645 339 0 FreeSans 160 0 0 0 d2
+flabel metal3 1025 147 1105 213 0 FreeSans 160 0 0 0 d3
+flabel metal3 1485 273 1565 339 0 FreeSans 160 0 0 0 d4
+flabel metal3 1945 147 2025 213 0 FreeSans 160 0 0 0 dph
 << end >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797444062
+timestamp 1797452989
 << checkpaint >>
 rect -1260 -1260 3100 3728
 << metal1 >>
@@ -173,23 +173,23 @@ rect 1577 152 1582 208
 rect 1638 152 1737 208
 rect 1577 147 1737 152
 use inv XI1 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 1104 0 1 0
 box 0 0 368 2468
 use inv XI2 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 0 0 1 0
 box 0 0 368 2468
 use inv_x4 XO1 ../gates
-timestamp 1797407604
+timestamp 1797452979
 transform 1 0 1472 0 1 0
 box 0 0 368 2468
 use tgate XT1 ../gates
-timestamp 1797407606
+timestamp 1797452981
 transform 1 0 736 0 1 0
 box 0 0 368 2468
 use tgate XT2 ../gates
-timestamp 1797407606
+timestamp 1797452981
 transform 1 0 368 0 1 0
 box 0 0 368 2468
 << labels >>
@@ -205,4 +205,7 @@ flabel metal1 0 2372 1840 2468 0 FreeSans 160 0 0 0 vdd
 port 5 nsew
 flabel metal1 0 0 1840 96 0 FreeSans 160 0 0 0 vss
 port 6 nsew
+flabel metal3 657 147 737 213 0 FreeSans 160 0 0 0 m
+flabel metal3 197 273 277 339 0 FreeSans 160 0 0 0 mb
+flabel metal3 105 147 185 213 0 FreeSans 160 0 0 0 mk
 << end >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797444051
+timestamp 1797452991
 << checkpaint >>
 rect -1260 -1260 4204 3728
 << metal1 >>
@@ -159,19 +159,19 @@ rect 1638 152 2226 208
 rect 2282 152 2287 208
 rect 1577 147 2287 152
 use nand2s XT1 ../gates
-timestamp 1797444014
+timestamp 1797452982
 transform 1 0 0 0 1 0
 box 0 0 736 2468
 use nor2s XT2 ../gates
-timestamp 1797444015
+timestamp 1797452982
 transform 1 0 736 0 1 0
 box 0 0 736 2468
 use nand2s XT3 ../gates
-timestamp 1797444014
+timestamp 1797452982
 transform 1 0 1472 0 1 0
 box 0 0 736 2468
 use nor2s XT4 ../gates
-timestamp 1797444015
+timestamp 1797452982
 transform 1 0 2208 0 1 0
 box 0 0 736 2468
 << labels >>
@@ -183,4 +183,7 @@ flabel metal1 0 2372 2944 2468 0 FreeSans 160 0 0 0 vdd
 port 3 nsew
 flabel metal1 0 0 2944 96 0 FreeSans 160 0 0 0 vss
 port 4 nsew
+flabel metal3 105 147 185 213 0 FreeSans 160 0 0 0 h
+flabel metal3 841 273 921 339 0 FreeSans 160 0 0 0 j
+flabel metal3 1577 147 1657 213 0 FreeSans 160 0 0 0 k
 << end >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797444047
+timestamp 1797452990
 << checkpaint >>
 rect -1260 -1260 2732 3728
 << metal1 >>
@@ -126,11 +126,11 @@ rect 1209 152 1214 208
 rect 1270 152 1369 208
 rect 1209 147 1369 152
 use nor3 XS ../gates
-timestamp 1797413604
+timestamp 1797452980
 transform 1 0 828 0 1 0
 box 0 0 644 2468
 use aoi22 XX ../gates
-timestamp 1797444017
+timestamp 1797452983
 transform 1 0 0 0 1 0
 box 0 0 828 2468
 << labels >>
@@ -152,4 +152,5 @@ flabel metal1 0 2372 1472 2468 0 FreeSans 160 0 0 0 vdd
 port 8 nsew
 flabel metal1 0 0 1472 96 0 FreeSans 160 0 0 0 vss
 port 9 nsew
+flabel metal3 105 147 185 213 0 FreeSans 160 0 0 0 xn
 << end >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797444050
+timestamp 1797452991
 << checkpaint >>
 rect -1260 -1260 12300 3728
 << metal1 >>
@@ -555,63 +555,63 @@ rect 9857 152 9862 208
 rect 9918 152 10017 208
 rect 9857 147 10017 152
 use nand2s XT1_0 ../gates
-timestamp 1797444014
+timestamp 1797452982
 transform 1 0 0 0 1 0
 box 0 0 736 2468
 use nand2s XT1_1 ../gates
-timestamp 1797444014
+timestamp 1797452982
 transform 1 0 736 0 1 0
 box 0 0 736 2468
 use nand2s XT1_2 ../gates
-timestamp 1797444014
+timestamp 1797452982
 transform 1 0 2208 0 1 0
 box 0 0 736 2468
 use nand2s XT1_3 ../gates
-timestamp 1797444014
+timestamp 1797452982
 transform 1 0 2944 0 1 0
 box 0 0 736 2468
 use nand2s XT1_4 ../gates
-timestamp 1797444014
+timestamp 1797452982
 transform 1 0 6624 0 1 0
 box 0 0 736 2468
 use nand2s XT1_5 ../gates
-timestamp 1797444014
+timestamp 1797452982
 transform 1 0 7360 0 1 0
 box 0 0 736 2468
 use nand2s XT1_6 ../gates
-timestamp 1797444014
+timestamp 1797452982
 transform 1 0 8832 0 1 0
 box 0 0 736 2468
 use nand2s XT1_7 ../gates
-timestamp 1797444014
+timestamp 1797452982
 transform 1 0 9568 0 1 0
 box 0 0 736 2468
 use nor2s XT2_0 ../gates
-timestamp 1797444015
+timestamp 1797452982
 transform 1 0 1472 0 1 0
 box 0 0 736 2468
 use nor2s XT2_1 ../gates
-timestamp 1797444015
+timestamp 1797452982
 transform 1 0 3680 0 1 0
 box 0 0 736 2468
 use nor2s XT2_2 ../gates
-timestamp 1797444015
+timestamp 1797452982
 transform 1 0 8096 0 1 0
 box 0 0 736 2468
 use nor2s XT2_3 ../gates
-timestamp 1797444015
+timestamp 1797452982
 transform 1 0 10304 0 1 0
 box 0 0 736 2468
 use nand2s XT3_0 ../gates
-timestamp 1797444014
+timestamp 1797452982
 transform 1 0 4416 0 1 0
 box 0 0 736 2468
 use nand2s XT3_1 ../gates
-timestamp 1797444014
+timestamp 1797452982
 transform 1 0 5888 0 1 0
 box 0 0 736 2468
 use nor2s XT4 ../gates
-timestamp 1797444015
+timestamp 1797452982
 transform 1 0 5152 0 1 0
 box 0 0 736 2468
 << labels >>
@@ -653,4 +653,18 @@ flabel metal1 0 2372 11040 2468 0 FreeSans 160 0 0 0 vdd
 port 18 nsew
 flabel metal1 0 0 11040 96 0 FreeSans 160 0 0 0 vss
 port 19 nsew
+flabel metal3 105 147 185 213 0 FreeSans 160 0 0 0 h0
+flabel metal3 841 399 921 465 0 FreeSans 160 0 0 0 h1
+flabel metal3 2313 399 2393 465 0 FreeSans 160 0 0 0 h2
+flabel metal3 3049 525 3129 591 0 FreeSans 160 0 0 0 h3
+flabel metal3 6729 525 6809 591 0 FreeSans 160 0 0 0 h4
+flabel metal3 7465 651 7545 717 0 FreeSans 160 0 0 0 h5
+flabel metal3 8937 399 9017 465 0 FreeSans 160 0 0 0 h6
+flabel metal3 9673 525 9753 591 0 FreeSans 160 0 0 0 h7
+flabel metal3 1577 273 1657 339 0 FreeSans 160 0 0 0 j0
+flabel metal3 3785 147 3865 213 0 FreeSans 160 0 0 0 j1
+flabel metal3 5901 147 5981 213 0 FreeSans 160 0 0 0 j2
+flabel metal3 6177 273 6257 339 0 FreeSans 160 0 0 0 j3
+flabel metal3 4521 399 4601 465 0 FreeSans 160 0 0 0 k0
+flabel metal3 5441 273 5521 339 0 FreeSans 160 0 0 0 k1
 << end >>

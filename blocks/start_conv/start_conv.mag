@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797414020
+timestamp 1797452988
 << checkpaint >>
 rect -1260 -1260 8252 3728
 << metal1 >>
@@ -479,75 +479,75 @@ rect 6054 152 6274 208
 rect 6330 152 6335 208
 rect 5993 147 6335 152
 use inv XC1 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 368 0 1 0
 box 0 0 368 2468
 use inv XC2 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 2024 0 1 0
 box 0 0 368 2468
 use inv XC3 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 3312 0 1 0
 box 0 0 368 2468
 use inv XC4 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 3680 0 1 0
 box 0 0 368 2468
 use inv XC5 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 4048 0 1 0
 box 0 0 368 2468
 use inv XC6 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 4416 0 1 0
 box 0 0 368 2468
 use inv XC7 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 4784 0 1 0
 box 0 0 368 2468
 use inv XC8 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 5152 0 1 0
 box 0 0 368 2468
 use inv XC9 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 5888 0 1 0
 box 0 0 368 2468
 use inv XC10 ../gates
-timestamp 1797407604
+timestamp 1797452978
 transform 1 0 6624 0 1 0
 box 0 0 368 2468
 use inv_x4 XD1 ../gates
-timestamp 1797407604
+timestamp 1797452979
 transform 1 0 1656 0 1 0
 box 0 0 368 2468
 use inv_x4 XD2 ../gates
-timestamp 1797407604
+timestamp 1797452979
 transform 1 0 5520 0 1 0
 box 0 0 368 2468
 use inv_x4 XD3 ../gates
-timestamp 1797407604
+timestamp 1797452979
 transform 1 0 6256 0 1 0
 box 0 0 368 2468
 use inv_x4 XD4 ../gates
-timestamp 1797407604
+timestamp 1797452979
 transform 1 0 2944 0 1 0
 box 0 0 368 2468
 use nand2 XG1 ../gates
-timestamp 1797407605
+timestamp 1797452979
 transform 1 0 2392 0 1 0
 box 0 0 552 2468
 use nand2 XG2 ../gates
-timestamp 1797407605
+timestamp 1797452979
 transform 1 0 1104 0 1 0
 box 0 0 552 2468
 use inv_x4 XR1 ../gates
-timestamp 1797407604
+timestamp 1797452979
 transform 1 0 0 0 1 0
 box 0 0 368 2468
 use tgate XT1 ../gates
-timestamp 1797407606
+timestamp 1797452981
 transform 1 0 736 0 1 0
 box 0 0 368 2468
 << labels >>
@@ -567,4 +567,17 @@ flabel metal1 0 2372 6992 2468 0 FreeSans 160 0 0 0 vdd
 port 7 nsew
 flabel metal1 0 0 6992 96 0 FreeSans 160 0 0 0 vss
 port 8 nsew
+flabel metal3 1209 399 1289 465 0 FreeSans 160 0 0 0 in2nb
+flabel metal3 2497 147 2577 213 0 FreeSans 160 0 0 0 in2pb
+flabel metal3 473 147 553 213 0 FreeSans 160 0 0 0 s1
+flabel metal3 1025 273 1105 339 0 FreeSans 160 0 0 0 s1t
+flabel metal3 2129 273 2209 339 0 FreeSans 160 0 0 0 s2
+flabel metal3 3417 147 3497 213 0 FreeSans 160 0 0 0 s3
+flabel metal3 3785 273 3865 339 0 FreeSans 160 0 0 0 s4
+flabel metal3 4153 147 4233 213 0 FreeSans 160 0 0 0 s5
+flabel metal3 4521 273 4601 339 0 FreeSans 160 0 0 0 s6
+flabel metal3 4889 147 4969 213 0 FreeSans 160 0 0 0 s7
+flabel metal3 5257 273 5337 339 0 FreeSans 160 0 0 0 s8
+flabel metal3 5993 147 6073 213 0 FreeSans 160 0 0 0 s9
+flabel metal3 2681 399 2761 465 0 FreeSans 160 0 0 0 sx
 << end >>

@@ -676,6 +676,13 @@ proc ::lk::route_top {blocks width ports {pairs {}}} {
         }
         incr i
     }
+    # internal nets on met3 carry their schematic names too (plain labels, not ports), so
+    # that the extraction names them as the netlist does (benches address x1.m, x1.s ...)
+    foreach p [lsort [dict keys $m3]] {
+        if {$p in $ports || $p in {vdd vss}} continue
+        set ym [dict get $m3 $p]; lassign [dict get $iv $p] lo hi
+        lappend labels [list $p metal3 $lo [expr {$ym - 0.165}] [expr {$lo + 0.4}] [expr {$ym + 0.165}] ""]
+    }
     return $labels
 }
 

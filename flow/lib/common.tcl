@@ -47,10 +47,17 @@ proc ::accu::bench_header {path} {
     return $h
 }
 
-# meas_path: where the figures of one bench at one corner and view are kept
-proc ::accu::meas_path {bench corner {view sch}} {
+# meas_path: where the figures of one bench at one corner and view (default: the run's) are kept
+proc ::accu::meas_path {bench corner {view ""}} {
+    if {$view eq ""} { set view $::accu::view }
     set dir [expr {$view eq "sch" ? "meas" : "meas_$view"}]
     return [file join $::accu::build $dir $bench $corner.tsv]
+}
+
+# sim_dir: the run folder of one bench at one corner in the run's view
+proc ::accu::sim_dir {bench corner} {
+    set dir [expr {$::accu::view eq "sch" ? "sim" : "sim_$::accu::view"}]
+    return [file join $::accu::build $dir $bench $corner]
 }
 
 # read_meas: dict figure -> value from a measurement tsv (values kept as text)

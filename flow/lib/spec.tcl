@@ -68,8 +68,9 @@ proc ::accu::read_spec {path} {
     return [list $rows $errs]
 }
 
-# check_row: verdict rows {id figure corner view measured limit brief verdict why} for one spec row
-proc ::accu::check_row {row} {
+# check_row: verdict rows {id figure corner view measured limit brief verdict why} for one spec
+# row; views not in held (when given) are PENDING: not run by this job
+proc ::accu::check_row {row {held {}}} {
     set out {}
     set unit [dict get $row unit]
     set scale [dict get $::accu::units $unit]
@@ -86,6 +87,8 @@ proc ::accu::check_row {row} {
             set failp [file rootname $p].fail
             if {!$exists} {
                 lappend out [concat $r PENDING [list "bench '$bench' not written yet"]]
+            } elseif {[llength $held] && $view ni $held} {
+                lappend out [concat $r PENDING [list "view $view not run by this job (main job: make sim-pex spec)"]]
             } elseif {[file exists $failp]} {
                 lappend out [concat $r FAIL [list "bench '$bench' failed: [lindex [split [slurp $failp] \n] 0]"]]
             } elseif {![file exists $p]} {

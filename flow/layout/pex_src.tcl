@@ -1,0 +1,118 @@
+#!/usr/bin/env tclsh
+# pex_src.tcl: the post-extraction source tree build/pex/src/: a copy of blocks/ in which
+# every drawn leaf's subckt is replaced by its C extraction (build/layout/<leaf>/<leaf>.c.spice,
+# Magic ext2spice cthresh 0: device ad/as/pd/ps and wiring caps). The benches run on it
+# unchanged with ACCU_VIEW=pex (flow/config.tcl) and write build/meas_pex/.
+#   tclsh flow/layout/pex_src.tcl          extract stale or missing leaves, then build the tree
+# A leaf's extraction holds its subcells' extractions too (Magic may give them extra ports for
+# internal nodes the parent's parasitics touch): they are kept, renamed <leaf>__<sub>.
+# Cells that are not drawn leaves (the DLL's pump, counters' wiring, the tiles) stay as written.
+source [file join [file dirname [info script]] common.tcl]
+
+namespace eval ::pexsrc {}
+
+# subckts: the subckts of a SPICE text as a list of {name ports body-lines}, continuations joined
+proc ::pexsrc::subckts {text} {
+    set out {}; set cur ""
+    foreach line [split [string map [list "\n+" " "] $text] \n] {
+        set l [string trim $line]
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $l -> name rest]} {
+            set cur [list [string tolower $name] [string tolower [lmap w $rest {expr {[string match *=* $w] ? [continue] : $w}}]] {}]
+        } elseif {[regexp -nocase {^\.ends} $l]} {
+            if {$cur ne ""} { lappend out $cur; set cur "" }
+        } elseif {$cur ne "" && $l ne "" && [string index $l 0] ne "*"} {
+            lset cur 2 [concat [lindex $cur 2] [list $l]]
+        }
+    }
+    return $out
+}
+
+# rename_inst: an instance line with its subckt name renamed by map (devices untouched)
+proc ::pexsrc::rename_inst {line map} {
+    if {![string match -nocase x* $line]} { return $line }
+    set w [split $line " "]
+    for {set i [expr {[llength $w]-1}]} {$i > 0} {incr i -1} {
+        set t [lindex $w $i]
+        if {$t eq "" || [string match *=* $t]} continue
+        if {[dict exists $map [string tolower $t]]} { lset w $i [dict get $map [string tolower $t]] }
+        break
+    }
+    return [join $w " "]
+}
+
+# leaf_text: the replacement text of one leaf: its extraction, subcells renamed, ports in the
+# schematic's order (a wrapper when Magic's order differs)
+proc ::pexsrc::leaf_text {leaf} {
+    set cfile [file join [::lay::rundir $leaf] $leaf.c.spice]
+    set subs [subckts [::accu::slurp $cfile]]
+    set ref [lsearch -index 0 -inline [subckts [::accu::slurp [::lay::get $leaf netlist]]] $leaf]
+    if {$ref eq ""} { error "no subckt $leaf in [::lay::get $leaf netlist]" }
+    set top [lsearch -index 0 -inline $subs $leaf]
+    if {$top eq ""} { error "$cfile holds no subckt $leaf" }
+    set map [dict create]
+    foreach s $subs { if {[lindex $s 0] ne $leaf} { dict set map [lindex $s 0] ${leaf}__[lindex $s 0] } }
+    set sch_ports [lindex $ref 1]; set lay_ports [lindex $top 1]
+    if {[lsort $sch_ports] ne [lsort $lay_ports]} {
+        error "extracted $leaf ports ($lay_ports) are not the schematic's ($sch_ports)"
+    }
+    set wrap [expr {$sch_ports ne $lay_ports}]
+    if {$wrap} { dict set map $leaf ${leaf}__lay }
+    set t "* $leaf: C extraction of [::lay::get $leaf mag] (tclsh flow/layout/pex_src.tcl)\n"
+    foreach s $subs {
+        lassign $s name ports body
+        set nm [expr {[dict exists $map $name] ? [dict get $map $name] : $name}]
+        append t ".subckt $nm $ports\n"
+        foreach l $body { append t [rename_inst $l $map] \n }
+        append t ".ends $nm\n"
+    }
+    if {$wrap} { append t ".subckt $leaf $sch_ports\nXlay $lay_ports ${leaf}__lay\n.ends $leaf\n" }
+    return $t
+}
+
+# replace: text with the block `.subckt name ... .ends` swapped for new (error when absent)
+proc ::pexsrc::replace {text name new} {
+    set lines [split $text \n]
+    set a [lsearch -regexp $lines "(?i)^\\.subckt\\s+${name}(\\s|\$)"]
+    if {$a < 0} { error "no .subckt $name" }
+    set b [lsearch -start $a -regexp $lines {(?i)^\.ends}]
+    if {$b < 0} { error "no .ends after .subckt $name" }
+    return [join [concat [lrange $lines 0 [expr {$a-1}]] [list [string trimright $new \n]] [lrange $lines [expr {$b+1}] end]] \n]
+}
+
+# stale: true when a leaf's C extraction is missing or older than its .mag or its subcells'
+proc ::pexsrc::stale {leaf} {
+    set c [file join [::lay::rundir $leaf] $leaf.c.spice]
+    if {![file exists $c] || [file size $c] == 0} { return 1 }
+    foreach l [concat $leaf [::lay::allsubs $leaf]] {
+        if {[file mtime [::lay::get $l mag]] > [file mtime $c]} { return 1 }
+    }
+    return 0
+}
+
+# build: extract what is stale, copy blocks/ into dest and swap every leaf's subckt
+proc ::pexsrc::build {dest} {
+    foreach leaf [::lay::names] {
+        if {[stale $leaf]} {
+            set dir [::lay::rundir $leaf]
+            ::lay::stage $leaf $dir
+            ::lay::ext $leaf $dir 0
+            puts "pex_src: extracted $leaf"
+        }
+    }
+    file delete -force $dest
+    file mkdir $dest
+    file copy [file join $::accu::root blocks] [file join $dest blocks]
+    set texts [dict create]
+    foreach leaf [::lay::names] {
+        set f [file join $dest [string range [::lay::get $leaf netlist] [string length $::accu::root/] end]]
+        if {![dict exists $texts $f]} { dict set texts $f [::accu::slurp $f] }
+        dict set texts $f [replace [dict get $texts $f] $leaf [leaf_text $leaf]]
+    }
+    dict for {f t} $texts { ::accu::spit $f "* POST-EXTRACTION COPY (flow/layout/pex_src.tcl): drawn leaves are their C extractions\n$t" }
+    ::accu::spit [file join $dest stamp] "[clock format [clock seconds] -gmt 1]\n"
+    puts "pex_src: [llength [::lay::names]] leaves swapped into $dest"
+}
+
+if {[info script] eq $::argv0} {
+    if {[catch {::pexsrc::build [file join $::accu::build pex src]} e]} { ::accu::die "pex_src: $e" }
+}

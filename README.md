@@ -16,8 +16,9 @@ delivered as Tcl-driven, DRC/LVS-clean, extraction-verified IP.
 ## The two commands
 
 ```
-make all     # main job: prerequisites, every bench over all PVT corners (full form),
-             # spec check, hand-analysis numbers checked against docs/hand_analysis.md
+make all     # main job: prerequisites, every bench over all PVT corners (full form), the
+             # CI benches again on the extracted leaves (make sim-pex), spec check of both
+             # views, hand-analysis numbers checked against docs/hand_analysis.md
 make test    # the tests (what .ci/run calls): short benches at their corners, fixed-seed
              # Monte Carlo, checker self-tests, the spec table; last line 'N passed, N failed'
 ```
@@ -58,6 +59,28 @@ figure. A bench may also carry a post script (`* post: x.tcl`, e.g. the T1 decod
 functional assertions (`* assert: t1_err_far <= 0`) that fail the bench; these are checks of
 correct operation, not spec limits.
 
+## Post-extraction view
+
+`make sim-pex` (part of `make all`) runs the CI set of benches (three corners and the MC)
+again with `ACCU_VIEW=pex`: `flow/layout/pex_src.tcl` first extracts any leaf whose C
+netlist is missing or older than its `.mag`, then builds `build/pex/src/`, a copy of
+`blocks/` in which every drawn leaf's subckt is its Magic C extraction (device ad/as/pd/ps and
+wiring caps; a leaf's subcells keep the extracted copies Magic wrote with it, renamed
+`<leaf>__<cell>`). The benches run on it unchanged and write `build/meas_pex/`. Internal nets
+of the composite leaves carry their netlist names as labels, so benches that address them
+(`x2.xa0.m` in `tb_coarse_range`) find them in the extraction too. Cells that are not drawn
+yet (the DLL's pump and loop cap, the wiring between leaves) stay as written: this is the
+leaf-level view of issue 6; the tiled, extracted core is issue 7's.
+
+Every spec row lists both views (`sch,pex`). CI holds the schematic view
+(`spec_check.tcl -views sch`) and shows the pex rows as PENDING; the main job holds both, and
+its spec check fails while a pex row does. What the pex view shows now (see the issue-6 note):
+the extracted ring misses the 150 ps tau limit at ss/125 C; the fine line's DNL over the MC
+exceeds 0.8 LSB; the STOP-to-decision estimate the
+coarse benches place STOP with is off on the extracted flops (T1 codes one high next to phase
+edges), the DLL does not meet its lock criterion at ss/125 C within the short run, the
+residue block's START_RES never fires, and the preset counter does not wrap. These are open.
+
 ## Status
 
 | issue | what | state |
@@ -66,7 +89,7 @@ correct operation, not spec limits.
 | 3 | coarse stage at transistor level | done: tau, spread, first lap, ring current, range measured at the three corners; T1 transfer decoded exactly away from phase edges; MC of the phase delays; two planted faults caught |
 | 4 | fine stage and DLL | done: VCDL line with per-cell bias slices, StrongARM latch array, fine encoder with bubble handling, DLL (replica coarse ring, arbiter, charge packets, loop cap) at transistor level; lock from a cold start, fine LSB, residual, DNL/INL at the three corners and over MC; two planted faults caught |
 | 5 | residue transfer, whole conversion | done: residue block (delay lines, selects on bits held at ARM, first-arrival tree and latch, STOP replica path) and the whole core at transistor level; residue sweep across a phase boundary and the wrap, whole conversions 20 ns apart, whole-TDC code density (corners and MC) and the core's current at the three corners; planted fault (select's Q_N-1 term dropped) caught. Not in CI: a conversion near the 3 us range limit (the counter's wrap is `tb_coarse_range`'s) |
-| 6 | Magic leaves, sign-off | in part: 32 hand-drawn leaves (ring cell, gates, VCDL cell and slice, latch, flops, converter, DLL parts, encoder, the residue block's gates, delay line, select, bit latch, tree and latch) pass both DRC decks and LVS with sizes and pins, four planted layout faults caught, all in `make test`; post-extraction figures in the spec table still to come (the extracted ring cell misses the tau limit at ss/125 C) |
+| 6 | Magic leaves, sign-off | in part: 32 hand-drawn leaves (ring cell, gates, VCDL cell and slice, latch, flops, converter, DLL parts, encoder, the residue block's gates, delay line, select, bit latch, tree and latch) pass both DRC decks and LVS with sizes and pins, four planted layout faults caught, all in `make test`; post-extraction view built (`make sim-pex`, every drawn leaf swapped for its C extraction; rows held by the main job, PENDING in CI) but not signed off: the extracted ring misses the tau limit at ss/125 C and the coarse, DLL and residue benches fail on the extracted leaves (see Post-extraction view) |
 | 7 | core layout, datasheet | open |
 
 ## What changed from the original and why

@@ -17,6 +17,7 @@ All tools run in batch from `tclsh`; everything built lands in `build/layout/`.
 | KLayout DRC of several leaves in one run (used by `check_leaf.tcl`) | `klayout_batch.rb` |
 | Make targets | `flow/layout.mk` (include it from the main Makefile) |
 | tests | `tests/layout_tests.tcl` |
+| post-extraction source tree (blocks/ with every drawn leaf's subckt replaced by its C extraction; `ACCU_VIEW=pex` benches run on it) | `pex_src.tcl` (`make sim-pex` builds it) |
 | post-extraction ring check | `blocks/ring_cell/tb_ring_pex.spice` (bench `ring_pex`, post script `ring_pex.tcl`: fails unless it ran on the current C extraction) |
 | post-extraction VCDL check | `blocks/vcdl_cell/tb_vcdl_pex.spice` (bench `vcdl_pex`, post script `vcdl_pex.tcl`: tau_c per unit cap at Vbias=1.2 V, schematic vs extracted cell) |
 
@@ -37,7 +38,9 @@ nfets bottom-aligned above vss, pfets top-aligned under vdd, an 8-track met1 cha
 between them (li stubs down/up to the tracks). Composite leaves join their blocks with
 via1 / met2 stubs / via2 / met3 tracks over the cells. Leaves abut in a row and in a row
 flipped onto the shared vdd rail (the tiling check of the tests). Ports are labelled with
-the subckt's names and port indices in the subckt's order (checked on the extraction).
+the subckt's names and port indices in the subckt's order (checked on the extraction); a
+composite leaf's internal nets on met3 carry their netlist names as plain labels, so the
+extraction names them as the netlist does.
 Fingers of a multi-finger device share every node, so netgen merges them into the
 netlist's single device (W adds, L must match). A gate tied to the other row's supply (an nfet
 with its gate at vdd, e.g. an nfet used as a resistor; no leaf uses one at present) is a tie: it gets a channel
