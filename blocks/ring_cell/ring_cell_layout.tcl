@@ -37,6 +37,8 @@ namespace eval ::ring_cell {
     variable WN  3.5
     variable WP  3.5
     variable WK  0.84
+    variable L   0.2         ;# channel length of the main devices (poly width)
+    variable LK  0.2         ;# channel length of the cross-coupled pair
     # net names per half: in1 in2 out pp
     variable half {P {in1 in1n in2 in2n out outp pp pp} N {in1 in1p in2 in2p out outn pp pn}}
     # pfet row contacts k=0..8 and gates j=1..8 (roles); nfet contacts; gates on the nfets
@@ -111,7 +113,7 @@ proc ::ring_cell::pad {x y} {
 # draw: paint the whole cell and label its ports
 proc ::ring_cell::draw {} {
     variable P; variable TA; variable Yxn; variable Ys; variable Ysn; variable half; variable pc; variable pg
-    variable nc; variable nj; variable trk; variable ports
+    variable nc; variable nj; variable trk; variable ports; variable L; variable LK
     set v [ys]
     dict with v {}
     set g [geo]
@@ -159,9 +161,9 @@ proc ::ring_cell::draw {} {
             set x [hx $h [expr {$j - 0.5}]]
             set role [lindex $pg [expr {$j - 1}]]
             set ty [set [dict get $trk $role]]
-            ::lk::r poly [expr {$x - 0.1}] [expr {$ty - 0.165}] [expr {$x + 0.1}] [expr {$pt + 0.13}]
+            ::lk::r poly [expr {$x - $L/2}] [expr {$ty - 0.165}] [expr {$x + $L/2}] [expr {$pt + 0.13}]
             if {$j in $nj && $ty > $nt} {
-                ::lk::r poly [expr {$x - 0.1}] [expr {$nb - 0.13}] [expr {$x + 0.1}] $ty
+                ::lk::r poly [expr {$x - $L/2}] [expr {$nb - 0.13}] [expr {$x + $L/2}] $ty
             }
             pad $x $ty
             set net [expr {$role in {s sn} ? $role : [dict get $nm $role]}]
@@ -195,7 +197,7 @@ proc ::ring_cell::draw {} {
     # gates: x0+0.24 = outn (KN2/KP2), x0+0.72 = outp (KN1/KP1)
     foreach {dx yp} [list 0.24 $Yxn 0.72 $TA] {
         set x [expr {$x0 + $dx}]
-        ::lk::r poly [expr {$x - 0.1}] [expr {$kb - 0.13}] [expr {$x + 0.1}] [expr {$qt + 0.13}]
+        ::lk::r poly [expr {$x - $LK/2}] [expr {$kb - 0.13}] [expr {$x + $LK/2}] [expr {$qt + 0.13}]
         pad $x $yp
     }
     # jumpers: outp drain (x0) -> outp gate (x0+0.72) at TA; outn drain (x0+0.96) -> outn
