@@ -139,13 +139,13 @@ set rep [file join $::accu::build report spec_check.tsv]
 if {![file exists $rep]} {
     result 0 "spec table written" $out
 } else {
-    set npend 0
+    set npend [dict create]
     foreach line [lrange [split [string trim [::accu::slurp $rep]] \n] 1 end] {
         lassign [split $line \t] fig corner view meas lim brief verdict why
-        if {$verdict eq "PENDING"} { incr npend; continue }
+        if {$verdict eq "PENDING"} { dict incr npend $why; continue }
         result [expr {$verdict eq "PASS"}] "spec: $fig @ $corner ($view) = $meas, limit $lim" $why
     }
-    puts "spec rows still PENDING (bench not written yet): $npend"
+    dict for {why n} $npend { puts "spec rows still PENDING: $n ($why)" }
 }
 
 # ---- 5. planted faults: each must be caught -------------------------------------------------
