@@ -79,7 +79,7 @@ the extracted ring misses the 150 ps tau limit at ss/125 C; the fine line's DNL 
 exceeds 0.8 LSB; the STOP-to-decision estimate the
 coarse benches place STOP with is off on the extracted flops (T1 codes one high next to phase
 edges), the DLL does not meet its lock criterion at ss/125 C within the short run, the
-residue block's START_RES never fires, and the preset counter does not wrap. The coarse and
+residue block's START_RES never fires, and the extracted lap counter misses toggles at the lap rate. The coarse and
 residue failures trace to the STOP tree: inv -> inv_x4 is too weak for the extracted flops'
 clock nets, stopc rises in about 300 ps and the StrongARM phase flops, clocked that slowly, do
 not regenerate (an inv_x4 -> inv_x16 tree fixes it on the extracted leaves; on the schematic it
