@@ -79,11 +79,12 @@ the extracted ring misses the 150 ps tau limit at ss/125 C; the fine line's DNL 
 exceeds 0.8 LSB; the STOP-to-decision estimate the
 coarse benches place STOP with is off on the extracted flops (T1 codes one high next to phase
 edges), the DLL does not meet its lock criterion at ss/125 C within the short run, the
-residue block's START_RES never fires, and the extracted lap counter misses toggles at the lap rate. The coarse and
-residue failures trace to the STOP tree: inv -> inv_x4 is too weak for the extracted flops'
-clock nets, stopc rises in about 300 ps and the StrongARM phase flops, clocked that slowly, do
-not regenerate (an inv_x4 -> inv_x16 tree fixes it on the extracted leaves; on the schematic it
-moves the residue zero and the whole-TDC MC DNL, see the issue-6 note). These are open.
+residue block's START_RES never fires, and the extracted lap counter misses toggles at the lap rate. Part of the
+coarse failure is the STOP tree: inv -> inv_x4 is too weak for the extracted flops' clock
+nets, stopc rises in about 300 ps and the StrongARM phase flops, clocked that slowly, do not
+regenerate. An inv_x4 -> inv_x16 tree on the extracted leaves makes them regenerate (T1 right
+in mid-phase) but T1 still reads one high up to 40 ps before a phase edge and START_RES still
+never fires: other causes remain (see the issue-6 note). These are open.
 
 ## Status
 
