@@ -7,7 +7,8 @@ FORM   ?= short
 MAIN   := $(shell $(TCL) flow/corners.tcl main)
 CI     := $(shell $(TCL) flow/corners.tcl ci)
 # VIEW=pex runs the benches on build/pex/src (every drawn leaf replaced by its C extraction,
-# flow/layout/pex_src.tcl) and keeps their figures in build/meas_pex
+# flow/layout/pex_src.tcl; it copies the benches' post scripts too, so they are among its
+# prerequisites) and keeps their figures in build/meas_pex
 VIEW   ?= sch
 export ACCU_VIEW := $(VIEW)
 M      := build/meas$(if $(filter-out sch,$(VIEW)),_$(VIEW))
@@ -80,7 +81,7 @@ sim-pex:         ## every CI bench on the extracted leaves (VIEW=pex: build/meas
 
 sim-pexset: $(SIM_PEX)
 
-build/pex/src/stamp: $(wildcard blocks/*/*.mag blocks/*/*.spice) flow/layout/pex_src.tcl flow/layout/leaves.tcl
+build/pex/src/stamp: $(wildcard blocks/*/*.mag blocks/*/*.spice blocks/*/*.tcl) flow/layout/pex_src.tcl flow/layout/leaves.tcl
 	$(TCL) flow/layout/pex_src.tcl
 
 sim-list:        ## print the figure files `make sim` produces (the tests count them)

@@ -14,13 +14,9 @@ namespace eval ::pexcheck {}
 
 # ports: the port list of subckt name in a SPICE file
 proc ::pexcheck::ports {file name} {
-    set t [string map [list "\n+" " "] [::accu::slurp $file]]
-    foreach line [split $t \n] {
-        if {[regexp -nocase "^\\.subckt\\s+$name\\s+(.*)\$" [string trim $line] -> rest]} {
-            return [string tolower [lmap w $rest {expr {[string match *=* $w] ? [continue] : $w}}]]
-        }
-    }
-    error "no subckt $name in $file"
+    set s [lsearch -index 0 -inline [::accu::subckts [::accu::slurp $file]] [string tolower $name]]
+    if {$s eq ""} { error "no subckt $name in $file" }
+    return [lindex $s 1]
 }
 
 # check: see above; blockdir = the leaf's folder under blocks/, net = the net to sum caps on

@@ -11,22 +11,6 @@ source [file join [file dirname [info script]] common.tcl]
 
 namespace eval ::pexsrc {}
 
-# subckts: the subckts of a SPICE text as a list of {name ports body-lines}, continuations joined
-proc ::pexsrc::subckts {text} {
-    set out {}; set cur ""
-    foreach line [split [string map [list "\n+" " "] $text] \n] {
-        set l [string trim $line]
-        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $l -> name rest]} {
-            set cur [list [string tolower $name] [string tolower [lmap w $rest {expr {[string match *=* $w] ? [continue] : $w}}]] {}]
-        } elseif {[regexp -nocase {^\.ends} $l]} {
-            if {$cur ne ""} { lappend out $cur; set cur "" }
-        } elseif {$cur ne "" && $l ne "" && [string index $l 0] ne "*"} {
-            lset cur 2 [concat [lindex $cur 2] [list $l]]
-        }
-    }
-    return $out
-}
-
 # rename_inst: an instance line with its subckt name renamed by map (devices untouched)
 proc ::pexsrc::rename_inst {line map} {
     if {![string match -nocase x* $line]} { return $line }
@@ -44,8 +28,8 @@ proc ::pexsrc::rename_inst {line map} {
 # schematic's order (a wrapper when Magic's order differs)
 proc ::pexsrc::leaf_text {leaf} {
     set cfile [file join [::lay::rundir $leaf] $leaf.c.spice]
-    set subs [subckts [::accu::slurp $cfile]]
-    set ref [lsearch -index 0 -inline [subckts [::accu::slurp [::lay::get $leaf netlist]]] $leaf]
+    set subs [::accu::subckts [::accu::slurp $cfile]]
+    set ref [lsearch -index 0 -inline [::accu::subckts [::accu::slurp [::lay::get $leaf netlist]]] $leaf]
     if {$ref eq ""} { error "no subckt $leaf in [::lay::get $leaf netlist]" }
     set top [lsearch -index 0 -inline $subs $leaf]
     if {$top eq ""} { error "$cfile holds no subckt $leaf" }
@@ -104,7 +88,7 @@ proc ::pexsrc::build {dest} {
     file copy [file join $::accu::root blocks] [file join $dest blocks]
     set texts [dict create]
     foreach leaf [::lay::names] {
-        set f [file join $dest [string range [::lay::get $leaf netlist] [string length $::accu::root/] end]]
+        set f [file join $dest [dict get $::lay::leaves $leaf netlist]]
         if {![dict exists $texts $f]} { dict set texts $f [::accu::slurp $f] }
         dict set texts $f [replace [dict get $texts $f] $leaf [leaf_text $leaf]]
     }

@@ -47,6 +47,23 @@ proc ::accu::bench_header {path} {
     return $h
 }
 
+# subckts: the subckts of a SPICE text as a list of {name ports body-lines} (names and ports
+# lower case, parameters dropped from the port list, continuation lines joined)
+proc ::accu::subckts {text} {
+    set out {}; set cur ""
+    foreach line [split [string map [list "\n+" " "] $text] \n] {
+        set l [string trim $line]
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $l -> name rest]} {
+            set cur [list [string tolower $name] [string tolower [lmap w $rest {expr {[string match *=* $w] ? [continue] : $w}}]] {}]
+        } elseif {[regexp -nocase {^\.ends} $l]} {
+            if {$cur ne ""} { lappend out $cur; set cur "" }
+        } elseif {$cur ne "" && $l ne "" && [string index $l 0] ne "*"} {
+            lset cur 2 [concat [lindex $cur 2] [list $l]]
+        }
+    }
+    return $out
+}
+
 # meas_path: where the figures of one bench at one corner and view (default: the run's) are kept
 proc ::accu::meas_path {bench corner {view ""}} {
     if {$view eq ""} { set view $::accu::view }
