@@ -81,10 +81,11 @@ coarse benches place STOP with is off on the extracted flops (T1 codes one high 
 edges), the DLL does not meet its lock criterion at ss/125 C within the short run, the
 residue block's START_RES never fires, and the extracted lap counter misses toggles at the lap rate. Part of the
 coarse failure is the STOP tree: inv -> inv_x4 is too weak for the extracted flops' clock
-nets, stopc rises in about 300 ps and the StrongARM phase flops, clocked that slowly, do not
+nets, stopc rises slowly and the StrongARM phase flops, clocked that slowly, do not
 regenerate. An inv_x4 -> inv_x16 tree on the extracted leaves makes them regenerate (T1 right
-in mid-phase) but T1 still reads one high up to 40 ps before a phase edge and START_RES still
-never fires: other causes remain (see the issue-6 note). These are open.
+in mid-phase) but T1 still reads one high some tens of ps before a phase edge and START_RES still
+never fires: other causes remain. These debug findings come from one-off runs that no job
+repeats (the issue-6 note has their numbers). These are open.
 
 ## Status
 
@@ -93,7 +94,7 @@ never fires: other causes remain (see the issue-6 note). These are open.
 | 2 | hand analysis, spec table, runner, checker, first figures | done: coarse tau, phase spread, first lap and ring current measured at the three CI corners |
 | 3 | coarse stage at transistor level | done: tau, spread, first lap, ring current, range measured at the three corners; T1 transfer decoded exactly away from phase edges; MC of the phase delays; two planted faults caught |
 | 4 | fine stage and DLL | done: VCDL line with per-cell bias slices, StrongARM latch array, fine encoder with bubble handling, DLL (replica coarse ring, arbiter, charge packets, loop cap) at transistor level; lock from a cold start, fine LSB, residual, DNL/INL at the three corners and over MC; two planted faults caught |
-| 5 | residue transfer, whole conversion | all but one item: residue block (delay lines, selects on bits held at ARM, first-arrival tree and latch, STOP replica path) and the whole core at transistor level; residue sweep across a phase boundary and the wrap, whole conversions 20 ns apart, whole-TDC code density (corners and MC) and the core's current at the three corners; planted fault (select's Q_N-1 term dropped) caught. Missing: a whole conversion near the 3 us range limit at ff/-40 C (a 2.9 us transient of the core runs about 2.3 h at the measured 2.9 s per ns; the counter's top and wrap at that lap rate are `tb_coarse_range`'s) |
+| 5 | residue transfer, whole conversion | all but one item: residue block (delay lines, selects on bits held at ARM, first-arrival tree and latch, STOP replica path) and the whole core at transistor level; residue sweep across a phase boundary and the wrap, whole conversions 20 ns apart, whole-TDC code density (corners and MC) and the core's current at the three corners; planted fault (select's Q_N-1 term dropped) caught. Missing: a whole conversion near the 3 us range limit at ff/-40 C (a 2.9 us transient of the whole core would take hours of ngspice; the counter's top and wrap at that lap rate are `tb_coarse_range`'s) |
 | 6 | Magic leaves, sign-off | in part: 32 hand-drawn leaves (ring cell, gates, VCDL cell and slice, latch, flops, converter, DLL parts, encoder, the residue block's gates, delay line, select, bit latch, tree and latch) pass both DRC decks and LVS with sizes and pins, four planted layout faults caught, all in `make test`; post-extraction view built (`make sim-pex`, every drawn leaf swapped for its C extraction; rows held by the main job, PENDING in CI) but not signed off: the extracted ring misses the tau limit at ss/125 C and the coarse, DLL and residue benches fail on the extracted leaves (see Post-extraction view) |
 | 7 | core layout, datasheet | open |
 
