@@ -11,8 +11,21 @@
 * code = (16 C + N) 16 + A (C, N: flow/lib/decode.tcl lap_decode; A: fine_code, the fine
 * encoder's rule) and holds it against the ideal (t_dec - launch edge) / (tau/16).
 * Points (short form): across one tau in lap 1 (six), 4 ps either side of a phase edge, and
-* 3 and 20 ps either side of the lap edge (the counter races STOP there); the full form
-* adds the middle of every phase of laps 1-2 and a conversion of about 40 ns.
+* 3 and 20 ps either side of the lap edge (the counter races STOP there), two conversions
+* at the top of the range (below) and one 0.2 tau before the lap-3 edge (48 tau: the edges of
+* later laps sit apart from lap 1's); the full form adds the middle of every phase of laps
+* 1-2 and a conversion of about 40 ns.
+* Top of the range: a whole 2047-lap conversion is a 3 us transient (hours of ngspice), so
+* the range-top conversions skip laps instead. In lap 1, 2 to 4 tau after the launch edge
+* (the counter reads 1, PHI0 high, PHI8 not yet risen), the bench forces every latch node of
+* the 11 counter flops to the state of count PSET = 2045 (cnt_force, an ideal element of
+* the bench) and lets go: the counter then counts on as if 2044 laps had passed (2044 is
+* even, so the parity bit stays right). The STOPs fall in lap 3, i.e. lap 2047, the last
+* the counter holds: mid-lap (39.5 tau) and in its last phase, 0.5 tau before the 2048th
+* PHI0 edge, where the counter races STOP and may wrap to 0 (the decode counts modulo 2^11).
+* A decision after that edge is past the range: the count wraps and reads C = -1 (seen at
+* 0.03 and 0.2 tau before it, where the conversion reads the next lap: see the 47.8 point).
+* Their ideal code carries the skipped 2044 * 256 LSB.
 * Conversions start 20 ns apart: every START_RES edge kicks the fine line's bias slices
 * (the cells' bias devices turning on and off), and the slices take that back in about
 * 10 ns. Measured on the line alone at tt: 3 ns apart the cells and the latch clock ran up
@@ -23,8 +36,10 @@
 * charge one conversion's end takes (residue, line, latches) spread over 1 us.
 * needs: coarse_tau.tau flop_window.t_rise dll_lock.vctrl_lock dll_lock.i_dll
 * post: tdc_conv.tcl
-* figures: conv_err_lsb launch_dev_ps npts i_core_run q_end i_conv
-* assert: npts >= 12
+* figures: conv_err_lsb launch_dev_ps npts i_core_run q_end i_conv c_top
+* assert: npts >= 15
+* the range-top conversions decode the counter's last lap (2^11 - 2 = 2046)
+* assert: c_top == 2046
 * The launch edges of the train repeat within 0.8 ps here (0.1 ps in tb_residue_sweep, whose
 * conversions are 5 ns apart on 10 ps steps); each conversion's ideal is taken from its own
 * launch edge, so the check below only asks that the conversions start alike (0.15 LSB).
@@ -43,6 +58,46 @@ VSP stop  0 PWL(0 0 1n 0)
 * solver (on the fine line alone: the same edges as with 10 ps steps within 0.5 ps, three
 * times faster).
 .options trtol=1 klu
+* the range-top preset: forcing elements on the counter flops' latch nodes (bench only)
+.param pset=2045
+.csparam pset={pset}
+.subckt cnt_force m mb mf s sf q qb ctl b=0 ck=1
+* one counter flop held at bit b while ctl is high (10 ohm switches to the levels, open at
+* ctl = 0): the slave holds q = b (s = sf = qb = /b); the master follows d = qb while its
+* clock ck is low and holds m = b while it is high
+VM  lm  0 {vdd * (1 - abs(ck - b))}
+VMB lmb 0 {vdd * abs(ck - b)}
+VQ  lq  0 {vdd * b}
+VQB lqb 0 {vdd * (1 - b)}
+S1 m  lm  ctl 0 swforce
+S2 mb lmb ctl 0 swforce
+S3 mf lm  ctl 0 swforce
+S4 s  lqb ctl 0 swforce
+S5 sf lqb ctl 0 swforce
+S6 q  lq  ctl 0 swforce
+S7 qb lqb ctl 0 swforce
+.ends cnt_force
+.model swforce sw vt=0.5 vh=0 ron=10 roff=1e12
+* bit i of PSET, and each flop's clock level in the window: bit 0's is PHI0 (high), bit i's
+* is bit i-1's qb
+.param pb0={pset - 2*floor(pset/2)} pb1={floor(pset/2) - 2*floor(pset/4)}
+.param pb2={floor(pset/4) - 2*floor(pset/8)} pb3={floor(pset/8) - 2*floor(pset/16)}
+.param pb4={floor(pset/16) - 2*floor(pset/32)} pb5={floor(pset/32) - 2*floor(pset/64)}
+.param pb6={floor(pset/64) - 2*floor(pset/128)} pb7={floor(pset/128) - 2*floor(pset/256)}
+.param pb8={floor(pset/256) - 2*floor(pset/512)} pb9={floor(pset/512) - 2*floor(pset/1024)}
+.param pb10={floor(pset/1024) - 2*floor(pset/2048)}
+VPC pctl 0 PWL(0 0 1n 0)
+XP0  xt.xc.xcnt.xa0.m  xt.xc.xcnt.xa0.mb  xt.xc.xcnt.xa0.mf  xt.xc.xcnt.xa0.s  xt.xc.xcnt.xa0.sf  a0  xt.xc.xcnt.ab0  pctl cnt_force b={pb0}  ck=1
+XP1  xt.xc.xcnt.xa1.m  xt.xc.xcnt.xa1.mb  xt.xc.xcnt.xa1.mf  xt.xc.xcnt.xa1.s  xt.xc.xcnt.xa1.sf  a1  xt.xc.xcnt.ab1  pctl cnt_force b={pb1}  ck={1-pb0}
+XP2  xt.xc.xcnt.xa2.m  xt.xc.xcnt.xa2.mb  xt.xc.xcnt.xa2.mf  xt.xc.xcnt.xa2.s  xt.xc.xcnt.xa2.sf  a2  xt.xc.xcnt.ab2  pctl cnt_force b={pb2}  ck={1-pb1}
+XP3  xt.xc.xcnt.xa3.m  xt.xc.xcnt.xa3.mb  xt.xc.xcnt.xa3.mf  xt.xc.xcnt.xa3.s  xt.xc.xcnt.xa3.sf  a3  xt.xc.xcnt.ab3  pctl cnt_force b={pb3}  ck={1-pb2}
+XP4  xt.xc.xcnt.xa4.m  xt.xc.xcnt.xa4.mb  xt.xc.xcnt.xa4.mf  xt.xc.xcnt.xa4.s  xt.xc.xcnt.xa4.sf  a4  xt.xc.xcnt.ab4  pctl cnt_force b={pb4}  ck={1-pb3}
+XP5  xt.xc.xcnt.xa5.m  xt.xc.xcnt.xa5.mb  xt.xc.xcnt.xa5.mf  xt.xc.xcnt.xa5.s  xt.xc.xcnt.xa5.sf  a5  xt.xc.xcnt.ab5  pctl cnt_force b={pb5}  ck={1-pb4}
+XP6  xt.xc.xcnt.xa6.m  xt.xc.xcnt.xa6.mb  xt.xc.xcnt.xa6.mf  xt.xc.xcnt.xa6.s  xt.xc.xcnt.xa6.sf  a6  xt.xc.xcnt.ab6  pctl cnt_force b={pb6}  ck={1-pb5}
+XP7  xt.xc.xcnt.xa7.m  xt.xc.xcnt.xa7.mb  xt.xc.xcnt.xa7.mf  xt.xc.xcnt.xa7.s  xt.xc.xcnt.xa7.sf  a7  xt.xc.xcnt.ab7  pctl cnt_force b={pb7}  ck={1-pb6}
+XP8  xt.xc.xcnt.xa8.m  xt.xc.xcnt.xa8.mb  xt.xc.xcnt.xa8.mf  xt.xc.xcnt.xa8.s  xt.xc.xcnt.xa8.sf  a8  xt.xc.xcnt.ab8  pctl cnt_force b={pb8}  ck={1-pb7}
+XP9  xt.xc.xcnt.xa9.m  xt.xc.xcnt.xa9.mb  xt.xc.xcnt.xa9.mf  xt.xc.xcnt.xa9.s  xt.xc.xcnt.xa9.sf  a9  xt.xc.xcnt.ab9  pctl cnt_force b={pb9}  ck={1-pb8}
+XP10 xt.xc.xcnt.xa10.m xt.xc.xcnt.xa10.mb xt.xc.xcnt.xa10.mf xt.xc.xcnt.xa10.s xt.xc.xcnt.xa10.sf a10 xt.xc.xcnt.ab10 pctl cnt_force b={pb10} ck={1-pb9}
 XT start stop q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 b0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16
 + prf vbp vddr vdd 0 tdc_core
@@ -78,21 +133,25 @@ let const.lau = cl - 1e-9
 let const.sdec = cc + const.tsamp - const.csp[2]
 setplot const
 * decision instants x tau after the launch edge: STOP = START + lau + x tau - sdec
+* pre[j]: laps the preset skips in conversion j (0: none)
 if $accu_full = 1
-  let np = 1 + 12 + 32 + 1
+  let np = 1 + 12 + 3 + 32 + 1
 else
-  let np = 1 + 12
+  let np = 1 + 12 + 3
 end
 let xs = vector(np)
+let pre = vector(np) * 0
 let xs[0] = 33.5
 let j = 1
-foreach x 3.1 3.27 3.44 3.61 3.78 3.95 8.96 9.04 15.81 15.97 16.03 16.19
+foreach x 3.1 3.27 3.44 3.61 3.78 3.95 8.96 9.04 15.81 15.97 16.03 16.19 39.5 47.5 47.8
   let xs[j] = $x
   let j = j + 1
 end
+let pre[13] = pset - 1
+let pre[14] = pset - 1
 if $accu_full = 1
-  while j < 45
-    let xs[j] = j - 12.5
+  while j < 48
+    let xs[j] = j - 15.5
     let j = j + 1
   end
   let xs[j] = floor(40e-9 / (16 * tau)) * 16 + 5.5
@@ -117,9 +176,39 @@ while j < np
   let tpw[4*j+1] = tsp[j] + 30e-12
   let tpw[4*j+2] = tf
   let tpw[4*j+3] = tf + 30e-12
+  let tend = tf + 0.5e-9
   let t = tf + 16.6e-9
   let j = j + 1
 end
+* the preset's forcing windows: 2 to 4 tau after each preset conversion's launch edge
+let npre = 0
+let j = 0
+while j < np
+  if pre[j] > 0
+    let npre = npre + 1
+  end
+  let j = j + 1
+end
+let pcw = vector(8 * npre + 2)
+let pcw[1] = 0
+let k = 0
+let j = 0
+while j < np
+  if pre[j] > 0
+    let tw = tst[j] + lau + 2 * tau
+    let pcw[8*k+2] = tw
+    let pcw[8*k+3] = 0
+    let pcw[8*k+4] = tw + 20e-12
+    let pcw[8*k+5] = 1
+    let pcw[8*k+6] = tw + 2 * tau
+    let pcw[8*k+7] = 1
+    let pcw[8*k+8] = tw + 2 * tau + 20e-12
+    let pcw[8*k+9] = 0
+    let k = k + 1
+  end
+  let j = j + 1
+end
+alter @vpc[pwl] = pcw
 let vv = vector(4 * np)
 let k = 0
 while k < np
@@ -144,7 +233,6 @@ while k < 4 * np
 end
 alter @vst[pwl] = pst
 alter @vsp[pwl] = psp
-let tend = t
 * only the nodes the measurements read are kept (memory, speed)
 save xt.ph0 xt.ph1 xt.ph2 xt.ph3 xt.ph4 xt.ph5 xt.ph6 xt.ph7 xt.ph8 xt.ph9 xt.ph10 xt.ph11 xt.ph12 xt.ph13 xt.ph14 xt.ph15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xt.stopc xt.start_res xt.stop_res a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 b0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 vdd#branch vddr#branch
 tran 10p $&tend 0 100p
@@ -213,7 +301,8 @@ while j < np
     let w = w * 2
   end
   let lrel = la - ts
-  echo "RAW $&j $&qw $&tdm $&tsr $&ttr $&lrel $&ts $&aw $&bw $&fw"
+  let pl = const.pre[j]
+  echo "RAW $&j $&qw $&tdm $&tsr $&ttr $&lrel $&ts $&aw $&bw $&fw $&pl"
   let j = j + 1
 end
 let ts0 = const.tst[0]

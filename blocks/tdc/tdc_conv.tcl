@@ -3,7 +3,9 @@
 # with the readout's rules (flow/lib/decode.tcl) into code = (16 C + N) 16 + A, holds it
 # against the ideal (t_dec - launch edge) / LSB, LSB = tau/16 with tau the mean phase step
 # of conversion 0, and gives the worst error about the best constant offset (half the
-# spread of code - ideal), in LSB; also the conversion current i_conv.
+# spread of code - ideal), in LSB; also the conversion current i_conv. A range-top
+# conversion (the bench's counter preset skipped pre laps) adds those laps to its ideal,
+# and c_top is the largest C such a conversion decoded (the range's last lap is C = 2046).
 source [file join $::accu::root flow lib decode.tcl]
 source [file join $::accu::root blocks residue residue_sweep.tcl]
 
@@ -13,21 +15,23 @@ proc ::post::bits {w n} {
     return [lmap i [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} 0 [expr {$n - 1}]] {expr {($w >> $i) & 1}}]
 }
 
-# figures: conv_err_lsb, launch_dev_ps, npts, i_conv (table in conv.tsv)
+# figures: conv_err_lsb, launch_dev_ps, npts, i_conv, c_top (table in conv.tsv)
 proc ::post::figures {log figs dir} {
-    lassign [train $log 10] edges pts l0
+    lassign [train $log 11] edges pts l0
     set e0 [dict get $edges 0]
     set lsb [expr {([dict get $edges 32] - $e0) / 32.0 / 16.0}]
-    set errs {}; set ldev 0.0
+    set errs {}; set ldev 0.0; set ctop -1
     set rows "# point\tC\tN\tA\tcode\tideal\terr\n"
     foreach p $pts {
-        lassign $p j qw tdm tsr ttr lrel ts aw bw fw
+        lassign $p j qw tdm tsr ttr lrel ts aw bw fw pre
         set ldev [expr {max($ldev, abs($lrel - $l0))}]
         lassign [::accu::lap_decode [bits $qw 16] [expr {round($aw)}] [expr {round($bw)}]] c n
         set a [::accu::fine_code [bits $fw 16]]
         set code [expr {(16 * $c + $n) * 16 + $a}]
-        set ideal [expr {($tdm - ($ts + $lrel)) / $lsb}]
+        # a range-top conversion's preset skipped pre laps of 16 * 16 LSB
+        set ideal [expr {($tdm - ($ts + $lrel)) / $lsb + 256 * round($pre)}]
         set e [expr {$code - $ideal}]
+        if {round($pre) > 0} { set ctop [expr {max($ctop, $c)}] }
         lappend errs $e
         append rows "[expr {round($j)}]\t$c\t$n\t$a\t$code\t[format %.2f $ideal]\t[format %.2f $e]\n"
     }
@@ -36,5 +40,5 @@ proc ::post::figures {log figs dir} {
     ::accu::spit [file join $dir conv.tsv] $rows
     set iconv [expr {[dict get $figs i_core_run] + [dict get $figs i_dll_ref] + [dict get $figs q_end] / 1e-6}]
     return [dict create conv_err_lsb [expr {($hi - $lo) / 2}] launch_dev_ps [expr {$ldev * 1e12}] \
-                npts [llength $pts] i_conv $iconv]
+                npts [llength $pts] i_conv $iconv c_top $ctop]
 }

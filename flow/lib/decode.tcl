@@ -27,6 +27,8 @@ proc ::accu::thermo_pos {q} {
 # high (an edge after STOP slipped through, N >= 12) or one low (an edge before STOP was
 # lost, N <= 3). b0 counts PHI8 edges, which are 8 tau away from STOP there: it has L
 # edges when N >= 8 and L-1 when N < 8, so its parity settles L.
+# The count is counter_bits wide (flow/config.tcl) and the readout counts modulo 2^bits: in
+# the range's last lap an edge that slipped through wraps a to 0, and L comes out right.
 proc ::accu::lap_decode {q a b0} {
     set n [thermo_pos $q]
     set l $a
@@ -34,6 +36,7 @@ proc ::accu::lap_decode {q a b0} {
         set nb [expr {$n >= 8 ? $l : $l - 1}]
         if {($nb & 1) != $b0} { set l [expr {$n >= 8 ? $l - 1 : $l + 1}] }
     }
+    set l [expr {$l % (1 << [dict get $::accu::param counter_bits])}]
     return [list [expr {$l - 1}] $n]
 }
 
