@@ -31,14 +31,14 @@ COARSE_SRC := $(wildcard blocks/gates/*.spice blocks/ring_cell/*.spice blocks/st
               blocks/phase_flop/*.spice blocks/cnt_flop/*.spice blocks/coarse/*.spice) \
               blocks/coarse/coarse_t1.tcl flow/lib/decode.tcl $(CFG)
 
-.PHONY: help all test prereq sim sim-pex sim-pexset sim-ring sim-char sim-coarse sim-fine sim-dll sim-enc sim-tdc sim-list spec hand hand-check hand-doc clean clean-meas
+.PHONY: help all test prereq release unmet sim sim-pex sim-pexset sim-ring sim-char sim-coarse sim-fine sim-dll sim-enc sim-tdc sim-list spec hand hand-check hand-doc clean clean-meas
 .DELETE_ON_ERROR:
 
 help:            ## list the targets
 	@grep -hE '^[a-z%-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 18
 
 all: clean-meas prereq   ## main job: every bench over the main corners and on the extracted leaves, spec check, hand analysis, layout sign-off
-	$(MAKE) -k -j2 sim FORM=full; $(MAKE) -k -j2 sim-pex; $(MAKE) -k spec hand-check layout-test
+	$(MAKE) -k -j2 sim FORM=full; $(MAKE) -k -j2 sim-pex; $(MAKE) -k spec hand-check layout-test unmet
 
 test:            ## the test suite CI runs (short benches, checker self-tests, spec table, faults)
 	$(TCL) tests/run_tests.tcl
@@ -144,8 +144,14 @@ $(M)/latch_off/mc.tsv: $(LATCH_SRC)
 $(M)/mos_avt/mc.tsv: $(MOS_SRC)
 	$(TCL) flow/sim.tcl mos_avt mc short
 
-spec:            ## hold every measured figure against spec/spec.tsv
+spec:            ## hold every measured figure against spec/spec.tsv and the unmet list spec/unmet.tsv
 	$(TCL) flow/spec_check.tcl
+
+unmet:           ## print the unmet list (spec/unmet.tsv), every row
+	$(TCL) flow/unmet.tcl
+
+release:         ## check only: fails while a row of the unmet list is not out of reach after 3 recorded attempts
+	$(TCL) flow/unmet.tcl -release
 
 hand:            ## recompute the hand-analysis numbers (build/report/hand_numbers.md)
 	$(TCL) flow/hand_analysis.tcl

@@ -6,6 +6,7 @@
 #   tclsh flow/hand_analysis.tcl -write     rewrite that table (a design change, reviewed in git)
 # Every value is tagged 'sim' (from a deck CI reruns) or 'est' (hand estimate, formula given).
 source [file join [file dirname [info script]] lib common.tcl]
+source [file join [file dirname [info script]] lib hand.tcl]
 
 set ::num {}
 
@@ -176,22 +177,13 @@ if {[lsearch $argv -write] >= 0} {
 
 # ---- compare with the committed document -------------------------------------------
 if {[lsearch $argv -check] >= 0} {
-    set doc [::accu::slurp $docp]
-    if {![regexp {<!-- numbers:begin -->\n(.*?)<!-- numbers:end -->} $doc -> block]} {
-        ::accu::die "docs/hand_analysis.md has no <!-- numbers:begin/end --> table"
-    }
-    set committed [dict create]
-    foreach line [split $block \n] {
-        set f [lmap x [split $line |] {string trim $x}]
-        if {[llength $f] >= 6 && [lindex $f 1] ni {key ---}} { dict set committed [lindex $f 1] [lindex $f 2] }
-    }
+    if {[catch {::accu::doc_numbers [::accu::slurp $docp]} committed]} { ::accu::die $committed }
     set bad 0
     foreach r $::num {
         lassign $r key v
         if {![dict exists $committed $key]} { puts "DIFF $key: missing from the document"; incr bad; continue }
         set c [dict get $committed $key]
-        set tol [expr {max(0.03*abs($v), 0.03*abs($c), 1e-3)}]
-        if {![::accu::is_number $c] || abs($c - $v) > $tol} { puts "DIFF $key: document $c, measured now $v"; incr bad }
+        if {![::accu::drift_ok $c $v]} { puts "DIFF $key: document $c, measured now $v"; incr bad }
     }
     dict for {key c} $committed {
         if {[lsearch -index 0 $::num $key] < 0} { puts "DIFF $key: in the document, no longer computed"; incr bad }

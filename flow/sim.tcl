@@ -79,6 +79,18 @@ proc ::accu::simulate {bench corner form dir} {
     return $r
 }
 
+# check_asserts: errors of the '* assert:' lines (flat list fig op value) against figure dict figs
+proc ::accu::check_asserts {asserts figs} {
+    set errs {}
+    foreach {f op v} $asserts {
+        if {![dict exists $figs $f]} { lappend errs "assert: figure '$f' missing"; continue }
+        if {![within [parse_limit "$op $v"] [dict get $figs $f]]} {
+            lappend errs "assert $f $op $v failed: $f = [dict get $figs $f]"
+        }
+    }
+    return $errs
+}
+
 # finish: figures of a run: the MEAS lines, the bench's post script (if any) and its
 # assertions; returns {ok figs} or {fail msgs}
 proc ::accu::finish {bench log figures dir} {
@@ -102,12 +114,7 @@ proc ::accu::finish {bench log figures dir} {
             lappend errs "figure '$f' is not a finite number: '[dict get $figs $f]'"
         }
     }
-    foreach {f op v} [dict get $h assert] {
-        if {![dict exists $figs $f]} { lappend errs "assert: figure '$f' missing"; continue }
-        if {![within [parse_limit "$op $v"] [dict get $figs $f]]} {
-            lappend errs "assert $f $op $v failed: $f = [dict get $figs $f]"
-        }
-    }
+    lappend errs {*}[check_asserts [dict get $h assert] $figs]
     if {[llength $errs]} { return [list fail $errs] }
     return [list ok $figs]
 }

@@ -10,17 +10,24 @@
 #   6. the layout sign-off of every hand-drawn leaf (DRC both decks, LVS, extraction,
 #      planted layout faults): tests/layout_tests.tcl
 #   7. the hand-analysis numbers against docs/hand_analysis.md
+#   8. the gates just past their limits (tests/gates.tcl) and the spec held to the brief, the
+#      corners to their names, the views to their extraction, the set-up (tests/spec_tests.tcl)
+#   9. the unmet list (spec/unmet.tsv): every brief item built and passing or listed, no
+#      list row stale or naming nothing; the whole list printed just before the summary
 # Last line: 'N passed, N failed'; exit 1 on any failure.
 source [file join [file dirname [info script]] .. flow lib spec.tcl]
+source [file join $::accu::root flow lib unmet.tcl]
 source [file join $::accu::root flow lib meas.tcl]
 source [file join $::accu::root flow prereq.tcl]
 
 set ::pass 0
 set ::fail 0
 set ::failed {}
+set ::results {}
 
-# result: count one test and print its line
+# result: count one test, keep {name ok} and print its line
 proc result {ok name {why ""}} {
+    lappend ::results [list $name [expr {$ok ? 1 : 0}]]
     if {$ok} { incr ::pass; puts "PASS  $name" } else {
         incr ::fail; lappend ::failed $name
         puts "FAIL  $name[expr {$why ne "" ? ": $why" : ""}]"
@@ -86,7 +93,9 @@ foreach dir [lsort [glob -directory [file join $cases spec_check] -type d *]] {
     foreach m {meas meas_pex} { if {[file exists $work/$m]} { file rename $work/$m $work/build/$m } }
     # args: extra options of the case (e.g. -views sch: the views this job holds)
     set extra [expr {[file exists $dir/args] ? [string trim [::accu::slurp $dir/args]] : ""}]
-    lassign [run tclsh flow/spec_check.tcl -spec $work/spec.tsv -build $work/build {*}$extra] rc out
+    # the case's unmet list, or an empty one
+    if {![file exists $work/unmet.tsv]} { ::accu::spit $work/unmet.tsv "[join $::accu::unmet_cols \t]\n" }
+    lassign [run tclsh flow/spec_check.tcl -spec $work/spec.tsv -unmet $work/unmet.tsv -build $work/build {*}$extra] rc out
     set rep [file join $work build report spec_check.tsv]
     if {![file exists $rep]} { result 0 "spec_check/$name" "no report written: $out"; continue }
     set got {}
@@ -112,6 +121,33 @@ foreach dir [lsort [glob -directory [file join $cases spec_check] -type d *]] {
     result $ok "spec_check/$name" $why
 }
 
+# ---- 2d. the brief items against the unmet list -----------------------------------------
+# a case: items, unmet list, a spec report and test results; each expected {name ok why} must
+# come out, and nothing else
+set d [file join $cases unmet_items]
+lassign [::accu::read_items $d/items.tsv] citems
+lassign [::accu::read_unmet $d/unmet.tsv] cunmet
+set crep [lmap l [split [string trim [::accu::slurp $d/report.tsv]] \n] {split $l \t}]
+set ctests [lmap l [split [string trim [::accu::slurp $d/tests.tsv]] \n] {split $l \t}]
+set got [::accu::item_check $citems $cunmet $crep $ctests {coarse_tau i_ring}]
+foreach l [split [string trim [::accu::slurp $d/expect.tsv]] \n] {
+    if {[string index $l 0] eq "#"} continue
+    lassign [split $l \t] name ok sub
+    set hit [lsearch -inline -index 1 -exact $got $name]
+    result [expr {$hit ne "" && [lindex $hit 0] == $ok && [string match *$sub* [lindex $hit 2]]}] \
+        "unmet_items: $name -> [expr {$ok ? {pass} : {FAIL}}]" "got: $hit"
+}
+result [expr {[llength $got] == [llength [lsearch -all -not [split [string trim [::accu::slurp $d/expect.tsv]] \n] #*]]}] \
+    "unmet_items: no verdict beyond the expected ones" "[llength $got] verdicts"
+
+# ---- 2e. make release's check: only out-of-reach rows with three attempts may stand ----------
+foreach l [split [string trim [::accu::slurp [file join $cases release expect.tsv]]] \n] {
+    if {[string index $l 0] eq "#"} continue
+    lassign [split $l \t] f want
+    lassign [run tclsh flow/unmet.tcl -release -unmet [file join $cases release $f]] rc out
+    result [expr {$rc == $want}] "release check: $f exits $want" "exit $rc: [lindex [split $out \n] end]"
+}
+
 # ---- 3. benches -----------------------------------------------------------------------
 set targets [lindex [run make -s sim-list] 1]
 # as many bench runs at a time as the machine has cores (at least 2)
@@ -131,21 +167,24 @@ foreach t $targets {
 }
 
 # ---- 4. spec table ----------------------------------------------------------------------
-# CI holds the schematic view; the post-extraction view (make sim-pex) is the main job's, and
-# its rows show here as PENDING
-lassign [run tclsh flow/spec_check.tcl -views sch] rc out
+# CI holds the views of ::accu::ci_views (the schematic); a row of another view (the main
+# job's make sim-pex) must be on the unmet list as 'not built', or it FAILs
+lassign [run tclsh flow/spec_check.tcl -views [join $::accu::ci_views ,]] rc out
 puts $out
 set rep [file join $::accu::build report spec_check.tsv]
+set report {}
 if {![file exists $rep]} {
     result 0 "spec table written" $out
 } else {
-    set npend [dict create]
+    set nunmet 0
     foreach line [lrange [split [string trim [::accu::slurp $rep]] \n] 1 end] {
-        lassign [split $line \t] fig corner view meas lim brief verdict why
-        if {$verdict eq "PENDING"} { dict incr npend $why; continue }
+        set r [split $line \t]
+        lappend report $r
+        lassign $r fig corner view meas lim brief verdict why
+        if {$verdict eq "UNMET"} { incr nunmet; continue }
         result [expr {$verdict eq "PASS"}] "spec: $fig @ $corner ($view) = $meas, limit $lim" $why
     }
-    dict for {why n} $npend { puts "spec rows still PENDING: $n ($why)" }
+    puts "spec rows on the unmet list (UNMET, true to the list): $nunmet"
 }
 
 # ---- 5. planted faults: each must be caught -------------------------------------------------
@@ -186,6 +225,30 @@ lassign [run tclsh flow/hand_analysis.tcl -check] rc out
 puts $out
 result [expr {$rc == 0}] "hand analysis: docs/hand_analysis.md agrees with the rerun" [lindex [split $out \n] end]
 
+# ---- 8. gates and the spec's own tests (each script: PASS/FAIL lines, then N passed, N failed)
+foreach script {gates spec_tests} {
+    lassign [run tclsh tests/$script.tcl] rc out
+    set n 0
+    foreach line [split $out \n] {
+        if {[regexp {^(PASS|FAIL)  (.*)$} $line -> verdict rest]} {
+            incr n
+            set i [string first ": " $rest]
+            if {$verdict eq "PASS" || $i < 0} { result [expr {$verdict eq "PASS"}] "$script: $rest" } else {
+                result 0 "$script: [string range $rest 0 [expr {$i - 1}]]" [string range $rest [expr {$i + 2}] end]
+            }
+        }
+    }
+    result [expr {$n > 0 && ($rc == 0) == ([string first "FAIL  " $out] < 0)}] "$script: ran and its exit code agrees with its checks" "exit $rc, $n checks"
+}
+
+# ---- 9. the unmet list: every brief item built or listed, then the whole list --------------
+lassign [::accu::read_unmet [file join $::accu::root spec unmet.tsv]] unmet uerrs
+foreach e $uerrs { result 0 "unmet list well formed" $e }
+lassign [::accu::read_items [file join $::accu::root tests fixtures brief_items.tsv]] items ierrs
+foreach e $ierrs { result 0 "brief items well formed" $e }
+set specids [lmap row [lindex [::accu::read_spec [file join $::accu::root spec spec.tsv]] 0] {dict get $row id}]
+foreach r [::accu::item_check $items $unmet $report $::results $specids] { result {*}$r }
 if {[llength $::failed]} { puts "failed: [join $::failed {; }]" }
+::accu::print_unmet $unmet
 puts "$::pass passed, $::fail failed"
 exit [expr {$::fail > 0}]

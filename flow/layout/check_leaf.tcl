@@ -32,7 +32,7 @@ foreach leaf $argv {
         line $leaf 0 "drc/magic $leaf" [lindex $d 1]
     } else {
         lassign $d n why
-        line $leaf [expr {$n == 0}] "drc/magic $leaf == 0" "$n errors: [join $why {; }]"
+        line $leaf [::lay::drc_clean $n] "drc/magic $leaf == 0" "$n errors: [join $why {; }]"
         lappend kjobs [list $leaf [file join $dir $leaf.gds]]
     }
     if {[lindex $x 0] eq "ERROR"} {
@@ -63,8 +63,8 @@ if {[llength $kjobs]} {
         set name "drc/klayout $leaf == 0"
         if {[lindex $r 0] eq "OK"} {
             lassign $r - n cats
-            set l [expr {$n == 0 ? "PASS  $name" : "FAIL  $name: $n items: $cats"}]
-            if {$n != 0} { incr bad }
+            set l [expr {[::lay::drc_clean $n] ? "PASS  $name" : "FAIL  $name: $n items: $cats"}]
+            if {![::lay::drc_clean $n]} { incr bad }
         } else {
             set l "FAIL  $name: [lindex $r 1]"; incr bad
         }

@@ -124,6 +124,9 @@ proc ::lay::drc_result {leaf dir log logname} {
     return [list $n $why]
 }
 
+# drc_clean: the sign-off's DRC verdict on an error count (Magic's or KLayout's): clean only at 0
+proc ::lay::drc_clean {n} { expr {[string is integer -strict $n] && $n == 0} }
+
 # drc: Magic full DRC of the staged leaf in dir; writes dir/<leaf>.gds. Returns {count why}
 proc ::lay::drc {leaf dir} {
     set log [magic $dir drc [drc_text $leaf]]
@@ -285,6 +288,12 @@ proc ::lay::klayout_batch {jobs out} {
                -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1 \
                < /dev/null > $log 2>@1} msg
     set text [expr {[file exists $log] ? [::accu::slurp $log] : ""}]
+    return [dict merge $res [klayout_batch_parse $run $text $msg $log]]
+}
+
+# klayout_batch_parse: leaf -> {OK count categories} | {ERROR why} of run's {leaf gds} jobs, from klayout_batch.rb's log
+proc ::lay::klayout_batch_parse {run text msg log} {
+    set res [dict create]
     set done [regexp -line {^KLBATCH DONE$} $text]
     foreach j $run {
         lassign $j leaf gds

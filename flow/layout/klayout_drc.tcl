@@ -10,4 +10,4 @@ if {[catch {lassign [::lay::klayout $leaf $dir] n cats} e]} { ::accu::die $e }
 ::accu::spit [file join $dir klayout_drc.result] "$n\n$cats\n"
 puts "klayout_drc $leaf $n"
 dict for {c k} $cats { puts "  $c: $k" }
-exit [expr {$n == 0 ? 0 : 1}]
+exit [expr {[::lay::drc_clean $n] ? 0 : 1}]

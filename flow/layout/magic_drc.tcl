@@ -12,4 +12,4 @@ if {[catch {
 ::accu::spit [file join $dir magic_drc.result] "$n\n[join $why \n]\n"
 puts "magic_drc $leaf $n"
 foreach w $why { puts "  $w" }
-exit [expr {$n == 0 ? 0 : 1}]
+exit [expr {[::lay::drc_clean $n] ? 0 : 1}]

@@ -9,6 +9,6 @@ if {[catch {::lay::tile_drc {*}$::lay::tile_rows} r]} {
     puts "FAIL  $name: $r"; exit 1
 }
 lassign $r n why
-if {$n == 0} { puts "PASS  $name"; exit 0 }
+if {[::lay::drc_clean $n]} { puts "PASS  $name"; exit 0 }
 puts "FAIL  $name: $n errors: [join $why {; }]"
 exit 1

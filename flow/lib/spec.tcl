@@ -1,5 +1,6 @@
 # spec.tcl: the spec table (spec/spec.tsv) and how a measured figure is held against it.
 source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] unmet.tcl]
 
 # spec columns, in file order
 set ::accu::spec_cols {id figure unit brief_limit project_limit reason bench meas corners views}
@@ -69,8 +70,9 @@ proc ::accu::read_spec {path} {
 }
 
 # check_row: verdict rows {id figure corner view measured limit brief verdict why} for one spec
-# row; views not in held (when given) are PENDING: not run by this job
-proc ::accu::check_row {row {held {}}} {
+# row: PASS, FAIL or UNMET (on the unmet list, dict "id corner view" -> row, and true to it:
+# ::accu::unmet_verdict). Views not in held (when given) are not run by this job.
+proc ::accu::check_row {row {held {}} {unmet {}}} {
     set out {}
     set unit [dict get $row unit]
     set scale [dict get $::accu::units $unit]
@@ -86,30 +88,29 @@ proc ::accu::check_row {row {held {}}} {
             set p [meas_path $bench $corner $view]
             set failp [file rootname $p].fail
             if {!$exists} {
-                lappend out [concat $r PENDING [list "bench '$bench' not written yet"]]
+                set raw [list unmeasured "bench '$bench' not written yet"]
             } elseif {[llength $held] && $view ni $held} {
-                lappend out [concat $r PENDING [list "view $view not run by this job (main job: make sim-pex spec)"]]
+                set raw [list unmeasured "view $view not run by this job (main job: make sim-pex spec)"]
             } elseif {[file exists $failp]} {
-                lappend out [concat $r FAIL [list "bench '$bench' failed: [lindex [split [slurp $failp] \n] 0]"]]
+                set raw [list nofigure "bench '$bench' failed: [lindex [split [slurp $failp] \n] 0]"]
             } elseif {![file exists $p]} {
-                lappend out [concat $r FAIL [list "no figure: bench '$bench' has not produced [file tail $p]"]]
+                set raw [list nofigure "no figure: bench '$bench' has not produced [file tail $p]"]
             } else {
                 set d [read_meas $p]
                 set key [dict get $row meas]
                 if {![dict exists $d $key]} {
-                    lappend out [concat $r FAIL [list "figure '$key' missing from [file tail $p]"]]
+                    set raw [list nofigure "figure '$key' missing from [file tail $p]"]
                 } elseif {![is_number [dict get $d $key]]} {
-                    lappend out [concat $r FAIL [list "figure '$key' is not a number: '[dict get $d $key]'"]]
+                    set raw [list nofigure "figure '$key' is not a number: '[dict get $d $key]'"]
                 } else {
                     set v [expr {[dict get $d $key] / $scale}]
                     lset r 4 [format %.4g $v]
-                    if {[within $lim $v]} {
-                        lappend out [concat $r PASS [list ""]]
-                    } else {
-                        lappend out [concat $r FAIL [list "[format %.4g $v] $unit outside [dict get $row project_limit]"]]
-                    }
+                    set raw [list value $v [within $lim $v] [dict get $row project_limit]]
                 }
             }
+            set k [list [dict get $row id] $corner $view]
+            set u [expr {[dict exists $unmet $k] ? [dict get $unmet $k] : ""}]
+            lappend out [concat $r [unmet_verdict $raw $u $unit $view]]
         }
     }
     return $out

@@ -1,0 +1,88 @@
+# brief.tcl: the spec table held to the brief's table (tests/fixtures/brief_table.tsv): every
+# brief figure has exactly one spec row in the brief's words and unit, whose project limit is
+# as tight as the brief's bound or tighter on every side. No brief limit may be eased.
+source [file join [file dirname [info script]] spec.tcl]
+
+set ::accu::brief_file [file join $::accu::root tests fixtures brief_table.tsv]
+
+# read_brief: the brief's rows as dicts {figure text unit bound value}; value is a list
+proc ::accu::read_brief {{path ""}} {
+    if {$path eq ""} { set path $::accu::brief_file }
+    set out {}
+    foreach line [split [slurp $path] \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+        lassign [split $line \t] fig text unit bound value
+        if {$fig eq "figure"} continue
+        if {$bound ni {<= < >= > in}} { error "brief row '$fig': bound '$bound' is not <=, <, >=, > or in" }
+        set vals [split $value ,]
+        foreach v $vals { if {![is_number $v]} { error "brief row '$fig': '$v' is not a number" } }
+        lappend out [dict create figure $fig text $text unit $unit bound $bound value $vals]
+    }
+    return $out
+}
+
+# limit_sides: a parsed project limit as dict upper/lower -> {value strict} (or {}), eq -> value
+proc ::accu::limit_sides {lim} {
+    lassign $lim op a b
+    switch -- $op {
+        <=    { return [list upper [list $a 0] lower {} eq {}] }
+        <     { return [list upper [list $a 1] lower {} eq {}] }
+        >=    { return [list upper {} lower [list $a 0] eq {}] }
+        >     { return [list upper {} lower [list $a 1] eq {}] }
+        ==    { return [list upper [list $a 0] lower [list $a 0] eq $a] }
+        range { return [list upper [list $b 0] lower [list $a 0] eq {}] }
+    }
+}
+
+# bound_held: "" when the project limit text is as tight as the brief's bound or tighter, else why
+proc ::accu::bound_held {limit kind values} {
+    if {[catch {parse_limit $limit} lim]} { return $lim }
+    set s [limit_sides $lim]
+    if {$kind eq "in"} {
+        set v [dict get $s eq]
+        if {$v eq ""} { return "'$limit' is not '== v' with v in the brief's set {[join $values ,]}" }
+        foreach w $values { if {$v == $w} { return "" } }
+        return "'$limit': $v is not in the brief's set {[join $values ,]}"
+    }
+    set b [lindex $values 0]
+    set bstrict [expr {$kind in {< >}}]
+    set side [expr {$kind in {< <=} ? "upper" : "lower"}]
+    set p [dict get $s $side]
+    if {$p eq ""} { return "'$limit' has no $side bound; the brief's is $kind $b" }
+    lassign $p v strict
+    set tighter [expr {$side eq "upper" ? $v < $b : $v > $b}]
+    if {$tighter || ($v == $b && $strict >= $bstrict)} { return "" }
+    return "'$limit' eases the brief's $kind $b"
+}
+
+# brief_check: list of 'figure: why' where the spec rows (read_spec dicts) do not hold the brief
+proc ::accu::brief_check {rows brief} {
+    set errs {}
+    set figs {}
+    set pairs [lmap r $rows {list [dict get $r id] [dict get $r figure]}]
+    foreach b $brief {
+        set fig [dict get $b figure]
+        lappend figs $fig
+        set hits [lsearch -all -inline -exact -index 1 $pairs $fig]
+        if {[llength $hits] != 1} {
+            lappend errs "$fig: [llength $hits] spec rows name it, one expected ([join [lmap h $hits {lindex $h 0}] ,])"
+            continue
+        }
+        set r [lindex $rows [lsearch -exact -index 1 $pairs $fig]]
+        if {[dict get $r brief_limit] ne [dict get $b text]} {
+            lappend errs "$fig: brief_limit '[dict get $r brief_limit]' is not the brief's '[dict get $b text]'"
+        }
+        if {[dict get $r unit] ne [dict get $b unit]} {
+            lappend errs "$fig: unit '[dict get $r unit]' is not the brief's '[dict get $b unit]'"
+        }
+        set why [bound_held [dict get $r project_limit] [dict get $b bound] [dict get $b value]]
+        if {$why ne ""} { lappend errs "$fig: $why" }
+    }
+    # a row claiming a brief limit must be one of the brief's figures
+    foreach r $rows {
+        if {![string match "not in brief*" [dict get $r brief_limit]] && [dict get $r figure] ni $figs} {
+            lappend errs "[dict get $r figure]: brief_limit '[dict get $r brief_limit]' but the brief has no such figure"
+        }
+    }
+    return $errs
+}

@@ -1,0 +1,191 @@
+# unmet.tcl: the one list of what is not met (spec/unmet.tsv) and the brief's items
+# (tests/fixtures/brief_items.tsv), and how a run is held against them.
+# A row of the list: id (a spec row id or a brief item id), corner and view (spec rows; '-'
+# for a brief item), kind, best (the best measured figure with its unit, or '-'), limit,
+# attempts ('N: where each is recorded'), reason.
+#   kind 'misses'       measured, outside its limit
+#   kind 'not built'    not measured by CI yet (a view CI does not hold, a bench, cell or
+#                       layout not written); a job that does measure it holds 'best' to the run
+#   kind 'out of reach' misses after analysis and three recorded attempts; only such a row
+#                       may stand at a release
+source [file join [file dirname [info script]] common.tcl]
+
+set ::accu::unmet_cols {id corner view kind best limit attempts reason}
+set ::accu::unmet_kinds {misses {not built} {out of reach}}
+# the views CI holds (tests/run_tests.tcl): a 'not built' row of such a view that passes is stale
+set ::accu::ci_views {sch}
+# how far a listed best may sit from the run's figure (relative, of the larger)
+set ::accu::best_tol 0.01
+
+# read_table: {rows errors} of a tab-separated file with a header line 'id ...' and '#' comments
+proc ::accu::read_table {path cols} {
+    set rows {}; set errs {}; set n 0
+    foreach line [split [slurp $path] \n] {
+        incr n
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+        set f [split $line \t]
+        if {[lindex $f 0] eq [lindex $cols 0]} continue
+        if {[llength $f] != [llength $cols]} {
+            lappend errs "line $n: [llength $cols] tab-separated columns expected, found [llength $f]"
+            continue
+        }
+        set row [dict create line $n]
+        foreach c $cols v $f { dict set row $c [string trim $v] }
+        lappend rows $row
+    }
+    return [list $rows $errs]
+}
+
+# read_unmet: {dict "id corner view" -> row, errors}; a malformed or repeated row is an error
+proc ::accu::read_unmet {path} {
+    set d [dict create]
+    if {![file exists $path]} { return [list $d [list "no unmet list $path"]] }
+    lassign [read_table $path $::accu::unmet_cols] rows errs
+    foreach r $rows {
+        set key [list [dict get $r id] [dict get $r corner] [dict get $r view]]
+        set why {}
+        if {[dict get $r kind] ni $::accu::unmet_kinds} { lappend why "kind '[dict get $r kind]' is not one of $::accu::unmet_kinds" }
+        if {![regexp {^\d+} [dict get $r attempts]]} { lappend why "attempts must start with a count" }
+        if {[dict get $r best] ne "-" && [catch {parse_best [dict get $r best]}]} { lappend why "best '[dict get $r best]' is not 'number unit' or '-'" }
+        foreach c {id corner view limit reason} { if {[dict get $r $c] eq ""} { lappend why "empty column '$c'" } }
+        if {[dict exists $d $key]} { lappend why "listed twice" }
+        if {[llength $why]} { lappend errs "unmet line [dict get $r line] ($key): [join $why {; }]"; continue }
+        dict set d $key $r
+    }
+    return [list $d $errs]
+}
+
+# parse_best: {value unit} of a listed best figure such as '161.0 ps'
+proc ::accu::parse_best {text} {
+    if {![regexp {^(\S+)\s+(\S+)$} [string trim $text] -> v u] || ![is_number $v]} { error "not 'number unit'" }
+    return [list $v $u]
+}
+
+# best_agrees: does a listed best (text) agree with measured v in the spec's unit
+proc ::accu::best_agrees {best v unit} {
+    if {[catch {parse_best $best} bu]} { return 0 }
+    lassign $bu b u
+    if {$u ne $unit} { return 0 }
+    expr {abs($b - $v) <= $::accu::best_tol * max(abs($b), abs($v)) + 1e-12}
+}
+
+# unmet_verdict: the verdict {verdict why} of one spec row x corner x view given its raw state
+# (measured v and whether it meets the limit, or why it was not measured) and its list row u
+# ("" when not listed). raw: {value v ok limit} | {unmeasured why} | {nofigure why}
+proc ::accu::unmet_verdict {raw u unit view} {
+    lassign $raw st a b lim
+    set listed [expr {$u ne ""}]
+    set tag [expr {$listed ? "listed [dict get $u kind], best [dict get $u best]" : ""}]
+    switch -- $st {
+        unmeasured {
+            if {$listed} { return [list UNMET "$a; $tag"] }
+            return [list FAIL "$a, and not on the unmet list (spec/unmet.tsv)"]
+        }
+        nofigure {
+            if {!$listed} { return [list FAIL $a] }
+            if {[dict get $u best] ne "-"} { return [list FAIL "$a, but the list says best [dict get $u best]"] }
+            return [list UNMET "$a; $tag"]
+        }
+        value {
+            if {!$listed} {
+                return [expr {$b ? [list PASS ""] : [list FAIL "[format %.4g $a] $unit outside $lim, and not on the unmet list (spec/unmet.tsv)"]}]
+            }
+            if {$b && !([dict get $u kind] eq "not built" && $view ni $::accu::ci_views)} {
+                return [list FAIL "stale row: [format %.4g $a] $unit now passes: remove it from spec/unmet.tsv"]
+            }
+            if {![best_agrees [dict get $u best] $a $unit]} {
+                return [list FAIL "listed best [dict get $u best] disagrees with the run's [format %.4g $a] $unit"]
+            }
+            return [list UNMET "[format %.4g $a] $unit [expr {$b ? {meets} : {misses}}] its limit; $tag"]
+        }
+    }
+    error "unknown state '$st'"
+}
+
+# read_items: the brief's items {id words implements} (tests/fixtures/brief_items.tsv)
+proc ::accu::read_items {path} { read_table $path {id words implements} }
+
+# impl_ok: {ok why} of one implementation (see brief_items.tsv) given the spec report rows
+# (lists: figure corner view measured limit brief verdict why id) and the tests {name ok}
+proc ::accu::impl_ok {impl report tests} {
+    set kind [lindex $impl 0]
+    set rest [string trim [string range [string trim $impl] [string length $kind] end]]
+    switch -- $kind {
+        spec {
+            set vs [lmap r $report {expr {[lindex $r 8] eq $rest ? [lindex $r 6] : [continue]}}]
+            if {![llength $vs]} { return [list 0 "spec row '$rest' not in this run's report"] }
+            set bad [llength [lsearch -all -not -exact $vs PASS]]
+            return [list [expr {!$bad}] "spec $rest: $bad of [llength $vs] verdicts not PASS"]
+        }
+        test {
+            set hits [lmap t $tests {expr {[string first $rest [lindex $t 0]] == 0 ? $t : [continue]}}]
+            if {![llength $hits]} { return [list 0 "no test named '$rest...' ran"] }
+            set bad [lmap t $hits {expr {[lindex $t 1] ? [continue] : [lindex $t 0]}}]
+            return [list [expr {![llength $bad]}] "test '$rest...': [llength $bad] of [llength $hits] failed"]
+        }
+        file {
+            lassign $rest path re
+            set p [file join $::accu::root $path]
+            if {![file exists $p]} { return [list 0 "no file $path"] }
+            return [list [regexp -- $re [slurp $p]] "$path [expr {[regexp -- $re [slurp $p]] ? {matches} : {does not match}}] '$re'"]
+        }
+        none { return [list 0 "not built"] }
+    }
+    return [list 0 "unknown implementation '$impl'"]
+}
+
+# item_check: {ok name why} per brief item and per list row that names nothing: an item passes
+# when all its implementations pass and it is not listed (stale otherwise), or when it fails
+# and is listed (by its id, or rows of its spec row)
+proc ::accu::item_check {items unmet report tests specids} {
+    set out {}
+    set listed [lsort -unique [lmap k [dict keys $unmet] {lindex $k 0}]]
+    set itemids {}
+    foreach it $items {
+        set id [dict get $it id]
+        lappend itemids $id
+        set ok 1; set whys {}; set specs {}
+        foreach impl [split [string map {" ; " \x1f} [dict get $it implements]] \x1f] {
+            lassign [impl_ok [string trim $impl] $report $tests] o w
+            if {!$o} { set ok 0; lappend whys $w }
+            if {[lindex $impl 0] eq "spec"} { lappend specs [lindex $impl 1] }
+        }
+        set has [expr {$id in $listed}]
+        set hasspec [expr {[llength [lmap s $specs {expr {$s in $listed ? $s : [continue]}}]] > 0}]
+        if {$ok && $has} {
+            lappend out [list 0 "brief item $id" "stale row: it is built and passes; remove it from spec/unmet.tsv"]
+        } elseif {$ok} {
+            lappend out [list 1 "brief item $id" ""]
+        } elseif {$has || $hasspec} {
+            lappend out [list 1 "brief item $id is on the unmet list" ""]
+        } else {
+            lappend out [list 0 "brief item $id" "[join $whys {; }], and not on the unmet list"]
+        }
+    }
+    foreach id $listed {
+        if {$id ni $itemids && $id ni $specids} {
+            lappend out [list 0 "unmet row $id" "names neither a spec row nor a brief item"]
+        }
+    }
+    return $out
+}
+
+# print_unmet: the whole list, every row, headed 'unmet: N rows'
+proc ::accu::print_unmet {unmet} {
+    puts "unmet: [dict size $unmet] rows"
+    set fmt "%-18s %-7s %-5s %-12s %-12s %-14s %-10s %s"
+    puts [format $fmt id corner view kind best limit attempts reason]
+    dict for {k u} $unmet {
+        puts [format $fmt {*}[lmap c $::accu::unmet_cols {dict get $u $c}]]
+    }
+}
+
+# release_blockers: the list rows that stop a release (all but 'out of reach' with >= 3 attempts)
+proc ::accu::release_blockers {unmet} {
+    set out {}
+    dict for {k u} $unmet {
+        regexp {^(\d+)} [dict get $u attempts] -> n
+        if {[dict get $u kind] ne "out of reach" || $n < 3} { lappend out "$k: [dict get $u kind], $n attempts" }
+    }
+    return $out
+}

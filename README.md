@@ -25,15 +25,45 @@ make test    # the tests (what .ci/run calls): short benches at their corners, f
 
 `make help` lists every target (one per flow step). Prerequisites are checked first
 (`make prereq`): ngspice, Magic, Netgen, KLayout and Tcl 8.6 on PATH, and `$PDK_ROOT/sky130A`
-(default `/opt/pdk`); a missing piece stops the run with one line naming it. Nothing is
-installed from a package registry: every tool the flow uses is already on the machine, and
-the kit's files are read where they lie (run folders get their `.spiceinit` in `build/`).
+(default `/opt/pdk`); a missing piece stops the run with one line naming it (a made-up kit
+name such as `PDK=nokit` gives one line naming it; the tests check both that and a tool
+missing from PATH). `.ci/run` first installs, with apt, any command of `.ci/deps.tsv` that a
+fresh machine lacks (`.ci/deps.sh`, only when `command -v` misses it; nothing on a machine of
+this kind, where every tool is present), then runs `make test` with an empty HOME of its own.
+The kit's files are read where they lie (run folders get their `.spiceinit` in `build/`).
+
+## The unmet list
+
+`spec/unmet.tsv` is the one list of what is not met: every spec row x corner x view that
+misses its limit or is not measured by CI, and every item of the brief
+(`tests/fixtures/brief_items.tsv`: each table row, cell, bench, fault and view the brief
+names) that is not built yet. `make test` prints all of it, headed `unmet: N rows`, just
+before its summary line (`make unmet` prints it alone). It is checked, not typed: the spec
+checker's verdicts are PASS, FAIL or UNMET (listed, and true to the list), and CI fails on
+- a figure that misses, or has no figure, and is not listed;
+- a listed figure that now passes (`stale row: remove it`), except a `not built` row of a
+  view CI does not hold (the post-extraction rows: CI holds `sch`; the main job, which runs
+  `make sim-pex`, holds their `best` to its run);
+- a listed `best` more than 1 % from the run's figure, or a `best` where the run has none;
+- a list row that names no spec row x corner x view and no brief item;
+- a brief item that neither passes (its implementations: spec rows, tests of this run,
+  files) nor is listed, and a listed item that passes.
+Kinds: `misses`, `not built`, `out of reach` (analysis and three recorded attempts);
+`make release` only checks, and fails while any row is not `out of reach` with three
+attempts. Every gate (spec limits of every row and side, bench assertions, DRC counts of
+both decks, LVS property and pin failures, the hand-analysis drift, the unmet-list rules,
+the fault harness) has generated cases just past and just inside its limit
+(`tests/gates.tcl`, `tests/cases/`), and `tests/spec_tests.tcl` holds the spec to the
+brief's table (`tests/fixtures/brief_table.tsv`: no brief limit eased), every corner to its
+name, each view to the extraction `spec/views.tsv` says, and the set-up above.
 
 ## Where things are
 
 | path | what |
 |---|---|
 | `spec/spec.tsv` | the spec table: every brief row in the brief's words, brief figure beside the project limit, the reason, the bench and the corners |
+| `spec/unmet.tsv` | the unmet list (above); `flow/lib/unmet.tcl` holds a run to it, `flow/unmet.tcl` prints it (`make unmet`, `make release`) |
+| `spec/views.tsv` | the views a spec row is held on (sch, pex, layout) and what each view's netlists must carry |
 | `docs/hand_analysis.md` | milestone-1 hand analysis that fixed the limits, with its numbers table |
 | `blocks/<block>/` | one folder per block: netlist (`<block>.spice`), benches (`tb_*.spice`), later layout (`.mag`); index in `blocks/README.md` |
 | `char/<primitive>/` | characterisation decks behind the hand analysis (sizing primitives, Monte Carlo) |
@@ -44,7 +74,8 @@ the kit's files are read where they lie (run folders get their `.spiceinit` in `
 | `flow/lib/decode.tcl` | the coarse readout's digital decode (thermometer -> N, lap count -> C) |
 | `flow/tdc_density.tcl` | whole-TDC code density (DNL/INL) fed by the measured phase delays, residue error and fine thresholds |
 | `flow/fault.tcl`, `tests/faults.tcl` | planted faults, planted on a copy in `build/faults/`, each must be caught |
-| `tests/run_tests.tcl` | the test suite; `tests/cases/` inputs the project wrote, `tests/fixtures/` published figures |
+| `tests/run_tests.tcl` | the test suite; `tests/cases/` inputs the project wrote, `tests/fixtures/` published figures and the brief's table and items |
+| `tests/gates.tcl`, `tests/spec_tests.tcl` | every gate just past and just inside its limit; the spec against the brief, corners against their names, views against their extraction, the set-up |
 
 Corners (`flow/config.tcl`): CI holds figures at tt/27 C, ss/125 C and ff/-40 C, all 1.8 V,
 plus a fixed-seed Monte Carlo (`mc`, tt_mm); the coarse ring and the VCDL tuning are also run
@@ -53,9 +84,9 @@ at tt/ff/ss x -40/27/125 C, sf, fs, ss/125 C/1.62 V and ff/-40 C/1.98 V and repo
 A bench is a deck `tb_<bench>.spice` whose header lists its figures (`* figures: ...`) and
 the figures it needs from other benches (`* needs: ring_tau.tau`). It prints
 `MEAS <name> <value>` lines in SI units; the runner fails it on a failed `meas`, a value that
-is not a finite number, or a listed figure that never appears. The spec checker prints
-PENDING for a row whose bench is not written yet and FAIL for one whose bench produced no
-figure. A bench may also carry a post script (`* post: x.tcl`, e.g. the T1 decode) and
+is not a finite number, or a listed figure that never appears. The spec checker gives
+PASS, FAIL or UNMET (a row on the unmet list, above): a row whose bench is not written yet,
+or whose bench produced no figure, FAILs unless it is listed. A bench may also carry a post script (`* post: x.tcl`, e.g. the T1 decode) and
 functional assertions (`* assert: t1_err_far <= 0`) that fail the bench; these are checks of
 correct operation, not spec limits.
 
@@ -73,8 +104,10 @@ yet (the DLL's pump and loop cap, the wiring between leaves) stay as written: th
 leaf-level view of issue 6; the tiled, extracted core is issue 7's.
 
 Every spec row lists both views (`sch,pex`). CI holds the schematic view
-(`spec_check.tcl -views sch`) and shows the pex rows as PENDING; the main job holds both, and
-its spec check fails while a pex row does. What the pex view shows now (see the issue-6 note):
+(`spec_check.tcl -views sch`); every pex row is on the unmet list as `not built` with the
+figure `make sim-pex` measured as its `best` (`-` where the bench fails or a bench it needs
+does), so CI shows them as UNMET; the main job holds both views and fails when a listed best
+disagrees with its run. What the pex view shows now (see the issue-6 note):
 the extracted ring misses the 150 ps tau limit at ss/125 C; the fine line's DNL over the MC
 exceeds 0.8 LSB; the STOP-to-decision estimate the
 coarse benches place STOP with is off on the extracted flops (T1 codes one high next to phase
@@ -94,9 +127,11 @@ repeats (the issue-6 note has their numbers). These are open.
 | 2 | hand analysis, spec table, runner, checker, first figures | done: coarse tau, phase spread, first lap and ring current measured at the three CI corners |
 | 3 | coarse stage at transistor level | done: tau, spread, first lap, ring current, range measured at the three corners; T1 transfer decoded exactly away from phase edges; MC of the phase delays; two planted faults caught |
 | 4 | fine stage and DLL | done: VCDL line with per-cell bias slices, StrongARM latch array, fine encoder with bubble handling, DLL (replica coarse ring, arbiter, charge packets, loop cap) at transistor level; lock from a cold start, fine LSB, residual, DNL/INL at the three corners and over MC; two planted faults caught |
-| 5 | residue transfer, whole conversion | all but one item: residue block (delay lines, selects on bits held at ARM, first-arrival tree and latch, STOP replica path) and the whole core at transistor level; residue sweep across a phase boundary and the wrap, whole conversions 20 ns apart, whole-TDC code density (corners and MC) and the core's current at the three corners; planted fault (select's Q_N-1 term dropped) caught. Missing: a whole conversion near the 3 us range limit at ff/-40 C (a 2.9 us transient of the whole core would take hours of ngspice; the counter's top and wrap at that lap rate are `tb_coarse_range`'s) |
-| 6 | Magic leaves, sign-off | in part: 32 hand-drawn leaves (ring cell, gates, VCDL cell and slice, latch, flops, converter, DLL parts, encoder, the residue block's gates, delay line, select, bit latch, tree and latch) pass both DRC decks and LVS with sizes and pins, four planted layout faults caught, all in `make test`; post-extraction view built (`make sim-pex`, every drawn leaf swapped for its C extraction; rows held by the main job, PENDING in CI) but not signed off: the extracted ring misses the tau limit at ss/125 C and the coarse, DLL and residue benches fail on the extracted leaves (see Post-extraction view) |
-| 7 | core layout, datasheet | open |
+| 5 | residue transfer, whole conversion | done: residue block (delay lines, selects on bits held at ARM, first-arrival tree and latch, STOP replica path) and the whole core at transistor level; residue sweep across a phase boundary and the wrap, whole conversions 20 ns apart (including two at the top of the range, lap 2047, with the counter preset by the bench: `tb_tdc_conv`, figure `c_top`), whole-TDC code density (corners and MC) and the core's current at the three corners; planted fault (select's Q_N-1 term dropped) caught |
+| 6 | Magic leaves, sign-off | in part: 32 hand-drawn leaves (ring cell, gates, VCDL cell and slice, latch, flops, converter, DLL parts, encoder, the residue block's gates, delay line, select, bit latch, tree and latch) pass both DRC decks and LVS with sizes and pins, four planted layout faults caught, all in `make test`; post-extraction view built (`make sim-pex`, every drawn leaf swapped for its C extraction; rows held by the main job, on the unmet list in CI) but not signed off: the extracted ring misses the tau limit at ss/125 C and the coarse, DLL and residue benches fail on the extracted leaves (see Post-extraction view) |
+| 7 | core layout, datasheet | superseded by issues 20-25 (open) |
+| 12 | the unmet list, gates just past their limits, the spec held to the brief | done: `spec/unmet.tsv` checked by the spec checker and the brief items, printed by CI; generated gate cases; brief table, corners, views and set-up tests; `make release` |
+| 13-26 | extracted view in CI, mismatch statistics, cross-checks, design fixes, tiled layout, datasheet, current budget | open: each unmet item is on `spec/unmet.tsv` |
 
 ## What changed from the original and why
 
@@ -122,6 +157,7 @@ repeats (the issue-6 note has their numbers). These are open.
 | conversion interval | not given | at least 20 ns between conversions | each START_RES edge kicks the line's bias slices, which take it back in about 10 ns: 8 ns apart the latch clock ran 13 ps early, 20 ns apart within 2 ps |
 | residue transfer | fig. 8 | per phase a 5-stage delay line and a select on the bits held at ARM; symmetric first-arrival tree and NAND latch; STOP through the same line, a replica branch and latch; every phase buffer carries the same counter gate nor2(pb, STOP) | a phase buffer whose dummy gate had a vss input ran 2-4 ps apart from pb0/pb8 near STOP (the gate's Miller load changes when STOP rises) |
 | counter | not given | 11 bits | 2.9x the 1 us range at the fastest corner |
+| lap decode at the range top | not given | the readout counts laps modulo 2^11 | in the last lap (2047) a PHI0 edge that races STOP and slips through wraps the count to 0; modulo arithmetic and the parity bit still give L = 2047 |
 | range | 1.26 us | >= 2.88 us (estimate) | 11-bit counter |
 
 Use condition: conversions at least 20 ns apart (the fine line's bias slices take a
