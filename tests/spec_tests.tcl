@@ -228,7 +228,7 @@ foreach leaf {inv cnt_flop} {
     if {[catch {::lay::stage $leaf $dir; ::lay::ext $leaf $dir 0} e]} { result 0 "pex: extract $leaf" $e; continue }
     set ms [expr {[clock milliseconds] - $t0}]
     lassign [::accu::pex_netlist_check [::accu::slurp [file join $dir $leaf.c.spice]] $nreq] nm nc why
-    result [expr {![llength $why]}] "pex: $leaf extracted here ($ms ms): $nm MOS with nonzero ad/as/pd/ps, $nc wiring caps" [join $why {; }]
+    result [expr {![llength $why]}] "pex: $leaf extracted here ($ms ms): $nm MOS with ad/as/pd/ps (junction area and perimeter), $nc wiring caps" [join $why {; }]
     if {[catch {::pexsrc::leaf_text $leaf} txt]} { result 0 "pex: pex_src.tcl's text for $leaf" $txt; continue }
     lassign [::accu::pex_netlist_check $txt $nreq] nm nc why
     result [expr {![llength $why]}] "pex: pex_src.tcl's substituted $leaf: $nm MOS with ad/as/pd/ps, $nc wiring caps" [join $why {; }]
@@ -339,16 +339,19 @@ set ih [lsearch -regexp $code {^HOME=.*mktemp -d}]
 result [expr {[lindex $code end] eq "make test" && $id >= 0 && $ih > $id && [lsearch -exact $code "export HOME"] > $ih}] \
     ".ci/run: deps.sh, then a fresh empty HOME, then make test last" "[join $code { | }]"
 
-# the tools with an empty HOME: one leaf's sign-off (Magic, KLayout, netgen) and one bench (ngspice)
+# the tools with an empty HOME and no locale (a bare environment: KLayout's Ruby then reads
+# the kit's UTF-8 deck as US-ASCII unless the flow names a UTF-8 locale): one leaf's sign-off
+# (Magic, KLayout, netgen) and one bench (ngspice)
 set home [file join $work home]
 file mkdir $home
 set hb [file join $work home_build]
-set p1 [open "|[list env HOME=$home ACCU_BUILD=$hb $tclsh flow/layout/check_leaf.tcl inv] 2>@1" r]
-set p2 [open "|[list env HOME=$home ACCU_BUILD=$hb $tclsh flow/sim.tcl fine_enc tt_27 short] 2>@1" r]
+set bare [list env -u LANG -u LC_ALL -u LC_CTYPE HOME=$home ACCU_BUILD=$hb]
+set p1 [open "|[list {*}$bare $tclsh flow/layout/check_leaf.tcl inv] 2>@1" r]
+set p2 [open "|[list {*}$bare $tclsh flow/sim.tcl fine_enc tt_27 short] 2>@1" r]
 foreach {p what} [list $p1 "check_leaf inv (magic, klayout, netgen)" $p2 "bench fine_enc @ tt_27 (ngspice)"] {
     set out [read $p]
     set rc [expr {[catch {close $p}] ? 1 : 0}]
-    result [expr {$rc == 0}] "empty HOME: $what passes" [lindex [split [string trim $out] \n] end]
+    result [expr {$rc == 0}] "empty HOME, no locale: $what passes" [lindex [split [string trim $out] \n] end]
 }
 
 puts "$::pass passed, $::fail failed"

@@ -11,6 +11,20 @@ set ::lay::magicrc  [file join $::accu::pdk_root $::accu::pdk libs.tech magic $:
 set ::lay::netgen_setup [file join $::accu::pdk_root $::accu::pdk libs.tech netgen ${::accu::pdk}_setup.tcl]
 set ::lay::kdeck    [file join $::accu::pdk_root $::accu::pdk libs.tech klayout drc ${::accu::pdk}_mr.drc]
 
+# utf8_locale: the kit's KLayout deck holds UTF-8 text, which KLayout's Ruby rejects ("invalid
+# multibyte char (US-ASCII)") when the environment names no UTF-8 locale (LANG unset, as in a
+# bare `env -i` run): give the tools C.UTF-8 then
+proc ::lay::utf8_locale {} {
+    foreach v {LC_ALL LC_CTYPE LANG} {
+        if {[info exists ::env($v)] && $::env($v) ne ""} {
+            if {[regexp -nocase {utf-?8} $::env($v)]} { return }
+            break
+        }
+    }
+    set ::env(LC_ALL) C.UTF-8
+}
+::lay::utf8_locale
+
 # loadcheck: Magic snippet run after `load`: fail unless the cell came from its file and
 # has paint (a missing file silently makes an empty new cell; magic() also rejects a log
 # saying the cell "couldn't be read")

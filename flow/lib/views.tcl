@@ -27,7 +27,7 @@ proc ::accu::spice_num {t} {
 }
 
 # pex_netlist_check: {nmos ncaps whys} of an extracted netlist text against required checks
-# (mos_ad_as_pd_ps: every MOS device line has nonzero ad, as, pd, ps; wiring_caps: at least one
+# (mos_ad_as_pd_ps: every MOS device line carries ad, as, pd, ps with nonzero ad+as and pd+ps; wiring_caps: at least one
 # nonzero capacitor with a terminal on a signal net, i.e. not only between supplies)
 proc ::accu::pex_netlist_check {text {req {mos_ad_as_pd_ps wiring_caps}}} {
     set nmos 0; set ncap 0; set why {}
@@ -38,11 +38,20 @@ proc ::accu::pex_netlist_check {text {req {mos_ad_as_pd_ps wiring_caps}}} {
             incr nmos
             set p [dict create]
             foreach t $w { if {[regexp {^(\w+)=(\S+)$} $t -> k v]} { dict set p [string tolower $k] $v } }
+            # every device carries all four; Magic gives a diffusion shared by two devices to
+            # one of them (the other's as or ad is 0), so each device needs junction area and
+            # perimeter on at least one terminal
+            set val [dict create]
             foreach k {ad as pd ps} {
                 if {![dict exists $p $k]} {
-                    dict lappend bad $k "[lindex $w 0] has no $k"
-                } elseif {[set v [spice_num [dict get $p $k]]] eq "" || $v <= 0} {
-                    dict lappend bad $k "[lindex $w 0] $k=[dict get $p $k]"
+                    dict lappend bad "has $k" "[lindex $w 0] has no $k"
+                } elseif {[set v [spice_num [dict get $p $k]]] eq "" || $v < 0} {
+                    dict lappend bad "has $k" "[lindex $w 0] $k=[dict get $p $k]"
+                } else { dict set val $k $v }
+            }
+            foreach {a b what} {ad as "junction area (ad+as)" pd ps "junction perimeter (pd+ps)"} {
+                if {[dict exists $val $a] && [dict exists $val $b] && [dict get $val $a] + [dict get $val $b] <= 0} {
+                    dict lappend bad "has a nonzero $what" "[lindex $w 0] $a=[dict get $p $a] $b=[dict get $p $b]"
                 }
             }
         } elseif {[regexp -nocase {^c\S*$} [lindex $w 0]] && [llength $w] >= 4} {
@@ -54,7 +63,7 @@ proc ::accu::pex_netlist_check {text {req {mos_ad_as_pd_ps wiring_caps}}} {
     }
     if {"mos_ad_as_pd_ps" in $req} {
         if {$nmos == 0} { lappend why "no MOS device lines (sky130_fd_pr__nfet/pfet)" }
-        dict for {k l} $bad { lappend why "[llength $l] of $nmos MOS devices lack a nonzero $k (e.g. [lindex $l 0])" }
+        dict for {k l} $bad { lappend why "[llength $l] of $nmos MOS devices fail '$k' (e.g. [lindex $l 0])" }
     }
     if {"wiring_caps" in $req && $ncap == 0} {
         lappend why "no nonzero capacitor on a signal net (wiring caps): not a C extraction (cthresh 0)"

@@ -107,7 +107,12 @@ Every spec row lists both views (`sch,pex`). CI holds the schematic view
 (`spec_check.tcl -views sch`); every pex row is on the unmet list as `not built` with the
 figure `make sim-pex` measured as its `best` (`-` where the bench fails or a bench it needs
 does), so CI shows them as UNMET; the main job holds both views and fails when a listed best
-disagrees with its run. What the pex view shows now (see the issue-6 note):
+disagrees with its run. Misses on the extracted leaves now (`spec/unmet.tsv`, as `make
+sim-pex` measures them): coarse tau 161 ps at ss/125 C; fine DNL 1.25 LSB over the MC; range 0
+at every corner (the counter's wrap is read before the extracted ripple settles); i_conv
+3.34 mA at ff/-40 C; the whole conversion at ff/-40 C (the range-top point reads the next
+lap); the residue sweep, T1 transfer and the DLL at ss/125 C give no figure. Earlier
+findings (see the issue-6 note):
 the extracted ring misses the 150 ps tau limit at ss/125 C; the fine line's DNL over the MC
 exceeds 0.8 LSB; the STOP-to-decision estimate the
 coarse benches place STOP with is off on the extracted flops (T1 codes one high next to phase
