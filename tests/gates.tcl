@@ -15,17 +15,7 @@ source [file join [file dirname [info script]] .. flow sim.tcl]
 source [file join $::accu::root flow lib hand.tcl]
 source [file join $::accu::root flow layout common.tcl]
 
-set ::pass 0
-set ::fail 0
-
-# result: count one check and print its line
-proc result {ok name {why ""}} {
-    if {$ok} { incr ::pass; puts "PASS  $name" } else {
-        incr ::fail
-        puts "FAIL  $name[expr {$why ne "" ? ": $why" : ""}]"
-    }
-    flush stdout
-}
+source [file join $::accu::root tests harness.tcl]
 
 # gate: one check that a gate gave the verdict expected (PASS/FAIL)
 proc gate {name want got {why ""}} {
@@ -60,16 +50,6 @@ proc plant_figure {row corner value build} {
     set ::accu::build $keep
     file delete -force [file rootname $p].fail
     ::accu::write_meas $p [dict create [dict get $row meas] [expr {$value * [dict get $::accu::units [dict get $row unit]]}]]
-}
-
-# run: exec a command, returning {exitcode output}
-proc run {args} {
-    set rc [catch {exec -ignorestderr {*}$args 2>@1} out opts]
-    if {$rc} {
-        set code [lindex [dict get $opts -errorcode] 0]
-        set rc [expr {$code eq "CHILDSTATUS" ? [lindex [dict get $opts -errorcode] 2] : 1}]
-    }
-    return [list $rc $out]
 }
 
 cd $::accu::root
@@ -238,5 +218,4 @@ foreach name [dict keys $::faults] {
     result $ok "fault harness: $name ($id @ $corner = [expr {$v eq "nan" ? "no figure" : "[format %.6g $v] [dict get $row unit]"}]) -> $want" "exit $rc, verdict '$verdict', said '$said'"
 }
 
-puts "$::pass passed, $::fail failed"
-exit [expr {$::fail > 0}]
+summary

@@ -15,17 +15,7 @@
 source [file join [file dirname [info script]] .. flow layout common.tcl]
 source [file join $::lay::dir faults.tcl]
 
-set ::pass 0
-set ::fail 0
-
-# result: count one check and print its line
-proc result {ok name {why ""}} {
-    if {$ok} { incr ::pass; puts "PASS  $name" } else {
-        incr ::fail
-        puts "FAIL  $name[expr {$why ne "" ? ": $why" : ""}]"
-    }
-    flush stdout
-}
+source [file join $::accu::root tests harness.tcl]
 
 set t0 [clock seconds]
 set all [expr {![llength $argv]}]
@@ -124,5 +114,4 @@ if {$all} {
 }
 
 puts "# layout tests took [expr {[clock seconds] - $t0}] s ($jobs jobs)"
-puts "$::pass passed, $::fail failed"
-exit [expr {$::fail ? 1 : 0}]
+summary

@@ -20,30 +20,7 @@ source [file join $::accu::root flow lib unmet.tcl]
 source [file join $::accu::root flow lib meas.tcl]
 source [file join $::accu::root flow prereq.tcl]
 
-set ::pass 0
-set ::fail 0
-set ::failed {}
-set ::results {}
-
-# result: count one test, keep {name ok} and print its line
-proc result {ok name {why ""}} {
-    lappend ::results [list $name [expr {$ok ? 1 : 0}]]
-    if {$ok} { incr ::pass; puts "PASS  $name" } else {
-        incr ::fail; lappend ::failed $name
-        puts "FAIL  $name[expr {$why ne "" ? ": $why" : ""}]"
-    }
-    flush stdout
-}
-
-# run: exec a command in the repo, returning {exitcode output}
-proc run {args} {
-    set rc [catch {exec -ignorestderr {*}$args 2>@1} out opts]
-    if {$rc} {
-        set code [lindex [dict get $opts -errorcode] 0]
-        set rc [expr {$code eq "CHILDSTATUS" ? [lindex [dict get $opts -errorcode] 2] : 1}]
-    }
-    return [list $rc $out]
-}
+source [file join $::accu::root tests harness.tcl]
 
 cd $::accu::root
 set cases [file join $::accu::root tests cases]
@@ -250,5 +227,4 @@ set specids [lmap row [lindex [::accu::read_spec [file join $::accu::root spec s
 foreach r [::accu::item_check $items $unmet $report $::results $specids] { result {*}$r }
 if {[llength $::failed]} { puts "failed: [join $::failed {; }]" }
 ::accu::print_unmet $unmet
-puts "$::pass passed, $::fail failed"
-exit [expr {$::fail > 0}]
+summary

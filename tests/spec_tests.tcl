@@ -18,36 +18,22 @@ source [file join $::accu::root flow sim.tcl]
 source [file join $::accu::root flow layout common.tcl]
 source [file join $::accu::root flow layout pex_src.tcl]
 
-set ::pass 0
-set ::fail 0
+source [file join $::accu::root tests harness.tcl]
 set work [file join $::accu::build tests spec_tests]
 file delete -force $work
 file mkdir $work
 cd $::accu::root
 
-# result: count one check and print its line
-proc result {ok name {why ""}} {
-    if {$ok} { incr ::pass; puts "PASS  $name" } else {
-        incr ::fail
-        puts "FAIL  $name[expr {$why ne "" ? ": $why" : ""}]"
-    }
-    flush stdout
-}
-
-# run_env: exec a command with env vars set for it (value "" unsets); returns {exitcode output}
+# run_env: run a command with env vars set for it (value "" unsets); returns {exitcode output}
 proc run_env {vars args} {
     set saved {}
     foreach {k v} $vars {
         lappend saved $k [expr {[info exists ::env($k)] ? [list 1 $::env($k)] : [list 0 ""]}]
         if {$v eq ""} { unset -nocomplain ::env($k) } else { set ::env($k) $v }
     }
-    set rc [catch {exec -ignorestderr {*}$args 2>@1} out opts]
-    if {$rc} {
-        set code [dict get $opts -errorcode]
-        set rc [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
-    }
+    set r [run {*}$args]
     foreach {k s} $saved { if {[lindex $s 0]} { set ::env($k) [lindex $s 1] } else { unset -nocomplain ::env($k) } }
-    return [list $rc $out]
+    return $r
 }
 
 # fails_with: does the error list hold one starting with prefix (the figure) and no parse error
@@ -354,5 +340,4 @@ foreach {p what} [list $p1 "check_leaf inv (magic, klayout, netgen)" $p2 "bench 
     result [expr {$rc == 0}] "empty HOME, no locale: $what passes" [lindex [split [string trim $out] \n] end]
 }
 
-puts "$::pass passed, $::fail failed"
-exit [expr {$::fail > 0}]
+summary

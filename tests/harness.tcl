@@ -1,0 +1,32 @@
+# harness.tcl: what the test scripts of tests/ share: counting and printing checks, running
+# commands, the closing line. Each check prints "PASS  <name>" or "FAIL  <name>: <why>".
+set ::pass 0
+set ::fail 0
+set ::failed {}
+set ::results {}
+
+# result: count one check, keep {name ok} and print its line
+proc result {ok name {why ""}} {
+    lappend ::results [list $name [expr {$ok ? 1 : 0}]]
+    if {$ok} { incr ::pass; puts "PASS  $name" } else {
+        incr ::fail; lappend ::failed $name
+        puts "FAIL  $name[expr {$why ne "" ? ": $why" : ""}]"
+    }
+    flush stdout
+}
+
+# run: exec a command, returning {exitcode output}
+proc run {args} {
+    set rc [catch {exec -ignorestderr {*}$args 2>@1} out opts]
+    if {$rc} {
+        set code [dict get $opts -errorcode]
+        set rc [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
+    }
+    return [list $rc $out]
+}
+
+# summary: the closing line 'N passed, N failed' and the exit code (1 on any failure)
+proc summary {} {
+    puts "$::pass passed, $::fail failed"
+    exit [expr {$::fail > 0}]
+}
