@@ -8,15 +8,16 @@ set ::accu::brief_file [file join $::accu::root tests fixtures brief_table.tsv]
 # read_brief: the brief's rows as dicts {figure text unit bound value}; value is a list
 proc ::accu::read_brief {{path ""}} {
     if {$path eq ""} { set path $::accu::brief_file }
+    lassign [read_table $path {figure limit_text unit bound value source}] rows errs
+    if {[llength $errs]} { error "[file tail $path]: [join $errs {; }]" }
     set out {}
-    foreach line [split [slurp $path] \n] {
-        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
-        lassign [split $line \t] fig text unit bound value
-        if {$fig eq "figure"} continue
+    foreach r $rows {
+        set fig [dict get $r figure]
+        set bound [dict get $r bound]
         if {$bound ni {<= < >= > in}} { error "brief row '$fig': bound '$bound' is not <=, <, >=, > or in" }
-        set vals [split $value ,]
+        set vals [split [dict get $r value] ,]
         foreach v $vals { if {![is_number $v]} { error "brief row '$fig': '$v' is not a number" } }
-        lappend out [dict create figure $fig text $text unit $unit bound $bound value $vals]
+        lappend out [dict create figure $fig text [dict get $r limit_text] unit [dict get $r unit] bound $bound value $vals]
     }
     return $out
 }

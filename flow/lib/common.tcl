@@ -21,6 +21,25 @@ proc ::accu::is_number {v} {
     return 1
 }
 
+# read_table: {rows errors} of a tab-separated file with a header line 'id ...' and '#' comments
+proc ::accu::read_table {path cols} {
+    set rows {}; set errs {}; set n 0
+    foreach line [split [slurp $path] \n] {
+        incr n
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+        set f [split $line \t]
+        if {[lindex $f 0] eq [lindex $cols 0]} continue
+        if {[llength $f] != [llength $cols]} {
+            lappend errs "line $n: [llength $cols] tab-separated columns expected, found [llength $f]"
+            continue
+        }
+        set row [dict create line $n]
+        foreach c $cols v $f { dict set row $c [string trim $v] }
+        lappend rows $row
+    }
+    return [list $rows $errs]
+}
+
 # corner: the dict of one corner, or an error naming the known ones
 proc ::accu::corner {name} {
     if {![dict exists $::accu::corners $name]} {

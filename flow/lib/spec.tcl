@@ -37,20 +37,9 @@ proc ::accu::within {lim v} {
 # read_spec: {rows errors}; each row a dict of the columns, each error 'line N: why'
 proc ::accu::read_spec {path} {
     set rows {}
-    set errs {}
-    set n 0
-    set ncol [llength $::accu::spec_cols]
-    foreach line [split [slurp $path] \n] {
-        incr n
-        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
-        set f [split $line \t]
-        if {[lindex $f 0] eq "id"} continue
-        if {[llength $f] != $ncol} {
-            lappend errs "line $n: $ncol tab-separated columns expected, found [llength $f]"
-            continue
-        }
-        set row [dict create line $n]
-        foreach c $::accu::spec_cols v $f { dict set row $c [string trim $v] }
+    lassign [read_table $path $::accu::spec_cols] all errs
+    foreach row $all {
+        set n [dict get $row line]
         set why {}
         if {![dict exists $::accu::units [dict get $row unit]]} { lappend why "unknown unit '[dict get $row unit]'" }
         if {[catch {parse_limit [dict get $row project_limit]} e]} { lappend why $e }

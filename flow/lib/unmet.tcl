@@ -17,25 +17,6 @@ set ::accu::ci_views {sch}
 # how far a listed best may sit from the run's figure (relative, of the larger)
 set ::accu::best_tol 0.01
 
-# read_table: {rows errors} of a tab-separated file with a header line 'id ...' and '#' comments
-proc ::accu::read_table {path cols} {
-    set rows {}; set errs {}; set n 0
-    foreach line [split [slurp $path] \n] {
-        incr n
-        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
-        set f [split $line \t]
-        if {[lindex $f 0] eq [lindex $cols 0]} continue
-        if {[llength $f] != [llength $cols]} {
-            lappend errs "line $n: [llength $cols] tab-separated columns expected, found [llength $f]"
-            continue
-        }
-        set row [dict create line $n]
-        foreach c $cols v $f { dict set row $c [string trim $v] }
-        lappend rows $row
-    }
-    return [list $rows $errs]
-}
-
 # read_unmet: {dict "id corner view" -> row, errors}; a malformed or repeated row is an error
 proc ::accu::read_unmet {path} {
     set d [dict create]

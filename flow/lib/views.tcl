@@ -10,12 +10,13 @@ set ::accu::view_checks {mos_ad_as_pd_ps wiring_caps cthresh_0 corner_free}
 # read_views: dict view -> {what extraction required-list}
 proc ::accu::read_views {{path ""}} {
     if {$path eq ""} { set path $::accu::views_file }
+    lassign [read_table $path {view what extraction required}] rows errs
+    if {[llength $errs]} { error "[file tail $path]: [join $errs {; }]" }
     set out [dict create]
-    foreach line [split [slurp $path] \n] {
-        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
-        lassign [split $line \t] view what ext req
-        if {$view eq "view"} continue
-        dict set out $view [dict create what $what extraction $ext required [expr {$req eq "-" ? {} : [split $req ,]}]]
+    foreach r $rows {
+        set req [dict get $r required]
+        dict set out [dict get $r view] [dict create what [dict get $r what] extraction [dict get $r extraction] \
+                                             required [expr {$req eq "-" ? {} : [split $req ,]}]]
     }
     return $out
 }
