@@ -108,7 +108,8 @@ proc ::accu::impl_ok {impl report tests} {
             lassign $rest path re
             set p [file join $::accu::root $path]
             if {![file exists $p]} { return [list 0 "no file $path"] }
-            return [list [regexp -- $re [slurp $p]] "$path [expr {[regexp -- $re [slurp $p]] ? {matches} : {does not match}}] '$re'"]
+            set hit [regexp -- $re [slurp $p]]
+            return [list $hit "$path [expr {$hit ? {matches} : {does not match}}] '$re'"]
         }
         none { return [list 0 "not built"] }
     }
