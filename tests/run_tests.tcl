@@ -98,25 +98,6 @@ foreach dir [lsort [glob -directory [file join $cases spec_check] -type d *]] {
     result $ok "spec_check/$name" $why
 }
 
-# ---- 2d. the brief items against the unmet list -----------------------------------------
-# a case: items, unmet list, a spec report and test results; each expected {name ok why} must
-# come out, and nothing else
-set d [file join $cases unmet_items]
-lassign [::accu::read_items $d/items.tsv] citems
-lassign [::accu::read_unmet $d/unmet.tsv] cunmet
-set crep [lmap l [split [string trim [::accu::slurp $d/report.tsv]] \n] {split $l \t}]
-set ctests [lmap l [split [string trim [::accu::slurp $d/tests.tsv]] \n] {split $l \t}]
-set got [::accu::item_check $citems $cunmet $crep $ctests {coarse_tau i_ring}]
-foreach l [split [string trim [::accu::slurp $d/expect.tsv]] \n] {
-    if {[string index $l 0] eq "#"} continue
-    lassign [split $l \t] name ok sub
-    set hit [lsearch -inline -index 1 -exact $got $name]
-    result [expr {$hit ne "" && [lindex $hit 0] == $ok && [string match *$sub* [lindex $hit 2]]}] \
-        "unmet_items: $name -> [expr {$ok ? {pass} : {FAIL}}]" "got: $hit"
-}
-result [expr {[llength $got] == [llength [lsearch -all -not [split [string trim [::accu::slurp $d/expect.tsv]] \n] #*]]}] \
-    "unmet_items: no verdict beyond the expected ones" "[llength $got] verdicts"
-
 # ---- 2e. make release's check: only out-of-reach rows with three attempts may stand ----------
 foreach l [split [string trim [::accu::slurp [file join $cases release expect.tsv]]] \n] {
     if {[string index $l 0] eq "#"} continue
@@ -203,7 +184,7 @@ puts $out
 result [expr {$rc == 0}] "hand analysis: docs/hand_analysis.md agrees with the rerun" [lindex [split $out \n] end]
 
 # ---- 8. gates and the spec's own tests (each script: PASS/FAIL lines, then N passed, N failed)
-foreach script {gates spec_tests} {
+foreach script {gates spec_tests items mutants} {
     lassign [run tclsh tests/$script.tcl] rc out
     set n 0
     foreach line [split $out \n] {

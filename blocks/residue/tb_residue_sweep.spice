@@ -14,10 +14,12 @@
 * phase N that came last), out = STOP_RES - START_RES; gain, offset and the worst error
 * about r + offset in fine LSB (tau/16); every launch edge must match conversion 0's.
 * Short form: 11 points over 1.1 tau across the phase 6/7 boundary and 7 at the wrap
-* (4 and 12 ps steps near the edge); full form: 1 ps steps over 1.1 tau and +-12 ps at the wrap.
+* (steps of 0.04 tau next to the edge, up to 0.22 tau away from it); full form: 1 ps steps
+* over 1.1 tau and +-12 ps at the wrap. The steps the run took are figures (step_min,
+* step_max, sweep_steps.tcl), so the brief's "1 ps steps" is held on what runs.
 * needs: coarse_tau.tau flop_window.t_rise
-* post: residue_sweep.tcl
-* figures: gain offset_lsb err_max_lsb launch_dev_ps npts
+* post: residue_sweep.tcl sweep_steps.tcl
+* figures: gain offset_lsb err_max_lsb launch_dev_ps npts step_min step_max
 * assert: npts >= 16
 * assert: launch_dev_ps <= 0.5
 .include ../coarse/coarse_inc.spice
@@ -72,10 +74,12 @@ setplot const
 * decision instants x tau after the launch edge: STOP = START + lau + x tau - sdec
 if $accu_full = 1
   let nsw = floor(1.1 * tau / 1e-12)
-  let np = 1 + nsw + 25
+  let nwrap = 25
 else
-  let np = 1 + 11 + 7
+  let nsw = 11
+  let nwrap = 7
 end
+let np = 1 + nsw + nwrap
 let xs = vector(np)
 let xs[0] = 33.5
 let j = 1
@@ -99,6 +103,18 @@ else
     let xs[j] = $x
     let j = j + 1
   end
+end
+* the decision instants the train runs, window by window (1: the phase boundary, 2: the wrap),
+* for sweep_steps.tcl (step_min, step_max: the steps this form sweeps in)
+let j = 1
+while j < np
+  let xj = xs[j]
+  if j <= nsw
+    echo "SWEEP 1 $&xj"
+  else
+    echo "SWEEP 2 $&xj"
+  end
+  let j = j + 1
 end
 * the train: START_k, STOP_k, read_k = STOP_k + 3.3 ns, both low 0.1 ns later, next START
 * 1.7 ns after that

@@ -108,8 +108,26 @@ proc ::accu::impl_ok {impl report tests} {
             lassign $rest path re
             set p [file join $::accu::root $path]
             if {![file exists $p]} { return [list 0 "no file $path"] }
-            set hit [regexp -- $re [slurp $p]]
-            return [list $hit "$path [expr {$hit ? {matches} : {does not match}}] '$re'"]
+            # in a netlist, deck or script only what runs counts: comment lines are left out
+            set text [slurp $p]
+            if {[file extension $p] in {.spice .tcl .mag}} {
+                set text [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*[*#]}] \n]
+            }
+            set hit [regexp -- $re $text]
+            return [list $hit "$path [expr {$hit ? {matches} : {does not match}}] '$re'[expr {[file extension $p] in {.spice .tcl .mag} ? { outside comments} : {}}]"]
+        }
+        fig {
+            # a figure of this run's schematic view held to a bound: what runs, not a comment
+            if {[llength $rest] != 5} { return [list 0 "fig wants 'BENCH CORNER FIGURE OP VALUE', not '$rest'"] }
+            lassign $rest bench corner fig op val
+            set p [meas_path $bench $corner sch]
+            if {![file exists $p]} { return [list 0 "no figures of bench $bench at $corner ([file tail $p] missing)"] }
+            set d [read_meas $p]
+            if {![dict exists $d $fig]} { return [list 0 "figure $fig missing from $bench at $corner"] }
+            set v [dict get $d $fig]
+            if {![is_number $v]} { return [list 0 "figure $fig of $bench at $corner is not a number: '$v'"] }
+            if {[catch {within [parse_limit "$op $val"] $v} hit]} { return [list 0 "fig bound '$op $val': $hit"] }
+            return [list $hit "$bench $fig at $corner = $v [expr {$hit ? {meets} : {misses}}] $op $val"]
         }
         none { return [list 0 "not built"] }
     }

@@ -1,0 +1,83 @@
+#!/usr/bin/env tclsh
+# items.tcl: the checks that hold the brief's items (tests/fixtures/brief_items.tsv) to what
+# runs, with no simulation:
+#   1. ::accu::item_check on the case of tests/cases/unmet_items (items, unmet list, a spec
+#      report, test results and the case's own figures): every expected verdict and no other
+#   2. the real items: an item that names a bench ('Bench: ...') is held by what a run shows
+#      (test, spec or fig implementations), never by a file's text
+#   3. tb_residue_sweep's steps (blocks/residue/sweep_steps.tcl) on synthetic SWEEP lines:
+#      unequal steps in both orders, a missing or garbled line
+# One line per check: "PASS  <name>" or "FAIL  <name>: <why>"; last line 'N passed, N failed'.
+#   tclsh tests/items.tcl
+source [file join [file dirname [info script]] .. flow lib spec.tcl]
+source [file join $::accu::root tests harness.tcl]
+cd $::accu::root
+
+# ---- 1. the case: items against the unmet list ------------------------------------------
+set d [file join $::accu::root tests cases unmet_items]
+lassign [::accu::read_items $d/items.tsv] citems ierrs
+lassign [::accu::read_unmet $d/unmet.tsv] cunmet uerrs
+result [expr {![llength $ierrs] && ![llength $uerrs]}] "unmet_items: the case reads" "[join [concat $ierrs $uerrs] {; }]"
+set crep [lmap l [split [string trim [::accu::slurp $d/report.tsv]] \n] {split $l \t}]
+set ctests [lmap l [split [string trim [::accu::slurp $d/tests.tsv]] \n] {split $l \t}]
+# a 'fig' implementation reads the case's own figures (meas/ in the case folder)
+set keepb $::accu::build; set ::accu::build $d
+set got [::accu::item_check $citems $cunmet $crep $ctests {coarse_tau i_ring}]
+set ::accu::build $keepb
+set expect [lsearch -all -inline -not [split [string trim [::accu::slurp $d/expect.tsv]] \n] #*]
+foreach l $expect {
+    lassign [split $l \t] name ok sub
+    set hit [lsearch -inline -index 1 -exact $got $name]
+    result [expr {$hit ne "" && [lindex $hit 0] == $ok && [string match *$sub* [lindex $hit 2]]}] \
+        "unmet_items: $name -> [expr {$ok ? {pass} : {FAIL}}]" "got: $hit"
+}
+result [expr {[llength $got] == [llength $expect]}] "unmet_items: no verdict beyond the expected ones" "[llength $got] verdicts, [llength $expect] expected"
+
+# ---- 2. the real items: a bench item is held by what runs ---------------------------------
+lassign [::accu::read_items [file join $::accu::root tests fixtures brief_items.tsv]] items ierrs
+result [expr {[llength $items] > 0 && ![llength $ierrs]}] "brief items read" "[llength $items] items; [join $ierrs {; }]"
+foreach it $items {
+    if {![string match "Bench:*" [dict get $it words]]} continue
+    set impls [lmap i [split [string map {" ; " \x1f} [dict get $it implements]] \x1f] {lindex [string trim $i] 0}]
+    set bad [lsearch -all -inline -not -regexp $impls {^(test|spec|fig|none)$}]
+    result [expr {![llength $bad]}] "brief item [dict get $it id]: held by what a run shows ([join $impls {, }])" "implemented by [join $bad {, }]"
+}
+
+# ---- 3. the residue sweep's steps ------------------------------------------------------------
+# sweep: the figures of sweep_steps.tcl for a log text and tau, or {error message}
+proc sweep {log tau} {
+    namespace eval ::post {}
+    source [file join $::accu::root blocks residue sweep_steps.tcl]
+    set err [catch {::post::figures $log [dict create tau_ref $tau] [file join $::accu::build tests items]} r]
+    namespace delete ::post
+    return [expr {$err ? [list error $r] : $r}]
+}
+set tau 100e-12
+# window 1 steps 0.01 then 0.03 tau (1 ps, 3 ps), window 2 one step of 0.02 tau; then the other order
+foreach {order lines} {
+    "small step first" {SWEEP 1 6.5 SWEEP 1 6.51 SWEEP 1 6.54 SWEEP 2 16 SWEEP 2 16.02}
+    "large step first" {SWEEP 1 6.5 SWEEP 1 6.53 SWEEP 1 6.54 SWEEP 2 16 SWEEP 2 16.02}
+} {
+    set log [join [lmap {a b c} $lines {list $a $b $c}] \n]
+    set f [sweep $log $tau]
+    set ok [expr {[dict exists $f step_max] && abs([dict get $f step_max] - 3e-12) < 1e-16 && abs([dict get $f step_min] - 1e-12) < 1e-16}]
+    result $ok "sweep_steps: steps 1 and 3 ps ($order): step_min 1 ps, step_max 3 ps" "got $f"
+}
+# the jump between the windows (6.54 -> 16 tau) is no step of the sweep
+set f [sweep "SWEEP 1 7\nSWEEP 1 7.01\nSWEEP 2 16\nSWEEP 2 16.01" $tau]
+result [expr {[dict exists $f step_max] && abs([dict get $f step_max] - 1e-12) < 1e-16}] "sweep_steps: the gap between the windows is not a step" "got $f"
+# the 1 ps item's bound on both sides of it
+foreach {x want} {0.0102 0 0.01 1} {
+    set f [sweep "SWEEP 1 7\nSWEEP 1 [expr {7 + $x}]" $tau]
+    set hit [expr {[dict exists $f step_max] && [::accu::within [::accu::parse_limit "<= 1.01e-12"] [dict get $f step_max]]}]
+    result [expr {$hit == $want}] "sweep_steps: a [format %.2f [expr {$x * 100}]] ps step [expr {$want ? {meets} : {misses}}] the 1 ps item's bound" "got $f"
+}
+foreach {what log} {
+    "no SWEEP lines" "MEAS tau_ref 1e-10"
+    "one instant only" "SWEEP 1 7"
+    "a garbled SWEEP line" "SWEEP 1 7\nSWEEP 1 seven\nSWEEP 1 7.01"
+} {
+    set f [sweep $log $tau]
+    result [expr {[lindex $f 0] eq "error"}] "sweep_steps: $what is an error" "got $f"
+}
+summary
