@@ -1,10 +1,13 @@
 #!/usr/bin/env tclsh
-# gates.tcl: every gate of the flow has a case just past its limit (issue 12, section 2), each
-# driven through the proc the flow decides with, the cases generated from the real files:
-#   1. spec limits (spec/spec.tsv, ::accu::check_row on planted figures)
-#   2. bench assertions ('* assert:' of every deck, ::accu::check_asserts)
+# gates.tcl: every gate of the flow has a case just past its limit, each driven through the
+# proc the flow decides with, the cases generated from the real files:
+#   1. spec limits (spec/spec.tsv, ::accu::check_row on planted figures): each side of every
+#      row's limit at one corner; one corner just past among corners just inside; one view
+#      just past beside the other inside; every corner and view inside
+#   2. bench assertions ('* assert:' of every deck, ::accu::check_asserts and ::accu::finish):
+#      each side of every assertion; one of a deck's several assertions just past
 #   3. DRC counts (Magic ::lay::drc_result, KLayout ::lay::klayout_batch_parse and
-#      ::lay::klayout_count, verdict ::lay::drc_clean)
+#      ::lay::klayout_count, verdict ::lay::drc_clean; a cut, empty or garbage .lyrdb fails)
 #   4. LVS reports (tests/cases/gates/lvs_*.txt, ::lay::parse_lvs)
 #   5. hand-analysis drift (docs/hand_analysis.md, ::accu::drift_ok)
 #   6. the fault harness (flow/fault.tcl with tests/cases/gates/faults_harmless.tcl)
@@ -42,14 +45,65 @@ proc limit_cases {lim} {
     error "no cases for limit '$lim'"
 }
 
-# plant_figure: write spec row's figure (value in the spec's unit) at corner into build's sch figures
-proc plant_figure {row corner value build} {
+# limit_sides: {side past inside} for each side of a parsed limit: a figure just past that
+# side and one just inside it (for < and <= past is above, for > and >= below, for == off by
+# one either way, for lo..hi each end)
+proc limit_sides {lim} {
+    lassign $lim op a b
+    set d [expr {$a == 0 ? 0.001 : 0.001*abs($a)}]
+    switch -- $op {
+        < - <=  { return [list [list "above" [expr {$a + $d}] [expr {$a - $d}]]] }
+        > - >=  { return [list [list "below" [expr {$a - $d}] [expr {$a + $d}]]] }
+        ==      { return [list [list "one up" [expr {$a + 1}] $a] [list "one down" [expr {$a - 1}] $a]] }
+        range {
+            set e [expr {$b == 0 ? 0.001 : 0.001*abs($b)}]
+            return [list [list "below lo" [expr {$a - $d}] [expr {$a + $d}]] [list "above hi" [expr {$b + $e}] [expr {$b - $e}]]]
+        }
+    }
+    error "no sides for limit '$lim'"
+}
+
+# plant_figure: write spec row's figure (value in the spec's unit) at corner into build's
+# figures of the view (default sch)
+proc plant_figure {row corner value build {view sch}} {
     set keep $::accu::build
     set ::accu::build $build
-    set p [::accu::meas_path [dict get $row bench] $corner sch]
+    set p [::accu::meas_path [dict get $row bench] $corner $view]
     set ::accu::build $keep
     file delete -force [file rootname $p].fail
     ::accu::write_meas $p [dict create [dict get $row meas] [expr {$value * [dict get $::accu::units [dict get $row unit]]}]]
+}
+
+# planted_verdicts: ::accu::check_row's lines for row (its corners and views as given) on a
+# fresh build holding the planted figures {corner view value ...}; src holds the stub benches
+proc planted_verdicts {row plants build src} {
+    file delete -force $build
+    foreach {corner view v} $plants { plant_figure $row $corner $v $build $view }
+    lassign [list $::accu::build $::accu::src] keepb keeps
+    set ::accu::build $build; set ::accu::src $src
+    set err [catch {::accu::check_row $row} out]
+    set ::accu::build $keepb; set ::accu::src $keeps
+    if {$err} { error "check_row: $out" }
+    return $out
+}
+
+# verdicts_are: does out hold exactly one line per {corner view} of want (a dict
+# "corner view" -> verdict) with that verdict; "" or why not
+proc verdicts_are {out want} {
+    set got [dict create]
+    foreach l $out {
+        set k [list [lindex $l 2] [lindex $l 3]]
+        if {[dict exists $got $k]} { return "two lines for [join $k /]" }
+        dict set got $k [lindex $l 7]
+    }
+    set bad {}
+    dict for {k w} $want {
+        if {![dict exists $got $k]} { lappend bad "no line for [join $k /]"; continue }
+        if {[dict get $got $k] ne $w} { lappend bad "[join $k /] [dict get $got $k] (want $w)" }
+    }
+    dict for {k g} $got { if {![dict exists $want $k]} { lappend bad "line for [join $k /] not held" } }
+    if {[llength $bad]} { return "[join $bad {; }] (lines: [join [lmap l $out {string cat [lindex $l 2]/[lindex $l 3]=[lindex $l 7]}] {, }])" }
+    return ""
 }
 
 cd $::accu::root
@@ -58,29 +112,86 @@ file delete -force $scratch
 file mkdir $scratch
 set cases [file join $::accu::root tests cases gates]
 
-# ---- 1. spec limits: ::accu::check_row on a planted figure, one corner, sch view -----------
+# ---- 1. spec limits: ::accu::check_row on planted figures ------------------------------------
 lassign [::accu::read_spec [file join $::accu::root spec spec.tsv]] rows errs
 foreach e $errs { result 0 "spec table row reads" $e }
+result [expr {[llength $rows] > 0}] "spec table has rows to plant" "[llength $rows] rows"
 # every bench a row names exists in a stub source tree, so that rows of benches not written
 # yet are held too (check_row asks only whether the deck exists)
 set src [file join $scratch spec src]
 foreach row $rows { ::accu::spit [file join $src blocks gates tb_[dict get $row bench].spice] "* stub\n" }
 set build [file join $scratch spec build]
+# 1a. one corner, sch view: just past, at and just inside each side
 foreach row $rows {
     set corner [lindex [split [dict get $row corners] ,] 0]
     set r [dict merge $row [dict create corners $corner views sch]]
     set unit [dict get $row unit]
     foreach c [limit_cases [::accu::parse_limit [dict get $row project_limit]]] {
         lassign $c v want where
-        plant_figure $r $corner $v $build
-        lassign [list $::accu::build $::accu::src] keepb keeps
-        set ::accu::build $build; set ::accu::src $src
-        set err [catch {::accu::check_row $r} out]
-        set ::accu::build $keepb; set ::accu::src $keeps
         set name "spec [dict get $row id] ([dict get $row project_limit] $unit) @ $corner: [format %.6g $v] $where"
-        if {$err || [llength $out] != 1} { result 0 "$name -> $want" "check_row gave: $out"; continue }
+        if {[catch {planted_verdicts $r [list $corner sch $v] $build $src} out] || [llength $out] != 1} {
+            result 0 "$name -> $want" "check_row gave: $out"; continue
+        }
         gate $name $want [lindex $out 0 7] [lindex $out 0 8]
     }
+}
+# 1b. one bad corner among good ones (sch view): every corner just inside, one just past on
+# one side: that corner's line FAILs, every other corner's PASSes
+foreach row $rows {
+    set corners [split [dict get $row corners] ,]
+    if {[llength $corners] < 2} continue
+    set r [dict merge $row [dict create views sch]]
+    set lim [::accu::parse_limit [dict get $row project_limit]]
+    foreach side [limit_sides $lim] {
+        lassign $side where past inside
+        foreach bad $corners {
+            set plants {}; set want [dict create]
+            foreach c $corners {
+                lappend plants $c sch [expr {$c eq $bad ? $past : $inside}]
+                dict set want [list $c sch] [expr {$c eq $bad ? "FAIL" : "PASS"}]
+            }
+            set name "spec [dict get $row id] ([dict get $row project_limit] [dict get $row unit]): $bad [format %.6g $past] just $where, others [format %.6g $inside] -> only $bad FAILs"
+            if {[catch {planted_verdicts $r $plants $build $src} out]} { result 0 $name $out; continue }
+            set why [verdicts_are $out $want]
+            result [expr {$why eq ""}] $name $why
+        }
+    }
+}
+# 1c. one bad view among two (every corner): one view just past at every corner, the other
+# just inside, each way round: every line of that view FAILs, every line of the other PASSes
+foreach row $rows {
+    set views [split [dict get $row views] ,]
+    if {[llength $views] < 2} continue
+    set corners [split [dict get $row corners] ,]
+    set lim [::accu::parse_limit [dict get $row project_limit]]
+    foreach side [limit_sides $lim] {
+        lassign $side where past inside
+        foreach bad $views {
+            set plants {}; set want [dict create]
+            foreach view $views {
+                foreach c $corners {
+                    lappend plants $c $view [expr {$view eq $bad ? $past : $inside}]
+                    dict set want [list $c $view] [expr {$view eq $bad ? "FAIL" : "PASS"}]
+                }
+            }
+            set name "spec [dict get $row id] ([dict get $row project_limit] [dict get $row unit]): view $bad [format %.6g $past] just $where, [join [lsearch -all -inline -not $views $bad] ,] inside -> only $bad FAILs"
+            if {[catch {planted_verdicts $row $plants $build $src} out]} { result 0 $name $out; continue }
+            set why [verdicts_are $out $want]
+            result [expr {$why eq ""}] $name $why
+        }
+    }
+}
+# 1d. every corner and view just inside: every line PASSes
+foreach row $rows {
+    set inside [lindex [limit_sides [::accu::parse_limit [dict get $row project_limit]]] 0 2]
+    set plants {}; set want [dict create]
+    foreach view [split [dict get $row views] ,] {
+        foreach c [split [dict get $row corners] ,] { lappend plants $c $view $inside; dict set want [list $c $view] PASS }
+    }
+    set name "spec [dict get $row id] ([dict get $row project_limit] [dict get $row unit]): every corner and view at [format %.6g $inside] -> all [dict size $want] PASS"
+    if {[catch {planted_verdicts $row $plants $build $src} out]} { result 0 $name $out; continue }
+    set why [verdicts_are $out $want]
+    result [expr {$why eq ""}] $name $why
 }
 
 # ---- 2. bench assertions: ::accu::check_asserts on figure dicts -------------------------------
@@ -97,6 +208,59 @@ foreach tb $decks {
         lappend allasserts [list $bench $f $op $a]
     }
 }
+# one assertion of a bench's several just past, every other just inside: check_asserts and
+# ::accu::finish (on a stub deck carrying the bench's assertions) name that assertion alone
+foreach tb $decks {
+    set bench [string range [file rootname [file tail $tb]] 3 end]
+    set as [dict get [::accu::bench_header $tb] assert]
+    if {[llength $as] < 6} continue
+    # a figure inside: the first just-inside value of its assertions that meets all of them
+    set inside [dict create]
+    foreach {f op a} $as {
+        if {[dict exists $inside $f]} continue
+        set mine [concat {*}[lmap {g o b} $as {expr {$g eq $f ? [list $g $o $b] : [continue]}}]]
+        foreach {g o b} $mine {
+            foreach c [limit_cases [::accu::parse_limit "$o $b"]] {
+                if {[lindex $c 1] eq "PASS" && ![llength [::accu::check_asserts $mine [dict create $f [lindex $c 0]]]]} {
+                    dict set inside $f [lindex $c 0]; break
+                }
+            }
+            if {[dict exists $inside $f]} break
+        }
+        if {![dict exists $inside $f]} { result 0 "assert $bench: a value of $f meets all its assertions" "none of the cases' inside values does" }
+    }
+    if {[dict size $inside] != [llength [lsort -unique [lmap {f o b} $as {set f}]]]} continue
+    set fsrc [file join $scratch finish_$bench src]
+    set figs [lsort -unique [lmap {f o b} $as {set f}]]
+    ::accu::spit [file join $fsrc blocks gates tb_gates_$bench.spice] \
+        "* figures: $figs\n[join [lmap {f o b} $as {string cat "* assert: $f $o $b"}] \n]\n"
+    # the all-inside run passes
+    set keeps $::accu::src; set ::accu::src $fsrc
+    set log ""; dict for {f v} $inside { append log "MEAS $f $v\n" }
+    set e [::accu::check_asserts $as $inside]
+    set r [::accu::finish gates_$bench $log $figs [file join $scratch finish_$bench]]
+    result [expr {![llength $e] && [lindex $r 0] eq "ok"}] "assert $bench: all [expr {[llength $as]/3}] assertions just inside -> PASS" "check_asserts: $e; finish: $r"
+    foreach {f op a} $as {
+        # just past each side of this assertion, still meeting the other assertions on the figure
+        set others [concat {*}[lmap {g o b} $as {expr {$g eq $f && "$o $b" ne "$op $a" ? [list $g $o $b] : [continue]}}]]
+        foreach side [limit_sides [::accu::parse_limit "$op $a"]] {
+            lassign $side where past
+            set name "assert $bench: '$f $op $a' just past ($f = [format %.6g $past], $where), the other assertions inside"
+            if {[llength [::accu::check_asserts $others [dict create $f $past]]]} { result 0 $name "the value past it misses another assertion on $f"; continue }
+            set figd [dict replace $inside $f $past]
+            set e [::accu::check_asserts $as $figd]
+            set ok [expr {[llength $e] == 1 && [string match "assert $f $op $a failed*" [lindex $e 0]]}]
+            result $ok "$name -> check_asserts FAILs naming it alone" "got: [join $e {; }]"
+            set log ""; dict for {g v} $figd { append log "MEAS $g $v\n" }
+            set r [::accu::finish gates_$bench $log $figs [file join $scratch finish_$bench]]
+            set ok [expr {[lindex $r 0] eq "fail" && [llength [lindex $r 1]] == 1 && [string match "assert $f $op $a failed*" [lindex $r 1 0]]}]
+            result $ok "$name -> finish FAILs the run naming it alone" "got: $r"
+        }
+    }
+    set ::accu::src $keeps
+    lappend multi $bench
+}
+result [expr {[info exists multi] && [llength $multi] >= 3}] "assert: decks with several assertions found and held ([expr {[info exists multi] ? [join $multi {, }] : {none}}])" "fewer than 3"
 # ::accu::finish holds a run's log to the assertions: the first one, in a stub deck of its own
 if {[info exists allasserts]} {
     lassign [lindex $allasserts 0] bench f op a
@@ -147,9 +311,39 @@ foreach n {0 1 cut} {
     }
     append db " </items>\n</report-database>\n"
     ::accu::spit [file join $ddir klayout_$n.lyrdb] $db
-    set r [::lay::klayout_count [file join $ddir klayout_$n.lyrdb]]
-    gate "drc/klayout .lyrdb with $n item(s)" [expr {$n eq "0" ? "PASS" : "FAIL"}] [expr {[::lay::drc_clean [lindex $r 0]] ? "PASS" : "FAIL"}] $r
+    if {[catch {::lay::klayout_count [file join $ddir klayout_$n.lyrdb]} r]} { set got FAIL } else {
+        set got [expr {[::lay::drc_clean [lindex $r 0]] ? "PASS" : "FAIL"}]
+    }
+    gate "drc/klayout .lyrdb with $n item(s)" [expr {$n eq "0" ? "PASS" : "FAIL"}] $got $r
 }
+# a .lyrdb that is not a whole report database is not clean (an error or a count drc_clean
+# rejects): the 1-item report cut before or inside its item or before its closing tag, an empty
+# file, garbage, a report with an item that has no category, a report without <items>
+set one [::accu::slurp [file join $ddir klayout_1.lyrdb]]
+foreach {what text} [list \
+        "cut before its item"         [string range $one 0 [expr {[string first "<item>" $one] - 1}]] \
+        "cut inside its item"         [string range $one 0 [expr {[string first "<values>" $one] - 1}]] \
+        "cut before </report-database>" [string range $one 0 [expr {[string first "</report-database>" $one] - 1}]] \
+        "empty"                       "" \
+        "garbage"                     "\x00\x1f\x8b KLayout aborted: std::bad_alloc\n" \
+        "an item without a category"  [regsub {<category>'m1.2'</category>} $one ""] \
+        "no <items> section"          [regsub {<items>.*</items>\n} $one ""]] {
+    set f [file join $ddir "klayout_[string map {{ } _ < {} > {} / {}} $what].lyrdb"]
+    ::accu::spit $f $text
+    if {[catch {::lay::klayout_count $f} r]} { set got FAIL } else {
+        set got [expr {[::lay::drc_clean [lindex $r 0]] ? "PASS" : "FAIL"}]
+    }
+    gate "drc/klayout .lyrdb $what" FAIL $got $r
+}
+# KLayout's own writer (RBA::ReportDatabase.save, as the kit's deck writes it): empty and two items
+foreach {f want} {klayout_empty.lyrdb PASS klayout_two.lyrdb FAIL} {
+    if {[catch {::lay::klayout_count [file join $cases $f]} r]} { set got FAIL } else {
+        set got [expr {[::lay::drc_clean [lindex $r 0]] ? "PASS" : "FAIL"}]
+    }
+    gate "drc/klayout .lyrdb written by KLayout: $f" $want $got $r
+}
+set r [catch {::lay::klayout_count [file join $cases klayout_two.lyrdb]} c]
+result [expr {!$r && [lindex $c 0] == 2 && [lindex $c 1] eq {m1.2 2}}] "drc/klayout .lyrdb written by KLayout: klayout_two.lyrdb has 2 items of m1.2" "got $c"
 
 # ---- 4. LVS: netgen reports through ::lay::parse_lvs ---------------------------------------
 # each report: the verdict it must get and a word its reason must hold

@@ -324,14 +324,38 @@ proc ::lay::klayout_batch_parse {run text msg log} {
     return $res
 }
 
-# klayout_count: {count categories} of the items in a .lyrdb
+# klayout_count: {count categories} of the items in a .lyrdb; an error unless the file is a
+# whole report database (<report-database> ... </report-database>, one <items> section, and
+# every <item> in it closed and parsed with its category): a cut, empty or garbage file is
+# not a clean report
 proc ::lay::klayout_count {db} {
-    set t [::accu::slurp $db]
-    set n [regexp -all {<item>} $t]
-    set cats {}
-    foreach {m c} [regexp -all -inline {<item>\s*<tags[^>]*>(?:[^<]*</tags>)?\s*<category>'?([^<']*)'?</category>} $t] {
-        dict incr cats $c
+    if {![file exists $db]} { error "KLayout report $db missing" }
+    set t [string trim [::accu::slurp $db]]
+    regsub {^<\?xml[^>]*\?>\s*} $t "" body
+    if {![regexp {^<report-database>(.*)</report-database>$} $body -> inner]} {
+        error "KLayout report $db is not a whole report database (<report-database> ... </report-database>)"
     }
+    if {[regexp -all {<report-database>|</report-database>} $inner]} { error "KLayout report $db nests a report database" }
+    set nsec [regexp -all {<items>|<items/>} $inner]
+    if {$nsec != 1 || [regexp -all {</items>} $inner] != [regexp -all {<items>} $inner]} {
+        error "KLayout report $db has [expr {$nsec ? "$nsec item sections" : "no <items> section"}]"
+    }
+    set items ""
+    regexp {<items>(.*)</items>} $inner -> items
+    set n [regexp -all {<item>} $items]
+    set closed [regexp -all {</item>} $items]
+    set cats {}
+    set parsed 0
+    foreach {m c} [regexp -all -inline {<item>\s*<tags[^>]*>(?:[^<]*</tags>)?\s*<category>'?([^<']*)'?</category>(?:(?!</?item>).)*</item>} $items] {
+        dict incr cats $c
+        incr parsed
+    }
+    # nothing but whole items between <items> and </items>
+    set rest [string trim [regsub -all {<item>(?:(?!</?item>).)*</item>} $items ""]]
+    if {$n != $closed || $parsed != $n || $rest ne ""} {
+        error "KLayout report $db: $n <item>, $closed </item>, $parsed items with a category[expr {$rest ne "" ? ", text outside items: '[string range $rest 0 40]'" : ""}]"
+    }
+    if {[regexp -all {<item>} $inner] != $n} { error "KLayout report $db has <item> outside its <items> section" }
     return [list $n $cats]
 }
 
