@@ -189,9 +189,35 @@ Beyond the brief the table holds: fine LSB, coarse phase spread, first-lap exces
 current (sec. 1, 5), DLL residual (sec. 4), residue-transfer error <= 0.5 LSB (the select and
 pass path must carry the residue within half a fine LSB, or it eats the DNL budget of sec. 2),
 and whole-TDC DNL < 0.8 LSB and INL < 2 LSB by code density (eq. 10-11 of the review; the
-converter is held to the fine stage's limits). Note on eq. 11 of the review: as printed it
+converter is held to the fine stage's limits). The whole-conversion error (worst, about the
+best offset) is held to <= 2.5 LSB: no new budget, the whole-TDC INL limit of 2 LSB plus half
+an LSB, the quantisation of a single conversion. Note on eq. 11 of the review: as printed it
 divides the running DNL sum by M, which gives INL in units of full scale; this project uses
 the usual INL_J = sum_{i<=J} DNL_i in LSB.
+
+## Limits
+
+<!-- limits:begin -->
+| id | limit | unit | section |
+|---|---|---|---|
+| coarse_tau | 60..150 | ps | 1 |
+| fine_lsb | <= 9.4 | ps | 1 |
+| tau_spread | <= 0.5 | LSB | 1 |
+| first_lap | <= 0.5 | LSB | 1 |
+| fine_k | == 16 | - | 2 |
+| fine_dnl | < 0.8 | LSB | 2 |
+| fine_inl | < 2 | LSB | 2 |
+| range | >= 1 | us | 3 |
+| dll_lock | <= 5 | us | 4 |
+| dll_residual | <= 0.25 | LSB | 4 |
+| i_conv | <= 3 | mA | 5 |
+| i_ring | <= 1 | mA | 5 |
+| area | <= 0.15 | mm2 | 6 |
+| residue_err | <= 0.5 | LSB | 7 |
+| tdc_dnl | < 0.8 | LSB | 7 |
+| tdc_inl | < 2 | LSB | 7 |
+| conv_err | <= 2.5 | LSB | 7 |
+<!-- limits:end -->
 
 ## Numbers
 
