@@ -60,42 +60,13 @@ foreach line [split [string trim [::accu::slurp [file join $cases fine_code case
 }
 
 # ---- 2c. the spec checker ---------------------------------------------------------------
+# each case's report held to its expect.tsv on id, corner, view, verdict and why
+# (tests/spec_match.tcl), after the matcher's own checks on synthetic reports
+source [file join $::accu::root tests spec_match.tcl]
+foreach r [::spec_match::selftest] { result {*}$r }
 foreach dir [lsort [glob -directory [file join $cases spec_check] -type d *]] {
-    set name [file tail $dir]
-    set work [file join $::accu::build tests spec_check $name]
-    file delete -force $work
-    file mkdir [file dirname $work]
-    file copy $dir $work
-    file mkdir $work/build
-    foreach m {meas meas_pex} { if {[file exists $work/$m]} { file rename $work/$m $work/build/$m } }
-    # args: extra options of the case (e.g. -views sch: the views this job holds)
-    set extra [expr {[file exists $dir/args] ? [string trim [::accu::slurp $dir/args]] : ""}]
-    # the case's unmet list, or an empty one
-    if {![file exists $work/unmet.tsv]} { ::accu::spit $work/unmet.tsv "[join $::accu::unmet_cols \t]\n" }
-    lassign [run tclsh flow/spec_check.tcl -spec $work/spec.tsv -unmet $work/unmet.tsv -build $work/build {*}$extra] rc out
-    set rep [file join $work build report spec_check.tsv]
-    if {![file exists $rep]} { result 0 "spec_check/$name" "no report written: $out"; continue }
-    set got {}
-    foreach line [lrange [split [string trim [::accu::slurp $rep]] \n] 1 end] {
-        lappend got [split $line \t]
-    }
-    set expect [split [string trim [::accu::slurp $dir/expect.tsv]] \n]
-    set ok [expr {[llength $got] == [llength $expect]}]
-    set why "expected [llength $expect] verdicts, got [llength $got]"
-    set anyfail 0
-    foreach e $expect {
-        lassign [split $e \t] id corner verdict sub
-        if {$verdict eq "FAIL"} { set anyfail 1 }
-        set hit 0
-        foreach g $got {
-            lassign $g gfig gcorner gview gmeas glim gbrief gverdict gwhy
-            if {$gcorner eq $corner && $gverdict eq $verdict && [string match *$sub* $gwhy]} { set hit 1; break }
-        }
-        if {!$hit} { set ok 0; set why "no $verdict at $corner with '$sub' (got: [join [lmap g $got {lrange $g 6 7}] {; }])" }
-    }
-    # the exit code must say FAIL too
-    if {$anyfail != ($rc != 0)} { set ok 0; set why "exit code $rc does not match the verdicts" }
-    result $ok "spec_check/$name" $why
+    lassign [::spec_match::run_case $dir] ok why
+    result $ok "spec_check/[file tail $dir]" $why
 }
 
 # ---- 2d. the brief items against the unmet list -----------------------------------------
