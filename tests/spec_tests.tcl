@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# spec_tests.tcl: the spec and the set-up held to what they say (issue 12, sections 3 and 4):
+# spec_tests.tcl: the spec and the set-up held to what they say:
 #   A. every brief figure's spec row in the brief's words and unit, its limit never eased
 #      (tests/fixtures/brief_table.tsv, flow/lib/brief.tcl), with generated eased copies
 #   B. every corner of flow/config.tcl agreeing with its name, the CI set, the kit's sections,
@@ -46,6 +46,24 @@ proc fails_with {errs prefix} {
 proc reason {errs prefix} {
     set e [lsearch -inline -glob $errs "$prefix:*"]
     return [string range $e [string length "$prefix: "] end]
+}
+
+# extractions_check: {present why} of the leaves' C extractions: each leaf's
+# <folder>/<leaf>.c.spice (folder: the command prefix dirof given the leaf) must exist and pass
+# ::accu::pex_netlist_check with the checks req; why lists what fails (empty: all there, all good)
+proc extractions_check {leaves dirof req} {
+    set missing {}; set why {}
+    if {![llength $leaves]} { lappend why "no leaves to check" }
+    foreach leaf $leaves {
+        set f [file join [{*}$dirof $leaf] $leaf.c.spice]
+        if {![file exists $f]} { lappend missing $leaf; continue }
+        lassign [::accu::pex_netlist_check [::accu::slurp $f] $req] - - w
+        if {[llength $w]} { lappend why "$leaf: [join $w {, }]" }
+    }
+    if {[llength $missing]} {
+        set why [linsert $why 0 "[llength $missing] of [llength $leaves] leaves have no C extraction [file join [{*}$dirof LEAF] LEAF.c.spice] ([join [lrange $missing 0 4] {, }][expr {[llength $missing] > 5 ? ", ..." : ""}])"]
+    }
+    return [list [expr {[llength $leaves] - [llength $missing]}] $why]
 }
 
 # with_row: the spec rows with the row of the given figure changed by a dict of column values
@@ -222,16 +240,32 @@ foreach leaf {inv cnt_flop} {
     result [expr {[string match "*no nonzero capacitor*" $why]}] "pex case: $leaf's LVS netlist (no caps) is rejected" "accepted"
 }
 set ::accu::build $realbuild
-# extractions the layout flow left in build/layout/ (none in a fresh clone: the layout tests run later)
-set have {}; set bad {}
-foreach leaf [::lay::names] {
-    set f [file join [::lay::rundir $leaf] $leaf.c.spice]
-    if {![file exists $f]} continue
-    lappend have $leaf
-    lassign [::accu::pex_netlist_check [::accu::slurp $f] $nreq] - - why
-    if {[llength $why]} { lappend bad "$leaf: [join $why {, }]" }
+# every leaf's C extraction, as the layout flow leaves it in build/layout/<leaf>/ (the layout
+# tests run before these in tests/run_tests.tcl; run alone without them this FAILs, as it
+# should: a missing extraction is not a pass). Cases first, on a scratch folder.
+set good ".subckt leaf in out vdd vss\nX0 out in vss vss sky130_fd_pr__nfet_01v8 ad=0.11 pd=1.36 as=0.11 ps=1.36 w=0.42 l=0.15\n"
+append good "X1 out in vdd vdd sky130_fd_pr__pfet_01v8 ad=0.22 pd=2.2 as=0.22 ps=2.2 w=0.84 l=0.15\nC0 in vss 0.52f\nC1 out vss 0.31f\n.ends\n"
+set badnet [::accu::slurp [file join $::accu::root tests cases extraction inv_no_caps.c.spice]]
+set xdir [file join $work extractions]
+set xleaves {leaf_a leaf_b leaf_c}
+set xof [list apply {{root leaf} {file join $root $leaf}}]
+foreach {what want files} [list \
+        "0 of 3 present" FAIL {} \
+        "2 of 3 present, both good" FAIL [list leaf_a $good leaf_b $good] \
+        "all 3 present, one without wiring caps" FAIL [list leaf_a $good leaf_b $badnet leaf_c $good] \
+        "all 3 present, one empty" FAIL [list leaf_a $good leaf_b $good leaf_c ""] \
+        "all 3 present and good" PASS [list leaf_a $good leaf_b $good leaf_c $good]] {
+    file delete -force $xdir
+    file mkdir $xdir
+    foreach {leaf text} $files { ::accu::spit [file join $xdir $leaf $leaf.c.spice] $text }
+    lassign [extractions_check $xleaves [concat $xof [list $xdir]] $nreq] n why
+    set got [expr {[llength $why] ? "FAIL" : "PASS"}]
+    result [expr {$got eq $want}] "pex case: leaf extractions $what -> $want ($n of 3 present)" "got $got: [join $why {; }]"
 }
-result [expr {![llength $bad]}] "pex: C extractions present in build/layout/ ([llength $have] of [llength [::lay::names]] leaves) carry ad/as/pd/ps and wiring caps" [join $bad {; }]
+lassign [extractions_check {} [concat $xof [list $xdir]] $nreq] n why
+result [expr {[llength $why] > 0}] "pex case: leaf extractions of no leaves -> FAIL" "passed"
+lassign [extractions_check [::lay::names] ::lay::rundir $nreq] n why
+result [expr {![llength $why]}] "pex: C extractions of every leaf in build/layout/ ($n of [llength [::lay::names]] present) carry ad/as/pd/ps and wiring caps" [join $why {; }]
 
 # the recipe: C netlist after cthresh 0, nothing disabling device areas or caps
 foreach rc {0 1} {
