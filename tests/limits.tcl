@@ -64,7 +64,7 @@ proc ::limits::prose_says {prose lim} {
         }
         return $hits
     }
-    foreach {m o v} [regexp -all -inline "(<=|>=|==|<|>|=)\\s*($num)(?!\[0-9.\])" $prose] {
+    foreach {m o v} [regexp -all -inline "(<=|>=|==|<|>|=)\\s*($num)(?!\[0-9\]|\\.\[0-9\])" $prose] {
         if {$o eq "=" } { set o == }
         if {$o eq $op && $v == $a} { lappend hits $m }
     }
