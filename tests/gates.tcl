@@ -52,12 +52,12 @@ proc limit_sides {lim} {
     lassign $lim op a b
     set d [expr {$a == 0 ? 0.001 : 0.001*abs($a)}]
     switch -- $op {
-        < - <=  { return [list [list "above" [expr {$a + $d}] [expr {$a - $d}]]] }
-        > - >=  { return [list [list "below" [expr {$a - $d}] [expr {$a + $d}]]] }
+        < - <=  { return [list [list "just above" [expr {$a + $d}] [expr {$a - $d}]]] }
+        > - >=  { return [list [list "just below" [expr {$a - $d}] [expr {$a + $d}]]] }
         ==      { return [list [list "one up" [expr {$a + 1}] $a] [list "one down" [expr {$a - 1}] $a]] }
         range {
             set e [expr {$b == 0 ? 0.001 : 0.001*abs($b)}]
-            return [list [list "below lo" [expr {$a - $d}] [expr {$a + $d}]] [list "above hi" [expr {$b + $e}] [expr {$b - $e}]]]
+            return [list [list "just below lo" [expr {$a - $d}] [expr {$a + $d}]] [list "just above hi" [expr {$b + $e}] [expr {$b - $e}]]]
         }
     }
     error "no sides for limit '$lim'"
@@ -150,7 +150,7 @@ foreach row $rows {
                 lappend plants $c sch [expr {$c eq $bad ? $past : $inside}]
                 dict set want [list $c sch] [expr {$c eq $bad ? "FAIL" : "PASS"}]
             }
-            set name "spec [dict get $row id] ([dict get $row project_limit] [dict get $row unit]): $bad [format %.6g $past] just $where, others [format %.6g $inside] -> only $bad FAILs"
+            set name "spec [dict get $row id] ([dict get $row project_limit] [dict get $row unit]): $bad [format %.6g $past] $where, others [format %.6g $inside] -> only $bad FAILs"
             if {[catch {planted_verdicts $r $plants $build $src} out]} { result 0 $name $out; continue }
             set why [verdicts_are $out $want]
             result [expr {$why eq ""}] $name $why
@@ -174,7 +174,7 @@ foreach row $rows {
                     dict set want [list $c $view] [expr {$view eq $bad ? "FAIL" : "PASS"}]
                 }
             }
-            set name "spec [dict get $row id] ([dict get $row project_limit] [dict get $row unit]): view $bad [format %.6g $past] just $where, [join [lsearch -all -inline -not $views $bad] ,] inside -> only $bad FAILs"
+            set name "spec [dict get $row id] ([dict get $row project_limit] [dict get $row unit]): view $bad [format %.6g $past] $where, [join [lsearch -all -inline -not $views $bad] ,] inside -> only $bad FAILs"
             if {[catch {planted_verdicts $row $plants $build $src} out]} { result 0 $name $out; continue }
             set why [verdicts_are $out $want]
             result [expr {$why eq ""}] $name $why
@@ -245,7 +245,7 @@ foreach tb $decks {
         set others [concat {*}[lmap {g o b} $as {expr {$g eq $f && "$o $b" ne "$op $a" ? [list $g $o $b] : [continue]}}]]
         foreach side [limit_sides [::accu::parse_limit "$op $a"]] {
             lassign $side where past
-            set name "assert $bench: '$f $op $a' just past ($f = [format %.6g $past], $where), the other assertions inside"
+            set name "assert $bench: '$f $op $a' past ($f = [format %.6g $past], $where), the other assertions inside"
             if {[llength [::accu::check_asserts $others [dict create $f $past]]]} { result 0 $name "the value past it misses another assertion on $f"; continue }
             set figd [dict replace $inside $f $past]
             set e [::accu::check_asserts $as $figd]
