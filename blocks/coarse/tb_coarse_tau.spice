@@ -1,13 +1,20 @@
 * tb_coarse_tau: tau per phase of the whole coarse stage (converter, ring, phase buffers,
 * phase flops, lap counter), START launched at 1 ns, STOP held low so the ring runs.
-* Figures: mean tau, the 16 phase delays, their spread (max-min, in fine LSB = tau/k) and
-* sigma, the first lap's excess per phase, the ring's own supply current (vddr) and the
-* whole coarse stage's (vddr + vdd: ring, phase buffers, flops, lap counter).
-* At the mc corner the bench reruns fixed-seed mismatch draws (10 short, accu_runs full) and reports the
-* mean tau, the worst spread and the pooled sigma of the phase delays (coarse DNL); every
-* draw's 16 phase delays are printed (TAUS lines) for the whole-TDC code density
-* (flow/tdc_density.tcl).
-* figures: tau tau_spread_lsb tau_sigma_lsb first_lap_excess_lsb i_ring i_coarse
+* The deck prints only raw numbers per draw; every reduction is the post script's
+* (coarse_tau.tcl): mean tau, the 16 phase delays, their spread (max-min, in fine LSB =
+* tau/k) and sigma, the first lap's worst per-phase excess and its signed mean, the ring's
+* own supply current (vddr) and the whole coarse stage's (vddr + vdd: ring, phase buffers,
+* flops, lap counter).
+* First 'NDRAW n' (the draws it runs), then per draw, at full precision (print line, first value the draw index):
+*   draw_steady = ( d tau_0..tau_15 )   phase delays, mean over the measured laps
+*   draw_lap1   = ( d l_0..l_15 )       phase delays of lap 1 (same edge rule)
+*   draw_curr   = ( d i(VDDR) i(VDD) )  average supply currents over the measured laps
+* and every draw's TAUS line (6 digits) for the whole-TDC code density (flow/tdc_density.tcl).
+* At the mc corner the bench reruns fixed-seed mismatch draws (10 short, accu_runs full); the
+* post script reports the mean tau, the worst spread, the pooled sigma of the phase delays
+* (coarse DNL) and the worst first lap over the draws.
+* post: coarse_tau.tcl
+* figures: tau tau_spread_lsb tau_sigma_lsb first_lap_excess_lsb first_lap_mean_lsb i_ring i_coarse
 .include coarse_inc.spice
 VDD vdd 0 {vdd}
 VDDR vddr 0 {vdd}
@@ -37,14 +44,10 @@ else
   set ndraw = 1
 end
 setplot const
+set numdgt=12
+set width=4000
 let vh = $vdd_half
-let kk = $p_k
-let w_tau = 0
-let w_spread = 0
-let w_s2 = 0
-let w_i = 0
-let w_id = 0
-let w_first = -1
+echo "NDRAW $ndraw"
 let d = 0
 while d < $ndraw
   let seed = $accu_seed + d
@@ -52,65 +55,60 @@ while d < $ndraw
   reset
   tran 10p $tstop
   let taus = vector(16)*0
-  let lap = 3
-  let lapend = lap + $nlaps
+  let lap1 = vector(16)*0
+  let lap = 1
+  let lapend = 3 + $nlaps
   while lap < lapend
     * every phase edge is taken as the first crossing after PHI0 of this lap, so a glitch
-    * at launch cannot shift the count of one phase
-    meas tran t0 when v(ph0)=$&vh rise=$&lap
-    let tprev = t0
-    let i = 0
-    foreach ph ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
-      meas tran ta when v($ph)=$&vh rise=1 td=$&t0
-      let taus[i] = taus[i] + ta - tprev
-      let tprev = ta
-      let i = i + 1
+    * at launch cannot shift the count of one phase; lap 1 is kept apart, lap 2 is skipped,
+    * laps 3.. are the steady laps
+    if lap <> 2
+      meas tran t0 when v(ph0)=$&vh rise=$&lap
+      let tprev = t0
+      let i = 0
+      foreach ph ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
+        meas tran ta when v($ph)=$&vh rise=1 td=$&t0
+        if lap = 1
+          let lap1[i] = ta - tprev
+        else
+          let taus[i] = taus[i] + ta - tprev
+        end
+        let tprev = ta
+        let i = i + 1
+      end
+      let nextlap = lap + 1
+      meas tran tn when v(ph0)=$&vh rise=$&nextlap
+      if lap = 1
+        let lap1[15] = tn - tprev
+      else
+        let taus[15] = taus[15] + tn - tprev
+      end
     end
-    let nextlap = lap + 1
-    meas tran tn when v(ph0)=$&vh rise=$&nextlap
-    let taus[15] = taus[15] + tn - tprev
     let lap = lap + 1
   end
   let taus = taus / $nlaps
-  let tau = mean(taus)
-  let lsb = tau / kk
-  let spread = (vecmax(taus) - vecmin(taus)) / lsb
-  let dv = taus - tau
-  let s2 = mean(dv*dv) / (lsb*lsb)
-  meas tran tl1 when v(ph0)=$&vh rise=1
   meas tran tl2 when v(ph0)=$&vh rise=2
-  let first = ((tl2 - tl1) / 16 - tau) / lsb
   meas tran tb when v(ph0)=$&vh rise=$&lapend
   meas tran iavg avg i(VDDR) from=$&tl2 to=$&tb
   meas tran iavgd avg i(VDD) from=$&tl2 to=$&tb
-  echo "DRAW $&d tau $&tau spread $&spread first $&first"
+  let draw_steady = vector(17)
+  let draw_lap1 = vector(17)
+  let draw_curr = vector(3)
+  let draw_steady[0] = d
+  let draw_lap1[0] = d
+  let draw_curr[0] = d
+  let j = 0
+  while j < 16
+    let draw_steady[j+1] = taus[j]
+    let draw_lap1[j+1] = lap1[j]
+    let j = j + 1
+  end
+  let draw_curr[1] = iavg
+  let draw_curr[2] = iavgd
+  print line draw_steady
+  print line draw_lap1
+  print line draw_curr
   echo "TAUS $&d $&taus"
-  let const.w_tau = const.w_tau + tau / $ndraw
-  let const.w_s2 = const.w_s2 + s2 / $ndraw
-  let const.w_i = const.w_i - iavg / $ndraw
-  let const.w_id = const.w_id - iavgd / $ndraw
-  if spread > const.w_spread
-    let const.w_spread = spread
-  end
-  if first > const.w_first
-    let const.w_first = first
-  end
-  if $ndraw = 1
-    let j = 0
-    while j < 16
-      let tj = taus[j]
-      echo "MEAS tau_p$&j $&tj"
-      let j = j + 1
-    end
-  end
   let d = d + 1
 end
-let sig = sqrt(w_s2)
-let w_tot = w_i + w_id
-echo "MEAS tau $&w_tau"
-echo "MEAS tau_spread_lsb $&w_spread"
-echo "MEAS tau_sigma_lsb $&sig"
-echo "MEAS first_lap_excess_lsb $&w_first"
-echo "MEAS i_ring $&w_i"
-echo "MEAS i_coarse $&w_tot"
 .endc

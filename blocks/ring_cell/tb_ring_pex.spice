@@ -7,8 +7,9 @@
 * A missing extraction stops ngspice (include not found: every figure missing -> FAIL); the post
 * script ring_pex.tcl also fails the run when the included netlist is not the flow's current C
 * extraction of ring_cell (wrong build folder, stale against the .mag, LVS/schematic netlist,
-* port order), and reports pex_caps / c_outp (fF of wiring on outp).
-* figures: tau tau_min tau_max tau_spread_lsb tau_first first_lap_excess_lsb i_ring pex_caps c_outp
+* port order), and reports pex_caps / c_outp (fF of wiring on outp). The deck prints raw numbers
+* only (draw_* lines); ring_pex.tcl reduces them with ring_tau.tcl's procs, as for tb_ring_tau.
+* figures: tau tau_min tau_max tau_spread_lsb tau_first first_lap_excess_lsb first_lap_mean_lsb i_ring pex_caps c_outp
 * post: ring_pex.tcl
 * assert: tau >= 60e-12
 * assert: tau <= 150e-12
@@ -68,54 +69,58 @@ else
   set tstop = 25n
 end
 tran 4p $tstop
+set numdgt=12
+set width=4000
 let vh = v(vdd)[0]/2
+echo "NDRAW 1"
 let taus = vector(16)*0
-let lap = 3
-let lapend = lap + $nlaps
+let lap1 = vector(16)*0
+* every phase edge of lap n is that phase's n-th rising crossing; lap 1 is kept apart, lap 2
+* is skipped, laps 3.. are the steady laps
+let lap = 1
+let lapend = 3 + $nlaps
 while lap < lapend
-  let i = 0
-  foreach ph o0p o1p o2p o3p o4p o5p o6p o7p o0n o1n o2n o3n o4n o5n o6n o7n
-    meas tran ta when v($ph)=$&vh rise=$&lap
-    if i = 0
-      let t0 = ta
-    else
-      let taus[i-1] = taus[i-1] + ta - tprev
+  if lap <> 2
+    let i = 0
+    foreach ph o0p o1p o2p o3p o4p o5p o6p o7p o0n o1n o2n o3n o4n o5n o6n o7n
+      meas tran ta when v($ph)=$&vh rise=$&lap
+      if i > 0
+        if lap = 1
+          let lap1[i-1] = ta - tprev
+        else
+          let taus[i-1] = taus[i-1] + ta - tprev
+        end
+      end
+      let tprev = ta
+      let i = i + 1
     end
-    let tprev = ta
-    let i = i + 1
+    let nextlap = lap + 1
+    meas tran tn when v(o0p)=$&vh rise=$&nextlap
+    if lap = 1
+      let lap1[15] = tn - tprev
+    else
+      let taus[15] = taus[15] + tn - tprev
+    end
   end
-  let nextlap = lap + 1
-  meas tran tn when v(o0p)=$&vh rise=$&nextlap
-  let taus[15] = taus[15] + tn - tprev
   let lap = lap + 1
 end
 let taus = taus / $nlaps
-let tau = mean(taus)
-let tau_min = vecmin(taus)
-let tau_max = vecmax(taus)
-let tau_spread_lsb = (tau_max - tau_min) / (tau / $p_k)
-* first lap: the period from PHI0 of lap 1 to PHI0 of lap 2, per phase (START to PHI0
-* is a constant launch offset, not a phase interval)
-meas tran tlap1 when v(o0p)=$&vh rise=1
-meas tran tlap2 when v(o0p)=$&vh rise=2
-let tau_first = (tlap2 - tlap1) / 16
-let first_lap_excess_lsb = (tau_first - tau) / (tau / $p_k)
 meas tran ta when v(o0p)=$&vh rise=3
 let tlast = lapend
 meas tran tb when v(o0p)=$&vh rise=$&tlast
 meas tran iavg avg i(VDD) from=$&ta to=$&tb
-let i_ring = -iavg
+let draw_steady = vector(17)
+let draw_lap1 = vector(17)
+let draw_curr = vector(2)
 let j = 0
 while j < 16
-  let tj = taus[j]
-  echo "MEAS tau_p$&j $&tj"
+  let draw_steady[j+1] = taus[j]
+  let draw_lap1[j+1] = lap1[j]
   let j = j + 1
 end
-echo "MEAS tau $&tau"
-echo "MEAS tau_min $&tau_min"
-echo "MEAS tau_max $&tau_max"
-echo "MEAS tau_spread_lsb $&tau_spread_lsb"
-echo "MEAS tau_first $&tau_first"
-echo "MEAS first_lap_excess_lsb $&first_lap_excess_lsb"
-echo "MEAS i_ring $&i_ring"
+let draw_curr[1] = iavg
+print line draw_steady
+print line draw_lap1
+print line draw_curr
+echo "TAUS 0 $&taus"
 .endc
