@@ -1,4 +1,4 @@
-* tb_fine_dnl: the fine stage's code density (review eq. 10-11), k = 16, at the DLL's lock.
+* tb_fine_dnl: the fine stage's code density (review eq. 10-11), k = 16 by design, at the DLL's lock.
 * The line (16 vcdl_cells with 1..16 unit caps on their own bias slices, 16 fine_latches)
 * hangs from the DLL's bias chain (dll_bias, the pump's reference mirror) with vctrl at the
 * value the closed loop settled to in tb_dll_lock at this corner (mc: at tt). For each draw
@@ -9,7 +9,8 @@
 * only by these measured numbers: residues spread evenly over one coarse tau, the fine
 * encoder's code (flow/lib/decode.tcl fine_code) for each, DNL_i = n_i/n_avg - 1, INL =
 * running sum of DNL.
-* Also: tau_c (end points, what sets the wrap bin tau - (d_16 - d_1)), the residual
+* k, measured: round(tau / tau_c), how many fine steps one coarse tau holds at the lock point
+* (tau_c the mean over the draws). Also: tau_c (end points, what sets the wrap bin tau - (d_16 - d_1)), the residual
 * |16 tau_c - tau| (the DLL's error as the line sees it), the delay's largest departure
 * from the end-point line, and the supply current at rest (before any edge: the bias
 * chain and pump references, the line's sixteen slices, leakage).
@@ -81,7 +82,6 @@ while const.j < $ndraw
   echo "LOCK $&j $&vcl $&vbl"
   let const.j = const.j + 1
 end
-echo "MEAS k 16"
 echo "MEAS with_offsets $accu_mc"
 echo "MEAS i_line $&iline"
 .endc
