@@ -140,6 +140,8 @@ proc ::post::fmt {x} { format %.6g $x }
 
 # ring_figures: the figures of tb_ring_tau / tb_ring_pex (one draw): tau, its extremes and
 # spread, the first lap (mean delay, worst and mean excess), the ring current, tau_p0..15
+# (the extremes and tau_p as the TAUS line's 6 digits: rounding keeps the order, so the least
+# of the rounded delays is the rounded least)
 proc ::post::ring_figures {log dir} {
     set k [dict get $::accu::param k]
     set nd [ndraw $log]
@@ -150,7 +152,7 @@ proc ::post::ring_figures {log dir} {
     set taus6 [lindex [taus_rows $log 1] 0]
     same_taus $taus6 $taus 0
     lassign [first_lap $taus $lap1 $k] fw fm
-    set out [dict create tau [fmt [mean $taus]] tau_min [fmt [least $taus]] tau_max [fmt [greatest $taus]] \
+    set out [dict create tau [fmt [mean $taus]] tau_min [least $taus6] tau_max [greatest $taus6] \
                  tau_spread_lsb [fmt [spread_lsb $taus $k]] tau_first [fmt [mean $lap1]] \
                  first_lap_excess_lsb [fmt $fw] first_lap_mean_lsb [fmt $fm] \
                  i_ring [fmt [expr {-[lindex $cur 0]}]]]
