@@ -15,7 +15,7 @@ M      := build/meas$(if $(filter-out sch,$(VIEW)),_$(VIEW))
 CFG    := flow/config.tcl $(if $(filter pex,$(VIEW)),build/pex/src/stamp)
 
 # bench sources each bench result depends on
-RING_SRC  := $(wildcard blocks/ring_cell/*.spice) $(CFG)
+RING_SRC  := $(wildcard blocks/ring_cell/*.spice blocks/ring_cell/*.tcl) $(CFG)
 VCDL_SRC  := $(wildcard char/vcdl_mismatch/*.spice) $(CFG)
 LATCH_SRC := $(wildcard char/latch_offset/*.spice) $(CFG)
 MOS_SRC   := $(wildcard char/mos_match/*.spice) $(CFG)
@@ -26,10 +26,10 @@ DLL_SRC   := $(ALL_SPICE) blocks/dll/dll_lock.tcl $(CFG)
 ENC_SRC   := $(wildcard blocks/gates/*.spice blocks/fine_enc/*.spice) blocks/fine_enc/fine_enc.tcl \
               flow/lib/decode.tcl $(CFG)
 # the whole conversion (residue block, core) hangs on every netlist
-TDC_SRC   := $(ALL_SPICE) blocks/residue/residue_sweep.tcl blocks/tdc/tdc_conv.tcl flow/lib/decode.tcl $(CFG)
+TDC_SRC   := $(ALL_SPICE) blocks/residue/residue_sweep.tcl blocks/residue/sweep_steps.tcl blocks/tdc/tdc_conv.tcl flow/lib/decode.tcl $(CFG)
 COARSE_SRC := $(wildcard blocks/gates/*.spice blocks/ring_cell/*.spice blocks/start_conv/*.spice \
               blocks/phase_flop/*.spice blocks/cnt_flop/*.spice blocks/coarse/*.spice) \
-              blocks/coarse/coarse_t1.tcl flow/lib/decode.tcl $(CFG)
+              blocks/coarse/coarse_t1.tcl blocks/coarse/coarse_tau.tcl blocks/ring_cell/ring_tau.tcl flow/lib/decode.tcl $(CFG)
 
 .PHONY: help all test prereq release unmet sim sim-pex sim-pexset sim-ring sim-char sim-coarse sim-fine sim-dll sim-enc sim-tdc sim-list spec hand hand-check hand-doc clean clean-meas
 .DELETE_ON_ERROR:

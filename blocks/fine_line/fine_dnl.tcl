@@ -163,5 +163,5 @@ proc ::post::figures {log figs dir} {
     return [dict create k [k_measured $tau $tmean] dnl_max [greatest $dms] inl_max [greatest $ims] \
                 tauc_mean $tmean tauc_min $tmin tauc_max $tmax \
                 tauc_sigma $tsig cell_sigma $csig lin_max_lsb [greatest $lins] residual_max_lsb [greatest $ress] \
-                vctrl_lock [lindex [stats $vcs] 0] vb_lock [lindex $vbs 0]]
+                vctrl_lock [lindex [stats $vcs] 0] vb_lock [lindex $vbs 0] ndraw $nd]
 }

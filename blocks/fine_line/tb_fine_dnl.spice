@@ -20,7 +20,7 @@
 * the DLL's own mismatch is tb_dll_lock's mc draw.
 * needs: coarse_tau.tau dll_lock.vctrl_lock
 * post: fine_dnl.tcl
-* figures: k vb_lock vctrl_lock tauc_mean tauc_min tauc_max tauc_sigma cell_sigma lin_max_lsb residual_max_lsb i_line dnl_max inl_max
+* figures: k vb_lock vctrl_lock tauc_mean tauc_min tauc_max tauc_sigma cell_sigma lin_max_lsb residual_max_lsb i_line dnl_max inl_max ndraw
 .include ../dll/dll_inc.spice
 .param tsr=1n
 
