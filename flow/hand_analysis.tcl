@@ -32,19 +32,18 @@ set ls     [dict get $::accu::pick latch_s]
 
 # ---- 1. coarse tau over corners -------------------------------------------------
 # the spec holds tau at 1.8 V (the brief's table); the supply corners are reported beside it
-set taus18 {}
 set taus {}
 foreach c $::accu::main_corners {
     set t [fig ring_tau $c tau]
-    lappend taus $t
-    if {[dict get [::accu::corner $c] vdd] == 1.8} { lappend taus18 $t }
+    dict set taus $c $t
     put tau_$c [expr {$t*1e12}] ps sim "coarse tau, ring_tau @ $c"
 }
+set taus18 [::accu::at_vdd $taus 1.8]
 set tau_tt  [fig ring_tau tt_27 tau]
-set tau_max [tcl::mathfunc::max {*}$taus18]
-set tau_min [tcl::mathfunc::min {*}$taus]
+set tau_max [::accu::slowest $taus18]
+set tau_min [::accu::fastest $taus]
 put tau_max_1v8 [expr {$tau_max*1e12}] ps sim "slowest 1.8 V corner's tau"
-put tau_min_1v8 [expr {[tcl::mathfunc::min {*}$taus18]*1e12}] ps sim "fastest 1.8 V corner's tau"
+put tau_min_1v8 [expr {[::accu::fastest $taus18]*1e12}] ps sim "fastest 1.8 V corner's tau"
 put tau_min [expr {$tau_min*1e12}] ps sim "fastest corner's tau, supply corners included"
 put lsb_tt  [expr {$tau_tt/$k*1e12}] ps sim "fine LSB at tt = tau/k"
 put lsb_max [expr {$tau_max/$k*1e12}] ps sim "fine LSB at the slowest 1.8 V corner"
@@ -127,8 +126,9 @@ put ripple [expr {$ripple/$lsb}] LSB est "per-cycle Vbias ripple seen as delay"
 
 # ---- 5. supply current while converting -------------------------------------------
 set vdd 1.8
-set i_ring 0
-foreach c $::accu::ci_corners { set i_ring [expr {max($i_ring, [fig ring_tau $c i_ring])}] }
+set i_rings {}
+foreach c $::accu::ci_corners { dict set i_rings $c [fig ring_tau $c i_ring] }
+set i_ring [::accu::worst_current $i_rings]
 put i_ring [expr {$i_ring*1e3}] mA sim "ring + phase loads, worst of the CI corners"
 set f_lap [expr {1.0/(16*$tau_min)}]
 set i_cnt [expr {2*20e-15*$vdd*$f_lap}]

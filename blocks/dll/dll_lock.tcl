@@ -29,7 +29,32 @@ proc ::post::errors {ta tb} {
     return $out
 }
 
-# figures: lock time, phase-detector offset and dither
+# lock_figures: dict t_lock pd_offset dither_lsb locked of the cycles cyc ({t_a e} each),
+# fine LSB lsb (s), the loop's release time t_release (s).
+# Settled: the mean (pd_offset) and spread (dither_lsb, half of max - min in LSB) of the
+# last 8 cycles. Locked from the first cycle after which the error stays within 0.5 LSB of
+# that settled value (scanned backward from the last cycle), provided the settled value
+# itself is within 2 LSB of zero (the arbiter's own offset under mismatch is a few ps; a
+# loop that ran to a rail settles too, far away) and all 8 settled cycles are inside that
+# band; t_lock is Inf and locked 0 otherwise.
+proc ::post::lock_figures {cyc lsb t_release} {
+    if {[llength $cyc] < 12} { error "only [llength $cyc] reference cycles in the run" }
+    set last [lrange $cyc end-7 end]
+    set es [lmap c $last {lindex $c 1}]
+    set eoff [expr {([tcl::mathop::+ {*}$es]) / [llength $es]}]
+    set dither [expr {([tcl::mathfunc::max {*}$es] - [tcl::mathfunc::min {*}$es]) / 2.0 / $lsb}]
+    set tlock Inf
+    for {set i [expr {[llength $cyc] - 1}]} {$i >= 0} {incr i -1} {
+        if {abs([lindex $cyc $i 1] - $eoff) > 0.5 * $lsb} break
+        set tlock [expr {[lindex $cyc $i 0] - $t_release}]
+    }
+    if {$i > [llength $cyc] - 9 || abs($eoff) > 2 * $lsb} { set tlock Inf }
+    set locked [expr {$tlock eq "Inf" ? 0 : 1}]
+    return [dict create t_lock $tlock pd_offset $eoff dither_lsb $dither locked $locked]
+}
+
+# figures: lock time, phase-detector offset and dither, locked (1 when the loop met its
+# lock criterion, t_lock finite; 0 otherwise)
 proc ::post::figures {log figs dir} {
     set tau [dict get $figs tau_ref]
     set lsb [expr {$tau / 16.0}]
@@ -42,25 +67,10 @@ proc ::post::figures {log figs dir} {
     }
     close $f
     set cyc [errors [rising $rows 1 $vh] [rising $rows 2 $vh]]
-    if {[llength $cyc] < 12} { error "only [llength $cyc] reference cycles in the run" }
-    # settled: the mean and spread of the last 8 cycles. Locked from the first cycle after
-    # which the error stays within 0.5 LSB of that settled value, provided the settled
-    # value itself is within 2 LSB of zero (the arbiter's own offset under mismatch is a few
-    # ps; a loop that ran to a rail settles too, far away) and all 8 settled cycles are inside
-    # that band.
-    set last [lrange $cyc end-7 end]
-    set es [lmap c $last {lindex $c 1}]
-    set eoff [expr {([tcl::mathop::+ {*}$es]) / [llength $es]}]
-    set dither [expr {([tcl::mathfunc::max {*}$es] - [tcl::mathfunc::min {*}$es]) / 2.0 / $lsb}]
-    set tlock Inf
-    for {set i [expr {[llength $cyc] - 1}]} {$i >= 0} {incr i -1} {
-        if {abs([lindex $cyc $i 1] - $eoff) > 0.5 * $lsb} break
-        set tlock [expr {[lindex $cyc $i 0] - [dict get $figs t_release]}]
-    }
-    if {$i > [llength $cyc] - 9 || abs($eoff) > 2 * $lsb} { set tlock Inf }
+    set out [lock_figures $cyc $lsb [dict get $figs t_release]]
     set rep "# cycle\tt_a (s)\te = t_b - t_a (s)\n"
     set n 0
     foreach c $cyc { append rep "[incr n]\t[lindex $c 0]\t[lindex $c 1]\n" }
     ::accu::spit [file join $dir phase_error.tsv] $rep
-    return [dict create t_lock $tlock pd_offset $eoff dither_lsb $dither]
+    return $out
 }

@@ -2,6 +2,15 @@
 # latch offsets as figures off_<draw>_<latch> (read by blocks/fine_line/fine_dnl.tcl), their
 # pooled sigma and the largest one.
 
+# off_stats: {off_sigma off_max} of latch offsets all: their pooled sigma sqrt(mean off^2)
+# and the largest |off|
+proc ::post::off_stats {all} {
+    if {[llength $all] == 0} { error "no latch offsets" }
+    set ss 0.0
+    foreach o $all { set ss [expr {$ss + $o * $o}] }
+    return [list [expr {sqrt($ss / [llength $all])}] [tcl::mathfunc::max {*}[lmap o $all {expr {abs($o)}}]]]
+}
+
 # figures: off_j_n for every draw j and latch n, off_sigma, off_max
 proc ::post::figures {log figs dir} {
     set out [dict create]
@@ -15,9 +24,8 @@ proc ::post::figures {log figs dir} {
         foreach o $v { dict set out off_${j}_[incr n] $o; lappend all $o }
     }
     if {[llength $all] == 0} { error "no OFF lines in the log" }
-    set ss 0.0
-    foreach o $all { set ss [expr {$ss + $o * $o}] }
-    dict set out off_sigma [expr {sqrt($ss / [llength $all])}]
-    dict set out off_max [tcl::mathfunc::max {*}[lmap o $all {expr {abs($o)}}]]
+    lassign [off_stats $all] sig omax
+    dict set out off_sigma $sig
+    dict set out off_max $omax
     return $out
 }

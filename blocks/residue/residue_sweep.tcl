@@ -34,17 +34,31 @@ proc ::post::last_edge {edges n t dt tau} {
     return $best
 }
 
+# launch_dev: the largest |l - l0| over the conversions' launch edges ls (s)
+proc ::post::launch_dev {ls l0} {
+    set ldev 0.0
+    foreach l $ls { set ldev [expr {max($ldev, abs($l - $l0))}] }
+    return $ldev
+}
+
+# err_max: the largest |out - r - off| over residues xs in and ys out (s)
+proc ::post::err_max {xs ys off} {
+    set emax 0.0
+    foreach x $xs y $ys { set emax [expr {max($emax, abs($y - $x - $off))}] }
+    return $emax
+}
+
 # figures: gain, offset_lsb, err_max_lsb, launch_dev_ps, npts (table in residue.tsv)
 proc ::post::figures {log figs dir} {
     set tau [dict get $figs tau_ref]
     set lsb [expr {$tau / 16.0}]
     lassign [train $log 7] edges pts l0
     set ts0 [expr {[dict get $edges 0] - $l0}]
-    set xs {}; set ys {}; set ldev 0.0
+    set xs {}; set ys {}; set lrels {}
     set rows "# point\tN\tr_in_ps\tout_ps\n"
     foreach p $pts {
         lassign $p j qw tdm tsr ttr lrel ts
-        set ldev [expr {max($ldev, abs($lrel - $l0))}]
+        lappend lrels $lrel
         set q {}
         for {set i 0} {$i < 16} {incr i} { lappend q [expr {(round($qw) >> $i) & 1}] }
         set n [::accu::thermo_pos $q]
@@ -60,8 +74,8 @@ proc ::post::figures {log figs dir} {
     foreach x $xs y $ys { set sxy [expr {$sxy + ($x-$mx)*($y-$my)}]; set sxx [expr {$sxx + ($x-$mx)**2}] }
     set gain [expr {$sxx > 0 ? $sxy / $sxx : 0.0}]
     set off [expr {$my - $mx}]
-    set emax 0.0
-    foreach x $xs y $ys { set emax [expr {max($emax, abs($y - $x - $off))}] }
+    set emax [err_max $xs $ys $off]
+    set ldev [launch_dev $lrels $l0]
     ::accu::spit [file join $dir residue.tsv] $rows
     return [dict create gain $gain offset_lsb [expr {$off / $lsb}] err_max_lsb [expr {$emax / $lsb}] \
                 launch_dev_ps [expr {$ldev * 1e12}] npts $np]

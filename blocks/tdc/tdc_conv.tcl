@@ -15,27 +15,47 @@ proc ::post::bits {w n} {
     return [lmap i [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} 0 [expr {$n - 1}]] {expr {($w >> $i) & 1}}]
 }
 
+# err_span: {lo hi} of the conversions' errors errs (code - ideal, LSB): the worst error
+# about the best constant offset is (hi - lo) / 2, that offset (hi + lo) / 2
+proc ::post::err_span {errs} {
+    if {![llength $errs]} { error "no conversion errors" }
+    return [list [tcl::mathfunc::min {*}$errs] [tcl::mathfunc::max {*}$errs]]
+}
+
+# c_top: the largest lap count C of the range-top conversions (pre > 0) among {C pre} pairs,
+# -1 when there is none
+proc ::post::c_top {cps} {
+    set ctop -1
+    foreach cp $cps {
+        lassign $cp c pre
+        if {round($pre) > 0} { set ctop [expr {max($ctop, $c)}] }
+    }
+    return $ctop
+}
+
 # figures: conv_err_lsb, launch_dev_ps, npts, i_conv, c_top (table in conv.tsv)
 proc ::post::figures {log figs dir} {
     lassign [train $log 11] edges pts l0
     set e0 [dict get $edges 0]
     set lsb [expr {([dict get $edges 32] - $e0) / 32.0 / 16.0}]
-    set errs {}; set ldev 0.0; set ctop -1
+    set errs {}; set lrels {}; set cps {}
     set rows "# point\tC\tN\tA\tcode\tideal\terr\n"
     foreach p $pts {
         lassign $p j qw tdm tsr ttr lrel ts aw bw fw pre
-        set ldev [expr {max($ldev, abs($lrel - $l0))}]
+        lappend lrels $lrel
         lassign [::accu::lap_decode [bits $qw 16] [expr {round($aw)}] [expr {round($bw)}]] c n
         set a [::accu::fine_code [bits $fw 16]]
         set code [expr {(16 * $c + $n) * 16 + $a}]
         # a range-top conversion's preset skipped pre laps of 16 * 16 LSB
         set ideal [expr {($tdm - ($ts + $lrel)) / $lsb + 256 * round($pre)}]
         set e [expr {$code - $ideal}]
-        if {round($pre) > 0} { set ctop [expr {max($ctop, $c)}] }
+        lappend cps [list $c $pre]
         lappend errs $e
         append rows "[expr {round($j)}]\t$c\t$n\t$a\t$code\t[format %.2f $ideal]\t[format %.2f $e]\n"
     }
-    set lo [tcl::mathfunc::min {*}$errs]; set hi [tcl::mathfunc::max {*}$errs]
+    lassign [err_span $errs] lo hi
+    set ldev [launch_dev $lrels $l0]
+    set ctop [c_top $cps]
     append rows "# offset (mid-range) [format %.2f [expr {($hi + $lo) / 2}]] LSB\n"
     ::accu::spit [file join $dir conv.tsv] $rows
     set iconv [expr {[dict get $figs i_core_run] + [dict get $figs i_dll_ref] + [dict get $figs q_end] / 1e-6}]

@@ -18,6 +18,20 @@ proc ::accu::doc_numbers {doc} {
     return $committed
 }
 
+# at_vdd: the part of dict corner -> value whose corners run at supply vdd (V)
+proc ::accu::at_vdd {vals vdd} {
+    dict filter $vals script {c v} { expr {[dict get [::accu::corner $c] vdd] == $vdd} }
+}
+
+# slowest: the largest tau of dict corner -> tau (the slowest corner's)
+proc ::accu::slowest {taus} { tcl::mathfunc::max {*}[dict values $taus] }
+
+# fastest: the smallest tau of dict corner -> tau (the fastest corner's)
+proc ::accu::fastest {taus} { tcl::mathfunc::min {*}[dict values $taus] }
+
+# worst_current: the largest supply current of dict corner -> current
+proc ::accu::worst_current {is} { tcl::mathfunc::max {*}[dict values $is] }
+
 # drift_ok: does the document's number doc agree with the rerun's number measured
 proc ::accu::drift_ok {doc measured} {
     if {![is_number $doc]} { return 0 }
