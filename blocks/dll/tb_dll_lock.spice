@@ -1,4 +1,4 @@
-* tb_dll_lock: the DLL from a cold start to lock (issue 4).
+* tb_dll_lock: the DLL from a cold start to lock.
 * Cold start: init is high for the first 40 ns, holding vctrl at VSS (the bias slices at
 * their floor, about 0.75 V: the slowest VCDL, which still fires) with the pump in coarse
 * mode; then the DLL runs free (1.6 us short form, 6 us full). The path edges pa, pb are
