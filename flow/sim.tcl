@@ -2,7 +2,8 @@
 # sim.tcl: run one ngspice bench at one corner and collect its figures.
 #   tclsh flow/sim.tcl <bench> <corner> [short|full]
 # Writes build/sim/<bench>/<corner>/ (deck, log) and build/meas/<bench>/<corner>.tsv.
-# Exit 1, with the reasons, when ngspice fails, a meas fails, or a figure is missing or NaN.
+# Exit 1, with the reasons, when ngspice exits non-zero, crashes, prints an error, stops before
+# the deck's end or prints nothing, a meas fails, a figure is missing or NaN, or an assertion fails.
 source [file join [file dirname [info script]] lib meas.tcl]
 source [file join [file dirname [info script]] lib spec.tcl]
 
@@ -45,7 +46,8 @@ proc ::accu::write_deck {bench corner form dir} {
     append deck ".param vdd=[dict get $c vdd]\n"
     dict for {k v} $np { append deck ".param $k=$v\n" }
     dict for {k v} $::accu::param { append deck ".param p_$k=$v\n" }
-    append deck ".include $tb\n.end\n"
+    # a last .control block, run after the bench's own: a log without its line was cut short
+    append deck ".include $tb\n.control\necho \"$::accu::end_marker\"\n.endc\n.end\n"
     spit [file join $dir deck.spice] $deck
     return [dict get $h figures]
 }
@@ -66,14 +68,42 @@ proc ::accu::run_bench {bench corner form} {
     return $r
 }
 
-# simulate: write the deck, run ngspice, parse its log; returns {ok figs} or {fail msgs}
+# exit_problem: why a finished command failed, from Tcl's -errorcode of its exec ("" when it
+# exited 0); 139 is what a shell reports for a segmentation fault (128 + signal 11)
+proc ::accu::exit_problem {code msg} {
+    switch -- [lindex $code 0] {
+        NONE { return "" }
+        CHILDSTATUS {
+            set st [lindex $code 2]
+            if {$st == 0} { return "" }
+            return "ngspice exited with status $st[expr {$st == 139 ? " (a segmentation fault)" : $st > 128 ? " (killed by signal [expr {$st - 128}])" : ""}]"
+        }
+        CHILDKILLED { return "ngspice was killed by [lindex $code 2] ([lindex $code 3])" }
+        default { return "ngspice did not run: $msg" }
+    }
+}
+
+# simulate: write the deck, run ngspice, parse its log; returns {ok figs} or {fail msgs}.
+# A run fails on a non-zero exit, an empty log or one cut short (no end marker), or a crash
+# or error line; its figures and assertions are read only from a run that ended well.
 proc ::accu::simulate {bench corner form dir} {
     if {[catch {write_deck $bench $corner $form $dir} figures]} { return [list fail [list $figures]] }
     set t0 [clock milliseconds]
-    catch {exec -ignorestderr sh -c "cd '$dir' && exec timeout 1800 ngspice -b deck.spice > ngspice.log 2>&1"} err
+    set code NONE
+    if {[catch {exec -ignorestderr sh -c "cd '$dir' && exec ngspice -b deck.spice > ngspice.log 2>&1"} err opts]} {
+        set code [dict get $opts -errorcode]
+    }
+    set errs {}
+    set why [exit_problem $code $err]
+    if {$why ne ""} { lappend errs $why }
     set log [expr {[file exists $dir/ngspice.log] ? [slurp $dir/ngspice.log] : ""}]
-    if {$log eq ""} { return [list fail [list "ngspice produced no output: $err"]] }
-    set r [finish $bench $log $figures $dir]
+    lassign [parse_log $log {}] st msgs
+    if {$st ne "ok"} { lappend errs {*}$msgs }
+    if {[llength $errs]} {
+        set r [list fail $errs]
+    } else {
+        set r [finish $bench $log $figures $dir]
+    }
     puts stdout "  $bench @ $corner ($form[expr {$::accu::view eq "sch" ? "" : ", $::accu::view"}]): [lindex $r 0] in [expr {([clock milliseconds]-$t0)/1000.0}] s"
     flush stdout
     return $r
@@ -96,7 +126,8 @@ proc ::accu::check_asserts {asserts figs} {
 proc ::accu::finish {bench log figures dir} {
     set tb [bench_file $bench]
     set h [bench_header $tb]
-    lassign [parse_log $log {}] st figs
+    # the run's end (the end marker) is simulate's check: a log handed in here may lack it
+    lassign [parse_log $log {} 0] st figs
     if {$st ne "ok"} { return [list fail $figs] }
     foreach post [dict get $h post] {
         namespace eval ::post {}
