@@ -29,7 +29,7 @@ proc ::post::errors {ta tb} {
     return $out
 }
 
-# figures: lock time, phase-detector offset and dither
+# figures: lock time, phase-detector offset, dither and locked (1 when the lock criterion was met)
 proc ::post::figures {log figs dir} {
     set tau [dict get $figs tau_ref]
     set lsb [expr {$tau / 16.0}]
@@ -62,5 +62,5 @@ proc ::post::figures {log figs dir} {
     set n 0
     foreach c $cyc { append rep "[incr n]\t[lindex $c 0]\t[lindex $c 1]\n" }
     ::accu::spit [file join $dir phase_error.tsv] $rep
-    return [dict create t_lock $tlock pd_offset $eoff dither_lsb $dither]
+    return [dict create t_lock $tlock pd_offset $eoff dither_lsb $dither locked [expr {[::accu::is_number $tlock] ? 1 : 0}]]
 }

@@ -3,14 +3,16 @@
 * their floor, about 0.75 V: the slowest VCDL, which still fires) with the pump in coarse
 * mode; then the DLL runs free (1.6 us short form, 6 us full). The path edges pa, pb are
 * written out and dll_lock.tcl takes the phase error e = t(pb) - t(pa) at VDD/2 of every
-* reference cycle: lock time, the settled offset and dither at the phase detector.
+* reference cycle: lock time, the settled offset and dither at the phase detector; locked is 1
+* when the loop met its lock criterion (t_lock finite), else 0.
 * vctrl_lock, the loop capacitor's mean over the last 0.4 us, is where tb_fine_dnl holds
 * the fine line (its tau_c, residual and DNL at the DLL's lock). The line is not in this
 * deck: it hangs from its own gate line prf (blocks/dll/dll_bias.spice).
 * mc corner: one fixed-seed mismatch draw of the whole loop.
 * needs: coarse_tau.tau
 * post: dll_lock.tcl
-* figures: t_lock pd_offset dither_lsb vctrl_lock i_dll
+* figures: t_lock pd_offset dither_lsb vctrl_lock i_dll locked
+* assert: locked == 1
 .include dll_inc.spice
 VDD vdd 0 {vdd}
 VINIT init 0 PWL(0 {vdd} 40n {vdd} 40.1n 0)
