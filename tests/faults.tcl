@@ -4,8 +4,10 @@
 #   derive {src dst {from to ...}} write dst as a copy of src with literal replacements
 #   run    {bench corner ...}      benches rerun on the edited copy (the other figures are
 #                                  the clean build's, copied in first)
-#   expect {spec id corner} or {bench name corner}: that spec row must FAIL, or that bench
-#          must fail (a failed assertion or figure)
+#   expect {spec id corner}: that spec row must FAIL on a figure out of its limit; or
+#          {bench name corner assert <figure>}: that bench must fail that '* assert:' line
+#          in a run that ended well (a crash, an error, a missing input or figure is no catch:
+#          flow/fault.tcl says 'could not run' and exits 2)
 
 set ::faults [dict create]
 
@@ -30,7 +32,7 @@ dict set ::faults flop_clock_swapped {
             "XF5 ph5 ph13 stopc q5 q13 vdd vss phase_flop"
             "XF5 stopc ph13 ph5 q5 q13 vdd vss phase_flop"}
     run    {coarse_t1 tt_27}
-    expect {bench coarse_t1 tt_27}
+    expect {bench coarse_t1 tt_27 assert t1_err_far}
 }
 
 dict set ::faults fine_cap_doubled {
@@ -48,7 +50,7 @@ dict set ::faults pd_inputs_swapped {
             "XPD  pa pb slow fast both vdd vss dll_pd"
             "XPD  pb pa slow fast both vdd vss dll_pd"}
     run    {dll_lock tt_27}
-    expect {bench dll_lock tt_27}
+    expect {bench dll_lock tt_27 assert locked}
 }
 
 dict set ::faults residue_qm1_dropped {

@@ -193,7 +193,9 @@ gate "drift: a document entry that is not a number" FAIL [expr {[::accu::drift_o
 
 # ---- 6. the fault harness: a fault whose check passes is NOT caught ------------------------
 # each fault of the table names its row and the figure to plant (inside or past the limit) and
-# the outcome flow/fault.tcl must report; each runs on its own scratch build
+# the outcome flow/fault.tcl must report (caught exit 0, NOT caught exit 1, could not run
+# exit 2); each runs on its own scratch build. The bench faults' cases (a stand-in ngspice):
+# tests/runner_tests.tcl
 set table [file join $cases faults_harmless.tcl]
 source $table
 foreach name [dict keys $::faults] {
@@ -213,8 +215,8 @@ foreach name [dict keys $::faults] {
     set want [dict get $f outcome]
     set vf [file join $fb faults $name verdict]
     set verdict [expr {[file exists $vf] ? [string trim [::accu::slurp $vf]] : "no verdict file"}]
-    set said [lsearch -inline -regexp [split $out \n] "^fault $name: (caught|NOT caught) "]
-    set ok [expr {$verdict eq $want && $rc == ($want eq "caught" ? 0 : 1) && [string match "fault $name: $want (*" $said]}]
+    set said [lsearch -inline -regexp [split $out \n] "^fault $name: (caught|NOT caught|could not run) \\("]
+    set ok [expr {$verdict eq $want && $rc == [dict get {caught 0 {NOT caught} 1 {could not run} 2} $want] && [string match "fault $name: $want (*" $said]}]
     result $ok "fault harness: $name ($id @ $corner = [expr {$v eq "nan" ? "no figure" : "[format %.6g $v] [dict get $row unit]"}]) -> $want" "exit $rc, verdict '$verdict', said '$said'"
 }
 

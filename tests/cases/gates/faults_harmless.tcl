@@ -3,7 +3,8 @@
 # figure the test plants in the fault's scratch build. Two keys of this table only:
 #   figure  inside | past | none: the expected row's figure the test plants (just inside / just
 #           past / nothing at all)
-#   outcome what flow/fault.tcl must report ('caught' or 'NOT caught', its exit code to match)
+#   outcome what flow/fault.tcl must report ('caught' exit 0, 'NOT caught' exit 1, 'could not
+#           run' exit 2)
 set ::faults [dict create]
 
 # a comment line changes nothing: its row passes, so fault.tcl must say NOT caught (exit 1)
@@ -27,12 +28,12 @@ dict set ::faults planted_past_limit {
 }
 
 # a bench rerun without the figures it needs cannot run: its row has no figure, which must not
-# count as caught (NOT caught, exit 1)
+# count as caught, nor as NOT caught (could not run, exit 2)
 dict set ::faults bench_cannot_run {
     why    "a comment line, with the fine_dnl bench rerun on a build that lacks its inputs"
     edit   {blocks/fine_line/tb_fine_dnl.spice "* figures:" "* gates.tcl: a harmless comment\n* figures:"}
     run    {fine_dnl tt_27}
     expect {spec fine_dnl tt_27}
     figure none
-    outcome {NOT caught}
+    outcome {could not run}
 }

@@ -1,0 +1,7 @@
+* tb_stub_fault: the bench the fault-harness cases edit (faults_bench.tcl). As written it passes:
+* x = 1.5 (assert x <= 2) and y = 1 (assert y >= 0).
+* figures: x y
+* assert: x <= 2
+* assert: y >= 0
+*> MEAS x 1.5
+*> MEAS y 1

@@ -1,0 +1,84 @@
+#!/usr/bin/env tclsh
+# runner_tests.tcl: runs that fail say so, and the fault harness judges bench faults by the
+# failure they name. No real simulation: a stand-in ngspice (tests/cases/ngspice_stub/ngspice)
+# first on PATH, stub benches (tests/cases/ngspice_stub/benches/) in a scratch source tree.
+#   1. flow/sim.tcl on stub runs: a crash (exit 139), a non-zero exit, no output, a cut log,
+#      an error line each fail naming their reason; a good run passes with its figure
+#   2. flow/fault.tcl on bench faults of the stub bench (tests/cases/ngspice_stub/
+#      faults_bench.tcl): harmless (NOT caught, exit 1), the named assertion fails (caught,
+#      exit 0), a crashed run (could not run, exit 2), another assertion fails (NOT caught),
+#      a non-finite figure and a missing input (could not run)
+# Writes only build/tests/runner/. One line per check, "PASS  <name>" or "FAIL  <name>: <why>";
+# last line 'N passed, N failed'; exit 1 on a failure.
+#   tclsh tests/runner_tests.tcl
+source [file join [file dirname [info script]] .. flow lib common.tcl]
+source [file join $::accu::root tests harness.tcl]
+
+cd $::accu::root
+set scratch [file join $::accu::build tests runner]
+file delete -force $scratch
+set cases [file join $::accu::root tests cases ngspice_stub]
+
+# the stand-in ngspice, executable, alone in a folder put first on PATH
+set bin [file join $scratch bin]
+file mkdir $bin
+file copy [file join $cases ngspice] [file join $bin ngspice]
+file attributes [file join $bin ngspice] -permissions 0755
+set path "$bin:$::env(PATH)"
+
+# a scratch source tree: the stub benches as blocks/stub/, an empty char/
+set src [file join $scratch src]
+file mkdir [file join $src blocks stub] [file join $src char]
+foreach tb [glob [file join $cases benches tb_*.spice]] { file copy $tb [file join $src blocks stub] }
+
+# ---- 1. flow/sim.tcl on stub runs ----------------------------------------------------------
+# bench, what the stand-in does, the figures it must write ("" = it must fail), the reasons a
+# failure must name (each a substring of its .fail file)
+set simcases {
+    stub_crash  "(a) a MEAS line, 'Segmentation fault', exit 139"   {} {"exited with status 139" "Segmentation fault"}
+    stub_exit1  "(b) everything and the end marker, exit 1"         {} {"exited with status 1"}
+    stub_silent "(c) nothing, exit 0"                               {} {"log is empty"}
+    stub_cut    "(d) the MEAS lines, no end marker, exit 0"         {} {"cut short"}
+    stub_error  "an 'Error:' line, the MEAS lines, the end marker"  {} {"unknown subckt"}
+    stub_good   "(e) the MEAS lines, the end marker, exit 0"        {x 1.5} {}
+}
+set build [file join $scratch build]
+foreach {bench what figs reasons} $simcases {
+    lassign [run env -u ACCU_VIEW PATH=$path ACCU_SRC=$src ACCU_BUILD=$build tclsh flow/sim.tcl $bench tt_27 short] rc out
+    set mp [file join $build meas $bench tt_27.tsv]
+    set fp [file rootname $mp].fail
+    set failtext [expr {[file exists $fp] ? [::accu::slurp $fp] : ""}]
+    if {$figs ne ""} {
+        set got [expr {[file exists $mp] ? [::accu::read_meas $mp] : "no figures"}]
+        set ok [expr {$rc == 0 && $failtext eq "" && $got eq $figs}]
+        result $ok "sim.tcl: $what -> PASS with $figs" "exit $rc, figures '$got', failure '[string trim $failtext]': $out"
+        continue
+    }
+    set miss [lmap r $reasons {expr {[string first $r $failtext] >= 0 ? [continue] : $r}}]
+    set ok [expr {$rc == 1 && ![file exists $mp] && $failtext ne "" && ![llength $miss]}]
+    set why "exit $rc, [expr {[file exists $mp] ? "figures written" : "no figures"}], failure '[string map {\n {; }} [string trim $failtext]]'"
+    if {[llength $miss]} { append why ", not naming: [join $miss {, }]" }
+    result $ok "sim.tcl: $what -> FAIL naming [join [lmap r $reasons {string cat ' $r '}] { and }]" $why
+}
+
+# ---- 2. flow/fault.tcl on bench faults of the stub bench --------------------------------------
+set table [file join $cases faults_bench.tcl]
+source $table
+set codes {caught 0 {NOT caught} 1 {could not run} 2}
+foreach name [dict keys $::faults] {
+    set f [dict get $::faults $name]
+    set want [dict get $f outcome]
+    set fb [file join $scratch faults $name]
+    file delete -force $fb
+    file mkdir $fb
+    lassign [run env -u ACCU_SRC -u ACCU_VIEW PATH=$path ACCU_BUILD=$fb ACCU_FAULTS=$table ACCU_FAULT_ROOT=$src \
+                 tclsh flow/fault.tcl $name] rc out
+    set vf [file join $fb faults $name verdict]
+    set verdict [expr {[file exists $vf] ? [string trim [::accu::slurp $vf]] : "no verdict file"}]
+    set said [lsearch -inline -regexp [split $out \n] "^fault $name: (caught|NOT caught|could not run) \\("]
+    set ok [expr {$verdict eq $want && $rc == [dict get $codes $want] && [string match "fault $name: $want (*" $said]}]
+    result $ok "fault.tcl: $name ([dict get $f why]; expect [lrange [dict get $f expect] 3 end]) -> $want, exit [dict get $codes $want]" \
+        "exit $rc, verdict '$verdict', said '$said'"
+}
+
+summary

@@ -9,7 +9,8 @@
 - `faults_harmless.tcl`: a fault table for `flow/fault.tcl` (ACCU_FAULTS): a harmless edit
   that must be reported NOT caught, the same edit on a planted figure past its limit that
   must be reported caught, and a bench rerun without the figures it needs (it cannot run, its
-  row has no figure) that must be reported NOT caught.
+  row has no figure) that must be reported could not run (exit 2). The bench faults' cases
+  (a stand-in ngspice, stub benches) are in `tests/cases/ngspice_stub/` (`tests/runner_tests.tcl`).
 
 The reports are netgen's own output (netgen -batch lvs with the kit's setup, as `::lay::lvs`
 runs it), not edited.
