@@ -211,7 +211,7 @@ foreach name [dict keys $::faults] {
     set v [lindex [lsearch -all -inline -index 1 [limit_cases [::accu::parse_limit [dict get $row project_limit]]] $pick] end 0]
     file delete -force $fb
     if {[dict get $f figure] eq "none"} { set v nan; file mkdir $fb } else { plant_figure $row $corner $v $fb }
-    lassign [run env -u ACCU_SRC -u ACCU_VIEW ACCU_BUILD=$fb ACCU_FAULTS=$table tclsh [file join $::accu::root flow fault.tcl] $name] rc out
+    lassign [run env -u ACCU_SRC -u ACCU_VIEW -u ACCU_FAULT_ROOT ACCU_BUILD=$fb ACCU_FAULTS=$table tclsh [file join $::accu::root flow fault.tcl] $name] rc out
     set want [dict get $f outcome]
     set vf [file join $fb faults $name verdict]
     set verdict [expr {[file exists $vf] ? [string trim [::accu::slurp $vf]] : "no verdict file"}]
