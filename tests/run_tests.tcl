@@ -155,7 +155,7 @@ puts $out
 result [expr {$rc == 0}] "hand analysis: docs/hand_analysis.md agrees with the rerun" [lindex [split $out \n] end]
 
 # ---- 8. gates and the spec's own tests (each script: PASS/FAIL lines, then N passed, N failed)
-foreach script {gates spec_tests limits bench_posts reductions items mutants} {
+foreach script {gates spec_tests limits runner_tests bench_posts reductions items mutants} {
     lassign [run tclsh tests/$script.tcl] rc out
     set n 0
     foreach line [split $out \n] {
