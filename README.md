@@ -1,8 +1,10 @@
 # accu-tick
 
 A two-step time-to-digital converter (TDC) for a ToF lidar front end, ported from a published
-55 nm design (Pang et al., `../shared/references/000_*.txt`) to SKY130 1.8 V devices, and
-delivered as Tcl-driven, DRC/LVS-clean, extraction-verified IP.
+55 nm design ("Design of a novel high precision TDC with two-step quantization", Pang et al.)
+to SKY130 1.8 V devices, and delivered as Tcl-driven IP whose leaves are DRC/LVS clean; the
+extracted view is measured by the main job and is not signed off yet (see Post-extraction
+view).
 
 - **Coarse stage**: an 8-cell differential ring (no MUX in the loop; every cell the same
   two-input AOI22 structure with a cross-coupled inverter pair), 8 differential phase flops
@@ -50,12 +52,39 @@ checker's verdicts are PASS, FAIL or UNMET (listed, and true to the list), and C
   files) nor is listed, and a listed item that passes.
 Kinds: `misses`, `not built`, `out of reach` (analysis and three recorded attempts);
 `make release` only checks, and fails while any row is not `out of reach` with three
-attempts. Every gate (spec limits of every row and side, bench assertions, DRC counts of
-both decks, LVS property and pin failures, the hand-analysis drift, the unmet-list rules,
-the fault harness) has generated cases just past and just inside its limit
-(`tests/gates.tcl`, `tests/cases/`), and `tests/spec_tests.tcl` holds the spec to the
-brief's table (`tests/fixtures/brief_table.tsv`: no brief limit eased), every corner to its
-name, each view to the extraction `spec/views.tsv` says, and the set-up above.
+attempts.
+
+## Checks that fail when they should
+
+Every gate has generated cases just past and just inside its limit, and a check that cannot
+run fails (a missing tool, file or figure, an empty or garbled input, a crash): it is never a
+pass, a zero or a skip.
+- `tests/gates.tcl`: every spec row's limit on each side; for every row of several corners,
+  one corner just past with the others inside (that corner FAILs, the others PASS), and one
+  view of two; every bench assertion, and each of a bench's several assertions failing alone;
+  DRC counts of both decks (a cut, empty or garbled KLayout report FAILs); LVS property and
+  pin failures; the hand-analysis drift; the fault harness.
+- `tests/limits.tcl`: every spec row's limit equals the one `docs/hand_analysis.md` states
+  (its limits table, each value also in its section's words); an eased or tightened copy of
+  every row FAILs. `tests/spec_tests.tcl` holds the brief's rows to the brief's table.
+- `tests/reductions.tcl`, `tests/bench_posts.tcl`: every worst, least or greatest value that
+  is judged or reported (DNL/INL per draw and over draws, residual, whole-TDC density, residue
+  error, conversion error, T1 errors, phase spread, first lap, tau min/max, DLL dither and lock
+  time, latch offsets, the hand analysis's extremes, the unmet list's tolerance) on unequal
+  inputs in both orders; one bad Monte Carlo draw among good ones FAILs its row. The
+  reductions live in the benches' Tcl post scripts, not in ngspice control blocks.
+- `tests/runner_tests.tcl`: `flow/sim.tcl` with a stand-in ngspice (`tests/cases/ngspice_stub/`):
+  a segmentation fault (exit 139), a non-zero exit, no output, a log cut short and an error
+  line each fail the bench with the reason; the fault harness's three verdicts on stub benches.
+- `tests/items.tcl`: the brief's items held on what runs (a bench's figure, a test, a spec
+  row), never on a comment; `tests/spec_match.tcl`: the spec checker's cases matched on id,
+  corner, view, verdict and reason.
+- `tests/mutants.tcl`: the planted bugs of `tests/cases/mutants/` (a worst-of made best-of, a
+  limit eased, an exit status discarded, a check reverted: one patch each, its first lines
+  saying it is a deliberate test bug). Each is applied to a copy in `build/tests/mutants/`
+  and the run its header names must fail with the FAIL line it names; a patch that no longer
+  applies, or whose run passes, FAILs. Its own cases (`tests/cases/mutants_self/`) check
+  that a harmless patch is reported not caught.
 
 ## Where things are
 
@@ -64,7 +93,7 @@ name, each view to the extraction `spec/views.tsv` says, and the set-up above.
 | `spec/spec.tsv` | the spec table: every brief row in the brief's words, brief figure beside the project limit, the reason, the bench and the corners |
 | `spec/unmet.tsv` | the unmet list (above); `flow/lib/unmet.tcl` holds a run to it, `flow/unmet.tcl` prints it (`make unmet`, `make release`) |
 | `spec/views.tsv` | the views a spec row is held on (sch, pex, layout) and what each view's netlists must carry |
-| `docs/hand_analysis.md` | milestone-1 hand analysis that fixed the limits, with its numbers table |
+| `docs/hand_analysis.md` | the hand analysis that fixed the limits, with its limits table and its numbers table |
 | `blocks/<block>/` | one folder per block: netlist (`<block>.spice`), benches (`tb_*.spice`), later layout (`.mag`); index in `blocks/README.md` |
 | `char/<primitive>/` | characterisation decks behind the hand analysis (sizing primitives, Monte Carlo) |
 | `flow/config.tcl` | the one place for corners, kit paths, k, counter width, picked sizes, DLL constants |
@@ -73,9 +102,11 @@ name, each view to the extraction `spec/views.tsv` says, and the set-up above.
 | `flow/hand_analysis.tcl` | recomputes the hand-analysis numbers from the measured figures |
 | `flow/lib/decode.tcl` | the coarse readout's digital decode (thermometer -> N, lap count -> C) |
 | `flow/tdc_density.tcl` | whole-TDC code density (DNL/INL) fed by the measured phase delays, residue error and fine thresholds |
-| `flow/fault.tcl`, `tests/faults.tcl` | planted faults, planted on a copy in `build/faults/`, each must be caught |
+| `flow/fault.tcl`, `tests/faults.tcl` | planted circuit faults, planted on a copy in `build/faults/`: caught (exit 0) only by the failure each names (a spec row out of its limit, or a named bench assertion); NOT caught (1) or could not run (2, a crash, a missing input or figure) fail the suite |
+| `tests/cases/mutants/`, `tests/mutants.tcl` | planted bugs in the checks themselves, each a patch applied to a copy; each must be caught |
 | `tests/run_tests.tcl` | the test suite; `tests/cases/` inputs the project wrote, `tests/fixtures/` published figures and the brief's table and items |
-| `tests/gates.tcl`, `tests/spec_tests.tcl` | every gate just past and just inside its limit; the spec against the brief, corners against their names, views against their extraction, the set-up |
+| `tests/gates.tcl`, `tests/spec_tests.tcl`, `tests/limits.tcl` | every gate just past and just inside its limit; the spec against the brief and the hand analysis, corners against their names, views against their extraction, the set-up |
+| `tests/reductions.tcl`, `tests/bench_posts.tcl`, `tests/runner_tests.tcl`, `tests/items.tcl` | reductions in both orders, the benches' post scripts, the runner on a stand-in ngspice, the brief's items (above) |
 
 Corners (`flow/config.tcl`): CI holds figures at tt/27 C, ss/125 C and ff/-40 C, all 1.8 V,
 plus a fixed-seed Monte Carlo (`mc`, tt_mm); the coarse ring and the VCDL tuning are also run
@@ -83,8 +114,11 @@ at tt/ff/ss x -40/27/125 C, sf, fs, ss/125 C/1.62 V and ff/-40 C/1.98 V and repo
 
 A bench is a deck `tb_<bench>.spice` whose header lists its figures (`* figures: ...`) and
 the figures it needs from other benches (`* needs: ring_tau.tau`). It prints
-`MEAS <name> <value>` lines in SI units; the runner fails it on a failed `meas`, a value that
-is not a finite number, or a listed figure that never appears. The spec checker gives
+`MEAS <name> <value>` lines in SI units; the runner fails it on a non-zero ngspice exit (139
+is named a segmentation fault), a crash or error line, an empty log, a log cut short (the
+wrapper deck's last `.control` block prints `ACCU_END`), a failed `meas`, a value that is
+not a finite number, or a listed figure that never appears. A run has no time limit: its
+deck's counts (tstop, points, draws) bound it. The spec checker gives
 PASS, FAIL or UNMET (a row on the unmet list, above): a row whose bench is not written yet,
 or whose bench produced no figure, FAILs unless it is listed. A bench may also carry a post script (`* post: x.tcl`, e.g. the T1 decode) and
 functional assertions (`* assert: t1_err_far <= 0`) that fail the bench; these are checks of
@@ -101,7 +135,7 @@ wiring caps; a leaf's subcells keep the extracted copies Magic wrote with it, re
 of the composite leaves carry their netlist names as labels, so benches that address them
 (`x2.xa0.m` in `tb_coarse_range`) find them in the extraction too. Cells that are not drawn
 yet (the DLL's pump and loop cap, the wiring between leaves) stay as written: this is the
-leaf-level view of issue 6; the tiled, extracted core is issue 7's.
+leaf-level view; the tiled, extracted core is not built yet.
 
 Every spec row lists both views (`sch,pex`). CI holds the schematic view
 (`spec_check.tcl -views sch`); every pex row is on the unmet list as `not built` with the
@@ -111,8 +145,9 @@ disagrees with its run. Misses on the extracted leaves now (`spec/unmet.tsv`, as
 sim-pex` measures them): coarse tau 161 ps at ss/125 C; fine DNL 1.25 LSB over the MC; range 0
 at every corner (the counter's wrap is read before the extracted ripple settles); i_conv
 3.34 mA at ff/-40 C; the whole conversion at ff/-40 C (the range-top point reads the next
-lap); the residue sweep, T1 transfer and the DLL at ss/125 C give no figure. Earlier
-findings (see the issue-6 note):
+lap); the first lap, held per phase, is 1.45 to 2.52 LSB at the three corners (its lap-1
+mean 0.15 to 0.22 LSB); the residue sweep, T1 transfer and the DLL at ss/125 C give no
+figure. Earlier findings of one-off debug runs:
 the extracted ring misses the 150 ps tau limit at ss/125 C; the fine line's DNL over the MC
 exceeds 0.8 LSB; the STOP-to-decision estimate the
 coarse benches place STOP with is off on the extracted flops (T1 codes one high next to phase
@@ -123,20 +158,19 @@ nets, stopc rises slowly and the StrongARM phase flops, clocked that slowly, do 
 regenerate. An inv_x4 -> inv_x16 tree on the extracted leaves makes them regenerate (T1 right
 in mid-phase) but T1 still reads one high some tens of ps before a phase edge and START_RES still
 never fires: other causes remain. These debug findings come from one-off runs that no job
-repeats (the issue-6 note has their numbers). These are open.
+repeats; their numbers are not kept here. These are open.
 
 ## Status
 
-| issue | what | state |
-|---|---|---|
-| 2 | hand analysis, spec table, runner, checker, first figures | done: coarse tau, phase spread, first lap and ring current measured at the three CI corners |
-| 3 | coarse stage at transistor level | done: tau, spread, first lap, ring current, range measured at the three corners; T1 transfer decoded exactly away from phase edges; MC of the phase delays; two planted faults caught |
-| 4 | fine stage and DLL | done: VCDL line with per-cell bias slices, StrongARM latch array, fine encoder with bubble handling, DLL (replica coarse ring, arbiter, charge packets, loop cap) at transistor level; lock from a cold start, fine LSB, residual, DNL/INL at the three corners and over MC; two planted faults caught |
-| 5 | residue transfer, whole conversion | done: residue block (delay lines, selects on bits held at ARM, first-arrival tree and latch, STOP replica path) and the whole core at transistor level; residue sweep across a phase boundary and the wrap, whole conversions 20 ns apart (including two at the top of the range, lap 2047, with the counter preset by the bench: `tb_tdc_conv`, figure `c_top`), whole-TDC code density (corners and MC) and the core's current at the three corners; planted fault (select's Q_N-1 term dropped) caught |
-| 6 | Magic leaves, sign-off | in part: 32 hand-drawn leaves (ring cell, gates, VCDL cell and slice, latch, flops, converter, DLL parts, encoder, the residue block's gates, delay line, select, bit latch, tree and latch) pass both DRC decks and LVS with sizes and pins, four planted layout faults caught, all in `make test`; post-extraction view built (`make sim-pex`, every drawn leaf swapped for its C extraction; rows held by the main job, on the unmet list in CI) but not signed off: the extracted ring misses the tau limit at ss/125 C and the coarse, DLL and residue benches fail on the extracted leaves (see Post-extraction view) |
-| 7 | core layout, datasheet | superseded by issues 20-25 (open) |
-| 12 | the unmet list, gates just past their limits, the spec held to the brief | done: `spec/unmet.tsv` checked by the spec checker and the brief items, printed by CI; generated gate cases; brief table, corners, views and set-up tests; `make release` |
-| 13-26 | extracted view in CI, mismatch statistics, cross-checks, design fixes, tiled layout, datasheet, current budget | open: each unmet item is on `spec/unmet.tsv` |
+| part | state |
+|---|---|
+| hand analysis, spec table, runner, checker | done: limits fixed by `docs/hand_analysis.md` and held to it (`tests/limits.tcl`) |
+| coarse stage at transistor level | done, one miss: tau, spread, ring current, range, T1 transfer at the three corners and MC; the first lap held per phase misses at ss/125 C (0.67 LSB against 0.5: phase 0 of lap 1 is short, `spec/unmet.tsv`) |
+| fine stage and DLL | done: VCDL line with per-cell bias slices, StrongARM latches, fine encoder, DLL (replica coarse ring, arbiter, charge packets, loop cap); lock from a cold start, fine LSB, k measured (round(tau/tau_c)), residual, DNL/INL at the three corners and MC |
+| residue transfer, whole conversion | done: residue block and whole core at transistor level; residue sweep (CI's short form; the 1 ps form in the main job), whole conversions including two at the range top (lap 2047), whole-TDC code density, the core's current |
+| Magic leaves | in part: 32 hand-drawn leaves pass both DRC decks and LVS with sizes and pins, four planted layout faults caught; post-extraction view of the leaves built (`make sim-pex`), not signed off (see Post-extraction view) |
+| checks | every gate with cases just past its limit, reductions in both orders, runs that fail say so, planted bugs (`tests/cases/mutants/`) each caught (see Checks that fail when they should) |
+| open | extracted view in CI, mismatch statistics, cross-checks, design fixes, tiled layout, datasheet, current budget, phase 2: each unmet item is on `spec/unmet.tsv` |
 
 ## What changed from the original and why
 
@@ -169,4 +203,4 @@ Use condition: conversions at least 20 ns apart (the fine line's bias slices tak
 conversion's kick back in about 10 ns; `tb_tdc_conv` runs its conversions 20 ns apart).
 
 Measured results against the paper's table 1 and the 180 nm peer
-(`tests/fixtures/`) come with the whole converter (issues 5 and 7).
+(`tests/fixtures/`) come with the whole converter's laid-out, extracted view (not built yet).
