@@ -8,7 +8,8 @@
 #      each side of every assertion; one of a deck's several assertions just past
 #   3. DRC counts (Magic ::lay::drc_result, KLayout ::lay::klayout_batch_parse and
 #      ::lay::klayout_count, verdict ::lay::drc_clean; a cut, empty or garbage .lyrdb fails)
-#   4. LVS reports (tests/cases/gates/lvs_*.txt, ::lay::parse_lvs)
+#   4. LVS reports (tests/cases/gates/lvs_*.txt, ::lay::parse_lvs: each term alone) and the port
+#      order (::lay::lvs_verdict on tests/cases/layout_lvs/ netlists)
 #   5. hand-analysis drift (docs/hand_analysis.md, ::accu::drift_ok)
 #   6. the fault harness (flow/fault.tcl with tests/cases/gates/faults_harmless.tcl)
 # No ngspice, Magic or KLayout run; writes only build/tests/gates/. One line per check,
@@ -345,13 +346,47 @@ foreach {f want} {klayout_empty.lyrdb PASS klayout_two.lyrdb FAIL} {
 set r [catch {::lay::klayout_count [file join $cases klayout_two.lyrdb]} c]
 result [expr {!$r && [lindex $c 0] == 2 && [lindex $c 1] eq {m1.2 2}}] "drc/klayout .lyrdb written by KLayout: klayout_two.lyrdb has 2 items of m1.2" "got $c"
 
-# ---- 4. LVS: netgen reports through ::lay::parse_lvs ---------------------------------------
-# each report: the verdict it must get and a word its reason must hold
-foreach {file want word} {lvs_clean.txt PASS "" lvs_property.txt FAIL property lvs_pin.txt FAIL pin} {
+# ---- 4. LVS: netgen reports through ::lay::parse_lvs, the port order through ::lay::lvs_verdict
+# each report: the verdict it must get and the whole reason it must give (one term alone; the
+# symmetry report holds two); how each report was made: tests/cases/gates/README.md
+foreach {file want terms} {
+    lvs_clean.txt           PASS {}
+    lvs_property.txt        FAIL {property errors}
+    lvs_property_edge.txt   FAIL {property errors}
+    lvs_pin.txt             FAIL {pin mismatch}
+    lvs_nomatch.txt         FAIL {netlists do not match}
+    lvs_nounique.txt        FAIL {no unique match}
+    lvs_cut.txt             FAIL {no 'Final result:' line (report cut short)}
+    lvs_symmetry.txt        FAIL {netlists do not match; no unique match}
+} {
     lassign [::lay::parse_lvs [::accu::slurp [file join $cases $file]]] ok why
     set got [expr {$ok ? "PASS" : "FAIL"}]
-    if {$got eq "FAIL" && ![string match -nocase *$word* $why]} { set got "FAIL without '$word'" }
-    gate "lvs $file" $want $got $why
+    if {$got eq "FAIL" && $why ne $terms} { set got "FAIL with another reason than '$terms'" }
+    gate "lvs $file[expr {$terms ne "" ? " ($terms)" : ""}]" $want $got $why
+}
+# a final result that no term explains is named; an empty report fails
+lassign [::lay::parse_lvs [string map {"Final result: Circuits match uniquely." "Final result: Circuits are odd."} \
+                               [::accu::slurp [file join $cases lvs_clean.txt]]]] ok why
+gate "lvs lvs_clean.txt with an unknown final result" FAIL [expr {$ok ? "PASS" : $why eq "final result 'Circuits are odd.', not 'Circuits match uniquely.'" ? "FAIL" : "FAIL with another reason"}] $why
+lassign [::lay::parse_lvs ""] ok why
+gate "lvs empty report" FAIL [expr {$ok ? "PASS" : "FAIL"}] $why
+# the port order: the extracted inv (tests/cases/layout_lvs/inv.lvs.spice) against inv of
+# blocks/gates/gates.spice passes with the clean report; against inv with a and y swapped in
+# its .subckt line (netgen's report on it is lvs_clean.txt word for word: pins are matched by
+# name) it fails on the port order alone; a reference without the subckt fails
+set lcase [file join $::accu::root tests cases layout_lvs]
+set lay [file join $lcase inv.lvs.spice]
+set clean [::accu::slurp [file join $cases lvs_clean.txt]]
+foreach {name ref want why0} [list \
+    "the netlist's order" [file join $::accu::root blocks gates gates.spice] PASS "" \
+    "a and y swapped" [file join $lcase inv_ports_swapped.spice] FAIL "port order: layout (a y vdd vss) vs netlist (y a vdd vss)" \
+    "no such subckt" [file join $lcase inv.lvs.spice] FAIL "port order not checked: no subckt inv_ref in *" \
+] {
+    set sub [expr {$name eq "no such subckt" ? "inv_ref" : "inv"}]
+    lassign [::lay::lvs_verdict $clean $lay inv $ref $sub] ok why
+    set got [expr {$ok ? "PASS" : "FAIL"}]
+    if {$got eq "FAIL" && ![string match $why0 $why]} { set got "FAIL with another reason than '$why0'" }
+    gate "lvs port order, lvs_clean.txt: $name" $want $got $why
 }
 
 # ---- 5. hand-analysis drift: ::accu::drift_ok on a document number, both sides -------------

@@ -220,7 +220,9 @@ proc ::lay::ref {leaf dir} {
     return $p
 }
 
-# lvs: netgen LVS of dir/<leaf>.lvs.spice against the leaf's subckt; returns {ok why report}
+# lvs: netgen LVS of dir/<leaf>.lvs.spice against the leaf's subckt; returns {ok why report}.
+# The verdict (lvs_verdict) reads netgen's report AND the port order: netgen matches pins by
+# name, so a subckt whose ports are listed in another order would pass it alone.
 proc ::lay::lvs {leaf dir} {
     set lay [file join $dir $leaf.lvs.spice]
     if {![file exists $lay]} { error "no extracted netlist $lay" }
@@ -231,33 +233,82 @@ proc ::lay::lvs {leaf dir} {
     catch {exec netgen -batch lvs "$lay $leaf" "$ref $sub" $::lay::netgen_setup $rep -json \
                < /dev/null > [file join $dir netgen.log] 2>@1} msg
     if {![file exists $rep]} { return [list 0 "netgen wrote no report ($msg)" ""] }
-    lassign [parse_lvs [::accu::slurp $rep]] ok why
+    lassign [lvs_verdict [::accu::slurp $rep] $lay $leaf $ref $sub] ok why
     return [list $ok $why $rep]
 }
 
-# parse_lvs: PASS only on a unique match with no property, pin or net errors anywhere
-proc ::lay::parse_lvs {text} {
-    set bad {}
-    foreach {pat what} {
-        {Property errors}          "property errors"
-        {property error}           "property errors"
-        {do not match}             "netlists do not match"
-        {Mismatch}                 "mismatch"
-        {failed pin matching}      "failed pin matching"
-        {Pin mismatch}             "pin mismatch"
-        {not equivalent}           "not equivalent"
-        {Circuits match with}      "circuits match only with symmetries/errors"
-        {No matching pin}          "no matching pin"
+# lvs_verdict: {ok why} of an LVS run: netgen's report text (parse_lvs) and the port order of
+# subckt leaf in the extracted netlist lay against subckt sub of the reference netlist ref
+# (ports_in_order); every failing term named
+proc ::lay::lvs_verdict {text lay leaf ref sub} {
+    lassign [parse_lvs $text] ok why
+    set bad [expr {$ok ? {} : [list $why]}]
+    if {[catch {ports_in_order $lay $leaf $ref $sub} r]} {
+        lappend bad "port order not checked: $r"
+    } elseif {![lindex $r 0]} {
+        lappend bad [lindex $r 1]
+    }
+    return [list [expr {[llength $bad] == 0}] [join $bad {; }]]
+}
+
+# lvs_line_term: the term of the LVS verdict a line of netgen's report trips ("" for none);
+# pintable: the line is a row of a "Subcircuit pins:" table (a **Mismatch** there is a pin's)
+proc ::lay::lvs_line_term {line pintable} {
+    foreach {term pats} {
+        property {{property error} {no matching property} {property type mismatch}}
+        pins     {{failed pin matching} {no matching pin} {pin mismatch} {pin count mismatch} {port errors}}
+        unique   {{match(es)? with \d+ symmetr} {locally but not globally} {circuits match with}}
+        nomatch  {{do not match} {not equivalent} {failed matching} {failed to match}
+                  {no matching (instance|net|element)} {mismatch}}
     } {
-        if {[string match -nocase *$pat* $text]} { lappend bad $what }
+        foreach p $pats {
+            if {[regexp -nocase $p $line]} {
+                if {$term eq "nomatch" && $p eq "mismatch" && $pintable} { return pins }
+                return $term
+            }
+        }
     }
-    if {![regexp {Final result:\s+Circuits match uniquely\.} $text]} {
-        lappend bad "no 'Final result: Circuits match uniquely.'"
+    return ""
+}
+
+# parse_lvs: {ok why} of netgen's LVS report. PASS only when no line trips a term and the
+# report ends in "Final result: Circuits match uniquely.". Each failing term is named once:
+#   property errors        a property error (W, L outside the kit's tolerance) anywhere
+#   pin mismatch           a pin of the cell unmatched (a pin table's **Mismatch**, "failed
+#                          pin matching", "no matching pin", port errors)
+#   netlists do not match  a cell's devices or nets differ ("do not match", a device or net
+#                          count **Mismatch**, a subcell that failed matching)
+#   no unique match        a match with symmetries, "locally but not globally", or no cell
+#                          that matched uniquely
+#   no final result line   the report has no "Final result:" line (cut short)
+# a final result other than "Circuits match uniquely." that none of these explains is named too
+proc ::lay::parse_lvs {text} {
+    array set why {
+        property "property errors" pins "pin mismatch" nomatch "netlists do not match"
+        unique "no unique match"
     }
-    # every cell pair compared must match uniquely
-    set nres [regexp -all {Circuits match uniquely\.} $text]
-    if {$nres == 0} { lappend bad "no unique match" }
-    set bad [lsort -unique $bad]
+    set terms {}
+    set pintable 0
+    set final ""
+    set unique 0
+    foreach line [split $text \n] {
+        set l [string trim $line]
+        if {[string match "Subcircuit pins:*" $l]} { set pintable 1 } elseif {[regexp {^-+$} $l]} { set pintable 0 }
+        if {[regexp {^Final result:\s*(.*)$} $l -> f]} { set final [list [string trim $f]] }
+        if {[regexp -nocase {^Netlists match uniquely} $l]} { incr unique }
+        set t [lvs_line_term $l $pintable]
+        if {$t ne ""} { lappend terms $t }
+    }
+    if {!$unique} { lappend terms unique }
+    set bad [lmap t [lsort -unique $terms] {set why($t)}]
+    if {![llength $final]} {
+        lappend bad "no 'Final result:' line (report cut short)"
+    } else {
+        set f [lindex $final 0]
+        if {$f ne "Circuits match uniquely." && [lvs_line_term $f 0] eq ""} {
+            lappend bad "final result '$f', not 'Circuits match uniquely.'"
+        }
+    }
     return [list [expr {[llength $bad] == 0}] [join $bad {; }]]
 }
 
@@ -359,23 +410,31 @@ proc ::lay::klayout_count {db} {
     return [list $n $cats]
 }
 
-# subckt_ports: the port list of subckt name in a SPICE file (continuation lines joined)
+# subckt_ports: the port list of subckt name in a SPICE file (continuation lines joined,
+# lower case, parameters dropped); an error when the file holds no such subckt
 proc ::lay::subckt_ports {file name} {
     set t [string map [list "\n+" " "] [::accu::slurp $file]]
     foreach line [split $t \n] {
-        if {[regexp -nocase "^\\.subckt\\s+$name\\s+(.*)$" [string trim $line] -> rest]} {
+        if {[regexp -nocase "^\\.subckt\\s+([string map {. \\.} $name])(\\s+.*)?$" [string trim $line] -> - rest]} {
             return [lmap w $rest {expr {[string match *=* $w] ? [continue] : [string tolower $w]}}]
         }
     }
     error "no subckt $name in $file"
 }
 
-# port_order: {ok why} whether the extracted subckt has the reference's ports in its order
+# ports_in_order: {ok why}: does subckt leaf of the extracted netlist lay have the ports of
+# subckt sub of the reference netlist ref, in the same order
+proc ::lay::ports_in_order {lay leaf ref sub} {
+    set l [subckt_ports $lay $leaf]
+    set r [subckt_ports $ref $sub]
+    if {$l eq $r} { return [list 1 "ports in order ($l)"] }
+    return [list 0 "port order: layout ($l) vs netlist ($r)"]
+}
+
+# port_order: {ok why} whether the extracted subckt in dir has the reference's ports in its
+# order (the reference written by ref; the same test as lvs_verdict's)
 proc ::lay::port_order {leaf dir} {
-    set lay [subckt_ports [file join $dir $leaf.lvs.spice] $leaf]
-    set ref {}
-    foreach f [get $leaf refs] { catch {set ref [subckt_ports $f [get $leaf subckt]]} }
-    return [list [expr {$lay eq $ref}] "layout ($lay) vs netlist ($ref)"]
+    return [ports_in_order [file join $dir $leaf.lvs.spice] $leaf [ref $leaf $dir] [get $leaf subckt]]
 }
 
 # tile_rows: the leaves of the tiling check: a row abutted left to right, and a second row
