@@ -90,6 +90,34 @@ start-up (about 3 s) and the deck's fixed cost (about 2 s) were most of a small 
 time. The `space` fault checks that the batch run finds the planted met1 spacing error and
 gives it to its leaf. `make drc-<leaf>` still runs the kit deck on the leaf alone.
 
-LVS passes only when the whole report has `Circuits match uniquely` with no property
-error, no `do not match`, no `Mismatch`, no pin-matching failure, and the extracted subckt
-has the netlist's ports in order.
+LVS (`::lay::lvs`, the verdict in `::lay::lvs_verdict`) passes only when netgen's report
+ends in `Final result: Circuits match uniquely.` and trips none of the terms
+`::lay::parse_lvs` reads, each named on its own in the reason: property errors; pin
+mismatch (a `**Mismatch**` in a pin table, `failed pin matching`, `no matching pin`, port
+errors); netlists do not match (`do not match`, a device or net count `**Mismatch**`, a
+subcell that failed matching, even when the flattened cell then matches); no unique match (a
+match with symmetries, `locally but not globally`, no cell matched uniquely); no
+`Final result:` line (a report cut short); a final result none of these explains is named
+too. The extracted subckt must also have the netlist's ports in the netlist's order: netgen
+matches pins by name and passes a `.subckt` line with two ports swapped, so the port order is
+a term of the LVS verdict itself (`lvs.tcl` and `check_leaf.tcl`'s `lvs` line), besides the
+separate `ports ... in subckt order` line. Each term has a case of its own
+(`tests/gates.tcl` section 4 on the reports of `tests/cases/gates/`, made by netgen from
+planted netlists; `tests/layout_lvs.tcl` plants them on copies and runs netgen again).
+
+LVS tolerance. The kit's Netgen setup
+(`$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl`, its MOS transistor section:
+`property "-circuit1 $dev" tolerance {w 0.01} {l 0.01}`, the same for `-circuit2`) holds W and
+L of `nfet_01v8`/`pfet_01v8` (and the other 1.8 V and 5 V MOS devices) to 1 %, as a delta
+against the mean of the two values: 2 |a - b| / (a + b) > 0.01 is a property error, so the
+limit is 1.010050 x or 0.990050 x the layout's value, not 1.01 x / 0.99 x. The same section merges
+parallel devices (W adds, L must match) and drops mult, nf, ad/as/pd/ps. LVS cannot see a size
+change under that tolerance: such a change is the extracted benches' to catch (`ACCU_VIEW=pex`,
+`make sim-pex`). `tests/layout_lvs.tcl` holds the edge on `inv` with the patches
+`tests/faults/lvs_size_{nfet,pfet}_{w,l}_{past,inside}.patch` on copies of
+`blocks/gates/gates.spice`: nfet W 0.42 -> 0.424230 (delta 1.0021 %) fails and -> 0.424212
+(0.9979 %) passes, nfet L 0.15 -> 0.148505 (1.0017 %) fails and -> 0.148510 (0.9983 %) passes,
+pfet W 0.84 -> 0.831630 (1.0014 %) fails and -> 0.831655 (0.9984 %) passes, pfet L 0.15 ->
+0.151510 (1.0016 %) fails and -> 0.151505 (0.9983 %) passes. Each patch, and the planted copy
+of `gates.spice`, opens with comment lines saying it is a deliberate test bug, what it plants
+and what must catch it (for the `_inside` ones: nothing, LVS must pass them).
