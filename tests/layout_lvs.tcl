@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # layout_lvs.tcl: the LVS verdict (::lay::lvs, flow/layout/lvs.tcl) at its edges, on copies of
 # the repository (flow/ and blocks/) under build/tests/layout_lvs/, each planted by a patch of
-# tests/faults/ (`patch -p1 --batch` from the copy's root):
+# tests/faults/ (`patch -p1 --batch --fuzz=0` from the copy's root):
 #   1. the unpatched copy passes, and so does every patch whose name ends in _inside
 #   2. port order: lvs_ports_swapped.patch (inv's .subckt line with a and y swapped) fails
 #      lvs.tcl naming both orders, while netgen's report alone passes (pins matched by name)
@@ -53,8 +53,8 @@ proc lvs_case {name patch} {
     file delete -force $dir
     file copy $base $dir
     if {$patch ne ""} {
-        lassign [run sh -c "cd '$dir' && patch -p1 --batch < '$patch'"] rc msg
-        if {$rc} { error "patch did not apply: $msg" }
+        lassign [run sh -c "cd '$dir' && patch -p1 --batch --fuzz=0 < '$patch'"] rc msg
+        if {$rc} { error "patch did not apply: [string map {\n " | "} [string trim $msg]]" }
     }
     set rdir [file join $dir build layout $leaf]
     file mkdir $rdir

@@ -1,8 +1,7 @@
 #!/usr/bin/env tclsh
 # check_leaf.tcl: every sign-off check of the given leaves, each in a fresh
 # build/layout/<leaf>/, one line per check ("PASS  <name>" / "FAIL  <name>: why"): Magic full
-# DRC, KLayout DRC, extraction (LVS, C, R+C netlists), port order, LVS (::lay::lvs: netgen's
-# report and the port order again). Per leaf, the Magic
+# DRC, KLayout DRC, extraction (LVS, C, R+C netlists), port order, LVS (and port order). Per leaf, the Magic
 # DRC and the extraction run in one Magic session; the KLayout DRC of all the given leaves
 # is one run at the end (::lay::klayout_batch). Each leaf's lines follow a
 # "LEAF <leaf>" line, in the order above. The KLayout run checks the leaves flattened side by
