@@ -3,8 +3,9 @@
 #   for every leaf: Magic full DRC == 0, KLayout DRC (feol, beol, offgrid) == 0, extraction
 #   produced (LVS, C and R+C netlists), ports in subckt order, LVS clean (unique match, pins,
 #   sizes); then a tiling check (leaves abutted, a second row flipped onto the shared vdd
-#   rail, Magic full DRC == 0) and the planted faults of flow/layout/faults.tcl, each of
-#   which must be caught.
+#   rail, Magic full DRC == 0) and every planted layout fault (tests/faults/layout_*.patch,
+#   applied to a copy by flow/layout/faults.tcl): each must be caught by the check its patch
+#   names, and a case exactly at a rule (its first line says so) must pass both decks.
 # One line per check: "PASS  <name>" or "FAIL  <name>: <why>"; last line "N passed, N failed";
 # exit 1 on any failure.
 # The work runs as LAYOUT_JOBS (env, default 4) processes at a time: the leaves in groups of
@@ -43,9 +44,11 @@ set queue {}
 for {set g 0} {$g < $ngroup} {incr g} {
     lappend queue [list leaves [list tclsh [file join $::lay::dir check_leaf.tcl] {*}$grp($g)]]
 }
+set faults [::lay::fault::names]
 if {$all} {
     lappend queue [list tile [list tclsh [file join $::lay::dir tile.tcl]]]
-    foreach f $::lay::fault::names {
+    if {![llength $faults]} { result 0 "layout faults" "no tests/faults/layout_*.patch" }
+    foreach f $faults {
         lappend queue [list "fault $f" [list tclsh [file join $::lay::dir faults.tcl] $f]]
     }
 }
@@ -110,7 +113,7 @@ foreach leaf $leaves {
 }
 if {$all} {
     foreach l $lines(tile) { report $l }
-    foreach f $::lay::fault::names { foreach l $lines(fault $f) { report $l } }
+    foreach f $faults { foreach l $lines(fault $f) { report $l } }
 }
 
 puts "# layout tests took [expr {[clock seconds] - $t0}] s ($jobs jobs)"

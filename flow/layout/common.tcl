@@ -141,6 +141,11 @@ proc ::lay::drc_result {leaf dir log logname} {
 # drc_clean: the sign-off's DRC verdict on an error count (Magic's or KLayout's): clean only at 0
 proc ::lay::drc_clean {n} { expr {[string is integer -strict $n] && $n == 0} }
 
+# drc_verdict: the combined DRC verdict of a leaf on its two counts (Magic full deck, KLayout
+# deck): clean only when both are. Each deck sees rules the other lacks (Magic: the tap and
+# latch-up rules; KLayout: the off-grid and angle rules), so neither count stands for both.
+proc ::lay::drc_verdict {nmagic nklayout} { expr {[drc_clean $nmagic] && [drc_clean $nklayout]} }
+
 # drc: Magic full DRC of the staged leaf in dir; writes dir/<leaf>.gds. Returns {count why}
 proc ::lay::drc {leaf dir} {
     set log [magic $dir drc [drc_text $leaf]]
@@ -261,20 +266,34 @@ proc ::lay::parse_lvs {text} {
     return [list [expr {[llength $bad] == 0}] [join $bad {; }]]
 }
 
-# klayout: KLayout DRC (kit deck, feol+beol+offgrid) of dir/<leaf>.gds; returns item count
+# kgroups: the rule groups of the kit's KLayout deck that every KLayout run of the sign-off
+# switches on (-rd <group>=1; the deck checks nothing of a group left off and still reports
+# 0). One list for the stand-alone run (::lay::klayout) and the batch (::lay::klayout_batch):
+# the planted faults (flow/layout/faults.tcl) run through the batch, each group's fault fails
+# when its group is off.
+set ::lay::kgroups {feol beol offgrid}
+
+# kflags: the deck's -rd arguments of kgroups
+proc ::lay::kflags {} {
+    set a {}
+    foreach g $::lay::kgroups { lappend a -rd $g=1 }
+    return $a
+}
+
+# klayout: KLayout DRC (kit deck, the kgroups) of dir/<leaf>.gds; returns {count categories}
 proc ::lay::klayout {leaf dir} {
     set gds [file join $dir $leaf.gds]
     if {![file exists $gds]} { error "no GDS $gds (run the Magic DRC first)" }
     set db [file join $dir $leaf.lyrdb]
     file delete -force $db
     catch {exec klayout -b -r $::lay::kdeck -rd input=$gds -rd top_cell=$leaf -rd report=$db \
-               -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=2 \
+               {*}[kflags] -rd thr=2 \
                < /dev/null > [file join $dir klayout.log] 2>@1} msg
     if {![file exists $db]} { error "KLayout wrote no report ($msg)" }
     return [klayout_count $db]
 }
 
-# klayout_batch: the kit deck (feol+beol+offgrid) on several leaves in one run
+# klayout_batch: the kit deck (the kgroups) on several leaves in one run
 # (flow/layout/klayout_batch.rb: each leaf flattened into its own cell of one layout,
 # 30 um apart, markers given back to their leaves). jobs: list of {leaf gds}; out: the
 # folder for the merged GDS, its report and the log. Returns a dict leaf -> {OK count
@@ -299,7 +318,7 @@ proc ::lay::klayout_batch {jobs out} {
     ::accu::spit $jf [join [lmap j $run {lassign $j leaf gds; list $gds $leaf}] \n]\n
     catch {exec klayout -b -r [file join $::lay::dir klayout_batch.rb] -rd deck=$::lay::kdeck \
                -rd jobs=$jf -rd merged=[file join $out kbatch.gds] -rd report=$db \
-               -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1 \
+               {*}[kflags] -rd thr=1 \
                < /dev/null > $log 2>@1} msg
     set text [expr {[file exists $log] ? [::accu::slurp $log] : ""}]
     return [dict merge $res [klayout_batch_parse $run $text $msg $log]]
