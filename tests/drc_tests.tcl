@@ -1,0 +1,123 @@
+#!/usr/bin/env tclsh
+# drc_tests.tcl: the DRC verdicts of the layout sign-off on inputs this script writes itself
+# (build/tests/drc_tests/), in seconds; the planted faults on real leaves are
+# tests/layout_tests.tcl's (tests/faults/layout_*.patch).
+#   1. ::lay::klayout_batch_parse on a batch log of three leaves with the marker on the first,
+#      the middle and the last leaf: that leaf alone gets it; a leaf without its count line, and
+#      a log without its end line, are errors, not clean
+#   2. ::lay::drc_clean (clean only at 0) and the combined verdict ::lay::drc_verdict (clean only
+#      when both decks are)
+#   3. one real KLayout run of the kit deck through ::lay::klayout_batch (flow/layout/klayout_batch.rb,
+#      the rule groups of ::lay::kgroups) on three synthetic leaves: met1 at 0.14 um and poly
+#      at 0.21 um (exactly at m1.2, poly.2: clean); met1 at 0.135 um (m1.2 only); poly at
+#      0.205 um and a sharp poly corner (poly.2 of the feol group, poly_angle of the offgrid
+#      group): each marker comes back to its own leaf, and a group left off loses its rule
+# One line per check, "PASS  <name>" / "FAIL  <name>: why"; last line "N passed, N failed";
+# exit 1 on a failure.
+source [file join [file dirname [info script]] .. flow layout common.tcl]
+source [file join $::accu::root tests harness.tcl]
+
+set scratch [file join $::accu::build tests drc_tests]
+file delete -force $scratch
+file mkdir $scratch
+
+# ---- 1. the batch log's attribution ------------------------------------------------------------
+set leaves {inv inv_x4 nand2}
+set run [lmap l $leaves {list $l $l.gds}]
+foreach p {0 1 2} {
+    set log "KLayout batch\n"
+    foreach l $leaves {
+        if {$l eq [lindex $leaves $p]} { append log "KLBATCH COUNT $l 2 m1.2=2\n" } else { append log "KLBATCH COUNT $l 0 \n" }
+    }
+    append log "KLBATCH DONE\n"
+    set r [::lay::klayout_batch_parse $run $log "" batch_$p.log]
+    set bad {}
+    foreach l $leaves {
+        set want [expr {$l eq [lindex $leaves $p] ? [list OK 2 [dict create m1.2 2]] : [list OK 0 {}]}]
+        if {![dict exists $r $l] || [dict get $r $l] ne $want} {
+            lappend bad "$l: [expr {[dict exists $r $l] ? [dict get $r $l] : "none"}], not $want"
+        }
+    }
+    result [expr {![llength $bad]}] "drc/klayout batch log: a marker on leaf [expr {$p + 1}] of 3 goes to [lindex $leaves $p] alone" [join $bad {; }]
+}
+# a leaf whose count line is missing is an error; the others keep theirs
+set log "KLBATCH COUNT inv 0 \nKLBATCH COUNT nand2 0 \nKLBATCH DONE\n"
+set r [::lay::klayout_batch_parse $run $log "" missing.log]
+result [expr {[lindex [dict get $r inv_x4] 0] eq "ERROR" && [dict get $r inv] eq {OK 0 {}} && [dict get $r nand2] eq {OK 0 {}}}] \
+    "drc/klayout batch log: a leaf without its count line is an error, the others clean" $r
+# a run cut short (no KLBATCH DONE) is an error for every leaf
+set log "KLBATCH COUNT inv 0 \nKLBATCH COUNT inv_x4 0 \nKLBATCH COUNT nand2 0 \n"
+set r [::lay::klayout_batch_parse $run $log "" cut.log]
+set errs [llength [lmap l $leaves {expr {[lindex [dict get $r $l] 0] eq "ERROR" ? $l : [continue]}}]]
+result [expr {$errs == 3}] "drc/klayout batch log without KLBATCH DONE: every leaf an error" $r
+
+# ---- 2. the verdicts -------------------------------------------------------------------------
+foreach {n want} {0 1 1 0 2 0 "" 0 "0 items" 0 -1 0} {
+    set got [::lay::drc_clean $n]
+    result [expr {$got == $want}] "drc_clean '$n' [expr {$want ? "clean" : "not clean"}]" "got [expr {$got ? "clean" : "not clean"}]"
+}
+foreach {m k want} {0 0 1 1 0 0 0 1 0 3 2 0} {
+    set got [::lay::drc_verdict $m $k]
+    result [expr {$got == $want}] "drc_verdict Magic $m, KLayout $k: [expr {$want ? "clean" : "fails"}]" "got [expr {$got ? "clean" : "fails"}]"
+}
+
+# ---- 3. a real KLayout batch on synthetic leaves ---------------------------------------------------
+# shapes: leaf layer datatype x y x y ... (nm, polygon points)
+set shapes {
+    ka 68 20 {0 0 1000 0 1000 1000 0 1000}
+    ka 68 20 {1140 0 2140 0 2140 1000 1140 1000}
+    ka 66 20 {0 2000 1000 2000 1000 3000 0 3000}
+    ka 66 20 {1210 2000 2210 2000 2210 3000 1210 3000}
+    kb 68 20 {0 0 1000 0 1000 1000 0 1000}
+    kb 68 20 {1135 0 2135 0 2135 1000 1135 1000}
+    kc 66 20 {0 0 1000 0 1000 1000 0 1000}
+    kc 66 20 {1205 0 2205 0 2205 1000 1205 1000}
+    kc 66 20 {0 3000 1000 3000 0 3500}
+}
+set spec [file join $scratch shapes.txt]
+::accu::spit $spec [join [lmap {l ly dt pts} $shapes {concat $l $ly $dt $pts}] \n]\n
+set gen [file join $scratch gen.rb]
+::accu::spit $gen {
+lys = {}
+File.readlines($spec).each do |line|
+  w = line.split
+  next if w.empty?
+  leaf, l, d = w[0], w[1].to_i, w[2].to_i
+  pts = w[3..-1].map(&:to_i).each_slice(2).map { |x, y| RBA::Point.new(x, y) }
+  unless lys[leaf]
+    ly = RBA::Layout.new
+    ly.dbu = 0.001
+    ly.create_cell(leaf)
+    lys[leaf] = ly
+  end
+  ly = lys[leaf]
+  ly.cell(leaf).shapes(ly.layer(l, d)).insert(RBA::Polygon.new(pts))
+end
+lys.each { |leaf, ly| ly.write(File.join($out, leaf + ".gds")) }
+STDOUT.puts "GENDONE"
+}
+lassign [run klayout -b -r $gen -rd spec=$spec -rd out=$scratch] rc out
+set jobs [lmap l {ka kb kc} {list $l [file join $scratch $l.gds]}]
+if {$rc || ![string match *GENDONE* $out]} {
+    result 0 "drc/klayout batch: synthetic leaves written" "klayout exit $rc: [string range $out end-300 end]"
+    summary
+}
+if {[catch {::lay::klayout_batch $jobs [file join $scratch kbatch]} kres]} {
+    result 0 "drc/klayout batch of ka, kb, kc ran" $kres
+    summary
+}
+proc kline {leaf name want} {
+    global kres
+    if {![dict exists $kres $leaf] || [lindex [dict get $kres $leaf] 0] ne "OK"} {
+        result 0 $name "no result: [expr {[dict exists $kres $leaf] ? [dict get $kres $leaf] : "none"}]"
+        return
+    }
+    lassign [dict get $kres $leaf] - n cats
+    set got [lsort [dict keys $cats]]
+    result [expr {$got eq [lsort $want] && ($n > 0) == ([llength $want] > 0)}] $name "got $n items: $cats"
+}
+kline ka "drc/klayout batch: ka (met1 0.14 um, poly 0.21 um: exactly at m1.2, poly.2) clean" {}
+kline kb "drc/klayout batch: kb (met1 0.135 um) gets m1.2 alone" {m1.2}
+kline kc "drc/klayout batch: kc (poly 0.205 um, a 27 degree poly corner) gets poly.2 (feol) and poly_angle (offgrid), poly.1a at the corner" {poly.1a poly.2 poly_angle}
+
+summary
