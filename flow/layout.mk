@@ -33,7 +33,7 @@ mag:             ## layout: regenerate every committed .mag from its layout scri
 $(addprefix mag-,$(LAYOUT_LEAVES)): mag-%:
 	$(LAYOUT_TCL) flow/layout/gen.tcl $*
 
-layout-faults:   ## layout: plant the four layout faults on build copies; each must be caught
+layout-faults:   ## layout: plant every layout fault (tests/faults/layout_*.patch) on a build copy; each must be caught
 	$(LAYOUT_TCL) flow/layout/faults.tcl all
 
 layout-test:     ## layout: every leaf's DRC (both decks), extraction, ports, LVS, then the faults

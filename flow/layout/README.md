@@ -1,4 +1,4 @@
-# Layout sign-off flow (issue 6, part)
+# Layout sign-off flow
 
 Hand-placed Magic leaves for the settled transistor-level netlists, and their sign-off.
 All tools run in batch from `tclsh`; everything built lands in `build/layout/`.
@@ -79,7 +79,7 @@ gate in bit order, the first-level nor4 of bits 0..2 after XT08, the rest at the
     make pex            # LVS, C (cthresh 0) and flattened R+C (extresist) netlists per leaf,
                         # and for ring_cell the extracted 8-cell ring tau at tt/27C
     make drc-<leaf> lvs-<leaf> pex-<leaf> mag-<leaf>
-    make layout-faults  # the four planted faults of flow/layout/faults.tcl
+    make layout-faults  # every planted layout fault (tests/faults/layout_*.patch, flow/layout/faults.tcl)
     make layout-test    # tclsh tests/layout_tests.tcl (LAYOUT_JOBS processes at a time, default 4)
 
 The tests run the leaves in groups (two per job slot, `check_leaf.tcl`: Magic DRC and
@@ -87,8 +87,47 @@ extraction in one Magic session per leaf, then ONE KLayout run for the whole gro
 leaves flattened side by side 30 um apart in one layout, each marker given back to its leaf;
 `klayout_batch.rb`), the tiling check and each planted fault as separate jobs. The KLayout
 start-up (about 3 s) and the deck's fixed cost (about 2 s) were most of a small leaf's check
-time. The `space` fault checks that the batch run finds the planted met1 spacing error and
-gives it to its leaf. `make drc-<leaf>` still runs the kit deck on the leaf alone.
+time. `make drc-<leaf>` still runs the kit deck on the leaf alone. Both KLayout runs switch on
+the same rule groups, `::lay::kgroups` (feol, beol, offgrid: the deck checks nothing of a group
+left off and still reports 0). The sign-off's DRC verdict of a leaf (`::lay::drc_verdict`) is
+clean only when both decks are: Magic's full deck holds the tap and latch-up rules (nwell.4,
+LU.2, LU.3) that the KLayout deck lacks, and the KLayout deck's offgrid group holds the angle
+rules.
+
+## Planted layout faults
+
+Each layout fault is a patch `tests/faults/layout_<name>.patch` of a leaf's `.mag` (a `rect` or
+`tri` line added or changed under its layer). `faults.tcl` stages the leaf into
+`build/layout/faults/<name>/`, applies the patch there (`patch -p1`) and runs the check the
+patch's header names (`# check:`); the list is the patches found, and `tests/layout_tests.tcl`
+runs each as its own job, one line each. A patch's first lines say that it is a deliberate test
+bug applied to a copy, what it changes and what must catch it; the patch also writes them into
+the planted `.mag` as string properties (`deliberate_test`, `deliberate_test_what`,
+`deliberate_test_caught_by` in `<< properties >>`: Magic reads such a cell and writes it back
+unchanged apart from the order of the properties), and a planted copy without them is an error.
+All are on `ring_cell`:
+
+| fault | change | rule | must catch it |
+|---|---|---|---|
+| `size` | KN1/KN2's ndiff grown 0.16 um: W 1.0 instead of 0.84 | W to 1 % (netgen setup) | LVS, a property error |
+| `short` | a met1 bridge from the outp horizontal to the outn strap | | LVS |
+| `open` | one outp pfet drain strap cut 0.105 um above the outp horizontal | | LVS |
+| `space` | the outp met1 horizontal grown to 0.135 um from the outn strap (one 0.005 um grid step under the rule) | met1.2 / m1.2, 0.14 um | Magic (a met1 spacing reason) and KLayout m1.2, in a KLayout batch `inv ring_cell nand2` that gives it to ring_cell alone (inv and nand2 clean) |
+| `space_at_rule` | the same shape at exactly 0.14 um (the just-inside case; its first line says it is not a bug) | met1.2 / m1.2 | nothing: both decks and the combined verdict must pass, in the same batch |
+| `poly_space` | the in1n gate pad widened 0.005 um: 0.205 um to its neighbour pad (0.21 um pad gaps elsewhere in the leaf pass) | poly.2, 0.21 um (feol group) | KLayout poly.2 and Magic poly spacing |
+| `offgrid` | a poly triangle at the foot of the in1n gate column: a 67 degree poly corner | x.2 poly_angle (offgrid group; poly.1a at the tip) | KLayout poly_angle and poly.1a, Magic x.2 |
+| `tap` | the n-tap strip under vdd removed (nsubdiff deleted, its contacts left as li) | nwell.4, LU.3 (Magic's full deck only) | Magic and the combined verdict; KLayout must pass it |
+
+The DRC faults run KLayout through `::lay::klayout_batch`, the call the leaf checks use, so a
+group dropped from the sign-off's runs (`-rd feol=1`, `-rd offgrid=1`) fails `poly_space` or
+`offgrid`. A fault's KLayout categories must all be the ones its check names, and its Magic
+reasons all match the named rule. The `offgrid` fault is an angle, not an off-grid vertex: Magic
+holds a layout on the 0.005 um manufacturing grid (the kit's `gridlimit 5`; a cell read with
+a finer `magscale` is rounded onto it), so the source cannot hold an off-grid vertex; the
+deck's `ongrid` rules are on with the same group. `tests/drc_tests.tcl` checks the batch's
+attribution and the groups in seconds on synthetic leaves it writes (a log of three leaves
+with the marker on each; one kit-deck batch with met1 and poly exactly at m1.2/poly.2, one
+grid step under each, and a sharp poly corner).
 
 LVS passes only when the whole report has `Circuits match uniquely` with no property
 error, no `do not match`, no `Mismatch`, no pin-matching failure, and the extracted subckt
