@@ -5,6 +5,7 @@
 namespace eval ::lay {}
 source [file join [file dirname [info script]] .. lib common.tcl]
 source [file join [file dirname [info script]] leaves.tcl]
+source [file join [file dirname [info script]] digest.tcl]
 
 set ::lay::dir      [file normalize [file dirname [info script]]]
 set ::lay::magicrc  [file join $::accu::pdk_root $::accu::pdk libs.tech magic $::accu::pdk.magicrc]
@@ -182,6 +183,8 @@ proc ::lay::ext_text {leaf rc} {
 
 # ext_result: the netlists written, from a log holding ext_text's output
 proc ::lay::ext_result {leaf dir rc log logname} {
+    # the digest (flow/layout/digest.tcl) is written only for a complete extraction
+    file delete -force [digest_path $leaf $dir]
     if {[string match *EXTERROR* $log] || ![string match *EXTDONE* $log]} {
         error "extraction of $leaf failed (see $dir/$logname)"
     }
@@ -191,6 +194,7 @@ proc ::lay::ext_result {leaf dir rc log logname} {
         lappend out [file join $dir $leaf.rc.spice]
     }
     foreach f $out { if {![file exists $f] || [file size $f] == 0} { error "extraction wrote no $f" } }
+    digest_write $leaf $dir $rc
     return $out
 }
 

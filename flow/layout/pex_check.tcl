@@ -6,10 +6,14 @@
 #   * it exists and is a Magic extraction of <leaf> (ext2spice header, device ad/as, at least
 #     one parasitic capacitor: the C netlist, not the LVS one or the schematic);
 #   * its subckt has the schematic's ports in order;
-#   * it is not older than the committed layout (a stale extraction would measure an old
-#     cell: rerun `tclsh flow/layout/magic_ext.tcl <leaf>` or `make pex-<leaf>`).
+#   * it was made from the committed layout with today's recipe: the digest recorded beside
+#     it (<leaf>.digest, flow/layout/digest.tcl) equals the digest of the leaf's and its
+#     subcells' committed .mag text and of ::lay::ext_text; a missing, garbled or different
+#     digest fails (file times decide nothing: a stale extraction would measure an old cell:
+#     rerun `tclsh flow/layout/magic_ext.tcl <leaf>` or `make pex-<leaf>`).
 # Returns the figures pex_caps (parasitic capacitors) and c_<net> (fF, wiring caps on net).
 
+if {[info commands ::lay::current_why] eq ""} { source [file join $::accu::root flow layout common.tcl] }
 namespace eval ::pexcheck {}
 
 # ports: the port list of subckt name in a SPICE file
@@ -30,10 +34,8 @@ proc ::pexcheck::check {leaf blockdir net} {
     if {![file exists $want] || [file size $want] == 0} {
         error "no extracted $leaf $want: run `make pex-$leaf` (or tclsh flow/layout/magic_ext.tcl $leaf)"
     }
-    set mag [file join $tbdir $leaf.mag]
-    if {[file mtime $want] < [file mtime $mag]} {
-        error "stale extraction: $want is older than $mag; rerun `make pex-$leaf`"
-    }
+    set why [::lay::current_why $leaf [file dirname $want]]
+    if {$why ne ""} { error "stale extraction $want: $why; rerun `make pex-$leaf`" }
     set t [::accu::slurp $want]
     if {![regexp "NGSPICE file created from $leaf\\.ext" $t]} { error "$want is not a Magic extraction of $leaf" }
     if {![regexp -line {^X\S+ .*\mad=} $t]} { error "$want has no device areas (ad/as): not the extracted cell" }

@@ -4,6 +4,7 @@
 # Magic ext2spice cthresh 0: device ad/as/pd/ps and wiring caps). The benches run on it
 # unchanged with ACCU_VIEW=pex (flow/config.tcl) and write build/meas_pex/.
 #   tclsh flow/layout/pex_src.tcl          extract stale or missing leaves, then build the tree
+# (stale: not made from the committed .mag content with today's recipe, ::pexsrc::stale)
 # A leaf's extraction holds its subcells' extractions too (Magic may give them extra ports for
 # internal nodes the parent's parasitics touch): they are kept, renamed <leaf>__<sub>.
 # Cells that are not drawn leaves (the DLL's pump, counters' wiring, the tiles) stay as written.
@@ -63,14 +64,14 @@ proc ::pexsrc::replace {text name new} {
     return [join [concat [lrange $lines 0 [expr {$a-1}]] [list [string trimright $new \n]] [lrange $lines [expr {$b+1}] end]] \n]
 }
 
-# stale: true when a leaf's C extraction is missing or older than its .mag or its subcells'
+# stale: true when a leaf's C extraction is missing or empty, or was not made from the
+# committed .mag content of the leaf and its subcells with today's extraction recipe (the
+# digest beside it, flow/layout/digest.tcl; file times decide nothing)
 proc ::pexsrc::stale {leaf} {
-    set c [file join [::lay::rundir $leaf] $leaf.c.spice]
+    set dir [::lay::rundir $leaf]
+    set c [file join $dir $leaf.c.spice]
     if {![file exists $c] || [file size $c] == 0} { return 1 }
-    foreach l [concat $leaf [::lay::allsubs $leaf]] {
-        if {[file mtime [::lay::get $l mag]] > [file mtime $c]} { return 1 }
-    }
-    return 0
+    return [expr {[::lay::current_why $leaf $dir] ne ""}]
 }
 
 # build: extract what is stale, copy blocks/ into dest and swap every leaf's subckt
