@@ -159,7 +159,7 @@ hand:            ## recompute the hand-analysis numbers (build/report/hand_numbe
 hand-check:      ## hand-analysis numbers vs the table in docs/hand_analysis.md
 	$(TCL) flow/hand_analysis.tcl -check
 
-fault-%:         ## plant one fault of tests/faults.tcl and check that it is caught
+fault-%:         ## plant one circuit fault (tests/faults/circuit_<name>.patch) and check that it is caught
 	$(TCL) flow/fault.tcl $*
 
 clean-meas:      ## forget measured figures (forces every bench to rerun)

@@ -1,50 +1,115 @@
 #!/usr/bin/env tclsh
-# fault.tcl: plant one fault of tests/faults.tcl on a copy of the sources, rerun the
-# benches it names, and report whether the checks catch it.
+# fault.tcl: plant one circuit fault on a copy of the sources, rerun the benches it names, and
+# report whether the checks catch it. A circuit fault is a patch tests/faults/circuit_<name>.patch
+# (the other patches there are not this script's).
 #   tclsh flow/fault.tcl <name>
+#   tclsh flow/fault.tcl -list        every circuit fault, one a line: <name> TAB <what>
 # exit 0 = caught; 1 = NOT caught (the checks ran and passed, or failed on something else);
-# 2 = could not run (the fault could not be planted, a rerun bench crashed, stopped on an
-# error, lacked a figure or an input it needs, or the expected figure was never measured):
-# that catches nothing either. The verdict ('caught', 'NOT caught' or 'could not run') is also
-# written to build/faults/<name>/verdict.
-# ACCU_FAULTS (env): another fault table in the same form (default tests/faults.tcl).
-# ACCU_FAULT_ROOT (env): the source tree whose blocks/ and char/ are copied and edited
+# 2 = could not run (the patch has no usable header, edits a file outside blocks/ and char/ or
+# does not apply, a rerun bench crashed, stopped on an error, lacked a figure or an input it
+# needs, or the expected figure was never measured): that catches nothing either. The verdict
+# ('caught', 'NOT caught' or 'could not run') is also written to build/faults/<name>/verdict.
+# No switch of the product turns a fault on: the patch is applied (patch -p1, no fuzz) to a
+# copy of blocks/ and char/ in build/faults/<name>/src, and the benches run on that copy.
+# A fault patch is a unified diff (a/ b/ paths from the repository root) after these header
+# lines (read by ::accu::fault_header):
+#   # Deliberate test bug: applied by flow/fault.tcl to a copy, never part of the product.
+#   # what: <what the fault does>
+#   # caught by: <the check that must catch it, in words>
+#   # run: <bench> <corner> ...      benches rerun on the copy (the other figures are the
+#                                    clean build's, copied in first)
+#   # expect: spec <id> <corner>     that spec row must FAIL on a figure out of its limit; or
+#   # expect: bench <bench> <corner> assert <figure>
+#                                    that bench must fail that '* assert:' line in a run that
+#                                    ended well (a crash, an error, a missing input or figure is
+#                                    no catch: 'could not run', exit 2)
+# A new file of the patch (a planted copy, e.g. blocks/ring_cell/ring_cell_xcp.spice) opens with
+# the same header as SPICE comment lines; an edited line carries a comment naming the patch.
+# ACCU_FAULTS (env): another folder of circuit_*.patch (default tests/faults).
+# ACCU_FAULT_ROOT (env): the source tree whose blocks/ and char/ are copied and patched
 # (default the repository's root; the tests point it at a scratch tree of stub benches).
 source [file join [file dirname [info script]] lib spec.tcl]
-set ::accu::fault_table [file join $::accu::root tests faults.tcl]
-if {[info exists ::env(ACCU_FAULTS)] && $::env(ACCU_FAULTS) ne ""} { set ::accu::fault_table [file normalize $::env(ACCU_FAULTS)] }
-source $::accu::fault_table
+set ::accu::fault_dir [file join $::accu::root tests faults]
+if {[info exists ::env(ACCU_FAULTS)] && $::env(ACCU_FAULTS) ne ""} { set ::accu::fault_dir [file normalize $::env(ACCU_FAULTS)] }
 set ::accu::fault_root $::accu::root
 if {[info exists ::env(ACCU_FAULT_ROOT)] && $::env(ACCU_FAULT_ROOT) ne ""} { set ::accu::fault_root [file normalize $::env(ACCU_FAULT_ROOT)] }
 
-# replace_once: text with the literal 'from' replaced by 'to'; error when 'from' is absent
-proc ::accu::replace_once {text from to where} {
-    set i [string first $from $text]
-    if {$i < 0} { error "fault cannot be planted: '$from' not found in $where" }
-    return [string replace $text $i [expr {$i + [string length $from] - 1}] $to]
+# fault_header: the header of a fault patch's text as a dict (what, caught_by, run, expect and
+# any other '# key: value' line before the diff, key in lower case, spaces as _); an error
+# naming what is missing
+proc ::accu::fault_header {text} {
+    set lines [split $text \n]
+    if {![string match "# Deliberate test bug: *" [lindex $lines 0]]} {
+        error "first line does not say '# Deliberate test bug: ...'"
+    }
+    set h [dict create]
+    foreach l [lrange $lines 1 end] {
+        if {[string match "diff *" $l] || [string match "--- *" $l]} break
+        if {[regexp {^#\s*([A-Za-z][A-Za-z ]*?)\s*:\s*(.*?)\s*$} $l -> k v]} {
+            dict set h [string map {" " _} [string tolower $k]] $v
+        }
+    }
+    foreach k {what caught_by run expect} {
+        if {![dict exists $h $k] || ([dict get $h $k] eq "" && $k ne "run")} {
+            error "no '# [string map {_ { }} $k]:' line in the header"
+        }
+    }
+    return $h
 }
 
-# plant: build the edited source tree for fault f in dir; returns the fault dict
+# fault_patch: the patch file of circuit fault name
+proc ::accu::fault_patch {name} { return [file join $::accu::fault_dir circuit_$name.patch] }
+
+# circuit_faults: every circuit fault of the folder (default ::accu::fault_dir), as a dict
+# name -> {why <what> patch <path> ...header}; a patch whose header cannot be read is listed
+# with that as its why (running it then says 'could not run')
+proc ::accu::circuit_faults {{dir ""}} {
+    if {$dir eq ""} { set dir $::accu::fault_dir }
+    set out [dict create]
+    foreach p [lsort [glob -nocomplain -directory $dir circuit_*.patch]] {
+        set name [string range [file rootname [file tail $p]] 8 end]
+        if {[catch {fault_header [slurp $p]} h]} {
+            dict set out $name [dict create why "unreadable fault patch: $h" patch $p]
+        } else {
+            dict set out $name [dict merge $h [dict create why [dict get $h what] patch $p]]
+        }
+    }
+    return $out
+}
+
+# patch_targets: the files a unified diff writes (its '+++ b/...' paths, and the '--- a/...'
+# path of a file it deletes), relative to the root
+proc ::accu::patch_targets {text} {
+    set out {}; set from ""
+    foreach l [split $text \n] {
+        if {[regexp {^--- (\S+)} $l -> from]} continue
+        if {[regexp {^\+\+\+ (\S+)} $l -> to]} {
+            set t [expr {$to eq "/dev/null" ? $from : $to}]
+            lappend out [expr {[regexp {^[ab]/(.*)$} $t -> r] ? $r : $t}]
+        }
+    }
+    return $out
+}
+
+# plant: build the patched source tree of fault name in dir/src (a copy of blocks/ and char/
+# of ::accu::fault_root); returns the fault's header dict; an error when it cannot be planted
 proc ::accu::plant {name dir} {
-    if {![dict exists $::faults $name]} { error "no fault '$name' (known: [dict keys $::faults])" }
-    set f [dict get $::faults $name]
     file delete -force $dir
+    set p [fault_patch $name]
+    if {![file isfile $p]} {
+        error "no fault '$name': no [file tail $p] in $::accu::fault_dir (known: [dict keys [circuit_faults]])"
+    }
+    set text [slurp $p]
+    set f [fault_header $text]
+    set targets [patch_targets $text]
+    if {![llength $targets]} { error "[file tail $p] holds no diff" }
+    foreach t $targets {
+        if {![regexp {^(blocks|char)/} $t]} { error "[file tail $p] edits $t, outside blocks/ and char/ (the copied sources)" }
+    }
     file mkdir $dir/src
     foreach d {blocks char} { file copy [file join $::accu::fault_root $d] $dir/src/$d }
-    dict for {key val} $f {
-        switch -glob -- $key {
-            edit* {
-                lassign $val file from to
-                set p [file join $dir src $file]
-                spit $p [replace_once [slurp $p] $from [subst -nocommands -novariables $to] $file]
-            }
-            derive {
-                lassign $val src dst subs
-                set t [slurp [file join $dir src $src]]
-                foreach {from to} $subs { set t [string map [list $from $to] $t] }
-                spit [file join $dir src $dst] $t
-            }
-        }
+    if {[catch {exec patch -p1 --batch --forward --fuzz=0 --no-backup-if-mismatch -d $dir/src -i $p 2>@1} out]} {
+        error "[file tail $p] does not apply: [string map {\n {; }} [string trim [regsub {\n?child process exited abnormally$} $out {}]]]"
     }
     return $f
 }
@@ -77,6 +142,11 @@ proc ::accu::bench_verdict {rc msgs meas what} {
 
 if {[info script] eq $::argv0} {
     set name [lindex $argv 0]
+    if {$name eq "-list"} {
+        dict for {n f} [::accu::circuit_faults] { puts "$n\t[dict get $f why]" }
+        exit 0
+    }
+    if {[llength $argv] != 1 || $name eq ""} { ::accu::die "usage: fault.tcl <name> | -list" }
     set dir [file join $::accu::build faults $name]
     # verdict_exit: print and write the verdict, exit with its code
     proc verdict_exit {name dir verdict why expect} {
@@ -85,12 +155,18 @@ if {[info script] eq $::argv0} {
         exit [dict get {caught 0 {NOT caught} 1 {could not run} 2} $verdict]
     }
     if {[catch {::accu::plant $name $dir} f]} { verdict_exit $name $dir {could not run} "cannot plant: $f" - }
-    puts "fault $name: [dict get $f why]"
+    puts "fault $name: [dict get $f what]"
     set expect [dict get $f expect]
+    if {[catch {llength $expect}] || [catch {llength [dict get $f run]}]} {
+        verdict_exit $name $dir {could not run} "its run or expect line is not a word list" $expect
+    }
     lassign $expect kind id corner
     set what [lrange $expect 3 end]
     if {$kind ni {bench spec} || $corner eq "" || ($kind eq "spec" && [llength $what])} {
-        verdict_exit $name $dir {could not run} "expect must be {bench <bench> <corner> assert <figure>} or {spec <id> <corner>}" $expect
+        verdict_exit $name $dir {could not run} "expect must be 'bench <bench> <corner> assert <figure>' or 'spec <id> <corner>'" $expect
+    }
+    if {[llength [dict get $f run]] % 2} {
+        verdict_exit $name $dir {could not run} "run must be '<bench> <corner> ...' pairs, not '[dict get $f run]'" $expect
     }
     # the clean figures, so that 'needs' resolve; then the faulted benches on top
     file mkdir $dir/build

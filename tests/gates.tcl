@@ -10,7 +10,7 @@
 #      ::lay::klayout_count, verdict ::lay::drc_clean; a cut, empty or garbage .lyrdb fails)
 #   4. LVS reports (tests/cases/gates/lvs_*.txt, ::lay::parse_lvs)
 #   5. hand-analysis drift (docs/hand_analysis.md, ::accu::drift_ok)
-#   6. the fault harness (flow/fault.tcl with tests/cases/gates/faults_harmless.tcl)
+#   6. the fault harness (flow/fault.tcl with the fault patches of tests/cases/gates/faults/)
 # No ngspice, Magic or KLayout run; writes only build/tests/gates/. One line per check,
 # "PASS  <name>" or "FAIL  <name>: <why>"; last line 'N passed, N failed'; exit 1 on a failure.
 #   tclsh tests/gates.tcl
@@ -386,14 +386,21 @@ if {$small ne ""} {
 gate "drift: a document entry that is not a number" FAIL [expr {[::accu::drift_ok n/a 1] ? "PASS" : "FAIL"}]
 
 # ---- 6. the fault harness: a fault whose check passes is NOT caught ------------------------
-# each fault of the table names its row and the figure to plant (inside or past the limit) and
-# the outcome flow/fault.tcl must report (caught exit 0, NOT caught exit 1, could not run
-# exit 2); each runs on its own scratch build. The bench faults' cases (a stand-in ngspice):
-# tests/runner_tests.tcl
-set table [file join $cases faults_harmless.tcl]
-source $table
-foreach name [dict keys $::faults] {
-    set f [dict get $::faults $name]
+# each case a fault patch (tests/cases/gates/faults/circuit_<name>.patch, ACCU_FAULTS=that
+# folder) whose header names its row, the figure to plant ('# figure:' inside or past the limit,
+# or none) and the outcome flow/fault.tcl must report ('# outcome:' caught exit 0, NOT caught
+# exit 1, could not run exit 2); each runs on its own scratch build. The bench faults' cases (a
+# stand-in ngspice): tests/runner_tests.tcl
+source [file join $::accu::root flow fault.tcl]
+set fdir [file join $cases faults]
+set gfaults [::accu::circuit_faults $fdir]
+set miss [lmap n {bench_cannot_run harmless_comment planted_past_limit} {expr {[dict exists $gfaults $n] ? [continue] : $n}}]
+result [expr {![llength $miss]}] "fault harness: the fault patches of $fdir are listed" "missing: [join $miss {, }] (listed: [dict keys $gfaults])"
+dict for {name f} $gfaults {
+    if {![dict exists $f expect] || ![dict exists $f figure] || ![dict exists $f outcome]} {
+        result 0 "fault harness: $name" "[dict get $f patch]: no '# expect:', '# figure:' or '# outcome:' line ([dict get $f why])"
+        continue
+    }
     lassign [dict get $f expect] kind id corner
     set row ""
     foreach r $rows { if {[dict get $r id] eq $id} { set row $r } }
@@ -405,7 +412,7 @@ foreach name [dict keys $::faults] {
     set v [lindex [lsearch -all -inline -index 1 [limit_cases [::accu::parse_limit [dict get $row project_limit]]] $pick] end 0]
     file delete -force $fb
     if {[dict get $f figure] eq "none"} { set v nan; file mkdir $fb } else { plant_figure $row $corner $v $fb }
-    lassign [run env -u ACCU_SRC -u ACCU_VIEW -u ACCU_FAULT_ROOT ACCU_BUILD=$fb ACCU_FAULTS=$table tclsh [file join $::accu::root flow fault.tcl] $name] rc out
+    lassign [run env -u ACCU_SRC -u ACCU_VIEW -u ACCU_FAULT_ROOT ACCU_BUILD=$fb ACCU_FAULTS=$fdir tclsh [file join $::accu::root flow fault.tcl] $name] rc out
     set want [dict get $f outcome]
     set vf [file join $fb faults $name verdict]
     set verdict [expr {[file exists $vf] ? [string trim [::accu::slurp $vf]] : "no verdict file"}]

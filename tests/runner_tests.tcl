@@ -4,10 +4,11 @@
 # first on PATH, stub benches (tests/cases/ngspice_stub/benches/) in a scratch source tree.
 #   1. flow/sim.tcl on stub runs: a crash (exit 139), a non-zero exit, no output, a cut log,
 #      an error line each fail naming their reason; a good run passes with its figure
-#   2. flow/fault.tcl on bench faults of the stub bench (tests/cases/ngspice_stub/
-#      faults_bench.tcl): harmless (NOT caught, exit 1), the named assertion fails (caught,
-#      exit 0), a crashed run (could not run, exit 2), another assertion fails (NOT caught),
-#      a non-finite figure and a missing input (could not run)
+#   2. flow/fault.tcl on bench faults of the stub bench, each a fault patch (tests/cases/
+#      ngspice_stub/faults/circuit_*.patch): harmless (NOT caught, exit 1), the named assertion
+#      fails (caught, exit 0), a crashed run (could not run, exit 2), another assertion fails
+#      (NOT caught), a non-finite figure, a missing input, a patch that does not apply and a
+#      patch editing a file outside blocks/ and char/ (could not run)
 # Writes only build/tests/runner/. One line per check, "PASS  <name>" or "FAIL  <name>: <why>";
 # last line 'N passed, N failed'; exit 1 on a failure.
 #   tclsh tests/runner_tests.tcl
@@ -62,16 +63,25 @@ foreach {bench what figs reasons} $simcases {
 }
 
 # ---- 2. flow/fault.tcl on bench faults of the stub bench --------------------------------------
-set table [file join $cases faults_bench.tcl]
-source $table
+# each case a fault patch (tests/cases/ngspice_stub/faults/circuit_<name>.patch, ACCU_FAULTS=
+# that folder) whose header line '# outcome:' says what fault.tcl must report
+source [file join $::accu::root flow fault.tcl]
+set fdir [file join $cases faults]
 set codes {caught 0 {NOT caught} 1 {could not run} 2}
-foreach name [dict keys $::faults] {
-    set f [dict get $::faults $name]
+set stubfaults [::accu::circuit_faults $fdir]
+set want_names {bench_caught bench_crashed bench_harmless bench_nan bench_needs bench_not_applying bench_other_assert bench_outside}
+set miss [lmap n $want_names {expr {[dict exists $stubfaults $n] ? [continue] : $n}}]
+result [expr {![llength $miss]}] "fault.tcl -list: the [llength $want_names] stub fault patches of $fdir are listed" "missing: [join $miss {, }] (listed: [dict keys $stubfaults])"
+dict for {name f} $stubfaults {
+    if {![dict exists $f outcome] || [dict get $f outcome] ni [dict keys $codes]} {
+        result 0 "fault.tcl: $name" "[dict get $f patch]: no '# outcome:' of [join [dict keys $codes] {, }] ([dict get $f why])"
+        continue
+    }
     set want [dict get $f outcome]
     set fb [file join $scratch faults $name]
     file delete -force $fb
     file mkdir $fb
-    lassign [run env -u ACCU_SRC -u ACCU_VIEW PATH=$path ACCU_BUILD=$fb ACCU_FAULTS=$table ACCU_FAULT_ROOT=$src \
+    lassign [run env -u ACCU_SRC -u ACCU_VIEW PATH=$path ACCU_BUILD=$fb ACCU_FAULTS=$fdir ACCU_FAULT_ROOT=$src \
                  tclsh flow/fault.tcl $name] rc out
     set vf [file join $fb faults $name verdict]
     set verdict [expr {[file exists $vf] ? [string trim [::accu::slurp $vf]] : "no verdict file"}]

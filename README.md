@@ -102,7 +102,7 @@ pass, a zero or a skip.
 | `flow/hand_analysis.tcl` | recomputes the hand-analysis numbers from the measured figures |
 | `flow/lib/decode.tcl` | the coarse readout's digital decode (thermometer -> N, lap count -> C) |
 | `flow/tdc_density.tcl` | whole-TDC code density (DNL/INL) fed by the measured phase delays, residue error and fine thresholds |
-| `flow/fault.tcl`, `tests/faults.tcl` | planted circuit faults, planted on a copy in `build/faults/`: caught (exit 0) only by the failure each names (a spec row out of its limit, or a named bench assertion); NOT caught (1) or could not run (2, a crash, a missing input or figure) fail the suite |
+| `flow/fault.tcl`, `tests/faults/circuit_*.patch` | planted circuit faults, each a patch (its header: a deliberate test bug, what it does, what must catch it, the benches rerun, the expected failure) applied to a copy of `blocks/` and `char/` in `build/faults/`: caught (exit 0) only by the failure each names (a spec row out of its limit, or a named bench assertion); NOT caught (1) or could not run (2, a patch that does not apply, a crash, a missing input or figure) fail the suite; no switch of the product turns one on |
 | `tests/cases/mutants/`, `tests/mutants.tcl` | planted bugs in the checks themselves, each a patch applied to a copy; each must be caught |
 | `tests/run_tests.tcl` | the test suite; `tests/cases/` inputs the project wrote, `tests/fixtures/` published figures and the brief's table and items |
 | `tests/gates.tcl`, `tests/spec_tests.tcl`, `tests/limits.tcl` | every gate just past and just inside its limit; the spec against the brief and the hand analysis, corners against their names, views against their extraction, the set-up |
@@ -128,7 +128,7 @@ correct operation, not spec limits.
 
 `make sim-pex` (part of `make all`) runs the CI set of benches (three corners and the MC)
 again with `ACCU_VIEW=pex`: `flow/layout/pex_src.tcl` first extracts any leaf whose C
-netlist is missing or older than its `.mag`, then builds `build/pex/src/`, a copy of
+netlist is missing or not made from its `.mag` content and today's recipe (the digest recorded beside it), then builds `build/pex/src/`, a copy of
 `blocks/` in which every drawn leaf's subckt is its Magic C extraction (device ad/as/pd/ps and
 wiring caps; a leaf's subcells keep the extracted copies Magic wrote with it, renamed
 `<leaf>__<cell>`). The benches run on it unchanged and write `build/meas_pex/`. Internal nets
