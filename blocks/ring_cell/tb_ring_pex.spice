@@ -3,11 +3,12 @@
 * same launch, same stand-in phase loads, same tau measurement. Post-layout check of the
 * coarse-tau spec (60..150 ps). Needs the extraction first:
 *   tclsh flow/layout/magic_ext.tcl ring_cell   (or make pex-ring_cell, which also runs this at tt_27)
-* then: tclsh flow/sim.tcl ring_pex <corner> short. Not part of `make sim`.
+* then: tclsh flow/sim.tcl ring_pex <corner> short. Not part of `make sim`; the test suite runs it
+* at tt_27 on the extraction its layout tests leave (tests/run_tests.tcl).
 * A missing extraction stops ngspice (include not found: every figure missing -> FAIL); the post
 * script ring_pex.tcl also fails the run when the included netlist is not the flow's current C
-* extraction of ring_cell (wrong build folder, stale against the .mag, LVS/schematic netlist,
-* port order), and reports pex_caps / c_outp (fF of wiring on outp). The deck prints raw numbers
+* extraction of ring_cell (wrong build folder, not made from the committed .mag with today's
+* recipe (its digest), LVS/schematic netlist, port order), and reports pex_caps / c_outp (fF of wiring on outp). The deck prints raw numbers
 * only (draw_* lines); ring_pex.tcl reduces them with ring_tau.tcl's procs, as for tb_ring_tau.
 * figures: tau tau_min tau_max tau_spread_lsb tau_first first_lap_excess_lsb first_lap_mean_lsb i_ring pex_caps c_outp
 * post: ring_pex.tcl

@@ -5,11 +5,13 @@
 * (nfet W=0.42 L=0.3 gates) on x; tau_c = (delay with 17 - delay with 1) / 16, delay from the
 * cell's input to its output at VDD/2.
 * Needs the extraction first: tclsh flow/layout/magic_ext.tcl vcdl_cell (or make pex-vcdl_cell),
-* then: tclsh flow/sim.tcl vcdl_pex <corner> short. Not part of `make sim`.
+* then: tclsh flow/sim.tcl vcdl_pex <corner> short. Not part of `make sim`; the test suite runs it
+* at tt_27 on the extraction its layout tests leave (tests/run_tests.tcl).
 * The two cells have the same subckt name: each is included inside its own wrapper subckt
 * (ngspice scopes a nested .subckt to its parent). A missing extraction stops ngspice (every
 * figure missing -> FAIL); the post script vcdl_pex.tcl also fails the run when the included
-* netlist is not the flow's current C extraction of vcdl_cell.
+* netlist is not the flow's current C extraction of vcdl_cell (its digest: made from the
+* committed .mag with today's recipe).
 * figures: tauc_sch tauc_pex tauc_ratio d1_sch d1_pex pex_caps c_x
 * post: vcdl_pex.tcl
 .include ../gates/gates.spice
