@@ -12,7 +12,8 @@ All tools run in batch from `tclsh`; everything built lands in `build/layout/`.
 | the committed layouts | `blocks/ring_cell/ring_cell.mag`, `blocks/gates/{inv,inv_x4,nand2,nor2,nor3,nor4,tgate,inv_x16,inv_x64,nand2s,nor2s,aoi22,inv_d}.mag`, `blocks/vcdl_cell/vcdl_cell.mag`, `blocks/fine_latch/fine_latch.mag`, `blocks/phase_flop/phase_flop.mag`, `blocks/cnt_flop/cnt_flop.mag`, `blocks/dll/{vcdl_slice,dll_bias,dll_ro_inv,dll_dly,dll_trim_inv,dll_pd}.mag`, `blocks/start_conv/start_conv.mag`, `blocks/fine_enc/fine_enc.mag`, `blocks/residue/{res_path,res_qlat,res_sel,res_latch,res_tree,res_rtree}.mag` |
 | leaf list (mag, script, LVS reference files, subckt, subcells) | `flow/layout/leaves.tcl` |
 | flow procs (stage, Magic DRC/extraction, netgen LVS + report parser, KLayout DRC, tiling DRC) | `flow/layout/common.tcl` |
-| check of a post-extraction bench's netlist (current C extraction, not stale) | `pex_check.tcl` (used by the benches' post scripts) |
+| check of a post-extraction bench's netlist (current C extraction: its digest matches) | `pex_check.tcl` (used by the benches' post scripts) |
+| extraction digest: every extraction records `<leaf>.digest` beside its netlists, the sha256 of the extraction recipe (`::lay::ext_text`) and of the leaf's and its subcells' `.mag` text; an extraction is current only when the committed `.mag` files and today's recipe give the same digest (file times decide nothing; `tests/pex_digest.tcl`) | `digest.tcl` (written by `::lay::ext_result`; read by `pex_src.tcl` and `pex_check.tcl`) |
 | CLIs | `gen.tcl`, `magic_drc.tcl`, `klayout_drc.tcl`, `magic_ext.tcl`, `lvs.tcl`, `faults.tcl`, `check_leaf.tcl` (one or more leaves), `tile.tcl` (the tiling check) |
 | KLayout DRC of several leaves in one run (used by `check_leaf.tcl`) | `klayout_batch.rb` |
 | Make targets | `flow/layout.mk` (include it from the main Makefile) |
