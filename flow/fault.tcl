@@ -146,7 +146,7 @@ if {[info script] eq $::argv0} {
         dict for {n f} [::accu::circuit_faults] { puts "$n\t[dict get $f why]" }
         exit 0
     }
-    if {[llength $argv] != 1 || $name eq ""} { ::accu::die "usage: fault.tcl <name> | -list" }
+    if {[llength $argv] != 1 || $name eq ""} { puts stderr "usage: fault.tcl <name> | -list"; exit 2 }
     set dir [file join $::accu::build faults $name]
     # verdict_exit: print and write the verdict, exit with its code
     proc verdict_exit {name dir verdict why expect} {
