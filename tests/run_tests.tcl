@@ -6,9 +6,11 @@
 #      defect)
 #   3. every bench, short form, at its corners (make -k -jN sim, N = cores, at least 2)
 #   4. the spec table: every measured row x corner must PASS (PENDING rows are listed)
-#   5. the planted faults of tests/faults.tcl, each of which must be caught (all at once)
+#   5. the planted circuit faults (tests/faults/circuit_*.patch), each of which must be caught
+#      by the failure it names (all at once)
 #   6. the layout sign-off of every hand-drawn leaf (DRC both decks, LVS, extraction,
-#      planted layout faults): tests/layout_tests.tcl
+#      planted layout faults): tests/layout_tests.tcl; then tb_ring_pex and tb_vcdl_pex on
+#      the extractions it left
 #   7. the hand-analysis numbers against docs/hand_analysis.md
 #   8. the gates just past their limits (tests/gates.tcl) and the spec held to the brief, the
 #      corners to their names, the views to their extraction, the set-up (tests/spec_tests.tcl)
@@ -118,7 +120,9 @@ if {![file exists $rep]} {
 
 # ---- 5. planted faults: each must be caught -------------------------------------------------
 # the faults are independent (each on its own copy in build/faults/): all run at once
-source [file join $::accu::root tests faults.tcl]
+source [file join $::accu::root flow fault.tcl]
+set ::faults [::accu::circuit_faults]
+result [expr {[dict size $::faults] > 0}] "faults: circuit fault patches found in tests/faults" "none"
 set t0 [clock seconds]
 set pipes {}
 foreach name [dict keys $::faults] {
@@ -149,13 +153,29 @@ foreach line [split $out \n] {
 }
 result [expr {$nlay > 0 && ($rc == 0) == ([string first "FAIL  " $out] < 0)}] "layout: the sign-off ran and its exit code agrees with its checks" "exit $rc, $nlay checks"
 
+# ---- 6b. the post-extraction leaf benches on the layout tests' C extractions ---------------
+# tb_ring_pex and tb_vcdl_pex at tt_27 on build/layout/<leaf>/<leaf>.c.spice, which section 6
+# left; their post scripts fail unless it is the leaf's current extraction (its digest)
+set t0 [clock seconds]
+set pipes {}
+foreach bench {ring_pex vcdl_pex} { lappend pipes $bench [open "|tclsh flow/sim.tcl $bench tt_27 short 2>@1" r] }
+foreach {bench ch} $pipes {
+    set out [string trim [read $ch]]
+    set rc [expr {[catch {close $ch}] ? 1 : 0}]
+    set mp [::accu::meas_path $bench tt_27]
+    set fp [file rootname $mp].fail
+    set why [expr {[file exists $fp] ? [string map {\n {; }} [string trim [::accu::slurp $fp]]] : [lindex [split $out \n] end]}]
+    result [expr {$rc == 0 && [file exists $mp] && ![file exists $fp]}] "bench $bench @ tt_27 on the extracted leaf (layout tests' extraction)" $why
+}
+puts "post-extraction leaf benches done in [expr {[clock seconds]-$t0}] s"
+
 # ---- 7. hand analysis ---------------------------------------------------------------------
 lassign [run tclsh flow/hand_analysis.tcl -check] rc out
 puts $out
 result [expr {$rc == 0}] "hand analysis: docs/hand_analysis.md agrees with the rerun" [lindex [split $out \n] end]
 
 # ---- 8. gates and the spec's own tests (each script: PASS/FAIL lines, then N passed, N failed)
-foreach script {gates spec_tests limits runner_tests bench_posts reductions items mutants} {
+foreach script {gates spec_tests limits runner_tests bench_posts reductions items layout_lvs drc_tests pex_digest mutants} {
     lassign [run tclsh tests/$script.tcl] rc out
     set n 0
     foreach line [split $out \n] {

@@ -79,6 +79,11 @@ pass, a zero or a skip.
 - `tests/items.tcl`: the brief's items held on what runs (a bench's figure, a test, a spec
   row), never on a comment; `tests/spec_match.tcl`: the spec checker's cases matched on id,
   corner, view, verdict and reason.
+- `tests/layout_lvs.tcl`, `tests/drc_tests.tcl`: LVS at its edges (ports swapped in a `.subckt`
+  line, W and L of an nfet and a pfet just past and just inside the kit's tolerance) and the
+  KLayout batch's attribution of markers to the leaf that holds them (`flow/layout/README.md`).
+- `tests/pex_digest.tcl`: a leaf's extraction is current only when its recorded digest (the
+  `.mag` texts and the extraction recipe) matches; file times play no part.
 - `tests/mutants.tcl`: the planted bugs of `tests/cases/mutants/` (a worst-of made best-of, a
   limit eased, an exit status discarded, a check reverted: one patch each, its first lines
   saying it is a deliberate test bug). Each is applied to a copy in `build/tests/mutants/`
@@ -168,7 +173,7 @@ repeats; their numbers are not kept here. These are open.
 | coarse stage at transistor level | done, one miss: tau, spread, ring current, range, T1 transfer at the three corners and MC; the first lap held per phase misses at ss/125 C (0.67 LSB against 0.5: phase 0 of lap 1 is short, `spec/unmet.tsv`) |
 | fine stage and DLL | done: VCDL line with per-cell bias slices, StrongARM latches, fine encoder, DLL (replica coarse ring, arbiter, charge packets, loop cap); lock from a cold start, fine LSB, k measured (round(tau/tau_c)), residual, DNL/INL at the three corners and MC |
 | residue transfer, whole conversion | done: residue block and whole core at transistor level; residue sweep (CI's short form; the 1 ps form in the main job), whole conversions including two at the range top (lap 2047), whole-TDC code density, the core's current |
-| Magic leaves | in part: 32 hand-drawn leaves pass both DRC decks and LVS with sizes and pins, four planted layout faults caught; post-extraction view of the leaves built (`make sim-pex`), not signed off (see Post-extraction view) |
+| Magic leaves | in part: 32 hand-drawn leaves pass both DRC decks and LVS with sizes, pins and port order; planted layout faults (size, short, open, met1 spacing just under the rule, poly spacing, an off-angle shape, a missing tap) caught by the deck that must see each, and the spacing exactly at the rule passes both decks; LVS held at the kit's 1 % W/L tolerance (just past fails, just inside passes) and on each term of its verdict; post-extraction view of the leaves built (`make sim-pex`), not signed off (see Post-extraction view) |
 | checks | every gate with cases just past its limit, reductions in both orders, runs that fail say so, planted bugs (`tests/cases/mutants/`) each caught (see Checks that fail when they should) |
 | open | extracted view in CI, mismatch statistics, cross-checks, design fixes, tiled layout, datasheet, current budget, phase 2: each unmet item is on `spec/unmet.tsv` |
 
