@@ -1,7 +1,7 @@
-# accu-tick hand analysis (milestone 1)
+# accu-tick hand analysis
 
 This document fixes the spec table (`spec/spec.tsv`). It is the one place a limit was allowed
-to move; after milestone 1 (issue 2) the limits are frozen. Every row of the brief is decided
+to move; once this analysis fixed them the limits are frozen. Every row of the brief is decided
 here with its equation, the SKY130 numbers that go into it, and a verdict.
 
 **Simulated or estimated.** Each number is tagged in the table at the end: `sim` comes from a
@@ -26,8 +26,8 @@ and `flow/hand_analysis.tcl`.
 
 **Cell.** `blocks/ring_cell/ring_cell.spice`: each half is an AOI22,
 `outp = !(in1n.sn + in2n.s)`, `outn = !(in1p.sn + in2p.s)` (nfet W=3.5, pfet W=7, L=0.2), with
-a weak cross-coupled inverter pair (W=0.84, L=0.2) between outp and outn. (At milestone 1 the
-cell had minimum-length devices, nfet W=1, pfet W=2, L=0.15, xcp W=0.42; issue 3's Monte Carlo
+a weak cross-coupled inverter pair (W=0.84, L=0.2) between outp and outn. (In the first hand analysis the
+cell had minimum-length devices, nfet W=1, pfet W=2, L=0.15, xcp W=0.42; the coarse stage's Monte Carlo
 of the coarse stage showed a phase-delay sigma of 2.7 % of tau, 0.43 fine LSB, from the
 short-channel A_VT. The devices were made longer and wider, which brought it to about 0.8 %;
 the limits below did not move.) Differentially the cell is
@@ -40,7 +40,7 @@ Every cell, including cell 0, sees the same gate in the loop (no MUX). One thing
 not say and the port needs: after launch cell 0's IN2 pair must return to the same levels as
 the tie of cells 1..7 (both low), or the two halves of cell 0 have a different pull-up
 strength and the p and n phases differ by 20 % (seen in the first run: 139 ps vs 114 ps).
-The START converter of issue 3 must therefore drop START_p after S falls.
+The START converter must therefore drop START_p after S falls.
 
 **Numbers.** In this primitive each phase carries two inverter loads (W=0.84/1.68, stand-ins
 for the phase flop and the residue-select input). tau = 117 ps at tt/27 C, 137 ps at ss/125 C,
@@ -100,7 +100,7 @@ k=32 would need sigma_diff <= 0.67 ps, about 1.4x the s=4 cell area on every dev
 Pelgrom scaling from s=4; the three-size fit has a floor near 1 ps from the devices that do
 not scale with s, the pull-up and the unit caps, so the whole cell has to grow, not only the
 bias device). That is affordable in area and could be revisited in phase 2, but not at the
-cost of the milestone's margin. Fine DNL stays < 0.8 LSB and INL < 2 LSB (confirmed);
+cost of this analysis's margin. Fine DNL stays < 0.8 LSB and INL < 2 LSB (confirmed);
 k is fixed at 16 (`flow/config.tcl`, checked against this analysis by the tests).
 
 ## 3. Range
@@ -110,7 +110,7 @@ k is fixed at 16 (`flow/config.tcl`, checked against this analysis by the tests)
 The fastest corner (ff/-40 C/1.98 V) has tau = 85 ps, a lap of 1.36 ns; 1 us takes 736 laps,
 so 10 bits would do with 39 % margin. **Verdict: confirm >= 1 us with an 11-bit lap counter**,
 giving 2.78 us at the fastest corner: 2.8x margin for tau that layout makes faster only through
-smaller loads, and room for the counter's own lap-boundary correction (issue 3). The total
+smaller loads, and room for the counter's own lap-boundary correction. The total
 code is 11 + 4 + 4 = 19 bits.
 
 ## 4. DLL lock and residual
@@ -133,9 +133,9 @@ devices) over a 60 ps PFD reset pulse gives a static offset t_on * dI/I = 1.2 ps
 the per-cycle ripple is 0.006 LSB. **Added row: DLL residual <= 0.25 LSB.** The paper
 reports 3 ps at a 4.8 ps LSB (0.6 LSB). Not in this estimate: the mismatch between the replica
 coarse cell in the DLL and the ring's cells, and between the DLL's loaded cell and the line's;
-issue 4 measures both by Monte Carlo.
+the DLL's Monte Carlo measures both.
 
-**As built (issue 4; the limits above did not move).** Transistor-level simulation overturned
+**As built (the limits above did not move).** Transistor-level simulation overturned
 three assumptions of this estimate, and the DLL was redesigned (`blocks/dll/`):
 - *Kickback.* A VCDL cell's bias device pulls about 0.12 pC out of its gate at every edge; on
   a shared high-impedance Vbias that is a 0.5 V swing. Every cell (two in the DLL, sixteen in
@@ -161,19 +161,19 @@ corners, as fixed here: under mismatch the replica's single phase pair, the arbi
 the two path cells are not averaged, and their spread is held by the fine and whole-TDC
 DNL/INL rows at mc. The DLL's bias slices and the line's draw far more than the 0.03 mA of
 the estimate in sec. 5 (tb_dll_lock i_dll, tb_fine_dnl i_line); the supply-current row
-holds the whole core (issue 5).
+holds the whole core.
 
 ## 5. Supply current
 
     I = sum over blocks of C * V * f (+ static)
 
 The ring with its phase loads is simulated: 0.96 mA at the worst CI corner (ff/-40 C) with the
-issue-3 ring cell (0.38 mA with the milestone-1 minimum-size cell).
+transistor-level ring cell (0.38 mA with the first, minimum-size cell).
 Estimates: ripple counter 2 x 20 fF x 1.8 V x f_lap = 0.05 mA; DLL (ring oscillator 5 x 10 fF,
 loaded cell 60 fF, replica 20 fF at 100 MHz, charge pump 5 % duty) 0.03 mA; the fine line and
 latches switch once per conversion, 1.5 pC, 0.0015 mA at 1 MS/s; bias allowance 0.05 mA. Total
-about 1.1 mA. **Verdict: confirm <= 3 mA**; added row: ring current <= 1 mA (set at milestone 1
-from the 0.38 mA ring; the issue-3 ring uses 0.96 mA of it at ff/-40 C).
+about 1.1 mA. **Verdict: confirm <= 3 mA**; added row: ring current <= 1 mA (set by this analysis
+from the 0.38 mA ring; the transistor-level ring uses 0.96 mA of it at ff/-40 C).
 
 ## 6. Area
 
@@ -181,7 +181,7 @@ Active area per block from device sizes (with own wells and contacts): ring cell
 phase flops 16 x 60, counter bits 11 x 70, residue select 16 x 100, VCDL cells 17 x 90, unit
 caps 136 x 1.5, latches 16 x 40, thermometer decoder 500, DLL 1500, control 300 um2: 8900 um2;
 x2.5 for routing and the power grid gives 0.022 mm2. **Verdict: confirm <= 0.15 mm2**
-(estimate 0.02 mm2, measured from the layout's bounding box in issue 7).
+(estimate 0.02 mm2, to be measured from the laid-out core's bounding box).
 
 ## 7. Added rows
 
