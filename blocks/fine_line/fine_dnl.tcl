@@ -36,17 +36,9 @@ proc ::post::dnl_inl {hist} {
     list [greatest $dnl] [greatest $inl]
 }
 
-# greatest: the largest value of a non-empty list (worst-of)
-proc ::post::greatest {xs} {
-    if {![llength $xs]} { error "greatest of an empty list" }
-    tcl::mathfunc::max {*}$xs
-}
-
-# least: the smallest value of a non-empty list
-proc ::post::least {xs} {
-    if {![llength $xs]} { error "least of an empty list" }
-    tcl::mathfunc::min {*}$xs
-}
+# greatest, least: the largest and smallest value of a non-empty list (flow/lib/common.tcl)
+interp alias {} ::post::greatest {} ::accu::greatest
+interp alias {} ::post::least {} ::accu::least
 
 # step_range: {least greatest} of the 15 steps d_(n+1) - d_n of one draw's cell delays
 proc ::post::step_range {d} {

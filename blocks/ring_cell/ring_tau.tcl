@@ -79,17 +79,9 @@ proc ::post::mean {xs} {
     expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}
 }
 
-# greatest: the largest value of a non-empty list (the worst of per-draw worsts)
-proc ::post::greatest {xs} {
-    if {![llength $xs]} { error "greatest of an empty list" }
-    tcl::mathfunc::max {*}$xs
-}
-
-# least: the smallest value of a non-empty list
-proc ::post::least {xs} {
-    if {![llength $xs]} { error "least of an empty list" }
-    tcl::mathfunc::min {*}$xs
-}
+# greatest, least: the largest and smallest value of a non-empty list (flow/lib/common.tcl)
+interp alias {} ::post::greatest {} ::accu::greatest
+interp alias {} ::post::least {} ::accu::least
 
 # worst_abs: the largest magnitude |x| of a non-empty list
 proc ::post::worst_abs {xs} {

@@ -21,6 +21,18 @@ proc ::accu::is_number {v} {
     return 1
 }
 
+# greatest: the largest value of a non-empty list (a worst-of); an empty list is an error
+proc ::accu::greatest {xs} {
+    if {![llength $xs]} { error "greatest of an empty list" }
+    tcl::mathfunc::max {*}$xs
+}
+
+# least: the smallest value of a non-empty list; an empty list is an error
+proc ::accu::least {xs} {
+    if {![llength $xs]} { error "least of an empty list" }
+    tcl::mathfunc::min {*}$xs
+}
+
 # read_table: {rows errors} of a tab-separated file with a header line 'id ...' and '#' comments
 proc ::accu::read_table {path cols} {
     set rows {}; set errs {}; set n 0
