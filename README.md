@@ -147,12 +147,12 @@ Every spec row lists both views (`sch,pex`). CI holds the schematic view
 figure `make sim-pex` measured as its `best` (`-` where the bench fails or a bench it needs
 does), so CI shows them as UNMET; the main job holds both views and fails when a listed best
 disagrees with its run. Misses on the extracted leaves now (`spec/unmet.tsv`, as `make
-sim-pex` measures them): coarse tau 161 ps at ss/125 C; fine DNL 1.25 LSB over the MC; range 0
-at every corner (the counter's wrap is read before the extracted ripple settles); i_conv
-3.34 mA at ff/-40 C; the whole conversion at ff/-40 C (the range-top point reads the next
-lap); the first lap, held per phase, is 1.45 to 2.52 LSB at the three corners (its lap-1
-mean 0.15 to 0.22 LSB); the residue sweep, T1 transfer and the DLL at ss/125 C give no
-figure. Earlier findings of one-off debug runs:
+sim-pex` measures them; each figure below is that list's `best` of its row): coarse tau <!-- fig unmet coarse_tau ss_125 pex -->161 ps at ss/125 C; fine DNL <!-- fig unmet fine_dnl mc pex -->1.25 LSB over the MC; range
+<!-- fig unmet range tt_27 pex -->0 / <!-- fig unmet range ss_125 pex -->0 / <!-- fig unmet range ff_m40 pex -->0 us at tt_27 / ss_125 / ff_m40 (the counter's wrap is read before the extracted ripple settles); i_conv
+<!-- fig unmet i_conv ff_m40 pex -->3.34 mA at ff/-40 C; the whole conversion at ff/-40 C (the range-top point reads the next
+lap); the first lap, held per phase, is <!-- fig unmet first_lap ff_m40 pex -->1.45 (ff_m40) to <!-- fig unmet first_lap ss_125 pex -->2.52 LSB (ss_125) at the three corners;
+the residue sweep, T1 transfer and the DLL at ss/125 C give no
+figure. Earlier findings of one-off debug runs (2026-12-16 and 2026-12-17, repeated by no job):
 the extracted ring misses the 150 ps tau limit at ss/125 C; the fine line's DNL over the MC
 exceeds 0.8 LSB; the STOP-to-decision estimate the
 coarse benches place STOP with is off on the extracted flops (T1 codes one high next to phase
@@ -162,15 +162,15 @@ coarse failure is the STOP tree: inv -> inv_x4 is too weak for the extracted flo
 nets, stopc rises slowly and the StrongARM phase flops, clocked that slowly, do not
 regenerate. An inv_x4 -> inv_x16 tree on the extracted leaves makes them regenerate (T1 right
 in mid-phase) but T1 still reads one high some tens of ps before a phase edge and START_RES still
-never fires: other causes remain. These debug findings come from one-off runs that no job
-repeats; their numbers are not kept here. These are open.
+never fires: other causes remain. These debug findings come from one-off runs (2026-12-16
+and 2026-12-17) that no job repeats; their numbers are not kept here. These are open.
 
 ## Status
 
 | part | state |
 |---|---|
 | hand analysis, spec table, runner, checker | done: limits fixed by `docs/hand_analysis.md` and held to it (`tests/limits.tcl`) |
-| coarse stage at transistor level | done, one miss: tau, spread, ring current, range, T1 transfer at the three corners and MC; the first lap held per phase misses at ss/125 C (0.67 LSB against 0.5: phase 0 of lap 1 is short, `spec/unmet.tsv`) |
+| coarse stage at transistor level | done, one miss: tau, spread, ring current, range, T1 transfer at the three corners and MC; the first lap held per phase misses at ss/125 C (<!-- fig meas coarse_tau ss_125 first_lap_excess_lsb LSB -->0.67 LSB against 0.5, tb_coarse_tau, ss_125, sch: phase 0 of lap 1 is short, `spec/unmet.tsv`) |
 | fine stage and DLL | done: VCDL line with per-cell bias slices, StrongARM latches, fine encoder, DLL (replica coarse ring, arbiter, charge packets, loop cap); lock from a cold start, fine LSB, k measured (round(tau/tau_c)), residual, DNL/INL at the three corners and MC |
 | residue transfer, whole conversion | done: residue block and whole core at transistor level; residue sweep (CI's short form; the 1 ps form in the main job), whole conversions including two at the range top (lap 2047), whole-TDC code density, the core's current |
 | Magic leaves | in part: 32 hand-drawn leaves pass both DRC decks and LVS with sizes, pins and port order; planted layout faults (size, short, open, met1 spacing just under the rule, poly spacing, an off-angle shape, a missing tap) caught by the deck that must see each, and the spacing exactly at the rule passes both decks; LVS held at the kit's 1 % W/L tolerance (just past fails, just inside passes) and on each term of its verdict; post-extraction view of the leaves built (`make sim-pex`), not signed off (see Post-extraction view) |
@@ -182,30 +182,63 @@ repeats; their numbers are not kept here. These are open.
 | item | paper (SMIC 55 nm) | accu-tick (SKY130) | why |
 |---|---|---|---|
 | process, supply | 55 nm, 1.2 V | sky130A 1.8 V core devices (nfet_01v8/pfet_01v8) | the open kit on this machine; the brief's table is at 1.8 V |
-| coarse tau | 154.2 ps | 118 ps tt (101..144 ps over 1.8 V corners) | the cell and its phase loads set it; held to 60..150 ps so tau/16 stays <= 9.4 ps |
-| fine divisions k | 32 | 16 | SKY130 mismatch: k=32 meets 3-sigma DNL by only 0.06 LSB at the chosen cell size (hand analysis sec. 2) |
-| fine LSB | 4.8 ps | 7.4 ps tt | tau/16 |
-| ring cell | two-input cell, fig. 6 (drawing not in the text) | AOI22 per half (W 3.5/7, L 0.2) + weak cross-coupled pair; cell 0's IN2 pair returns low after launch | identical cells while circulating (otherwise p and n phases differ by 20 %); L=0.2 and wide devices because SKY130 mismatch made minimum devices' phase sigma 0.43 LSB |
-| START converter | fig. 5, two matched paths | two matched nand/inverter paths (an always-on tgate matches an inverter), S handed over at stage 9, IN2 released at stage 13 | a 67 ps skew between the halves made the first lap ring by +-10 ps |
-| phase flops | 16 D flops | 8 StrongARM sense-amp flops, each sampling a phase against its complement (16 bits) | a TSPC flop took rising and falling phases 56 ps apart: bubbles |
+| coarse tau | 154.2 ps | <!-- fig meas coarse_tau tt_27 tau ps -->106 ps at tt_27, <!-- fig meas coarse_tau tt_27,ss_125,ff_m40 tau ps min -->90.4..<!-- fig meas coarse_tau tt_27,ss_125,ff_m40 tau ps max -->126 ps over the three CI corners (tb_coarse_tau, sch) | the cell and its phase loads set it; held to 60..150 ps so tau/16 stays <= 9.4 ps |
+| fine divisions k | 32 | 16 | SKY130 mismatch: at the chosen cell size k=32 gives a 3-sigma DNL of <!-- fig hand dnl3_k32_s4 -->0.74 LSB against the 0.8 LSB limit (hand analysis sec. 2, its numbers table: tb_vcdl_mm, tb_latch_off, mc) |
+| fine LSB | 4.8 ps | <!-- fig meas fine_dnl tt_27 tauc_mean ps -->6.59 ps at tt_27 (tb_fine_dnl tauc_mean at the DLL's lock, sch) | tau/16 |
+| ring cell | two-input cell, fig. 6 (drawing not in the text) | AOI22 per half (W 3.5/7, L 0.2) + weak cross-coupled pair; cell 0's IN2 pair returns low after launch | identical cells while circulating (otherwise p and n phases differ by 20 %); L=0.2 and wide devices because SKY130 mismatch made minimum devices' phase sigma 0.43 LSB (both one-off runs, 2026-12-16) |
+| START converter | fig. 5, two matched paths | two matched nand/inverter paths (an always-on tgate matches an inverter), S handed over at stage 9, IN2 released at stage 13 | a 67 ps skew between the halves made the first lap ring by +-10 ps (one-off run 2026-12-16) |
+| phase flops | 16 D flops | 8 StrongARM sense-amp flops, each sampling a phase against its complement (16 bits) | a TSPC flop took rising and falling phases 56 ps apart: bubbles (one-off run 2026-12-16) |
 | lap counter | counter on the ring output | 11-bit static ripple counter on PHI0 & /STOP, plus a parity bit on PHI8 | the parity settles the count when STOP races PHI0 at the lap edge (decode in `flow/lib/decode.tcl`) |
-| VCDL cell | fig. 9 (drawing not in the text) | current-starved falling stage, bias device above the input switch, only the used edge starved | no charge sharing at the edge (that cost 6 LSB INL at large size) |
-| VCDL internal node | not given | the node between bias device and switch is precharged to VDD at rest | left floating it crept up in subthreshold for as long as the cell rested: a cell fired 31 ns after its last edge (the DLL) ran 18 ps (16 steps) faster than one fired from rest (the line) |
-| VCDL bias | one Vbias from the DLL | each cell brings a bias slice (mirror, diode, 0.3 pF MOS decap) from the DLL's mirror gate; the line's 16 slices share one node | a bias device pulls 0.12 pC per edge: on a shared high-impedance Vbias that is a 0.5 V swing; with a slice per cell every cell sees the same dip and the DLL calibrates it; one slice per line cell gave 3.4 ps delay sigma, so the line's slices are paralleled |
-| DLL | ring oscillator, PD, charge pump (figs. 12-13) | 16 MHz reference; replica of the whole coarse ring launched by each edge (phases 3, 4 of its first lap); arbiter (mutex) on the cells' second output stage (the edges the line's latches see), its trim position at zero; charge packets coarse / medium / fine into 5 pF; two bias gate lines from vctrl (the DLL's, the line's); cold start with vctrl at VSS | a linear PFD/pump locked 37 ps off (switch charge 0.6 fC against tens of aC per ps of error); a single-edge chain of ring cells gave a polarity-dependent tau (4 % at ss); on the cells' raw outputs a 3 ps trim had to cancel the 1-cap and 17-cap cells' edge-slope difference; with one gate line a conversion's kick reached the DLL's slices (10 ps on the next DLL edge at ss/125 C) |
+| VCDL cell | fig. 9 (drawing not in the text) | current-starved falling stage, bias device above the input switch, only the used edge starved | no charge sharing at the edge (that cost 6 LSB INL at large size, one-off run 2026-12-16) |
+| VCDL internal node | not given | the node between bias device and switch is precharged to VDD at rest | left floating it crept up in subthreshold for as long as the cell rested: a cell fired 31 ns after its last edge (the DLL) ran 18 ps (16 steps) faster than one fired from rest (the line; one-off run 2026-12-16) |
+| VCDL bias | one Vbias from the DLL | each cell brings a bias slice (mirror, diode, 0.3 pF MOS decap) from the DLL's mirror gate; the line's 16 slices share one node | a bias device pulls 0.12 pC per edge: on a shared high-impedance Vbias that is a 0.5 V swing; with a slice per cell every cell sees the same dip and the DLL calibrates it; one slice per line cell gave 3.4 ps delay sigma, so the line's slices are paralleled (one-off runs, 2026-12-16) |
+| DLL | ring oscillator, PD, charge pump (figs. 12-13) | 16 MHz reference; replica of the whole coarse ring launched by each edge (phases 3, 4 of its first lap); arbiter (mutex) on the cells' second output stage (the edges the line's latches see), its trim position at zero; charge packets coarse / medium / fine into 5 pF; two bias gate lines from vctrl (the DLL's, the line's); cold start with vctrl at VSS | a linear PFD/pump locked 37 ps off (switch charge 0.6 fC against tens of aC per ps of error); a single-edge chain of ring cells gave a polarity-dependent tau (4 % at ss); on the cells' raw outputs a 3 ps trim had to cancel the 1-cap and 17-cap cells' edge-slope difference; with one gate line a conversion's kick reached the DLL's slices (10 ps on the next DLL edge at ss/125 C); these figures are of one-off runs, 2026-12-16 |
 | fine encoder | thermometer to binary | a transition needs two ones to end (t_n = a_(n-1) a_n /a_(n+1)), one-hot ORed to 4 bits | a neighbour swap at the run's end (the bubble mismatch makes) gives no second transition |
 | fine line drivers | not given | START_RES/STOP_RES through x16 then x64 inverters | a slow shared START_RES edge tripled the cells' delay mismatch |
 | load caps | MOS caps | nfet gate W=0.42 L=0.3 units on a node that swings 1.8 -> 0.9 V | stays in the flat (inversion) part of the C-V curve |
-| sampling latch | latch array | StrongARM deciding the crossing of two inv_x4 stages after the cell output (ob, od) | no reference voltage, 0.15 ps time-offset sigma at the chosen size; on the cell's output and its starved internal node (tried first) the latch clock kicked that node and the line's gain read 1.19 in whole conversions |
+| sampling latch | latch array | StrongARM deciding the crossing of two inv_x4 stages after the cell output (ob, od) | no reference voltage, <!-- fig hand latch_sig_s4 -->0.148 ps time-offset sigma at the chosen size (tb_latch_off, mc, hand analysis latch_sig_s4); on the cell's output and its starved internal node (tried first) the latch clock kicked that node and the line's gain read 1.19 in whole conversions (one-off run 2026-12-16) |
 | line alignment | not given | STOP_RES clocks the latches through a reference VCDL cell with 14 unit caps | its delay tracks the cells' t0 and tau_c over the corners; 14 puts latch 1's threshold at the residue block's zero at tt |
-| conversion interval | not given | at least 20 ns between conversions | each START_RES edge kicks the line's bias slices, which take it back in about 10 ns: 8 ns apart the latch clock ran 13 ps early, 20 ns apart within 2 ps |
-| residue transfer | fig. 8 | per phase a 5-stage delay line and a select on the bits held at ARM; symmetric first-arrival tree and NAND latch; STOP through the same line, a replica branch and latch; every phase buffer carries the same counter gate nor2(pb, STOP) | a phase buffer whose dummy gate had a vss input ran 2-4 ps apart from pb0/pb8 near STOP (the gate's Miller load changes when STOP rises) |
-| counter | not given | 11 bits | 2.9x the 1 us range at the fastest corner |
+| conversion interval | not given | at least 20 ns between conversions | each START_RES edge kicks the line's bias slices, which take it back in about 10 ns: 8 ns apart the latch clock ran 13 ps early, 20 ns apart within 2 ps (one-off runs, 2026-12-16) |
+| residue transfer | fig. 8 | per phase a 5-stage delay line and a select on the bits held at ARM; symmetric first-arrival tree and NAND latch; STOP through the same line, a replica branch and latch; every phase buffer carries the same counter gate nor2(pb, STOP) | a phase buffer whose dummy gate had a vss input ran 2-4 ps apart from pb0/pb8 near STOP (the gate's Miller load changes when STOP rises; one-off run 2026-12-16) |
+| counter | not given | 11 bits | <!-- fig meas coarse_range tt_27,ss_125,ff_m40 range us min -->2.96 us at ff_m40, the fastest CI corner (tb_coarse_range, sch): about 3x the 1 us range |
 | lap decode at the range top | not given | the readout counts laps modulo 2^11 | in the last lap (2047) a PHI0 edge that races STOP and slips through wraps the count to 0; modulo arithmetic and the parity bit still give L = 2047 |
-| range | 1.26 us | >= 2.88 us (estimate) | 11-bit counter |
+| range | 1.26 us | <!-- fig meas coarse_range tt_27,ss_125,ff_m40 range us min -->2.96 us, least of the three CI corners (tb_coarse_range, sch); <!-- fig hand range_min -->2.78 us estimated at ff/-40 C/1.98 V (hand analysis range_min) | 11-bit counter |
 
 Use condition: conversions at least 20 ns apart (the fine line's bias slices take a
-conversion's kick back in about 10 ns; `tb_tdc_conv` runs its conversions 20 ns apart).
+conversion's kick back in about 10 ns, one-off run 2026-12-16; `tb_tdc_conv` runs its conversions 20 ns apart).
 
-Measured results against the paper's table 1 and the 180 nm peer
-(`tests/fixtures/`) come with the whole converter's laid-out, extracted view (not built yet).
+## Results against the published designs
+
+The ported design's table 1 ("Design of a novel high precision TDC with two-step
+quantization", sec. 6: its references [17]..[20] and the design itself, simulated; `*`
+measured after tape-out) and its sec. 6 figures, the 180 nm peer ("Design of a TDC chip based
+on 0.18 um SMIC technology", sec. 4, measured on silicon), and this design's figures on the
+schematic view. The table is not typed: `make results` (`flow/figures.tcl`) prints it from
+`tests/fixtures/paper_table1.tsv`, `paper_results.tsv`, `peer_0p18.tsv` and the run's
+`build/meas` into `build/report/results.md`, and `make test` fails when the table below is not
+the one its own run gives (words equal, figures within 3 %). Each of our figures names its
+bench, corner and view (CI runs the short form); a worst figure names the corner that gave it
+and the corners it is taken over. Rows no job measures say `not measured`; process,
+architecture, bits and supply are design choices, not measurements. The laid-out, extracted
+converter is not built yet: its figures are not here.
+
+<!-- results:begin -->
+| parameter | unit | [17] | [18] | [19] | [20] | Pang et al., 55 nm | Ma et al., 0.18 um | accu-tick, tt_27 | accu-tick, worst corner |
+|---|---|---|---|---|---|---|---|---|---|
+| process | nm | 350 | 40 | 130 | 180 | 55 | 180 | 130 (sky130A) (design) | - |
+| architecture | - | delay-line | pipeline | vernier | two-step | two-step | - | two-step (design) | - |
+| bits | - | 23 | 11 | 11 | 16 | 18 | - | 19 (design) | - |
+| supply | V | 3.3 | 2.5 | 1.2 | 1.8 | 1.2 | 1.8 | 1.8 (design) | - |
+| resolution | ps | 8.88 | 2.4 | 6.98 | 2 | 4.8 | 17 | 6.59 (fine_dnl, tt_27, sch) | 7.76 (fine_dnl, ss_125, sch; greatest of tt_27/ss_125/ff_m40/mc) |
+| range | us | 74 | 0.0049 | 0.014 | 0.13 | 1.26 | 210 | 3.48 (coarse_range, tt_27, sch) | 2.96 (coarse_range, ff_m40, sch; least of tt_27/ss_125/ff_m40) |
+| DNL | LSB | - | 0.7 | 0.8* | 1.5* | 0.6 | -0.4..0.5 | 0.225 (tdc_density, tt_27, sch) | 0.725 (tdc_density, mc, sch; greatest of tt_27/ss_125/ff_m40/mc) |
+| INL | LSB | - | 2 | 1.5* | 4.2* | 1.8 | -1..0.4 | 0.35 (tdc_density, tt_27, sch) | 0.975 (tdc_density, mc, sch; greatest of tt_27/ss_125/ff_m40/mc) |
+| coarse tau | ps | - | - | - | - | 154.2 | - | 106 (coarse_tau, tt_27, sch) | 126 (coarse_tau, ss_125, sch; greatest of tt_27/ss_125/ff_m40) |
+| fine divisions k | - | - | - | - | - | 32 | - | 16 (fine_dnl, tt_27, sch) | - |
+| DLL lock | us | - | - | - | - | 2 | - | 0.577 (dll_lock, tt_27, sch) | 0.798 (dll_lock, mc, sch; greatest of tt_27/ss_125/ff_m40/mc) |
+| DLL phase error at lock | ps (ours: LSB) | - | - | - | - | 3 | - | 0.129 (fine_dnl, tt_27, sch) | 0.225 (fine_dnl, ss_125, sch; greatest of tt_27/ss_125/ff_m40) |
+| precision (rms) | ps | - | - | - | - | - | 8.5 | not measured | not measured |
+| dead time | ns | - | - | - | - | - | 11.77 | not measured | not measured |
+| supply current | mA | - | - | - | - | - | - | 2.49 (tdc_conv, tt_27, sch) | 2.93 (tdc_conv, ff_m40, sch; greatest of tt_27/ss_125/ff_m40) |
+| area | mm2 | - | - | - | - | - | 1.8225 | not measured | not measured |
+<!-- results:end -->
