@@ -164,15 +164,13 @@ proc ::accu::fig_check_text {name text ctx} {
         lappend out [list [::accu::drift_ok $num $v] $what "the text says $num, $where gives [format %.4g $v] (more than 3 % apart)"]
     }
     # a one-off figure (a run no job repeats) carries its date in the words that follow
-    set n 0
-    foreach line [split $text \n] {
-        incr n
-        foreach idx [regexp -all -indices -inline {one-off} $line] {
-            set tail [string range $line [lindex $idx 0] [expr {[lindex $idx 0] + 80}]]
-            set ok [expr {[regexp {\m(\d{4}-\d{2}-\d{2})\M} $tail -> d] && ![catch {clock scan $d -format %Y-%m-%d} t]
-                          && [clock format $t -format %Y-%m-%d] eq $d && $t <= [clock seconds]}]
-            lappend out [list $ok "one-off figure $name:$n dated" "'[string range $tail 0 40]...' carries no valid past date (YYYY-MM-DD) in its next 80 characters"]
-        }
+    foreach idx [regexp -all -indices -inline {one-off} $text] {
+        set at [lindex $idx 0]
+        set n [expr {[regexp -all \n [string range $text 0 $at]] + 1}]
+        set tail [string map {\n " "} [string range $text $at [expr {$at + 80}]]]
+        set ok [expr {[regexp {\m(\d{4}-\d{2}-\d{2})\M} $tail -> d] && ![catch {clock scan $d -format %Y-%m-%d} t]
+                      && [clock format $t -format %Y-%m-%d] eq $d && $t <= [clock seconds]}]
+        lappend out [list $ok "one-off figure $name:$n dated" "'[string range $tail 0 40]...' carries no valid past date (YYYY-MM-DD) in its next 80 characters"]
     }
     return $out
 }
@@ -218,7 +216,7 @@ proc ::accu::spec_estimate_check {spectext hand} {
 #   {} (not measured by any job), {design TEXT} (a design choice, not a figure), or
 #   {BENCH FIGURE SCALE-UNIT WORST CORNERS} (tt_27 and the worst over CORNERS, WORST min|max)
 set ::accu::results_rows {
-    {process       nm   process      {}                     process                 {design {130 (sky130A)}}}
+    {process       nm   process      {}                     process                 {design 130 sky130A}}
     {architecture  -    architecture {}                     {}                      {design two-step}}
     {bits          -    bits         {}                     {}                      {design bits}}
     {supply        V    supply       {}                     supply                  {design vdd}}
@@ -263,7 +261,7 @@ proc ::accu::results_md {root b} {
     set pr   [fixture [file join $fx paper_results.tsv]]
     set peer [fixture [file join $fx peer_0p18.tsv]]
     set refs {ref17 ref18 ref19 ref20}
-    set md "| parameter | unit | \[17\] | \[18\] | \[19\] | \[20\] | Pang et al., 55 nm | Ma et al., 0.18 um | accu-tick, tt_27 | accu-tick, worst corner |\n"
+    set md "| parameter | unit | \[17\] | \[18\] | \[19\] | \[20\] | ported design, 55 nm | 180 nm peer | accu-tick, tt_27 | accu-tick, worst corner |\n"
     append md "|---|---|---|---|---|---|---|---|---|---|\n"
     foreach row $::accu::results_rows {
         lassign $row label unit t1p prk peerk ours
@@ -300,7 +298,7 @@ proc ::accu::results_md {root b} {
                 vdd { set v [format %.2g [dict get [::accu::corner tt_27] vdd]] }
                 default { set v [lindex $ours 1] }
             }
-            lappend cells "$v (design)" -
+            lappend cells "$v (design[expr {[llength $ours] > 2 ? ", [lindex $ours 2]" : ""}])" -
         } else {
             lassign $ours bench fig u how corners
             set vws {}

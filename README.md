@@ -223,9 +223,9 @@ architecture, bits and supply are design choices, not measurements. The laid-out
 converter is not built yet: its figures are not here.
 
 <!-- results:begin -->
-| parameter | unit | [17] | [18] | [19] | [20] | Pang et al., 55 nm | Ma et al., 0.18 um | accu-tick, tt_27 | accu-tick, worst corner |
+| parameter | unit | [17] | [18] | [19] | [20] | ported design, 55 nm | 180 nm peer | accu-tick, tt_27 | accu-tick, worst corner |
 |---|---|---|---|---|---|---|---|---|---|
-| process | nm | 350 | 40 | 130 | 180 | 55 | 180 | 130 (sky130A) (design) | - |
+| process | nm | 350 | 40 | 130 | 180 | 55 | 180 | 130 (design, sky130A) | - |
 | architecture | - | delay-line | pipeline | vernier | two-step | two-step | - | two-step (design) | - |
 | bits | - | 23 | 11 | 11 | 16 | 18 | - | 19 (design) | - |
 | supply | V | 3.3 | 2.5 | 1.2 | 1.8 | 1.2 | 1.8 | 1.8 (design) | - |
