@@ -31,7 +31,7 @@ COARSE_SRC := $(wildcard blocks/gates/*.spice blocks/ring_cell/*.spice blocks/st
               blocks/phase_flop/*.spice blocks/cnt_flop/*.spice blocks/coarse/*.spice) \
               blocks/coarse/coarse_t1.tcl blocks/coarse/coarse_tau.tcl blocks/ring_cell/ring_tau.tcl flow/lib/decode.tcl $(CFG)
 
-.PHONY: help all test prereq release unmet sim sim-pex sim-pexset sim-ring sim-char sim-coarse sim-fine sim-dll sim-enc sim-tdc sim-list spec hand hand-check hand-doc clean clean-meas
+.PHONY: help all test prereq release unmet results sim sim-pex sim-pexset sim-ring sim-char sim-coarse sim-fine sim-dll sim-enc sim-tdc sim-list spec hand hand-check hand-doc clean clean-meas
 .DELETE_ON_ERROR:
 
 help:            ## list the targets
@@ -167,6 +167,9 @@ clean-meas:      ## forget measured figures (forces every bench to rerun)
 
 clean:           ## remove everything built
 	rm -rf build
+
+results:         ## results table against the paper's table 1 and the 180 nm peer, from the fixtures and build/meas -> build/report/results.md
+	$(TCL) flow/figures.tcl
 
 hand-doc:        ## rewrite the numbers table of docs/hand_analysis.md (after a design change)
 	$(TCL) flow/hand_analysis.tcl -write
