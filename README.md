@@ -82,6 +82,12 @@ pass, a zero or a skip.
 - `tests/layout_lvs.tcl`, `tests/drc_tests.tcl`: LVS at its edges (ports swapped in a `.subckt`
   line, W and L of an nfet and a pfet just past and just inside the kit's tolerance) and the
   KLayout batch's attribution of markers to the leaf that holds them (`flow/layout/README.md`).
+- `flow/figures.tcl -check` (on the run), `tests/figures.tcl` (its own cases): every figure
+  of this README and `docs/` tagged with the HTML comment `fig SOURCE` just before its number
+  (a bench's figure at a corner, the hand analysis's numbers table, the unmet list's best;
+  syntax in `flow/lib/figures.tcl`) within 3 % of its source, just past fails, a missing
+  source fails; a figure of a run no job repeats carries that run's date; the spec's reason
+  estimates agree with the hand analysis's table; the results table below equals the run's.
 - `tests/pex_digest.tcl`: a leaf's extraction is current only when its recorded digest (the
   `.mag` texts and the extraction recipe) matches; file times play no part.
 - `tests/mutants.tcl`: the planted bugs of `tests/cases/mutants/` (a worst-of made best-of, a
