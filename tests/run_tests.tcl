@@ -11,7 +11,8 @@
 #   6. the layout sign-off of every hand-drawn leaf (DRC both decks, LVS, extraction,
 #      planted layout faults): tests/layout_tests.tcl; then tb_ring_pex and tb_vcdl_pex on
 #      the extractions it left
-#   7. the hand-analysis numbers against docs/hand_analysis.md
+#   7. the hand-analysis numbers against docs/hand_analysis.md; the figures README and docs
+#      quote (flow/figures.tcl -check)
 #   8. the gates just past their limits (tests/gates.tcl) and the spec held to the brief, the
 #      corners to their names, the views to their extraction, the set-up (tests/spec_tests.tcl)
 #   9. the unmet list (spec/unmet.tsv): every brief item built and passing or listed, no
@@ -174,8 +175,23 @@ lassign [run tclsh flow/hand_analysis.tcl -check] rc out
 puts $out
 result [expr {$rc == 0}] "hand analysis: docs/hand_analysis.md agrees with the rerun" [lindex [split $out \n] end]
 
+# ---- 7b. the figures README and docs quote, held to this run (flow/figures.tcl -check; it
+# also writes build/report/results.md, the table against the published designs)
+lassign [run tclsh flow/figures.tcl -check] rc out
+set n 0
+foreach line [split $out \n] {
+    if {[regexp {^(PASS|FAIL)  (.*)$} $line -> verdict rest]} {
+        incr n
+        set i [string first ": " $rest]
+        if {$verdict eq "PASS" || $i < 0} { result [expr {$verdict eq "PASS"}] "figures: $rest" } else {
+            result 0 "figures: [string range $rest 0 [expr {$i - 1}]]" [string range $rest [expr {$i + 2}] end]
+        }
+    }
+}
+result [expr {$n > 0 && ($rc == 0) == ([string first "FAIL  " $out] < 0)}] "figures: ran and its exit code agrees with its checks" "exit $rc, $n checks"
+
 # ---- 8. gates and the spec's own tests (each script: PASS/FAIL lines, then N passed, N failed)
-foreach script {gates spec_tests limits runner_tests bench_posts reductions items layout_lvs drc_tests pex_digest mutants} {
+foreach script {gates spec_tests limits runner_tests bench_posts reductions items layout_lvs drc_tests pex_digest figures mutants} {
     lassign [run tclsh tests/$script.tcl] rc out
     set n 0
     foreach line [split $out \n] {
