@@ -35,7 +35,7 @@ set ::accu::corners {
     mc          {lib tt_mm temp 27  vdd 1.80 nominal tt_27}
 }
 
-# corners CI holds every figure at (the brief's table is at 1.8 V)
+# corners CI holds every figure at (the requirements' table is at 1.8 V)
 set ::accu::ci_corners   {tt_27 ss_125 ff_m40}
 # corners the main job sweeps and reports (PVT beyond the spec's 1.8 V rows)
 set ::accu::main_corners {tt_27 ss_125 ff_m40 tt_m40 tt_125 ss_m40 ss_27 ff_27 ff_125 sf_27 fs_27 ss_125_1v62 ff_m40_1v98}
@@ -57,7 +57,7 @@ set ::accu::pick {
     latch_s 4
 }
 
-# DLL loop choices of the hand analysis (sec. 4); issue 4 draws them as devices
+# DLL loop choices of the hand analysis (sec. 4); the devices are in blocks/dll
 set ::accu::dll {
     f_ref   100e6
     i_cp    50e-6

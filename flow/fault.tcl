@@ -205,7 +205,7 @@ if {[info script] eq $::argv0} {
     if {$row eq ""} { verdict_exit $name $dir {could not run} "no spec row '$id'" $expect }
     set seen ""
     foreach line $lines {
-        lassign [split $line \t] fig c view meas lim brief v why
+        lassign [split $line \t] fig c view meas lim reqlim v why
         if {$fig ne [dict get $row figure] || $c ne $corner || $view ne $::accu::view} continue
         set seen $line
         # a figure out of its limit: a bench that could not run (no figure) catches nothing
@@ -221,7 +221,7 @@ if {[info script] eq $::argv0} {
     }
     if {[llength $failed]} { verdict_exit $name $dir {could not run} [join $failed {; }] $expect }
     if {$seen eq ""} { verdict_exit $name $dir {could not run} "spec_check reported no row for [dict get $row figure] @ $corner ($::accu::view): [lindex [split $out \n] end]" $expect }
-    lassign [split $seen \t] fig c view meas lim brief v why
+    lassign [split $seen \t] fig c view meas lim reqlim v why
     if {$meas eq "-"} { verdict_exit $name $dir {could not run} "no figure for $fig @ $c ($view): $why" $expect }
     verdict_exit $name $dir {NOT caught} "$fig @ $c ($view) = $meas, limit $lim: $v" $expect
 }

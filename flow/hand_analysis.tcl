@@ -31,7 +31,7 @@ set vs     [dict get $::accu::pick vcdl_s]
 set ls     [dict get $::accu::pick latch_s]
 
 # ---- 1. coarse tau over corners -------------------------------------------------
-# the spec holds tau at 1.8 V (the brief's table); the supply corners are reported beside it
+# the spec holds tau at 1.8 V (the requirements' table); the supply corners are reported beside it
 set taus {}
 foreach c $::accu::main_corners {
     set t [fig ring_tau $c tau]

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # spec_check.tcl: hold every measured figure against spec/spec.tsv and the unmet list.
 #   tclsh flow/spec_check.tcl [-spec FILE] [-unmet FILE] [-build DIR] [-views sch,pex]
-# Writes <build>/report/spec_check.tsv and prints the table with the brief's figure beside
+# Writes <build>/report/spec_check.tsv and prints the table with the requirements' figure beside
 # each project limit. Verdicts: PASS; UNMET = on spec/unmet.tsv and true to it (flow/lib/
 # unmet.tcl); FAIL = a miss, a missing figure, NaN or a failed bench that is not listed, a
 # listed row that now passes (stale), a listed best that disagrees with the run, a list row
@@ -31,16 +31,16 @@ proc ::accu::spec_check {specfile unmetfile {held {}}} {
             lappend res [list $id "unmet row $id" $corner $view - - - FAIL "unmet line [dict get $u line]: spec row '$id' is not held at $corner ($view)"]
         }
     }
-    set tsv "figure\tcorner\tview\tmeasured\tproject limit\tbrief limit\tverdict\twhy\tid\n"
+    set tsv "figure\tcorner\tview\tmeasured\tproject limit\trequirements limit\tverdict\twhy\tid\n"
     set fmt "%-44s %-7s %-6s %10s %-14s %-30s %-7s %s"
-    puts [format $fmt figure corner view measured "project limit" "brief limit" verdict ""]
+    puts [format $fmt figure corner view measured "project limit" "requirements limit" verdict ""]
     puts [string repeat - 132]
     set n [dict create PASS 0 FAIL 0 UNMET 0]
     foreach r $res {
-        lassign $r id fig corner view meas lim brief verdict why
+        lassign $r id fig corner view meas lim reqlim verdict why
         dict incr n $verdict
-        append tsv [join [list $fig $corner $view $meas $lim $brief $verdict $why $id] \t] \n
-        puts [format $fmt [string range $fig 0 43] $corner $view $meas $lim [string range $brief 0 29] $verdict $why]
+        append tsv [join [list $fig $corner $view $meas $lim $reqlim $verdict $why $id] \t] \n
+        puts [format $fmt [string range $fig 0 43] $corner $view $meas $lim [string range $reqlim 0 29] $verdict $why]
     }
     spit [file join $::accu::build report spec_check.tsv] $tsv
     puts "spec: [dict get $n PASS] PASS, [dict get $n FAIL] FAIL, [dict get $n UNMET] UNMET"

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# tdc_density.tcl: the behavioural code-density loop of the whole TDC (review eq. 10-11),
+# tdc_density.tcl: the behavioural code-density loop of the whole TDC ("High-precision
+# time-interval measurement techniques and methods", sec. 4.5, eq. 10-11),
 # fed only by measured figures of one corner:
 #   phase delays   tb_coarse_tau (tau_p0..15; at mc every draw's TAUS line)
 #   residue error  tb_residue_sweep (out - r about its offset, interpolated in r; at mc the

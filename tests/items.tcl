@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# items.tcl: the checks that hold the brief's items (tests/fixtures/brief_items.tsv) to what
+# items.tcl: the checks that hold the requirements' items (tests/fixtures/requirements_items.tsv) to what
 # runs, with no simulation:
 #   1. ::accu::item_check on the case of tests/cases/unmet_items (items, unmet list, a spec
 #      report, test results and the case's own figures): every expected verdict and no other
@@ -34,13 +34,13 @@ foreach l $expect {
 result [expr {[llength $got] == [llength $expect]}] "unmet_items: no verdict beyond the expected ones" "[llength $got] verdicts, [llength $expect] expected"
 
 # ---- 2. the real items: a bench item is held by what runs ---------------------------------
-lassign [::accu::read_items [file join $::accu::root tests fixtures brief_items.tsv]] items ierrs
-result [expr {[llength $items] > 0 && ![llength $ierrs]}] "brief items read" "[llength $items] items; [join $ierrs {; }]"
+lassign [::accu::read_items [file join $::accu::root tests fixtures requirements_items.tsv]] items ierrs
+result [expr {[llength $items] > 0 && ![llength $ierrs]}] "requirements items read" "[llength $items] items; [join $ierrs {; }]"
 foreach it $items {
     if {![string match "Bench:*" [dict get $it words]]} continue
     set impls [lmap i [split [string map {" ; " \x1f} [dict get $it implements]] \x1f] {lindex [string trim $i] 0}]
     set bad [lsearch -all -inline -not -regexp $impls {^(test|spec|fig|none)$}]
-    result [expr {![llength $bad]}] "brief item [dict get $it id]: held by what a run shows ([join $impls {, }])" "implemented by [join $bad {, }]"
+    result [expr {![llength $bad]}] "requirements item [dict get $it id]: held by what a run shows ([join $impls {, }])" "implemented by [join $bad {, }]"
 }
 
 # ---- 3. the residue sweep's steps ------------------------------------------------------------

@@ -12,9 +12,9 @@
 #      planted layout faults): tests/layout_tests.tcl; then tb_ring_pex and tb_vcdl_pex on
 #      the extractions it left
 #   7. the hand-analysis numbers against docs/hand_analysis.md
-#   8. the gates just past their limits (tests/gates.tcl) and the spec held to the brief, the
+#   8. the gates just past their limits (tests/gates.tcl) and the spec held to the requirements, the
 #      corners to their names, the views to their extraction, the set-up (tests/spec_tests.tcl)
-#   9. the unmet list (spec/unmet.tsv): every brief item built and passing or listed, no
+#   9. the unmet list (spec/unmet.tsv): every requirements item built and passing or listed, no
 #      list row stale or naming nothing; the whole list printed just before the summary
 # Last line: 'N passed, N failed'; exit 1 on any failure.
 source [file join [file dirname [info script]] .. flow lib spec.tcl]
@@ -111,7 +111,7 @@ if {![file exists $rep]} {
     foreach line [lrange [split [string trim [::accu::slurp $rep]] \n] 1 end] {
         set r [split $line \t]
         lappend report $r
-        lassign $r fig corner view meas lim brief verdict why
+        lassign $r fig corner view meas lim reqlim verdict why
         if {$verdict eq "UNMET"} { incr nunmet; continue }
         result [expr {$verdict eq "PASS"}] "spec: $fig @ $corner ($view) = $meas, limit $lim" $why
     }
@@ -190,11 +190,11 @@ foreach script {gates spec_tests limits runner_tests bench_posts reductions item
     result [expr {$n > 0 && ($rc == 0) == ([string first "FAIL  " $out] < 0)}] "$script: ran and its exit code agrees with its checks" "exit $rc, $n checks"
 }
 
-# ---- 9. the unmet list: every brief item built or listed, then the whole list --------------
+# ---- 9. the unmet list: every requirements item built or listed, then the whole list --------------
 lassign [::accu::read_unmet [file join $::accu::root spec unmet.tsv]] unmet uerrs
 foreach e $uerrs { result 0 "unmet list well formed" $e }
-lassign [::accu::read_items [file join $::accu::root tests fixtures brief_items.tsv]] items ierrs
-foreach e $ierrs { result 0 "brief items well formed" $e }
+lassign [::accu::read_items [file join $::accu::root tests fixtures requirements_items.tsv]] items ierrs
+foreach e $ierrs { result 0 "requirements items well formed" $e }
 set specids [lmap row [lindex [::accu::read_spec [file join $::accu::root spec spec.tsv]] 0] {dict get $row id}]
 foreach r [::accu::item_check $items $unmet $report $::results $specids] { result {*}$r }
 if {[llength $::failed]} { puts "failed: [join $::failed {; }]" }

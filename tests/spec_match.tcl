@@ -4,7 +4,7 @@
 # A case: spec.tsv, meas/ (and meas_pex/), optional unmet.tsv and args (extra options of
 # flow/spec_check.tcl, e.g. -views sch), and expect.tsv: one line per report line,
 #   id <TAB> corner <TAB> view <TAB> verdict <TAB> substring of the why (may be empty)
-# matched on all five against the report's columns (figure corner view measured limit brief
+# matched on all five against the report's columns (figure corner view measured limit requirements-limit
 # verdict why id), each expected line to a report line of its own, no report line left over.
 # Run alone it checks the matcher on synthetic reports (a right verdict at the wrong view, with
 # the wrong id, ...) and runs every committed case:
@@ -30,11 +30,11 @@ proc ::spec_match::read_expect {text} {
     return [list $out $errs]
 }
 
-# hits: does report line g (figure corner view measured limit brief verdict why id) match
+# hits: does report line g (figure corner view measured limit requirements-limit verdict why id) match
 # expected line e (id corner view verdict sub)
 proc ::spec_match::hits {e g} {
     lassign $e id corner view verdict sub
-    lassign $g gfig gcorner gview gmeas glim gbrief gverdict gwhy gid
+    lassign $g gfig gcorner gview gmeas glim greqlim gverdict gwhy gid
     expr {$gid eq $id && $gcorner eq $corner && $gview eq $view && $gverdict eq $verdict
           && ($sub eq "" || [string first $sub $gwhy] >= 0)}
 }
@@ -76,7 +76,7 @@ proc ::spec_match::match {expect got} {
 
 # show: a report line in short
 proc ::spec_match::show {g} {
-    lassign $g fig corner view meas lim brief verdict why id
+    lassign $g fig corner view meas lim reqlim verdict why id
     return "$id $corner $view $verdict '$why'"
 }
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # spec_tests.tcl: the spec and the set-up held to what they say:
-#   A. every brief figure's spec row in the brief's words and unit, its limit never eased
-#      (tests/fixtures/brief_table.tsv, flow/lib/brief.tcl), with generated eased copies
+#   A. every spec row of a figure of the requirements in their words and unit, its limit never eased
+#      (tests/fixtures/requirements_table.tsv, flow/lib/requirements.tcl), with generated eased copies
 #   B. every corner of flow/config.tcl agreeing with its name, the CI set, the kit's sections,
 #      the decks (flow/lib/corner_names.tcl)
 #   C. each view's extraction as spec/views.tsv says (flow/lib/views.tcl): two small leaves
@@ -11,7 +11,7 @@
 # One line per check: "PASS  <name>" or "FAIL  <name>: <why>"; last line 'N passed, N failed';
 # exit 1 on any failure. Writes only build/tests/spec_tests/; runs in under 15 s.
 #   tclsh tests/spec_tests.tcl
-source [file join [file dirname [info script]] .. flow lib brief.tcl]
+source [file join [file dirname [info script]] .. flow lib requirements.tcl]
 source [file join $::accu::root flow lib corner_names.tcl]
 source [file join $::accu::root flow lib views.tcl]
 source [file join $::accu::root flow sim.tcl]
@@ -71,26 +71,26 @@ proc with_row {rows fig change} {
     lmap r $rows { expr {[dict get $r figure] eq $fig ? [dict merge $r $change] : $r} }
 }
 
-# ================= A. the spec held to the brief ===========================================
+# ================= A. the spec held to the requirements ===========================================
 lassign [::accu::read_spec [file join $::accu::root spec spec.tsv]] rows errs
 result [expr {![llength $errs]}] "spec.tsv reads without malformed rows" [join $errs {; }]
-set brief [::accu::read_brief]
-result [expr {[llength $brief] == 8}] "brief: the fixture holds the brief's 8 rows" "[llength $brief] rows"
+set reqs [::accu::read_requirements]
+result [expr {[llength $reqs] == 8}] "requirements: the fixture holds the requirements' 8 rows" "[llength $reqs] rows"
 
-foreach b $brief {
+foreach b $reqs {
     set fig [dict get $b figure]
     set r [lsearch -inline -exact -index 1 [lmap x $rows {list $x [dict get $x figure]}] $fig]
     set lim [expr {$r eq "" ? "-" : [dict get [lindex $r 0] project_limit]}]
-    set e [::accu::brief_check $rows [list $b]]
+    set e [::accu::requirements_check $rows [list $b]]
     set e [lsearch -all -inline $e "$fig:*"]
-    result [expr {![llength $e]}] "brief: $fig '$lim' holds '[dict get $b text]' ([dict get $b bound] [join [dict get $b value] ,] [dict get $b unit])" [join $e {; }]
+    result [expr {![llength $e]}] "requirements: $fig '$lim' holds '[dict get $b text]' ([dict get $b bound] [join [dict get $b value] ,] [dict get $b unit])" [join $e {; }]
 }
-result [expr {![llength [::accu::brief_check $rows $brief]]}] "brief: the whole table holds the brief, no row claims a brief limit the brief lacks" \
-    [join [::accu::brief_check $rows $brief] {; }]
+result [expr {![llength [::accu::requirements_check $rows $reqs]]}] "requirements: the whole table holds the requirements, no row claims a requirements limit the requirements lack" \
+    [join [::accu::requirements_check $rows $reqs] {; }]
 
 # generated cases: every eased limit, changed word and changed unit must be rejected;
 # tightened limits must pass
-foreach b $brief {
+foreach b $reqs {
     set fig [dict get $b figure]
     set kind [dict get $b bound]
     set vals [dict get $b value]
@@ -110,40 +110,40 @@ foreach b $brief {
     }
     foreach lim $eased {
         set parsed [expr {![catch {::accu::parse_limit $lim}]}]
-        set e [::accu::brief_check [with_row $rows $fig [list project_limit $lim]] $brief]
-        result [expr {$parsed && [fails_with $e $fig]}] "brief case: $fig eased to '$lim' is rejected ([reason $e $fig])" \
+        set e [::accu::requirements_check [with_row $rows $fig [list project_limit $lim]] $reqs]
+        result [expr {$parsed && [fails_with $e $fig]}] "requirements case: $fig eased to '$lim' is rejected ([reason $e $fig])" \
             [expr {$parsed ? "accepted" : "not a valid limit"}]
     }
     set bad {}
     foreach lim $tight {
-        set e [lsearch -all -inline -glob [::accu::brief_check [with_row $rows $fig [list project_limit $lim]] $brief] "$fig:*"]
+        set e [lsearch -all -inline -glob [::accu::requirements_check [with_row $rows $fig [list project_limit $lim]] $reqs] "$fig:*"]
         if {[llength $e]} { lappend bad "'$lim': [join $e {; }]" }
     }
-    result [expr {![llength $bad]}] "brief case: $fig tightened ([join $tight {, }]) passes" [join $bad {; }]
-    # one word of the brief's words changed: the first word, and the first number
+    result [expr {![llength $bad]}] "requirements case: $fig tightened ([join $tight {, }]) passes" [join $bad {; }]
+    # one word of the requirements' words changed: the first word, and the first number
     set words [split [dict get $b text] " "]
     set n [lsearch -regexp $words {^[0-9.]+,?$}]
     set num [string trimright [lindex $words $n] ,]
     foreach {i w} [list 0 [expr {[lindex $words 0] eq "about" ? "near" : "about"}] \
                        $n [string map [list $num [format %g [expr {$num * 2}]]] [lindex $words $n]]] {
         set txt [join [lreplace $words $i $i $w] " "]
-        set e [::accu::brief_check [with_row $rows $fig [list brief_limit $txt]] $brief]
-        result [fails_with $e $fig] "brief case: $fig with brief_limit '$txt' is rejected" "accepted"
+        set e [::accu::requirements_check [with_row $rows $fig [list requirements_limit $txt]] $reqs]
+        result [fails_with $e $fig] "requirements case: $fig with requirements_limit '$txt' is rejected" "accepted"
     }
     set u [expr {[dict get $b unit] eq "LSB" ? "-" : "LSB"}]
-    set e [::accu::brief_check [with_row $rows $fig [list unit $u]] $brief]
-    result [fails_with $e $fig] "brief case: $fig in unit '$u' is rejected" "accepted"
+    set e [::accu::requirements_check [with_row $rows $fig [list unit $u]] $reqs]
+    result [fails_with $e $fig] "requirements case: $fig in unit '$u' is rejected" "accepted"
 }
-# table-level cases: a brief figure twice, a brief figure missing, a row claiming a brief limit
+# table-level cases: a figure of the requirements twice, a figure of the requirements missing, a row claiming a requirements limit
 set dup [concat $rows [lmap r $rows {expr {[dict get $r figure] eq "Range" ? [dict set r id range2] : [continue]}}]]
-set e [::accu::brief_check $dup $brief]
-result [fails_with $e Range] "brief case: Range on two spec rows is rejected ([reason $e Range])" "accepted"
+set e [::accu::requirements_check $dup $reqs]
+result [fails_with $e Range] "requirements case: Range on two spec rows is rejected ([reason $e Range])" "accepted"
 set drop [lmap r $rows {expr {[dict get $r figure] eq "Fine divisions k" ? [continue] : $r}}]
-set e [::accu::brief_check $drop $brief]
-result [fails_with $e "Fine divisions k"] "brief case: no spec row for Fine divisions k is rejected ([reason $e {Fine divisions k}])" "accepted"
+set e [::accu::requirements_check $drop $reqs]
+result [fails_with $e "Fine divisions k"] "requirements case: no spec row for Fine divisions k is rejected ([reason $e {Fine divisions k}])" "accepted"
 set lsb [lsearch -inline -glob [lmap r $rows {dict get $r figure}] "Fine LSB*"]
-set e [::accu::brief_check [with_row $rows $lsb {brief_limit {at most 10 ps}}] $brief]
-result [fails_with $e $lsb] "brief case: '$lsb' claiming a brief limit 'at most 10 ps' is rejected" "accepted"
+set e [::accu::requirements_check [with_row $rows $lsb {requirements_limit {at most 10 ps}}] $reqs]
+result [fails_with $e $lsb] "requirements case: '$lsb' claiming a requirements limit 'at most 10 ps' is rejected" "accepted"
 
 # ================= B. corners held to their names ==========================================
 foreach {name c} $::accu::corners {

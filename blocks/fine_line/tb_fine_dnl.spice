@@ -1,4 +1,5 @@
-* tb_fine_dnl: the fine stage's code density (review eq. 10-11), k = 16 by design, at the DLL's lock.
+* tb_fine_dnl: the fine stage's code density ("High-precision time-interval measurement
+* techniques and methods", sec. 4.5, eq. 10-11), k = 16 by design, at the DLL's lock.
 * The line (16 vcdl_cells with 1..16 unit caps on their own bias slices, 16 fine_latches)
 * hangs from the DLL's bias chain (dll_bias, the pump's reference mirror) with vctrl at the
 * value the closed loop settled to in tb_dll_lock at this corner (mc: at tt). For each draw

@@ -16,7 +16,7 @@
 * Short form: 11 points over 1.1 tau across the phase 6/7 boundary and 7 at the wrap
 * (steps of 0.04 tau next to the edge, up to 0.22 tau away from it); full form: 1 ps steps
 * over 1.1 tau and +-12 ps at the wrap. The steps the run took are figures (step_min,
-* step_max, sweep_steps.tcl), so the brief's "1 ps steps" is held on what runs.
+* step_max, sweep_steps.tcl), so the requirements' "1 ps steps" is held on what runs.
 * needs: coarse_tau.tau flop_window.t_rise
 * post: residue_sweep.tcl sweep_steps.tcl
 * figures: gain offset_lsb err_max_lsb launch_dev_ps npts step_min step_max

@@ -6,7 +6,7 @@
 * matters, so only the pull-down is starved.
 * s scales the mismatch-critical devices: the bias device (W=4s, L=0.5s, area 2s^2 um^2),
 * the switch (W=4s)
-* and the output inverter (W=1s/2s). The signed-off leaf (blocks/vcdl_cell, issue 4)
+* and the output inverter (W=1s/2s). The drawn leaf (blocks/vcdl_cell)
 * takes the size the hand analysis picks.
 .subckt vcdl_prim in out x vbias vdd vss s=1
 XP1 x   in    vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15

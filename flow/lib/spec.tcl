@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] unmet.tcl]
 
 # spec columns, in file order
-set ::accu::spec_cols {id figure unit brief_limit project_limit reason bench meas corners views}
+set ::accu::spec_cols {id figure unit requirements_limit project_limit reason bench meas corners views}
 
 # units: spec unit -> SI factor of the bench's figure (dimensionless figures use '-')
 set ::accu::units {ps 1e-12 ns 1e-9 us 1e-6 s 1 mA 1e-3 uA 1e-6 A 1 mV 1e-3 V 1 mm2 1e-6 um2 1e-12 LSB 1 - 1}
@@ -46,7 +46,7 @@ proc ::accu::read_spec {path} {
         foreach c [split [dict get $row corners] ,] {
             if {![spec_corner_ok $c]} { lappend why "unknown corner '$c'" }
         }
-        foreach c {id figure brief_limit reason bench meas corners views} {
+        foreach c {id figure requirements_limit reason bench meas corners views} {
             if {[dict get $row $c] eq ""} { lappend why "empty column '$c'" }
         }
         if {[llength $why]} {
@@ -58,7 +58,7 @@ proc ::accu::read_spec {path} {
     return [list $rows $errs]
 }
 
-# check_row: verdict rows {id figure corner view measured limit brief verdict why} for one spec
+# check_row: verdict rows {id figure corner view measured limit requirements-limit verdict why} for one spec
 # row: PASS, FAIL or UNMET (on the unmet list, dict "id corner view" -> row, and true to it:
 # ::accu::unmet_verdict). Views not in held (when given) are not run by this job.
 proc ::accu::check_row {row {held {}} {unmet {}}} {
@@ -73,7 +73,7 @@ proc ::accu::check_row {row {held {}} {unmet {}}} {
     foreach view [split [dict get $row views] ,] {
         foreach corner [split [dict get $row corners] ,] {
             set r [list [dict get $row id] [dict get $row figure] $corner $view - \
-                       [string trim "[dict get $row project_limit] [string map {- {}} $unit]"] [dict get $row brief_limit]]
+                       [string trim "[dict get $row project_limit] [string map {- {}} $unit]"] [dict get $row requirements_limit]]
             set p [meas_path $bench $corner $view]
             set failp [file rootname $p].fail
             if {!$exists} {

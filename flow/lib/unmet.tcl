@@ -1,7 +1,7 @@
-# unmet.tcl: the one list of what is not met (spec/unmet.tsv) and the brief's items
-# (tests/fixtures/brief_items.tsv), and how a run is held against them.
-# A row of the list: id (a spec row id or a brief item id), corner and view (spec rows; '-'
-# for a brief item), kind, best (the best measured figure with its unit, or '-'), limit,
+# unmet.tcl: the one list of what is not met (spec/unmet.tsv) and the requirements' items
+# (tests/fixtures/requirements_items.tsv), and how a run is held against them.
+# A row of the list: id (a spec row id or a requirements item id), corner and view (spec rows; '-'
+# for a requirements item), kind, best (the best measured figure with its unit, or '-'), limit,
 # attempts ('N: where each is recorded'), reason.
 #   kind 'misses'       measured, outside its limit
 #   kind 'not built'    not measured by CI yet (a view CI does not hold, a bench, cell or
@@ -83,11 +83,11 @@ proc ::accu::unmet_verdict {raw u unit view} {
     error "unknown state '$st'"
 }
 
-# read_items: the brief's items {id words implements} (tests/fixtures/brief_items.tsv)
+# read_items: the requirements' items {id words implements} (tests/fixtures/requirements_items.tsv)
 proc ::accu::read_items {path} { read_table $path {id words implements} }
 
-# impl_ok: {ok why} of one implementation (see brief_items.tsv) given the spec report rows
-# (lists: figure corner view measured limit brief verdict why id) and the tests {name ok}
+# impl_ok: {ok why} of one implementation (see requirements_items.tsv) given the spec report rows
+# (lists: figure corner view measured limit requirements-limit verdict why id) and the tests {name ok}
 proc ::accu::impl_ok {impl report tests} {
     set kind [lindex $impl 0]
     set rest [string trim [string range [string trim $impl] [string length $kind] end]]
@@ -134,7 +134,7 @@ proc ::accu::impl_ok {impl report tests} {
     return [list 0 "unknown implementation '$impl'"]
 }
 
-# item_check: {ok name why} per brief item and per list row that names nothing: an item passes
+# item_check: {ok name why} per requirements item and per list row that names nothing: an item passes
 # when all its implementations pass and it is not listed (stale otherwise), or when it fails
 # and is listed (by its id, or rows of its spec row)
 proc ::accu::item_check {items unmet report tests specids} {
@@ -153,18 +153,18 @@ proc ::accu::item_check {items unmet report tests specids} {
         set has [expr {$id in $listed}]
         set hasspec [expr {[llength [lmap s $specs {expr {$s in $listed ? $s : [continue]}}]] > 0}]
         if {$ok && $has} {
-            lappend out [list 0 "brief item $id" "stale row: it is built and passes; remove it from spec/unmet.tsv"]
+            lappend out [list 0 "requirements item $id" "stale row: it is built and passes; remove it from spec/unmet.tsv"]
         } elseif {$ok} {
-            lappend out [list 1 "brief item $id" ""]
+            lappend out [list 1 "requirements item $id" ""]
         } elseif {$has || $hasspec} {
-            lappend out [list 1 "brief item $id is on the unmet list" ""]
+            lappend out [list 1 "requirements item $id is on the unmet list" ""]
         } else {
-            lappend out [list 0 "brief item $id" "[join $whys {; }], and not on the unmet list"]
+            lappend out [list 0 "requirements item $id" "[join $whys {; }], and not on the unmet list"]
         }
     }
     foreach id $listed {
         if {$id ni $itemids && $id ni $specids} {
-            lappend out [list 0 "unmet row $id" "names neither a spec row nor a brief item"]
+            lappend out [list 0 "unmet row $id" "names neither a spec row nor a requirements item"]
         }
     }
     return $out

@@ -1,22 +1,23 @@
-# brief.tcl: the spec table held to the brief's table (tests/fixtures/brief_table.tsv): every
-# brief figure has exactly one spec row in the brief's words and unit, whose project limit is
-# as tight as the brief's bound or tighter on every side. No brief limit may be eased.
+# requirements.tcl: the spec table held to the requirements' table
+# (tests/fixtures/requirements_table.tsv): every figure of the requirements has exactly one spec
+# row in the requirements' words and unit, whose project limit is as tight as the requirements'
+# bound or tighter on every side. No bound of the requirements may be eased.
 source [file join [file dirname [info script]] spec.tcl]
 
-set ::accu::brief_file [file join $::accu::root tests fixtures brief_table.tsv]
+set ::accu::requirements_file [file join $::accu::root tests fixtures requirements_table.tsv]
 
-# read_brief: the brief's rows as dicts {figure text unit bound value}; value is a list
-proc ::accu::read_brief {{path ""}} {
-    if {$path eq ""} { set path $::accu::brief_file }
+# read_requirements: the requirements' rows as dicts {figure text unit bound value}; value is a list
+proc ::accu::read_requirements {{path ""}} {
+    if {$path eq ""} { set path $::accu::requirements_file }
     lassign [read_table $path {figure limit_text unit bound value source}] rows errs
     if {[llength $errs]} { error "[file tail $path]: [join $errs {; }]" }
     set out {}
     foreach r $rows {
         set fig [dict get $r figure]
         set bound [dict get $r bound]
-        if {$bound ni {<= < >= > in}} { error "brief row '$fig': bound '$bound' is not <=, <, >=, > or in" }
+        if {$bound ni {<= < >= > in}} { error "requirements row '$fig': bound '$bound' is not <=, <, >=, > or in" }
         set vals [split [dict get $r value] ,]
-        foreach v $vals { if {![is_number $v]} { error "brief row '$fig': '$v' is not a number" } }
+        foreach v $vals { if {![is_number $v]} { error "requirements row '$fig': '$v' is not a number" } }
         lappend out [dict create figure $fig text [dict get $r limit_text] unit [dict get $r unit] bound $bound value $vals]
     }
     return $out
@@ -35,33 +36,33 @@ proc ::accu::limit_sides {lim} {
     }
 }
 
-# bound_held: "" when the project limit text is as tight as the brief's bound or tighter, else why
+# bound_held: "" when the project limit text is as tight as the requirements' bound or tighter, else why
 proc ::accu::bound_held {limit kind values} {
     if {[catch {parse_limit $limit} lim]} { return $lim }
     set s [limit_sides $lim]
     if {$kind eq "in"} {
         set v [dict get $s eq]
-        if {$v eq ""} { return "'$limit' is not '== v' with v in the brief's set {[join $values ,]}" }
+        if {$v eq ""} { return "'$limit' is not '== v' with v in the requirements' set {[join $values ,]}" }
         foreach w $values { if {$v == $w} { return "" } }
-        return "'$limit': $v is not in the brief's set {[join $values ,]}"
+        return "'$limit': $v is not in the requirements' set {[join $values ,]}"
     }
     set b [lindex $values 0]
     set bstrict [expr {$kind in {< >}}]
     set side [expr {$kind in {< <=} ? "upper" : "lower"}]
     set p [dict get $s $side]
-    if {$p eq ""} { return "'$limit' has no $side bound; the brief's is $kind $b" }
+    if {$p eq ""} { return "'$limit' has no $side bound; the requirements' is $kind $b" }
     lassign $p v strict
     set tighter [expr {$side eq "upper" ? $v < $b : $v > $b}]
     if {$tighter || ($v == $b && $strict >= $bstrict)} { return "" }
-    return "'$limit' eases the brief's $kind $b"
+    return "'$limit' eases the requirements' $kind $b"
 }
 
-# brief_check: list of 'figure: why' where the spec rows (read_spec dicts) do not hold the brief
-proc ::accu::brief_check {rows brief} {
+# requirements_check: list of 'figure: why' where the spec rows (read_spec dicts) do not hold the requirements
+proc ::accu::requirements_check {rows reqs} {
     set errs {}
     set figs {}
     set pairs [lmap r $rows {list [dict get $r id] [dict get $r figure]}]
-    foreach b $brief {
+    foreach b $reqs {
         set fig [dict get $b figure]
         lappend figs $fig
         set hits [lsearch -all -inline -exact -index 1 $pairs $fig]
@@ -70,19 +71,19 @@ proc ::accu::brief_check {rows brief} {
             continue
         }
         set r [lindex $rows [lsearch -exact -index 1 $pairs $fig]]
-        if {[dict get $r brief_limit] ne [dict get $b text]} {
-            lappend errs "$fig: brief_limit '[dict get $r brief_limit]' is not the brief's '[dict get $b text]'"
+        if {[dict get $r requirements_limit] ne [dict get $b text]} {
+            lappend errs "$fig: requirements_limit '[dict get $r requirements_limit]' is not the requirements' '[dict get $b text]'"
         }
         if {[dict get $r unit] ne [dict get $b unit]} {
-            lappend errs "$fig: unit '[dict get $r unit]' is not the brief's '[dict get $b unit]'"
+            lappend errs "$fig: unit '[dict get $r unit]' is not the requirements' '[dict get $b unit]'"
         }
         set why [bound_held [dict get $r project_limit] [dict get $b bound] [dict get $b value]]
         if {$why ne ""} { lappend errs "$fig: $why" }
     }
-    # a row claiming a brief limit must be one of the brief's figures
+    # a row claiming a requirements limit must be one of the requirements' figures
     foreach r $rows {
-        if {![string match "not in brief*" [dict get $r brief_limit]] && [dict get $r figure] ni $figs} {
-            lappend errs "[dict get $r figure]: brief_limit '[dict get $r brief_limit]' but the brief has no such figure"
+        if {![string match "not in the requirements*" [dict get $r requirements_limit]] && [dict get $r figure] ni $figs} {
+            lappend errs "[dict get $r figure]: requirements_limit '[dict get $r requirements_limit]' but the requirements have no such figure"
         }
     }
     return $errs

@@ -2,9 +2,11 @@
 
 A two-step time-to-digital converter (TDC) for a ToF lidar front end, ported from a published
 55 nm design ("Design of a novel high precision TDC with two-step quantization", Pang et al.)
-to SKY130 1.8 V devices, and delivered as Tcl-driven IP whose leaves are DRC/LVS clean; the
-extracted view is measured by the main job and is not signed off yet (see Post-extraction
-view).
+to SKY130 1.8 V devices, built by a Tcl flow. Signed off: the drawn Magic leaves' DRC and
+LVS. Held by CI: the transistor-level (schematic) view, with its misses listed. Not signed
+off: the extracted view (the main job measures it on the leaves; see Post-extraction view);
+the core is not laid out yet. What is not met is listed in `spec/unmet.tsv` (see The unmet
+list).
 
 - **Coarse stage**: an 8-cell differential ring (no MUX in the loop; every cell the same
   two-input AOI22 structure with a cross-coupled inverter pair), 8 differential phase flops
@@ -37,8 +39,8 @@ The kit's files are read where they lie (run folders get their `.spiceinit` in `
 ## The unmet list
 
 `spec/unmet.tsv` is the one list of what is not met: every spec row x corner x view that
-misses its limit or is not measured by CI, and every item of the brief
-(`tests/fixtures/brief_items.tsv`: each table row, cell, bench, fault and view the brief
+misses its limit or is not measured by CI, and every item of the requirements
+(`tests/fixtures/requirements_items.tsv`: each table row, cell, bench, fault and view the requirements
 names) that is not built yet. `make test` prints all of it, headed `unmet: N rows`, just
 before its summary line (`make unmet` prints it alone). It is checked, not typed: the spec
 checker's verdicts are PASS, FAIL or UNMET (listed, and true to the list), and CI fails on
@@ -47,10 +49,11 @@ checker's verdicts are PASS, FAIL or UNMET (listed, and true to the list), and C
   view CI does not hold (the post-extraction rows: CI holds `sch`; the main job, which runs
   `make sim-pex`, holds their `best` to its run);
 - a listed `best` more than 1 % from the run's figure, or a `best` where the run has none;
-- a list row that names no spec row x corner x view and no brief item;
-- a brief item that neither passes (its implementations: spec rows, tests of this run,
+- a list row that names no spec row x corner x view and no requirements item;
+- a requirements item that neither passes (its implementations: spec rows, tests of this run,
   files) nor is listed, and a listed item that passes.
-Kinds: `misses`, `not built`, `out of reach` (analysis and three recorded attempts);
+Kinds: `misses`, `not built`, `out of reach` (analysis and three recorded attempts); the
+`attempts` column points at the design attempts' entries in `docs/attempts.md`;
 `make release` only checks, and fails while any row is not `out of reach` with three
 attempts.
 
@@ -66,7 +69,7 @@ pass, a zero or a skip.
   pin failures; the hand-analysis drift; the fault harness.
 - `tests/limits.tcl`: every spec row's limit equals the one `docs/hand_analysis.md` states
   (its limits table, each value also in its section's words); an eased or tightened copy of
-  every row FAILs. `tests/spec_tests.tcl` holds the brief's rows to the brief's table.
+  every row FAILs. `tests/spec_tests.tcl` holds the specification's rows to the requirements' table.
 - `tests/reductions.tcl`, `tests/bench_posts.tcl`: every worst, least or greatest value that
   is judged or reported (DNL/INL per draw and over draws, residual, whole-TDC density, residue
   error, conversion error, T1 errors, phase spread, first lap, tau min/max, DLL dither and lock
@@ -76,7 +79,7 @@ pass, a zero or a skip.
 - `tests/runner_tests.tcl`: `flow/sim.tcl` with a stand-in ngspice (`tests/cases/ngspice_stub/`):
   a segmentation fault (exit 139), a non-zero exit, no output, a log cut short and an error
   line each fail the bench with the reason; the fault harness's three verdicts on stub benches.
-- `tests/items.tcl`: the brief's items held on what runs (a bench's figure, a test, a spec
+- `tests/items.tcl`: the requirements' items held on what runs (a bench's figure, a test, a spec
   row), never on a comment; `tests/spec_match.tcl`: the spec checker's cases matched on id,
   corner, view, verdict and reason.
 - `tests/layout_lvs.tcl`, `tests/drc_tests.tcl`: LVS at its edges (ports swapped in a `.subckt`
@@ -95,7 +98,7 @@ pass, a zero or a skip.
 
 | path | what |
 |---|---|
-| `spec/spec.tsv` | the spec table: every brief row in the brief's words, brief figure beside the project limit, the reason, the bench and the corners |
+| `spec/spec.tsv` | the spec table (the specification): every row of the requirements in their words (`requirements_limit`) beside the specification's limit (`project_limit`), the reason, the bench and the corners |
 | `spec/unmet.tsv` | the unmet list (above); `flow/lib/unmet.tcl` holds a run to it, `flow/unmet.tcl` prints it (`make unmet`, `make release`) |
 | `spec/views.tsv` | the views a spec row is held on (sch, pex, layout) and what each view's netlists must carry |
 | `docs/hand_analysis.md` | the hand analysis that fixed the limits, with its limits table and its numbers table |
@@ -109,9 +112,9 @@ pass, a zero or a skip.
 | `flow/tdc_density.tcl` | whole-TDC code density (DNL/INL) fed by the measured phase delays, residue error and fine thresholds |
 | `flow/fault.tcl`, `tests/faults/circuit_*.patch` | planted circuit faults, each a patch (its header: a deliberate test bug, what it does, what must catch it, the benches rerun, the expected failure) applied to a copy of `blocks/` and `char/` in `build/faults/`: caught (exit 0) only by the failure each names (a spec row out of its limit, or a named bench assertion); NOT caught (1) or could not run (2, a patch that does not apply, a crash, a missing input or figure) fail the suite; no switch of the product turns one on |
 | `tests/cases/mutants/`, `tests/mutants.tcl` | planted bugs in the checks themselves, each a patch applied to a copy; each must be caught |
-| `tests/run_tests.tcl` | the test suite; `tests/cases/` inputs the project wrote, `tests/fixtures/` published figures and the brief's table and items |
-| `tests/gates.tcl`, `tests/spec_tests.tcl`, `tests/limits.tcl` | every gate just past and just inside its limit; the spec against the brief and the hand analysis, corners against their names, views against their extraction, the set-up |
-| `tests/reductions.tcl`, `tests/bench_posts.tcl`, `tests/runner_tests.tcl`, `tests/items.tcl` | reductions in both orders, the benches' post scripts, the runner on a stand-in ngspice, the brief's items (above) |
+| `tests/run_tests.tcl` | the test suite; `tests/cases/` inputs the project wrote, `tests/fixtures/` published figures and the requirements' table and items |
+| `tests/gates.tcl`, `tests/spec_tests.tcl`, `tests/limits.tcl` | every gate just past and just inside its limit; the specification against the requirements and the hand analysis, corners against their names, views against their extraction, the set-up |
+| `tests/reductions.tcl`, `tests/bench_posts.tcl`, `tests/runner_tests.tcl`, `tests/items.tcl` | reductions in both orders, the benches' post scripts, the runner on a stand-in ngspice, the requirements' items (above) |
 
 Corners (`flow/config.tcl`): CI holds figures at tt/27 C, ss/125 C and ff/-40 C, all 1.8 V,
 plus a fixed-seed Monte Carlo (`mc`, tt_mm); the coarse ring and the VCDL tuning are also run
@@ -173,15 +176,17 @@ repeats; their numbers are not kept here. These are open.
 | coarse stage at transistor level | done, one miss: tau, spread, ring current, range, T1 transfer at the three corners and MC; the first lap held per phase misses at ss/125 C (0.67 LSB against 0.5: phase 0 of lap 1 is short, `spec/unmet.tsv`) |
 | fine stage and DLL | done: VCDL line with per-cell bias slices, StrongARM latches, fine encoder, DLL (replica coarse ring, arbiter, charge packets, loop cap); lock from a cold start, fine LSB, k measured (round(tau/tau_c)), residual, DNL/INL at the three corners and MC |
 | residue transfer, whole conversion | done: residue block and whole core at transistor level; residue sweep (CI's short form; the 1 ps form in the main job), whole conversions including two at the range top (lap 2047), whole-TDC code density, the core's current |
-| Magic leaves | in part: 32 hand-drawn leaves pass both DRC decks and LVS with sizes, pins and port order; planted layout faults (size, short, open, met1 spacing just under the rule, poly spacing, an off-angle shape, a missing tap) caught by the deck that must see each, and the spacing exactly at the rule passes both decks; LVS held at the kit's 1 % W/L tolerance (just past fails, just inside passes) and on each term of its verdict; post-extraction view of the leaves built (`make sim-pex`), not signed off (see Post-extraction view) |
+| Magic leaves | signed off at leaf level: 32 hand-drawn leaves pass both DRC decks and LVS with sizes, pins and port order; planted layout faults (size, short, open, met1 spacing just under the rule, poly spacing, an off-angle shape, a missing tap) caught by the deck that must see each, and the spacing exactly at the rule passes both decks; LVS held at the kit's 1 % W/L tolerance (just past fails, just inside passes) and on each term of its verdict; post-extraction view of the leaves built (`make sim-pex`), not signed off (see Post-extraction view) |
 | checks | every gate with cases just past its limit, reductions in both orders, runs that fail say so, planted bugs (`tests/cases/mutants/`) each caught (see Checks that fail when they should) |
+| core layout | not built: the leaves are not tiled into the core yet, so there is no area figure (`spec/unmet.tsv`: `view_core`, `area`) |
+| extracted view | not signed off: the leaves' extraction is measured by the main job (`make sim-pex`), not by CI; every pex row is on `spec/unmet.tsv` |
 | open | extracted view in CI, mismatch statistics, cross-checks, design fixes, tiled layout, datasheet, current budget, phase 2: each unmet item is on `spec/unmet.tsv` |
 
 ## What changed from the original and why
 
 | item | paper (SMIC 55 nm) | accu-tick (SKY130) | why |
 |---|---|---|---|
-| process, supply | 55 nm, 1.2 V | sky130A 1.8 V core devices (nfet_01v8/pfet_01v8) | the open kit on this machine; the brief's table is at 1.8 V |
+| process, supply | 55 nm, 1.2 V | sky130A 1.8 V core devices (nfet_01v8/pfet_01v8) | the open kit on this machine; the requirements' table is at 1.8 V |
 | coarse tau | 154.2 ps | 118 ps tt (101..144 ps over 1.8 V corners) | the cell and its phase loads set it; held to 60..150 ps so tau/16 stays <= 9.4 ps |
 | fine divisions k | 32 | 16 | SKY130 mismatch: k=32 meets 3-sigma DNL by only 0.06 LSB at the chosen cell size (hand analysis sec. 2) |
 | fine LSB | 4.8 ps | 7.4 ps tt | tau/16 |

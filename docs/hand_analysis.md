@@ -1,7 +1,7 @@
 # accu-tick hand analysis
 
 This document fixes the spec table (`spec/spec.tsv`). It is the one place a limit was allowed
-to move; once this analysis fixed them the limits are frozen. Every row of the brief is decided
+to move; once this analysis fixed them the limits are frozen. Every row of the requirements is decided
 here with its equation, the SKY130 numbers that go into it, and a verdict.
 
 **Simulated or estimated.** Each number is tagged in the table at the end: `sim` comes from a
@@ -49,12 +49,12 @@ for the phase flop and the residue-select input). tau = 117 ps at tt/27 C, 137 p
 nominal ring. The spec holds tau on the whole coarse stage (`blocks/coarse/tb_coarse_tau`,
 real flop and buffer loads): 106 / 126 / 91 ps at tt / ss-125 / ff-m40.
 
-**Verdict: revise to 60..150 ps** (brief: at most 250 ps). Reasons: (a) tau/k is the fine LSB,
+**Verdict: revise to 60..150 ps** (requirements: at most 250 ps). Reasons: (a) tau/k is the fine LSB,
 so the upper limit holds the LSB at <= 9.4 ps (8.6 ps at the slowest 1.8 V corner), within
 2x of the paper's 4.8 ps; (b) the DLL has to reach tau/16 with the VCDL: the Vbias that locks
 it stays in 1.0..1.2 V at every corner (sec. 4), which is only true while tau stays in this
 band; (c) the 60 ps floor keeps the 11-bit counter at >= 2x the 1 us range (sec. 3). A tau of
-250 ps would meet the brief but give a 15.6 ps LSB, three times the paper's.
+250 ps would meet the requirements but give a 15.6 ps LSB, three times the paper's.
 Added rows: fine LSB <= 9.4 ps; coarse phase spread (max-min of the 16 taus) <= 0.5 fine LSB,
 because a coarse bin that differs from 16 tau_c shows directly as whole-TDC DNL (a longer bin
 saturates the fine code, a shorter one leaves its top codes empty); first-lap excess
@@ -185,15 +185,16 @@ x2.5 for routing and the power grid gives 0.022 mm2. **Verdict: confirm <= 0.15 
 
 ## 7. Added rows
 
-Beyond the brief the table holds: fine LSB, coarse phase spread, first-lap excess, ring
+Beyond the requirements the table holds: fine LSB, coarse phase spread, first-lap excess, ring
 current (sec. 1, 5), DLL residual (sec. 4), residue-transfer error <= 0.5 LSB (the select and
 pass path must carry the residue within half a fine LSB, or it eats the DNL budget of sec. 2),
-and whole-TDC DNL < 0.8 LSB and INL < 2 LSB by code density (eq. 10-11 of the review; the
-converter is held to the fine stage's limits). The whole-conversion error (worst, about the
-best offset) is held to <= 2.5 LSB: no new budget, the whole-TDC INL limit of 2 LSB plus half
-an LSB, the quantisation of a single conversion. Note on eq. 11 of the review: as printed it
-divides the running DNL sum by M, which gives INL in units of full scale; this project uses
-the usual INL_J = sum_{i<=J} DNL_i in LSB.
+and whole-TDC DNL < 0.8 LSB and INL < 2 LSB by code density ("High-precision time-interval
+measurement techniques and methods", sec. 4.5, eq. 10-11; the converter is held to the fine
+stage's limits). The whole-conversion error (worst, about the best offset) is held to <= 2.5
+LSB: no new budget, the whole-TDC INL limit of 2 LSB plus half an LSB, the quantisation of a
+single conversion. Note on eq. 11 of that review (sec. 4.5): as printed it divides the running
+DNL sum by M, which gives INL in units of full scale; this project uses the usual INL_J =
+sum_{i<=J} DNL_i in LSB.
 
 ## Limits
 
