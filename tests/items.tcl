@@ -7,6 +7,10 @@
 #      (test, spec or fig implementations), never by a file's text
 #   3. tb_residue_sweep's steps (blocks/residue/sweep_steps.tcl) on synthetic SWEEP lines:
 #      unequal steps in both orders, a missing or garbled line
+#   4. the unmet list's attempts column against docs/attempts.md (::accu::attempts_check):
+#      every nonzero entry points at a heading whose section numbers its attempts; cases
+#      written under build/tests/items/: a missing heading, a count off by one each way, no
+#      pointer, a pointer on zero attempts, a missing document, a repeated heading
 # One line per check: "PASS  <name>" or "FAIL  <name>: <why>"; last line 'N passed, N failed'.
 #   tclsh tests/items.tcl
 source [file join [file dirname [info script]] .. flow lib spec.tcl]
@@ -80,4 +84,38 @@ foreach {what log} {
     set f [sweep $log $tau]
     result [expr {[lindex $f 0] eq "error"}] "sweep_steps: $what is an error" "got $f"
 }
+# ---- 4. the unmet list's attempts and docs/attempts.md ---------------------------------------
+lassign [::accu::read_unmet [file join $::accu::root spec unmet.tsv]] unmet uerrs
+set nz [llength [lsearch -all -not -regexp [lmap {k u} $unmet {dict get $u attempts}] {^0:}]]
+result [expr {![llength $uerrs] && $nz > 0}] "attempts: spec/unmet.tsv reads, with $nz rows of recorded attempts" [join $uerrs {; }]
+set e [::accu::attempts_check $unmet [file join $::accu::root docs attempts.md]]
+result [expr {![llength $e]}] "attempts: every nonzero attempts entry of spec/unmet.tsv points at a docs/attempts.md heading numbering its attempts" [join $e {; }]
+
+# cases: a document of two headings, list rows pointing at it
+set cdir [file join $::accu::build tests items attempts]
+set cdoc [file join $cdir attempts.md]
+::accu::spit $cdoc "# Attempts\n\n## Ring tau at ss_125\n\n1. L 0.18: no.\n2. L 0.17: no.\n   (a wrapped line, no number)\n\n## Fine DNL (MC)\n\n1. a longer precharge: no.\n"
+proc arow {a} { dict create id x corner c view v kind misses best - limit - attempts $a reason r line 1 }
+foreach {what a ok sub} {
+    "two attempts at the heading that numbers two"      "2: docs/attempts.md#ring-tau-at-ss_125"  1 ""
+    "one attempt at a heading with punctuation"         "1: docs/attempts.md#fine-dnl-mc"         1 ""
+    "no attempt, '0: -'"                                 "0: -"                                    1 ""
+    "a heading the document lacks"                       "2: docs/attempts.md#ring-tau-at-ss_100"  0 "has no heading #ring-tau-at-ss_100"
+    "one attempt more than the section numbers"          "3: docs/attempts.md#ring-tau-at-ss_125"  0 "3 attempts listed"
+    "one attempt fewer than the section numbers"         "1: docs/attempts.md#ring-tau-at-ss_125"  0 "1 attempts listed"
+    "attempts with words instead of a pointer"           "2: ring L 0.18, 0.17"                    0 "does not point at docs/attempts.md#"
+    "attempts pointing at another file"                  "2: README.md#ring-tau-at-ss_125"         0 "does not point at docs/attempts.md#"
+    "zero attempts with a pointer"                       "0: docs/attempts.md#fine-dnl-mc"         0 "0 attempts but"
+    "no count"                                           "ring L 0.18"                             0 "is not 'N: ...'"
+} {
+    set e [::accu::attempts_check [dict create k [arow $a]] $cdoc]
+    set good [expr {$ok ? ![llength $e] : [llength $e] == 1 && [string first $sub [lindex $e 0]] >= 0}]
+    result $good "attempts case: $what [expr {$ok ? {passes} : {FAILs}}]" "got: [join $e {; }]"
+}
+# the document missing, or with a heading twice: a nonzero entry FAILs
+set e [::accu::attempts_check [dict create k [arow "1: docs/attempts.md#fine-dnl-mc"]] [file join $cdir none.md]]
+result [expr {[llength $e] == 1 && [string match "*no attempts document*" [lindex $e 0]]}] "attempts case: a missing document FAILs a nonzero entry" "got: [join $e {; }]"
+::accu::spit [file join $cdir twice.md] "## Fine DNL (MC)\n\n1. a.\n\n## Fine DNL MC\n\n1. b.\n"
+set e [::accu::attempts_check [dict create k [arow "1: docs/attempts.md#fine-dnl-mc"]] [file join $cdir twice.md]]
+result [expr {[llength $e] == 1 && [string match "*repeats anchor*" [lindex $e 0]]}] "attempts case: a heading whose anchor repeats another FAILs" "got: [join $e {; }]"
 summary

@@ -2,7 +2,7 @@
 # (tests/fixtures/requirements_items.tsv), and how a run is held against them.
 # A row of the list: id (a spec row id or a requirements item id), corner and view (spec rows; '-'
 # for a requirements item), kind, best (the best measured figure with its unit, or '-'), limit,
-# attempts ('N: where each is recorded'), reason.
+# attempts ('N: docs/attempts.md#<heading>', or '0: -'; attempts_check below), reason.
 #   kind 'misses'       measured, outside its limit
 #   kind 'not built'    not measured by CI yet (a view CI does not hold, a bench, cell or
 #                       layout not written); a job that does measure it holds 'best' to the run
@@ -186,6 +186,70 @@ proc ::accu::release_blockers {unmet} {
     dict for {k u} $unmet {
         regexp {^(\d+)} [dict get $u attempts] -> n
         if {[dict get $u kind] ne "out of reach" || $n < 3} { lappend out "$k: [dict get $u kind], $n attempts" }
+    }
+    return $out
+}
+
+# md_anchor: the anchor a Markdown heading gets (as GitHub makes it): lower case, punctuation
+# other than '-' and '_' dropped, each space a '-'
+proc ::accu::md_anchor {heading} {
+    set s [string tolower [string trim $heading]]
+    regsub -all {[^a-z0-9 _-]} $s {} s
+    string map {" " -} $s
+}
+
+# md_sections: {dict anchor -> the section's lines up to the next heading, errors} of a
+# Markdown text; a heading whose anchor repeats an earlier one is an error
+proc ::accu::md_sections {text} {
+    set d [dict create]; set errs {}; set cur ""
+    foreach l [split $text \n] {
+        if {[regexp {^#{1,6}\s+(.*\S)\s*$} $l -> h]} {
+            set cur [md_anchor $h]
+            if {[dict exists $d $cur]} { lappend errs "heading '$h' repeats anchor #$cur" }
+            dict set d $cur {}
+            continue
+        }
+        if {$cur ne ""} { dict lappend d $cur $l }
+    }
+    return [list $d $errs]
+}
+
+# attempts_check: 'row: why' for every list row (read_unmet's dict) whose attempts column
+# disagrees with the attempts document (path doc, named docname in the list): '0: -' for no
+# attempt; N > 0 must read 'N: <docname>#<anchor>', the anchor a heading of the document whose
+# section numbers exactly N attempts (lines '1. ', '2. ', ... 'N. ' in order). A missing or
+# unreadable document fails every nonzero entry.
+proc ::accu::attempts_check {unmet doc {docname docs/attempts.md}} {
+    set out {}
+    set secs {}; set derr ""
+    if {![file exists $doc]} {
+        set derr "no attempts document $docname"
+    } elseif {[catch {md_sections [slurp $doc]} r]} {
+        set derr "$docname unreadable: $r"
+    } else {
+        lassign $r secs herrs
+        if {[llength $herrs]} { set derr "$docname: [join $herrs {; }]" }
+        if {![dict size $secs]} { set derr "$docname has no heading" }
+    }
+    dict for {k u} $unmet {
+        set a [dict get $u attempts]
+        if {![regexp {^(\d+):\s*(.*)$} $a -> n ptr]} { lappend out "$k: attempts '$a' is not 'N: ...'"; continue }
+        set n [scan $n %d]
+        if {$n == 0} {
+            if {$ptr ne "-"} { lappend out "$k: 0 attempts but the entry reads '$ptr' ('0: -' expected)" }
+            continue
+        }
+        if {![regexp "^[string map {. \\.} $docname]#(\\S+)\$" $ptr -> anchor]} {
+            lappend out "$k: $n attempts but '$ptr' does not point at $docname#<heading>"; continue
+        }
+        if {$derr ne ""} { lappend out "$k: $derr"; continue }
+        if {![dict exists $secs $anchor]} { lappend out "$k: $docname has no heading #$anchor"; continue }
+        set nums {}
+        foreach l [dict get $secs $anchor] { if {[regexp {^(\d+)\.\s} $l -> i]} { lappend nums [scan $i %d] } }
+        set want {}; for {set i 1} {$i <= $n} {incr i} { lappend want $i }
+        if {$nums ne $want} {
+            lappend out "$k: $n attempts listed, $docname#$anchor numbers [llength $nums] ([join $nums ,])"
+        }
     }
     return $out
 }
