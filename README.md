@@ -102,6 +102,7 @@ pass, a zero or a skip.
 | `spec/unmet.tsv` | the unmet list (above); `flow/lib/unmet.tcl` holds a run to it, `flow/unmet.tcl` prints it (`make unmet`, `make release`) |
 | `spec/views.tsv` | the views a spec row is held on (sch, pex, layout) and what each view's netlists must carry |
 | `docs/hand_analysis.md` | the hand analysis that fixed the limits, with its limits table and its numbers table |
+| `docs/attempts.md` | the design attempts on unmet rows (what was tried, commit, figure, why not kept); the unmet list's `attempts` column points at them (`tests/items.tcl`) |
 | `blocks/<block>/` | one folder per block: netlist (`<block>.spice`), benches (`tb_*.spice`), later layout (`.mag`); index in `blocks/README.md` |
 | `char/<primitive>/` | characterisation decks behind the hand analysis (sizing primitives, Monte Carlo) |
 | `flow/config.tcl` | the one place for corners, kit paths, k, counter width, picked sizes, DLL constants |
