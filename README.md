@@ -41,7 +41,7 @@ The kit's files are read where they lie (run folders get their `.spiceinit` in `
 `spec/unmet.tsv` is the one list of what is not met: every spec row x corner x view that
 misses its limit or is not measured by CI, and every item of the requirements
 (`tests/fixtures/requirements_items.tsv`: each table row, cell, bench, fault and view the requirements
-names) that is not built yet. `make test` prints all of it, headed `unmet: N rows`, just
+name) that is not built yet. `make test` prints all of it, headed `unmet: N rows`, just
 before its summary line (`make unmet` prints it alone). It is checked, not typed: the spec
 checker's verdicts are PASS, FAIL or UNMET (listed, and true to the list), and CI fails on
 - a figure that misses, or has no figure, and is not listed;

@@ -1,8 +1,8 @@
 # accu-tick hand analysis
 
-This document fixes the spec table (`spec/spec.tsv`). It is the one place a limit was allowed
-to move; once this analysis fixed them the limits are frozen. Every row of the requirements is decided
-here with its equation, the SKY130 numbers that go into it, and a verdict.
+This document fixes the specification (`spec/spec.tsv`). It is the one place a limit was
+allowed to move; once this analysis fixed them the limits are frozen. Every row of the
+requirements is decided here with its equation, the SKY130 numbers that go into it, and a verdict.
 
 **Simulated or estimated.** Each number is tagged in the table at the end: `sim` comes from a
 characterisation deck that `make test` (CI) and `make all` rerun; `est` is a hand estimate
