@@ -11,7 +11,11 @@
 #      the rule groups of ::lay::kgroups) on three synthetic leaves: met1 at 0.14 um and poly
 #      at 0.21 um (exactly at m1.2, poly.2: clean); met1 at 0.135 um (m1.2 only); poly at
 #      0.205 um and a sharp poly corner (poly.2 of the feol group, poly_angle of the offgrid
-#      group): each marker comes back to its own leaf, and a group left off loses its rule
+#      group); met1 and poly each with one edge 1 nm (one database unit) off the 0.005 um
+#      grid (m1_OFFGRID, poly_OFFGRID of the offgrid group), the same shapes on the grid in the
+#      clean leaf: each marker comes back to its own leaf
+#   4. the same batch with the offgrid group left off ::lay::kgroups: the off-grid leaf comes
+#      back clean and the corner leaf keeps only its feol rules (the group is what sees them)
 # One line per check, "PASS  <name>" / "FAIL  <name>: why"; last line "N passed, N failed";
 # exit 1 on a failure.
 source [file join [file dirname [info script]] .. flow layout common.tcl]
@@ -73,6 +77,10 @@ set shapes {
     kc 66 20 {0 0 1000 0 1000 1000 0 1000}
     kc 66 20 {1205 0 2205 0 2205 1000 1205 1000}
     kc 66 20 {0 3000 1000 3000 0 3500}
+    ka 68 20 {0 5000 1005 5000 1005 5500 0 5500}
+    ka 66 20 {0 7000 1000 7000 1000 7505 0 7505}
+    kd 68 20 {0 0 1001 0 1001 500 0 500}
+    kd 66 20 {0 2000 1000 2000 1000 2501 0 2501}
 }
 set spec [file join $scratch shapes.txt]
 ::accu::spit $spec [join [lmap {l ly dt pts} $shapes {concat $l $ly $dt $pts}] \n]\n
@@ -97,13 +105,13 @@ lys.each { |leaf, ly| ly.write(File.join($out, leaf + ".gds")) }
 STDOUT.puts "GENDONE"
 }
 lassign [run klayout -b -r $gen -rd spec=$spec -rd out=$scratch] rc out
-set jobs [lmap l {ka kb kc} {list $l [file join $scratch $l.gds]}]
+set jobs [lmap l {ka kb kc kd} {list $l [file join $scratch $l.gds]}]
 if {$rc || ![string match *GENDONE* $out]} {
     result 0 "drc/klayout batch: synthetic leaves written" "klayout exit $rc: [string range $out end-300 end]"
     summary
 }
 if {[catch {::lay::klayout_batch $jobs [file join $scratch kbatch]} kres]} {
-    result 0 "drc/klayout batch of ka, kb, kc ran" $kres
+    result 0 "drc/klayout batch of ka, kb, kc, kd ran" $kres
     summary
 }
 proc kline {leaf name want} {
@@ -116,8 +124,22 @@ proc kline {leaf name want} {
     set got [lsort [dict keys $cats]]
     result [expr {$got eq [lsort $want] && ($n > 0) == ([llength $want] > 0)}] $name "got $n items: $cats"
 }
-kline ka "drc/klayout batch: ka (met1 0.14 um, poly 0.21 um: exactly at m1.2, poly.2) clean" {}
+kline ka "drc/klayout batch: ka (met1 0.14 um, poly 0.21 um: exactly at m1.2, poly.2; met1 and poly edges on the 0.005 um grid) clean" {}
 kline kb "drc/klayout batch: kb (met1 0.135 um) gets m1.2 alone" {m1.2}
 kline kc "drc/klayout batch: kc (poly 0.205 um, a 27 degree poly corner) gets poly.2 (feol) and poly_angle (offgrid), poly.1a at the corner" {poly.1a poly.2 poly_angle}
+kline kd "drc/klayout batch: kd (a met1 and a poly edge 1 nm off the 0.005 um grid) gets m1_OFFGRID and poly_OFFGRID (offgrid)" {m1_OFFGRID poly_OFFGRID}
+
+# ---- 4. the offgrid group left off -------------------------------------------------------------
+set keep $::lay::kgroups
+set ::lay::kgroups [lsearch -all -inline -not -exact $keep offgrid]
+if {[llength $::lay::kgroups] != [llength $keep] - 1 || [string match *offgrid* [::lay::kflags]]} {
+    result 0 "drc/klayout batch without the offgrid group" "::lay::kgroups '$keep' does not hold offgrid once"
+} elseif {[catch {::lay::klayout_batch [lrange $jobs 2 3] [file join $scratch kbatch_nooffgrid]} kres]} {
+    result 0 "drc/klayout batch of kc, kd without the offgrid group ran" $kres
+} else {
+    kline kd "drc/klayout batch without the offgrid group: kd (off-grid met1, poly) clean" {}
+    kline kc "drc/klayout batch without the offgrid group: kc keeps poly.2 and poly.1a, loses poly_angle" {poly.1a poly.2}
+}
+set ::lay::kgroups $keep
 
 summary
