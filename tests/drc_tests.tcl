@@ -16,9 +16,14 @@
 #      clean leaf: each marker comes back to its own leaf
 #   4. the same batch with the offgrid group left off ::lay::kgroups: the off-grid leaf comes
 #      back clean and the corner leaf keeps only its feol rules (the group is what sees them)
+#   5. planting a GDS2-text fault (flow/layout/faults.tcl) on a copy of inv: a patch that applies
+#      plants, the copy opening with the patch's header and checked by KLayout in its place; a
+#      hunk whose context is one word off (fuzz 0), and a patch that leaves the header out of
+#      the copy, could not plant
 # One line per check, "PASS  <name>" / "FAIL  <name>: why"; last line "N passed, N failed";
 # exit 1 on a failure.
 source [file join [file dirname [info script]] .. flow layout common.tcl]
+source [file join $::lay::dir faults.tcl]
 source [file join $::accu::root tests harness.tcl]
 
 set scratch [file join $::accu::build tests drc_tests]
@@ -141,5 +146,41 @@ if {[llength $::lay::kgroups] != [llength $keep] - 1 || [string match *offgrid* 
     kline kc "drc/klayout batch without the offgrid group: kc keeps poly.2 and poly.1a, loses poly_angle" {poly.1a poly.2}
 }
 set ::lay::kgroups $keep
+
+# ---- 5. planting a GDS2-text fault ------------------------------------------------------------
+set fdir [file join $scratch faults]
+file mkdir $fdir
+set ::lay::fault::dir $fdir
+set ::lay::fault::work [file join $scratch planted]
+set hdr {# Deliberate test bug: applied by flow/layout/faults.tcl to a copy, never part of the product.
+# what: a met1 square added to inv's GDS text
+# caught by: drc_tests.tcl (planting only)}
+proc textpatch {name hdrlines ctx} {
+    global fdir hdr
+    set t "$hdr\n# check: drc magic=clean klayout=clean\n--- a/inv.gds.txt\n+++ b/inv.gds.txt\n"
+    append t "@@ -1,1 +1,[expr {1 + [llength $hdrlines]}] @@\n"
+    foreach l $hdrlines { append t "+$l\n" }
+    append t " HEADER 600 \n@@ -100,2 +103,12 @@\n ENDEL \n+\n+BOUNDARY \n+LAYER 68 \n+DATATYPE 20 \n"
+    append t "+XY 0: 0\n+0: 500\n+500: 500\n+500: 0\n+0: 0\n+ENDEL \n $ctx \n"
+    ::accu::spit [file join $fdir layout_$name.patch] $t
+}
+textpatch dt_plant [split $hdr \n] ENDSTR
+textpatch dt_context [split $hdr \n] ENDSTRX
+textpatch dt_noheader {} ENDSTR
+if {[catch {::lay::fault::plant dt_plant [::lay::fault::header dt_plant]} p]} {
+    result 0 "drc/fault plant: a GDS2-text patch that applies plants" $p
+} else {
+    set t [::accu::slurp [dict get $p kgds]]
+    result [expr {[file tail [dict get $p kgds]] eq "inv.gds.txt" && [string first "$hdr\nHEADER 600" $t] == 0
+                  && [string match "*\nXY 0: 0\n0: 500\n500: 500\n*ENDEL \nENDSTR \n*" $t]
+                  && [dict exists $p magic] && [lindex [dict get $p magic] 0] == 0}] \
+        "drc/fault plant: a GDS2-text patch that applies plants (the copy opens with its header, holds the shape, is KLayout's input; Magic ran on the unplanted inv)" \
+        "kgds [dict get $p kgds], magic [expr {[dict exists $p magic] ? [dict get $p magic] : "none"}], text starts '[string range $t 0 120]'"
+}
+foreach {name why} {dt_context "a hunk whose context is one word off (ENDSTRX)" dt_noheader "a patch that leaves the header out of the copy"} {
+    set r [catch {::lay::fault::plant $name [::lay::fault::header $name]} e]
+    result [expr {$r && [string match "could not plant: *" $e]}] "drc/fault plant: $why could not plant" \
+        [expr {$r ? $e : "planted"}]
+}
 
 summary

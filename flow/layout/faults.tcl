@@ -42,6 +42,8 @@ source [file join [file dirname [info script]] common.tcl]
 
 namespace eval ::lay::fault {
     variable dir [file join $::accu::root tests faults]
+    # work: the folder of the planted copies (<work>/<name>/); empty: build/layout/faults
+    variable work ""
 }
 
 # names: the layout faults, from tests/faults/layout_*.patch (sorted)
@@ -122,7 +124,8 @@ STDOUT.puts "GDSTEXTDONE"
 # Every error says "could not plant".
 proc ::lay::fault::plant {name h} {
     set leaf [dict get $h leaf]
-    set dir [::lay::rundir $leaf $name]
+    variable work
+    set dir [expr {$work eq "" ? [::lay::rundir $leaf $name] : [file join $work $name]}]
     file delete -force $dir
     set out [dict create dir $dir kgds [file join $dir $leaf.gds]]
     if {[catch {
