@@ -92,20 +92,38 @@ time. `make drc-<leaf>` still runs the kit deck on the leaf alone. Both KLayout 
 the same rule groups, `::lay::kgroups` (feol, beol, offgrid: the deck checks nothing of a group
 left off and still reports 0). The sign-off's DRC verdict of a leaf (`::lay::drc_verdict`) is
 clean only when both decks are: Magic's full deck holds the tap and latch-up rules (nwell.4,
-LU.2, LU.3) that the KLayout deck lacks, and the KLayout deck's offgrid group holds the angle
-rules.
+LU.2, LU.3) that the KLayout deck lacks, and the KLayout deck's offgrid group holds the
+off-grid vertex (x.1b, `<layer>_OFFGRID`) and angle rules.
 
 ## Planted layout faults
 
-Each layout fault is a patch `tests/faults/layout_<name>.patch` of a leaf's `.mag` (a `rect` or
-`tri` line added or changed under its layer). `faults.tcl` stages the leaf into
-`build/layout/faults/<name>/`, applies the patch there (`patch -p1`) and runs the check the
-patch's header names (`# check:`); the list is the patches found, and `tests/layout_tests.tcl`
-runs each as its own job, one line each. A patch's first lines say that it is a deliberate test
-bug applied to a copy, what it changes and what must catch it; the patch also writes them into
-the planted `.mag` as string properties (`deliberate_test`, `deliberate_test_what`,
-`deliberate_test_caught_by` in `<< properties >>`: Magic reads such a cell and writes it back
-unchanged apart from the order of the properties), and a planted copy without them is an error.
+Each layout fault is a patch `tests/faults/layout_<name>.patch` of one file of a leaf: its
+`.mag` (a `rect` or `tri` line added or changed under its layer), or its GDS written as
+KLayout's GDS2 text, `<leaf>.gds.txt`, for what a `.mag` cannot hold. `faults.tcl` stages the
+leaf into `build/layout/faults/<name>/`, applies the patch there (`patch -p1 --fuzz=0`: a
+patch that does not apply exactly is reported as "could not plant", a failure, never a pass or
+a miss) and runs the check the patch's header names (`# check:`); the list is the patches
+found, and `tests/layout_tests.tcl` runs each as its own job, one line each. A patch's first
+lines say that it is a deliberate test bug applied to a copy (or, for a case that must pass,
+that it is not a bug), what it changes and what must catch it; the patch also writes them
+into the planted copy, and a planted copy without them is an error. In a `.mag` they are
+string properties (`deliberate_test`, `deliberate_test_what`, `deliberate_test_caught_by` in
+`<< properties >>`: Magic reads such a cell and writes it back unchanged apart from the order
+of the properties); in a `.gds.txt` they are its first lines, `#` comments, which KLayout's
+GDS2 text reader skips.
+
+A `.gds.txt` fault: Magic's full DRC of the unplanted leaf writes its GDS (Magic holds a
+layout on the 0.005 um manufacturing grid, the kit's `gridlimit 5`, and rounds a cell read with
+a finer `magscale` onto it, so a `.mag` cannot hold an off-grid vertex); KLayout 0.30.8 writes
+that GDS as GDS2 text (`SaveLayoutOptions.format = "GDS2Text"`), the patch is applied to the
+text, and the planted text goes into the same `::lay::klayout_batch` call as the leaf checks
+use, under the leaf's own name (KLayout reads a layout by its content, not its file name).
+Since the text is generated, its hunks keep to lines that do not move with the layout: the
+first line (`HEADER 600`), and the last `ENDEL` before the top cell's `ENDSTR`. The GDS's
+database unit is 1 nm, so the finest off-grid step it holds is 0.001 um (0.0025 um is not
+representable). Magic's count in such a check is that of the unplanted `.mag`, which must be
+clean.
+
 All are on `ring_cell`:
 
 | fault | change | rule | must catch it |
@@ -116,19 +134,23 @@ All are on `ring_cell`:
 | `space` | the outp met1 horizontal grown to 0.135 um from the outn strap (one 0.005 um grid step under the rule) | met1.2 / m1.2, 0.14 um | Magic (a met1 spacing reason) and KLayout m1.2, in a KLayout batch `inv ring_cell nand2` that gives it to ring_cell alone (inv and nand2 clean) |
 | `space_at_rule` | the same shape at exactly 0.14 um (the just-inside case; its first line says it is not a bug) | met1.2 / m1.2 | nothing: both decks and the combined verdict must pass, in the same batch |
 | `poly_space` | the in1n gate pad widened 0.005 um: 0.205 um to its neighbour pad (0.21 um pad gaps elsewhere in the leaf pass) | poly.2, 0.21 um (feol group) | KLayout poly.2 and Magic poly spacing |
-| `offgrid` | a poly triangle at the foot of the in1n gate column: a 67 degree poly corner | x.2 poly_angle (offgrid group; poly.1a at the tip) | KLayout poly_angle and poly.1a, Magic x.2 |
+| `offgrid_angle` | a poly triangle at the foot of the in1n gate column: a 67 degree poly corner, every vertex on the grid | x.2 poly_angle (offgrid group; poly.1a at the tip) | KLayout poly_angle and poly.1a, Magic x.2 |
+| `offgrid_vertex` | `ring_cell.gds.txt`: a met1 rectangle 1.001 x 0.5 um in free space (over 0.4 um from any met1), its right edge at x = 2.001 um: two vertices 1 nm off the 0.005 um grid | x.1b m1_OFFGRID (offgrid group) | KLayout m1_OFFGRID alone, in the batch `inv ring_cell nand2` (inv and nand2 clean); Magic (unplanted .mag) clean; the combined verdict fails |
+| `offgrid_vertex_on_grid` | the same rectangle with its right edge at 2.005 um, on the grid (the just-inside case) | x.1b | nothing: both decks and the combined verdict must pass, in the same batch |
 | `tap` | the n-tap strip under vdd removed (nsubdiff deleted, its contacts left as li) | nwell.4, LU.3 (Magic's full deck only) | Magic and the combined verdict; KLayout must pass it |
 
 The DRC faults run KLayout through `::lay::klayout_batch`, the call the leaf checks use, so a
-group dropped from the sign-off's runs (`-rd feol=1`, `-rd offgrid=1`) fails `poly_space` or
-`offgrid`. A fault's KLayout categories must all be the ones its check names, and its Magic
-reasons all match the named rule. The `offgrid` fault is an angle, not an off-grid vertex: Magic
-holds a layout on the 0.005 um manufacturing grid (the kit's `gridlimit 5`; a cell read with
-a finer `magscale` is rounded onto it), so the source cannot hold an off-grid vertex; the
-deck's `ongrid` rules are on with the same group. `tests/drc_tests.tcl` checks the batch's
-attribution and the groups in seconds on synthetic leaves it writes (a log of three leaves
-with the marker on each; one kit-deck batch with met1 and poly exactly at m1.2/poly.2, one
-grid step under each, and a sharp poly corner).
+group dropped from the sign-off's runs (`-rd feol=1`, `-rd offgrid=1`) fails `poly_space`,
+`offgrid_angle` or `offgrid_vertex` (seen with `offgrid` left out of `::lay::kgroups`: the
+`offgrid_vertex` batch comes back with 0 items for every leaf). A fault's KLayout categories
+must all be the ones its check names, and its Magic reasons all match the named rule.
+`tests/drc_tests.tcl` checks the batch's attribution, the groups and the planting in seconds
+on inputs it writes: a log of three leaves with the marker on each; one kit-deck batch with
+met1 and poly exactly at m1.2/poly.2, one grid step under each, a sharp poly corner, and a
+met1 and a poly edge 1 nm off the grid (the same shapes on the grid in the clean leaf); the
+same batch with `offgrid` left out of `::lay::kgroups`, where the off-grid leaf is clean and
+the corner leaf keeps only its feol rules; and a GDS2-text fault planted on a copy of `inv`
+(an exact patch plants, a hunk one word off and a patch without the header could not plant).
 
 LVS (`::lay::lvs`, the verdict in `::lay::lvs_verdict`) passes only when netgen's report
 ends in `Final result: Circuits match uniquely.` and trips none of the terms
