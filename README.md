@@ -183,7 +183,7 @@ and 2026-12-17) that no job repeats; their numbers are not kept here. These are 
 | coarse stage at transistor level | done, one miss: tau, spread, ring current, range, T1 transfer at the three corners and MC; the first lap held per phase misses at ss/125 C (<!-- fig meas coarse_tau ss_125 first_lap_excess_lsb LSB -->0.67 LSB against 0.5, tb_coarse_tau, ss_125, sch: phase 0 of lap 1 is short, `spec/unmet.tsv`) |
 | fine stage and DLL | done: VCDL line with per-cell bias slices, StrongARM latches, fine encoder, DLL (replica coarse ring, arbiter, charge packets, loop cap); lock from a cold start, fine LSB, k measured (round(tau/tau_c)), residual, DNL/INL at the three corners and MC |
 | residue transfer, whole conversion | done: residue block and whole core at transistor level; residue sweep (CI's short form; the 1 ps form in the main job), whole conversions including two at the range top (lap 2047), whole-TDC code density, the core's current |
-| Magic leaves | signed off at leaf level: 32 hand-drawn leaves pass both DRC decks and LVS with sizes, pins and port order; planted layout faults (size, short, open, met1 spacing just under the rule, poly spacing, an off-angle shape, a missing tap) caught by the deck that must see each, and the spacing exactly at the rule passes both decks; LVS held at the kit's 1 % W/L tolerance (just past fails, just inside passes) and on each term of its verdict; post-extraction view of the leaves built (`make sim-pex`), not signed off (see Post-extraction view) |
+| Magic leaves | signed off at leaf level: 32 hand-drawn leaves pass both DRC decks and LVS with sizes, pins and port order; planted layout faults (size, short, open, met1 spacing just under the rule, poly spacing, an off-grid vertex, an off-angle shape, a missing tap) caught by the deck that must see each, and the spacing exactly at the rule and the vertex on the grid pass; LVS held at the kit's 1 % W/L tolerance (just past fails, just inside passes) and on each term of its verdict; post-extraction view of the leaves built (`make sim-pex`), not signed off (see Post-extraction view) |
 | checks | every gate with cases just past its limit, reductions in both orders, runs that fail say so, planted bugs (`tests/cases/mutants/`) each caught (see Checks that fail when they should) |
 | core layout | not built: the leaves are not tiled into the core yet, so there is no area figure (`spec/unmet.tsv`: `view_core`, `area`) |
 | extracted view | not signed off: the leaves' extraction is measured by the main job (`make sim-pex`), not by CI; every pex row is on `spec/unmet.tsv` |
