@@ -5,9 +5,20 @@
 * with the clock levels at t=0), 8 clocks: it must read 2047 before the 8th and wrap to 0
 * after it. The highest count decoded without overflow is then 2047 laps begun, and
 *   range = 2047 * 16 * tau      (0 if either part fails)
+* Read windows come from the circuit, not the clock: the post script (coarse_range.tcl)
+* finds each clock edge and every bit's crossings of vdd/2 in the written waveforms
+* (coarse_range_bits.txt) and reads each count 0.5 ns (margin) after the last bit crossing
+* that follows its edge: count_run after the 40th edge, count_top after the 7th (the read
+* must fall before the 8th), count_wrap after the 8th. Those settle times (last crossing
+* minus edge) are figures. The run lasts 12 stage allowances of 2 ns past the last edge
+* (11 stages to ripple through plus one of quiet; 2 ns is 2.5x the slowest extracted
+* clock-to-Q, 778 ps at ss_125): a count still changing less than one allowance before the
+* run's end, or a top read past the 8th edge, fails the bench naming the read and its
+* event, never reads a stale count.
 * Ideal sources (clock, reset, the clock gate) are in the bench only.
 * needs: coarse_tau.tau
-* figures: range count_run count_top count_wrap
+* figures: range count_run count_top count_wrap t_run_settle t_top_settle t_wrap_settle
+* post: coarse_range.tcl
 .include ../gates/gates.spice
 .include cnt_flop.spice
 .include lap_counter.spice
@@ -35,27 +46,23 @@ X2 ck2 rst2 w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 vdd 0 lap_counter
 .ic v(w9)={vdd} v(x2.ab9)=0 v(x2.xa9.s)=0 v(x2.xa9.sf)=0 v(x2.xa9.m)=0 v(x2.xa9.mb)={vdd} v(x2.xa9.mf)=0 v(x2.xa9.ckb)={vdd} v(x2.xa9.ckp)=0
 .ic v(w10)={vdd} v(x2.ab10)=0 v(x2.xa10.s)=0 v(x2.xa10.sf)=0 v(x2.xa10.m)=0 v(x2.xa10.mb)={vdd} v(x2.xa10.mf)=0 v(x2.xa10.ckb)={vdd} v(x2.xa10.ckp)=0
 .control
-let vh = $vdd_half
 let tl = $coarse_tau_tau * 16
-let tend1 = 2e-9 + 40*tl + 3e-9
-let tend2 = 1e-9 + 8*tl + 3e-9
-let tend = tend1
-if tend2 > tend1
-  let tend = tend2
+* the stated allowance of one stage's delay and the read margin
+let tstage = 2e-9
+let tmargin = 0.5e-9
+* last clock edges: part 1's 40th at 2 ns + 39 laps, part 2's 8th at 1 ns + 7 laps
+let tlast1 = 2e-9 + 39*tl
+let tlast2 = 1e-9 + 7*tl
+let tlast = tlast1
+if tlast2 > tlast1
+  let tlast = tlast2
 end
-* run 0.5 ns past the last read: a read at the very end of the run can fall out of interval
-let tstop = tend + 0.5e-9
+let tstop = tlast + 12*tstage
+* the range if both parts count right (the post script's figure)
+let rmax = 2047 * tl
+echo "WINDOW $&tstage $&tmargin $&rmax"
 tran 20p $&tstop
-let c1 = (v(p0) gt vh)+2*(v(p1) gt vh)+4*(v(p2) gt vh)+8*(v(p3) gt vh)+16*(v(p4) gt vh)+32*(v(p5) gt vh)+64*(v(p6) gt vh)+128*(v(p7) gt vh)+256*(v(p8) gt vh)+512*(v(p9) gt vh)+1024*(v(p10) gt vh)
-let c2 = (v(w0) gt vh)+2*(v(w1) gt vh)+4*(v(w2) gt vh)+8*(v(w3) gt vh)+16*(v(w4) gt vh)+32*(v(w5) gt vh)+64*(v(w6) gt vh)+128*(v(w7) gt vh)+256*(v(w8) gt vh)+512*(v(w9) gt vh)+1024*(v(w10) gt vh)
-meas tran count_run find c1 at=$&tend1
-let ttop = 1e-9 + 6.9*tl
-meas tran count_top find c2 at=$&ttop
-meas tran count_wrap find c2 at=$&tend2
-let ok = (abs(count_run - 40) lt 0.5) * (abs(count_top - 2047) lt 0.5) * (abs(count_wrap) lt 0.5)
-let range = ok * 2047 * tl
-echo "MEAS count_run $&count_run"
-echo "MEAS count_top $&count_top"
-echo "MEAS count_wrap $&count_wrap"
-echo "MEAS range $&range"
+set wr_singlescale
+set wr_vecnames
+wrdata coarse_range_bits.txt v(ck1) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(p9) v(p10) v(ck2) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(w8) v(w9) v(w10)
 .endc
