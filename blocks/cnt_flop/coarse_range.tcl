@@ -22,7 +22,7 @@ proc ::post::waves {path} {
         if {[llength $vs] != [llength $names]} { error "waveform file [file tail $path] line $k: [llength $vs] values for [llength $names] names" }
         set i 0
         foreach v $vs {
-            if {![string is double -strict $v]} { error "waveform file [file tail $path] line $k: '$v' is not a number" }
+            if {![::accu::is_number $v]} { error "waveform file [file tail $path] line $k: '$v' is not a number" }
             lset cols $i end+1 $v
             incr i
         }
@@ -108,7 +108,7 @@ proc ::post::ns {t} { format %.3f [expr {$t * 1e9}] }
 # window_line: {stage allowance, margin, range if counted right} from the log's WINDOW line
 proc ::post::window_line {log} {
     if {![regexp -line {^WINDOW\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $log -> q m r]} { error "no WINDOW line in the log" }
-    foreach v [list $q $m $r] { if {![string is double -strict $v]} { error "WINDOW line: '$v' is not a number" } }
+    foreach v [list $q $m $r] { if {![::accu::is_number $v]} { error "WINDOW line: '$v' is not a finite number" } }
     return [list $q $m $r]
 }
 
