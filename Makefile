@@ -29,7 +29,7 @@ ENC_SRC   := $(wildcard blocks/gates/*.spice blocks/fine_enc/*.spice) blocks/fin
 TDC_SRC   := $(ALL_SPICE) blocks/residue/residue_sweep.tcl blocks/residue/sweep_steps.tcl blocks/tdc/tdc_conv.tcl flow/lib/decode.tcl $(CFG)
 COARSE_SRC := $(wildcard blocks/gates/*.spice blocks/ring_cell/*.spice blocks/start_conv/*.spice \
               blocks/phase_flop/*.spice blocks/cnt_flop/*.spice blocks/coarse/*.spice) \
-              blocks/coarse/coarse_t1.tcl blocks/coarse/coarse_tau.tcl blocks/ring_cell/ring_tau.tcl flow/lib/decode.tcl $(CFG)
+              blocks/coarse/coarse_t1.tcl blocks/coarse/coarse_tau.tcl blocks/cnt_flop/coarse_range.tcl blocks/ring_cell/ring_tau.tcl flow/lib/decode.tcl $(CFG)
 
 .PHONY: help all test prereq release unmet results sim sim-pex sim-pexset sim-ring sim-char sim-coarse sim-fine sim-dll sim-enc sim-tdc sim-list spec hand hand-check hand-doc clean clean-meas
 .DELETE_ON_ERROR:

@@ -191,7 +191,7 @@ foreach line [split $out \n] {
 result [expr {$n > 0 && ($rc == 0) == ([string first "FAIL  " $out] < 0)}] "figures: ran and its exit code agrees with its checks" "exit $rc, $n checks"
 
 # ---- 8. gates and the spec's own tests (each script: PASS/FAIL lines, then N passed, N failed)
-foreach script {gates spec_tests limits runner_tests bench_posts reductions items layout_lvs drc_tests pex_digest figures mutants} {
+foreach script {gates spec_tests limits runner_tests bench_posts reductions items layout_lvs drc_tests pex_digest windows figures mutants} {
     lassign [run tclsh tests/$script.tcl] rc out
     set n 0
     foreach line [split $out \n] {

@@ -157,12 +157,15 @@ Every spec row lists both views (`sch,pex`). CI holds the schematic view
 figure `make sim-pex` measured as its `best` (`-` where the bench fails or a bench it needs
 does), so CI shows them as UNMET; the main job holds both views and fails when a listed best
 disagrees with its run. Misses on the extracted leaves now (`spec/unmet.tsv`, as `make
-sim-pex` measures them; each figure below is that list's `best` of its row): coarse tau <!-- fig unmet coarse_tau ss_125 pex -->161 ps at ss/125 C; fine DNL <!-- fig unmet fine_dnl mc pex -->1.25 LSB over the MC; range
-<!-- fig unmet range tt_27 pex -->0 / <!-- fig unmet range ss_125 pex -->0 / <!-- fig unmet range ff_m40 pex -->0 us at tt_27 / ss_125 / ff_m40 (the counter's wrap is read before the extracted ripple settles); i_conv
+sim-pex` measures them; each figure below is that list's `best` of its row): coarse tau <!-- fig unmet coarse_tau ss_125 pex -->161 ps at ss/125 C; fine DNL <!-- fig unmet fine_dnl mc pex -->1.25 LSB over the MC; i_conv
 <!-- fig unmet i_conv ff_m40 pex -->3.34 mA at ff/-40 C; the whole conversion at ff/-40 C (the range-top point reads the next
 lap); the first lap, held per phase, is <!-- fig unmet first_lap ff_m40 pex -->1.45 (ff_m40) to <!-- fig unmet first_lap ss_125 pex -->2.52 LSB (ss_125) at the three corners;
 the residue sweep, T1 transfer and the DLL at ss/125 C give no
-figure. Earlier findings of one-off debug runs (2026-12-16 and 2026-12-17, repeated by no job):
+figure. The range meets its limit on the extracted leaves: <!-- fig unmet range tt_27 pex -->4.47 /
+<!-- fig unmet range ss_125 pex -->5.27 / <!-- fig unmet range ff_m40 pex -->3.80 us at tt_27 / ss_125 / ff_m40, now that
+`tb_coarse_range` reads each count after its ripple's last bit has settled (the extracted
+wrap settles in 6.4 to 10.2 ns, figure `t_wrap_settle`; it read 0 us when the wrap was read
+5.6 ns after the edge). Earlier findings of one-off debug runs (2026-12-16 and 2026-12-17, repeated by no job):
 the extracted ring misses the 150 ps tau limit at ss/125 C; the fine line's DNL over the MC
 exceeds 0.8 LSB; the STOP-to-decision estimate the
 coarse benches place STOP with is off on the extracted flops (T1 codes one high next to phase
