@@ -88,18 +88,53 @@ if {[info script] eq $::argv0} {
     }
     result [expr {[llength $patches] > 0}] "mutants: planted bugs found in [file tail $dir]" "none"
     set files [source_files $::accu::root]
+    # the planted bugs are independent (each on its own copy): as many at a time as the
+    # machine has cores (MUTANT_JOBS overrides); the lines come out in the patches' order
+    set jobs 2
+    catch { set jobs [expr {max(1, [string trim [exec nproc]])}] }
+    if {[info exists ::env(MUTANT_JOBS)]} { set jobs [expr {max(1, $::env(MUTANT_JOBS))}] }
+    set queue {}
     foreach p $patches {
         set name [file rootname [file tail $p]]
-        if {![file exists $p]} { result 0 "mutant $name" "no file $p"; continue }
-        if {[catch {mutant_header [::accu::slurp $p]} h]} { result 0 "mutant $name: header" $h; continue }
+        if {![file exists $p]} { set line($name) [list 0 "mutant $name" "no file $p"]; continue }
+        if {[catch {mutant_header [::accu::slurp $p]} h]} { set line($name) [list 0 "mutant $name: header" $h]; continue }
         set copy [file join $::accu::build tests [file tail $dir] $name]
         copy_tree $::accu::root $files $copy
         lassign [run sh -c "cd '$copy' && patch -p1 --batch --forward --no-backup-if-mismatch < '$p'"] rc out
-        if {$rc != 0} { result 0 "mutant $name: the patch applies" [string map {\n "; "} $out]; continue }
-        # the run sees the copy only: its own build folder, sources and views
-        lassign [run env -u ACCU_BUILD -u ACCU_SRC -u ACCU_VIEW -u ACCU_FAULTS sh -c "cd '$copy' && [dict get $h run]"] rc out
-        lassign [caught $rc $out [dict get $h expect]] ok why
-        result $ok "mutant $name is caught ([dict get $h what])" $why
+        if {$rc != 0} { set line($name) [list 0 "mutant $name: the patch applies" [string map {\n "; "} $out]]; continue }
+        lappend queue [list $name $copy $h]
+    }
+    # run: the run sees the copy only: its own build folder, sources and views
+    set ::running 0
+    proc collect {name fh h} {
+        append ::mout($name) [read $fh]
+        if {![eof $fh]} return
+        fconfigure $fh -blocking 1
+        set rc 0
+        if {[catch {close $fh} e opts]} {
+            set code [dict get $opts -errorcode]
+            set rc [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
+        }
+        lassign [caught $rc $::mout($name) [dict get $h expect]] ok why
+        set ::line($name) [list $ok "mutant $name is caught ([dict get $h what])" $why]
+        incr ::running -1
+        set ::tick 1
+    }
+    while {[llength $queue] || $::running} {
+        while {[llength $queue] && $::running < $jobs} {
+            lassign [lindex $queue 0] name copy h
+            set queue [lrange $queue 1 end]
+            set ::mout($name) ""
+            set fh [open "|env -u ACCU_BUILD -u ACCU_SRC -u ACCU_VIEW -u ACCU_FAULTS sh -c {cd '$copy' && [dict get $h run]} 2>@1" r]
+            fconfigure $fh -blocking 0
+            fileevent $fh readable [list collect $name $fh $h]
+            incr ::running
+        }
+        if {$::running} { vwait ::tick }
+    }
+    foreach p $patches {
+        set name [file rootname [file tail $p]]
+        result {*}$line($name)
     }
     summary
 }
