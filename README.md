@@ -190,6 +190,7 @@ and 2026-12-17) that no job repeats; their numbers are not kept here. These are 
 | checks | every gate with cases just past its limit, reductions in both orders, runs that fail say so, planted bugs (`tests/cases/mutants/`) each caught (see Checks that fail when they should) |
 | core layout | not built: the leaves are not tiled into the core yet, so there is no area figure (`spec/unmet.tsv`: `view_core`, `area`) |
 | extracted view | not signed off: the leaves' extraction is measured by the main job (`make sim-pex`), not by CI; every pex row is on `spec/unmet.tsv` |
+| CI time | misses: `taskset -c 0,1 bash .ci/run` on a clean clone took 74.2 min on 2 cores (one-off run 2026-12-17; seconds per bench in `docs/ci_profile.md`), over its 60 minutes; the benches alone take 61 min (item `ci_time` of `spec/unmet.tsv`) |
 | open | extracted view in CI, mismatch statistics, cross-checks, design fixes, tiled layout, datasheet, current budget, phase 2: each unmet item is on `spec/unmet.tsv` |
 
 ## What changed from the original and why
