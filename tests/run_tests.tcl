@@ -25,6 +25,22 @@ source [file join $::accu::root flow prereq.tcl]
 
 source [file join $::accu::root tests harness.tcl]
 
+# fold: count a sub-script's "PASS  <name>" / "FAIL  <name>: <why>" lines as checks of this
+# suite, named "<prefix>: <name>", and one check that it ran and its exit code agrees with them
+proc fold {prefix rc out} {
+    set n 0
+    foreach line [split $out \n] {
+        if {[regexp {^(PASS|FAIL)  (.*)$} $line -> verdict rest]} {
+            incr n
+            set i [string first ": " $rest]
+            if {$verdict eq "PASS" || $i < 0} { result [expr {$verdict eq "PASS"}] "$prefix: $rest" } else {
+                result 0 "$prefix: [string range $rest 0 [expr {$i - 1}]]" [string range $rest [expr {$i + 2}] end]
+            }
+        }
+    }
+    result [expr {$n > 0 && ($rc == 0) == ([string first "FAIL  " $out] < 0)}] "$prefix: ran and its exit code agrees with its checks" "exit $rc, $n checks"
+}
+
 cd $::accu::root
 set cases [file join $::accu::root tests cases]
 
@@ -178,32 +194,12 @@ result [expr {$rc == 0}] "hand analysis: docs/hand_analysis.md agrees with the r
 # ---- 7b. the figures README and docs quote, held to this run (flow/figures.tcl -check; it
 # also writes build/report/results.md, the table against the published designs)
 lassign [run tclsh flow/figures.tcl -check] rc out
-set n 0
-foreach line [split $out \n] {
-    if {[regexp {^(PASS|FAIL)  (.*)$} $line -> verdict rest]} {
-        incr n
-        set i [string first ": " $rest]
-        if {$verdict eq "PASS" || $i < 0} { result [expr {$verdict eq "PASS"}] "figures: $rest" } else {
-            result 0 "figures: [string range $rest 0 [expr {$i - 1}]]" [string range $rest [expr {$i + 2}] end]
-        }
-    }
-}
-result [expr {$n > 0 && ($rc == 0) == ([string first "FAIL  " $out] < 0)}] "figures: ran and its exit code agrees with its checks" "exit $rc, $n checks"
+fold figures $rc $out
 
 # ---- 8. gates and the spec's own tests (each script: PASS/FAIL lines, then N passed, N failed)
 foreach script {gates spec_tests limits runner_tests bench_posts reductions items layout_lvs drc_tests pex_digest windows figures mutants} {
     lassign [run tclsh tests/$script.tcl] rc out
-    set n 0
-    foreach line [split $out \n] {
-        if {[regexp {^(PASS|FAIL)  (.*)$} $line -> verdict rest]} {
-            incr n
-            set i [string first ": " $rest]
-            if {$verdict eq "PASS" || $i < 0} { result [expr {$verdict eq "PASS"}] "$script: $rest" } else {
-                result 0 "$script: [string range $rest 0 [expr {$i - 1}]]" [string range $rest [expr {$i + 2}] end]
-            }
-        }
-    }
-    result [expr {$n > 0 && ($rc == 0) == ([string first "FAIL  " $out] < 0)}] "$script: ran and its exit code agrees with its checks" "exit $rc, $n checks"
+    fold $script $rc $out
 }
 
 # ---- 9. the unmet list: every requirements item built or listed, then the whole list --------------
