@@ -337,14 +337,14 @@ foreach {what text} [list \
     gate "drc/klayout .lyrdb $what" FAIL $got $r
 }
 # KLayout's own writer (RBA::ReportDatabase.save, as the kit's deck writes it): empty and two items
-foreach {f want} {klayout_empty.lyrdb PASS klayout_two.lyrdb FAIL} {
+foreach {f want} {klayout_empty.lyrdb.xml PASS klayout_two.lyrdb.xml FAIL} {
     if {[catch {::lay::klayout_count [file join $cases $f]} r]} { set got FAIL } else {
         set got [expr {[::lay::drc_clean [lindex $r 0]] ? "PASS" : "FAIL"}]
     }
     gate "drc/klayout .lyrdb written by KLayout: $f" $want $got $r
 }
-set r [catch {::lay::klayout_count [file join $cases klayout_two.lyrdb]} c]
-result [expr {!$r && [lindex $c 0] == 2 && [lindex $c 1] eq {m1.2 2}}] "drc/klayout .lyrdb written by KLayout: klayout_two.lyrdb has 2 items of m1.2" "got $c"
+set r [catch {::lay::klayout_count [file join $cases klayout_two.lyrdb.xml]} c]
+result [expr {!$r && [lindex $c 0] == 2 && [lindex $c 1] eq {m1.2 2}}] "drc/klayout .lyrdb written by KLayout: klayout_two.lyrdb.xml has 2 items of m1.2" "got $c"
 
 # ---- 4. LVS: netgen reports through ::lay::parse_lvs, the port order through ::lay::lvs_verdict
 # each report: the verdict it must get and the whole reason it must give (one term alone; the

@@ -38,3 +38,7 @@
 
 The reports are netgen's own output (netgen -batch lvs with the kit's setup, as `::lay::lvs`
 runs it), not edited, except `lvs_nounique.txt` (one line edited) and `lvs_cut.txt` (cut).
+- `klayout_empty.lyrdb.xml`, `klayout_two.lyrdb.xml`: report databases KLayout itself wrote with
+  the kit's deck (`sky130A_mr.drc`), of a clean leaf and of a leaf with two met1 spacing (m1.2)
+  items; `::lay::klayout_count` must read 0 and 2 items. Kept with an `.xml` ending: a `.lyrdb`
+  is a built view, which the repository does not hold.
