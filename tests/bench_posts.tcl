@@ -6,14 +6,9 @@
 # missing or malformed input an error. Self-contained: writes only build/tests/bench_posts/.
 #   tclsh tests/bench_posts.tcl
 set root [file normalize [file join [file dirname [info script]] ..]]
-set scratch [file join $root build tests bench_posts]
-file delete -force $scratch
-file mkdir $scratch
-# the post scripts read other benches' figures under the build folder: point it at scratch
-set ::env(ACCU_BUILD) [file join $scratch build]
-unset -nocomplain ::env(ACCU_VIEW) ::env(ACCU_SRC)
-source [file join $root flow sim.tcl]
 source [file join $root tests harness.tcl]
+# the post scripts read other benches' figures under the build folder: it is the scratch's
+set scratch [scratch_flow bench_posts]
 
 set K [dict get $::accu::param k]
 

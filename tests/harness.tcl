@@ -30,3 +30,17 @@ proc summary {} {
     puts "$::pass passed, $::fail failed"
     exit [expr {$::fail > 0}]
 }
+
+# scratch_flow: a fresh build/tests/<name>/ for a self-contained test, the flow's build folder
+# pointed into it (the schematic view, the real sources), then the flow (flow/sim.tcl) loaded;
+# returns the scratch folder
+proc scratch_flow {name} {
+    set root [file normalize [file join [file dirname [info script]] ..]]
+    set scratch [file join $root build tests $name]
+    file delete -force $scratch
+    file mkdir $scratch
+    set ::env(ACCU_BUILD) [file join $scratch build]
+    unset -nocomplain ::env(ACCU_VIEW) ::env(ACCU_SRC)
+    uplevel #0 [list source [file join $root flow sim.tcl]]
+    return $scratch
+}

@@ -7,13 +7,9 @@
 # Self-contained: writes only build/tests/windows/.
 #   tclsh tests/windows.tcl
 set root [file normalize [file join [file dirname [info script]] ..]]
-set scratch [file join $root build tests windows]
-file delete -force $scratch
-file mkdir $scratch
-set ::env(ACCU_BUILD) [file join $scratch build]
-unset -nocomplain ::env(ACCU_VIEW) ::env(ACCU_SRC)
-source [file join $root flow sim.tcl]
 source [file join $root tests harness.tcl]
+# the post scripts read other benches' figures under the build folder: it is the scratch's
+set scratch [scratch_flow windows]
 catch {namespace delete ::post}
 namespace eval ::post {}
 source [file join $root blocks cnt_flop coarse_range.tcl]
