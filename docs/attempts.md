@@ -37,8 +37,9 @@ the extracted ring (4)"); the row stays at L 0.2 and 161 ps.
 ## Extracted fine DNL over the MC
 
 Row: `fine_dnl`, corner `mc`, view `pex`; limit < 0.8 LSB (the requirements' and the
-specification's). The extracted fine line gives 1.25 LSB (1.252, the list's `best`) over the
-fixed-seed Monte Carlo against 0.8 LSB; the schematic view and the extracted line at tt_27 and
+specification's). The extracted fine line gives 1.25 LSB (1.245, the list's `best` from
+`make sim-pex` on a clean clone, 2026-12-17; 1.252 before, from extractions that were not all
+the code's) over the fixed-seed Monte Carlo against 0.8 LSB; the schematic view and the extracted line at tt_27 and
 ff_m40 meet it (ss_125 gives no figure). Over the MC each draw's thresholds carry the latches'
 time offsets (`tb_latch_bank` feeds `tb_fine_dnl`); both attempts aimed at the extracted
 latches' offset sigma:
@@ -50,4 +51,24 @@ latches' offset sigma:
    offset sigma either; not kept (no gain).
 
 Both were recorded on the unmet list by commit 0e6dd1c ("attempts recorded for ... fine DNL
-(2)"); the row stays at 1.252 LSB.
+(2)"); the row stays at 1.245 LSB.
+
+## Extracted residue transfer at tt_27
+
+Row: `residue_err`, corner `tt_27`, view `pex`; limit <= 0.5 LSB (the specification,
+`docs/hand_analysis.md` sec. 7). On the extracted leaves `tb_residue_sweep` gives no figure at
+any corner: its train's reads of STOP_RES fail (`&ttr: no such variable`). The extracted
+residue block alone fires START_RES 3.1-3.8 ns after the STOP clock, where the bench reads at
+STOP + 3.3 ns, so the read window was the first suspect.
+
+1. the read at STOP + the calibration conversion's later residue edge (START_RES or STOP_RES,
+   measured) + 1 tau + 0.5 ns, the calibration run 8 ns past STOP, the train's spacing
+   following the read: not landed (commit bb58f41 on a work branch that was not kept).
+   Extracted tt_27: the calibration gave START_RES 3.81 ns and STOP_RES 3.57 ns after STOP,
+   the window became 4.45 ns, and the train still gave no figure: STOP_RES never rises again
+   after the calibration conversion, so the block does not re-arm between conversions (its
+   reset path or the 1.7 ns rest), which a longer read cannot mend. Schematic tt_27 moved:
+   gain 0.998 -> 0.984, err_max 0.207 -> 0.276 LSB (within 0.5), each point's output by
+   0.2-1.5 ps, so the schematic residue transfer depends on the spacing of the conversions.
+   ss_125 and ff_m40 were not run. Not kept: it does not give the extracted figure and moves
+   the schematic ones unverified at two corners.
