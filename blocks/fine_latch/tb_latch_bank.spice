@@ -83,11 +83,25 @@ let txv = 0
 let it = 0
 let c0 = 0
 * the common decision instant (mismatch off), the centre of every later bisection
+* the data crossings move by alter on the sources (no reset: a reset re-parses the netlist,
+* about 1.5 s with the mismatch models, and would redraw nothing the bisection needs)
+let tck = 1e-9
+let vdd = 2 * $vdd_half
+let pwp = vector(6)
+let pwp[5] = vdd
+let pwn = vector(6)
+let pwn[1] = vdd
+let pwn[3] = vdd
 alterparam MC_MM_SWITCH=0
+reset
 while it < 12
   let txv = (clo + chi) / 2
-  alterparam tx1=$&txv
-  reset
+  let pwp[2] = tck + txv - 20e-12
+  let pwp[4] = tck + txv + 20e-12
+  let pwn[2] = tck + txv - 75e-12
+  let pwn[4] = tck + txv + 75e-12
+  alter @vp1[pwl] = pwp
+  alter @vn1[pwl] = pwn
   tran 10p 1.3n
   meas tran vq find v(lq1) at=1.25n
   if vq > vh
@@ -105,15 +119,21 @@ while const.j < $ndraw
   let const.lo = vector(16) * 0 + const.c0 - 3e-12
   let const.hi = vector(16) * 0 + const.c0 + 3e-12
   let const.it = 0
+  * the draw: one reset after setseed (the mismatch is drawn when the netlist is parsed)
+  setseed $&seed
+  reset
   while const.it < 7
     let n = 0
     foreach c 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
       let txv = (const.lo[n] + const.hi[n]) / 2
-      alterparam tx$c=$&txv
+      let const.pwp[2] = const.tck + txv - 20e-12
+      let const.pwp[4] = const.tck + txv + 20e-12
+      let const.pwn[2] = const.tck + txv - 75e-12
+      let const.pwn[4] = const.tck + txv + 75e-12
+      alter @vp$c[pwl] = const.pwp
+      alter @vn$c[pwl] = const.pwn
       let n = n + 1
     end
-    setseed $&seed
-    reset
     tran 10p 1.3n
     let n = 0
     foreach c 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
