@@ -26,12 +26,12 @@ DLL_SRC   := $(ALL_SPICE) blocks/dll/dll_lock.tcl $(CFG)
 ENC_SRC   := $(wildcard blocks/gates/*.spice blocks/fine_enc/*.spice) blocks/fine_enc/fine_enc.tcl \
               flow/lib/decode.tcl $(CFG)
 # the whole conversion (residue block, core) hangs on every netlist
-TDC_SRC   := $(ALL_SPICE) blocks/residue/residue_sweep.tcl blocks/residue/sweep_steps.tcl blocks/tdc/tdc_conv.tcl flow/lib/decode.tcl $(CFG)
+TDC_SRC   := $(ALL_SPICE) flow/lib/train.tcl blocks/residue/residue_sweep.tcl blocks/residue/sweep_steps.tcl blocks/tdc/tdc_conv.tcl flow/lib/decode.tcl $(CFG)
 COARSE_SRC := $(wildcard blocks/gates/*.spice blocks/ring_cell/*.spice blocks/start_conv/*.spice \
               blocks/phase_flop/*.spice blocks/cnt_flop/*.spice blocks/coarse/*.spice) \
               blocks/coarse/coarse_t1.tcl blocks/coarse/coarse_tau.tcl blocks/cnt_flop/coarse_range.tcl blocks/ring_cell/ring_tau.tcl flow/lib/decode.tcl $(CFG)
 
-.PHONY: help all test prereq release unmet results sim sim-pex sim-pexset sim-ring sim-char sim-coarse sim-fine sim-dll sim-enc sim-tdc sim-list spec hand hand-check hand-doc clean clean-meas
+.PHONY: help all test prereq release unmet results sim sim-pex sim-pexset sim-pex-list sim-ci sim-ci-sch sim-ci-schset sim-ci-pex sim-ci-list sim-ring sim-char sim-coarse sim-fine sim-dll sim-enc sim-tdc sim-list spec hand hand-check hand-doc clean clean-meas
 .DELETE_ON_ERROR:
 
 help:            ## list the targets
@@ -80,6 +80,33 @@ sim-pex:         ## every CI bench on the extracted leaves (VIEW=pex: build/meas
 	$(MAKE) VIEW=pex sim-pexset
 
 sim-pexset: $(SIM_PEX)
+
+sim-pex-list:    ## print the figure files `make sim-pex` produces
+	@echo $(SIM_PEX)
+
+# CI's benches (tests/run_tests.tcl; README, "Tests"): the extracted view of every bench above
+# (the sign-off view), and the schematic where it earns its minutes: the characterisation
+# decks the hand analysis reads (ring_tau, vcdl_*, latch_off, mos_avt), the coarse stage's
+# tau, flop window and range at every CI corner and tau under mismatch (the figures the docs
+# quote and the needs of the faults), and the nominal tt_27 run of every bench a planted
+# circuit fault reruns (the fault's clean twin: tests/faults/circuit_*.patch). The rest of the
+# schematic view runs in the main job (make all).
+SIM_SCH_CI := $(SIM_RING) $(SIM_CHAR) \
+              $(foreach c,$(CI),$(M)/coarse_tau/$(c).tsv $(M)/flop_window/$(c).tsv $(M)/coarse_range/$(c).tsv) \
+              $(M)/coarse_tau/mc.tsv $(foreach b,coarse_t1 dll_lock fine_dnl residue_sweep fine_enc,$(M)/$(b)/tt_27.tsv)
+
+sim-ci: sim-ci-sch sim-ci-pex   ## CI's benches: the extracted view of every bench, the schematic's share (SIM_SCH_CI); both views at once under make -j
+
+sim-ci-sch:
+	$(MAKE) VIEW=sch sim-ci-schset
+
+sim-ci-schset: $(SIM_SCH_CI)
+
+sim-ci-pex:
+	$(MAKE) VIEW=pex sim-pexset
+
+sim-ci-list:     ## print the figure files `make sim-ci` produces (both views)
+	@echo $(SIM_SCH_CI); $(MAKE) -s --no-print-directory VIEW=pex sim-pex-list
 
 build/pex/src/stamp: $(wildcard blocks/*/*.mag blocks/*/*.spice blocks/*/*.tcl) flow/layout/pex_src.tcl flow/layout/leaves.tcl
 	$(TCL) flow/layout/pex_src.tcl

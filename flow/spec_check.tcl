@@ -5,8 +5,11 @@
 # each project limit. Verdicts: PASS; UNMET = on spec/unmet.tsv and true to it (flow/lib/
 # unmet.tcl); FAIL = a miss, a missing figure, NaN or a failed bench that is not listed, a
 # listed row that now passes (stale), a listed best that disagrees with the run, a list row
-# that names no spec row x corner x view, or a malformed spec or list row. Exit 1 on any FAIL.
-# -views: hold only these views (the others are not run by this job: each must be listed).
+# that names no spec row x corner x view, or a malformed spec or list row; MAIN = a run this
+# job leaves to the main job (below). Exit 1 on any FAIL.
+# -views: hold only these: a view (every run of it) or view:bench@corner (this run; the view's
+# other runs are the main job's: MAIN). A view not named at all is not run by this job: each
+# of its rows must be listed.
 source [file join [file dirname [info script]] lib spec.tcl]
 
 # spec_check: run the check, write the report, return {npass nfail nunmet}
@@ -35,7 +38,7 @@ proc ::accu::spec_check {specfile unmetfile {held {}}} {
     set fmt "%-44s %-7s %-6s %10s %-14s %-30s %-7s %s"
     puts [format $fmt figure corner view measured "project limit" "requirements limit" verdict ""]
     puts [string repeat - 132]
-    set n [dict create PASS 0 FAIL 0 UNMET 0]
+    set n [dict create PASS 0 FAIL 0 UNMET 0 MAIN 0]
     foreach r $res {
         lassign $r id fig corner view meas lim reqlim verdict why
         dict incr n $verdict
@@ -43,7 +46,7 @@ proc ::accu::spec_check {specfile unmetfile {held {}}} {
         puts [format $fmt [string range $fig 0 43] $corner $view $meas $lim [string range $reqlim 0 29] $verdict $why]
     }
     spit [file join $::accu::build report spec_check.tsv] $tsv
-    puts "spec: [dict get $n PASS] PASS, [dict get $n FAIL] FAIL, [dict get $n UNMET] UNMET"
+    puts "spec: [dict get $n PASS] PASS, [dict get $n FAIL] FAIL, [dict get $n UNMET] UNMET, [dict get $n MAIN] MAIN (main job)"
     return [list [dict get $n PASS] [dict get $n FAIL] [dict get $n UNMET]]
 }
 

@@ -15,6 +15,16 @@ proc result {ok name {why ""}} {
     flush stdout
 }
 
+# listed: a check that failed and is on the unmet list (spec/unmet.tsv): kept as not passing
+# (a requirements item that names it is not met), printed, not counted as a failure
+set ::nlisted 0
+proc listed {name why} {
+    lappend ::results [list $name 0]
+    incr ::nlisted
+    puts "UNMET $name: $why"
+    flush stdout
+}
+
 # run: exec a command, returning {exitcode output}
 proc run {args} {
     set rc [catch {exec -ignorestderr {*}$args 2>@1} out opts]

@@ -7,6 +7,9 @@
 #      (test, spec or fig implementations), never by a file's text
 #   3. tb_residue_sweep's steps (blocks/residue/sweep_steps.tcl) on synthetic SWEEP lines:
 #      unequal steps in both orders, a missing or garbled line
+#   3b. bench runs held to the list's bench rows (::accu::bench_run_verdicts): a listed failed
+#      run is a listed miss, an unlisted one FAILs, a listed passing run is stale, a row that
+#      names no run FAILs, a schematic row does not cover the extracted run
 #   4. the unmet list's attempts column against docs/attempts.md (::accu::attempts_check):
 #      every nonzero entry points at a heading whose section numbers its attempts; cases
 #      written under build/tests/items/: a missing heading, a count off by one each way, no
@@ -84,6 +87,23 @@ foreach {what log} {
     set f [sweep $log $tau]
     result [expr {[lindex $f 0] eq "error"}] "sweep_steps: $what is an error" "got $f"
 }
+# ---- 3b. bench runs against the list's bench rows (::accu::bench_run_verdicts) ------------------
+proc brow {id corner view} { dict create id $id corner $corner view $view kind misses best - limit passes attempts "0: -" reason r line 9 }
+set bu [dict create {tb_coarse_t1 tt_27 pex} [brow tb_coarse_t1 tt_27 pex] {tb_dll_lock ss_125 pex} [brow tb_dll_lock ss_125 pex]]
+foreach {what runs want} {
+    "a failed run that is listed is a listed miss"          {{build/meas_pex/coarse_t1/tt_27.tsv 0 {assert t1_err_far <= 0 failed}} {build/meas_pex/dll_lock/ss_125.tsv 0 x}} {UNMET UNMET}
+    "a failed run not listed FAILs"                          {{build/meas_pex/coarse_t1/ss_125.tsv 0 x} {build/meas_pex/coarse_t1/tt_27.tsv 0 x} {build/meas_pex/dll_lock/ss_125.tsv 0 x}} {FAIL UNMET UNMET}
+    "a listed schematic row does not cover the extracted run" {{build/meas/coarse_t1/tt_27.tsv 0 x} {build/meas_pex/coarse_t1/tt_27.tsv 0 x} {build/meas_pex/dll_lock/ss_125.tsv 0 x}} {FAIL UNMET UNMET}
+    "a listed run that passes is a stale row"                {{build/meas_pex/coarse_t1/tt_27.tsv 1 {}} {build/meas_pex/dll_lock/ss_125.tsv 0 x}} {FAIL UNMET}
+    "a passing run not listed passes"                        {{build/meas/coarse_t1/tt_27.tsv 1 {}} {build/meas_pex/coarse_t1/tt_27.tsv 0 x} {build/meas_pex/dll_lock/ss_125.tsv 0 x}} {PASS UNMET UNMET}
+    "a listed bench row that names no run of the job FAILs"  {{build/meas_pex/coarse_t1/tt_27.tsv 0 x}} {UNMET FAIL}
+} {
+    set got [lmap v [::accu::bench_run_verdicts $runs $bu] {lindex $v 0}]
+    result [expr {$got eq $want}] "bench rows: $what" "got $got, want $want"
+}
+set v [lindex [::accu::bench_run_verdicts {{build/meas_pex/coarse_t1/tt_27.tsv 0 x} {build/meas/coarse_t1/tt_27.tsv 1 {}}} [dict create]] 0]
+result [expr {[lindex $v 1] eq "bench coarse_t1 @ tt_27 (pex)"}] "bench rows: an extracted run's test is named '... (pex)'" "got $v"
+
 # ---- 4. the unmet list's attempts and docs/attempts.md ---------------------------------------
 lassign [::accu::read_unmet [file join $::accu::root spec unmet.tsv]] unmet uerrs
 set nz [llength [lsearch -all -not -regexp [lmap {k u} $unmet {dict get $u attempts}] {^0:}]]

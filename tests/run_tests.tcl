@@ -4,8 +4,11 @@
 #   2. the figure parser, the coarse decode and the spec checker on the cases in
 #      tests/cases (each must FAIL where the case says so: a checker that cannot fail is a
 #      defect)
-#   3. every bench, short form, at its corners (make -k -jN sim, N = cores, at least 2)
-#   4. the spec table: every measured row x corner must PASS (PENDING rows are listed)
+#   3. CI's benches, short form (make sim-ci-list): the extracted view of every bench and the
+#      schematic's share (Makefile, SIM_SCH_CI); a failed run on the unmet list (row
+#      tb_<bench>) is a listed miss
+#   4. the spec table: every row x corner x view CI runs must PASS or be listed; the
+#      schematic runs CI leaves to the main job print MAIN
 #   5. the planted circuit faults (tests/faults/circuit_*.patch), each of which must be caught
 #      by the failure it names (all at once)
 #   6. the layout sign-off of every hand-drawn leaf (DRC both decks, LVS, extraction,
@@ -97,42 +100,59 @@ foreach l [split [string trim [::accu::slurp [file join $cases release expect.ts
 }
 
 # ---- 3. benches -----------------------------------------------------------------------
-set targets [lindex [run make -s sim-list] 1]
-# as many bench runs at a time as the machine has cores (at least 2)
+# CI's set (make sim-ci-list): every bench on the extracted view (the sign-off view) and the
+# schematic's share. The two views run side by side, a make each with as many runs at a time
+# as the machine has cores (at least 2), so that neither view's last long run runs alone.
+set targets [lindex [run make -s sim-ci-list] 1]
 set ::jobs 2
 catch { set ::jobs [expr {max(2, [string trim [exec nproc]])}] }
-puts "running [llength $targets] bench runs (make -k -j$::jobs sim) ..."
+file mkdir [file join $::accu::build report]
+puts "running [llength $targets] bench runs (make -k -j$::jobs sim-ci-schset VIEW=sch, sim-pexset VIEW=pex) ..."
 flush stdout
 set t0 [clock seconds]
-lassign [run make -k -j$::jobs sim FORM=short] rc out
-puts "benches done in [expr {[clock seconds]-$t0}] s"
+set mk {}
+foreach {view goal} {sch sim-ci-schset pex sim-pexset} {
+    set log [file join $::accu::build report make_$view.log]
+    lappend mk $view $log [open "|make -k -j$::jobs $goal VIEW=$view FORM=short >& $log" r]
+}
+foreach {view log ch} $mk { catch {close $ch}; puts "  $view view's benches done at [expr {[clock seconds]-$t0}] s (log: build/report/[file tail $log])" }
+set runs {}
 foreach t $targets {
-    set bench [file tail [file dirname $t]]
-    set corner [file rootname [file tail $t]]
     set failp [file rootname $t].fail
     set why [expr {[file exists $failp] ? [lindex [split [::accu::slurp $failp] \n] 0] : "no figures written"}]
-    result [file exists $t] "bench $bench @ $corner" $why
+    lappend runs [list $t [file exists $t] $why]
+}
+lassign [::accu::read_unmet [file join $::accu::root spec unmet.tsv]] ::unmet_rows uerrs
+foreach v [::accu::bench_run_verdicts $runs $::unmet_rows] {
+    lassign $v verdict name why
+    if {$verdict eq "UNMET"} { listed $name $why } else { result [expr {$verdict eq "PASS"}] $name $why }
 }
 
 # ---- 4. spec table ----------------------------------------------------------------------
-# CI holds the views of ::accu::ci_views (the schematic); a row of another view (the main
-# job's make sim-pex) must be on the unmet list as 'not built', or it FAILs
-lassign [run tclsh flow/spec_check.tcl -views [join $::accu::ci_views ,]] rc out
+# CI holds the runs it made (section 3): the extracted view whole, the schematic's share; a
+# schematic run CI leaves to the main job prints MAIN
+set held {}
+foreach t $targets {
+    set view [expr {[string match */meas_pex/* $t] ? "pex" : "sch"}]
+    lappend held "$view:[file tail [file dirname $t]]@[file rootname [file tail $t]]"
+}
+lassign [run tclsh flow/spec_check.tcl -views [join $held ,]] rc out
 puts $out
 set rep [file join $::accu::build report spec_check.tsv]
 set report {}
 if {![file exists $rep]} {
     result 0 "spec table written" $out
 } else {
-    set nunmet 0
+    set nunmet 0; set nmain 0
     foreach line [lrange [split [string trim [::accu::slurp $rep]] \n] 1 end] {
         set r [split $line \t]
         lappend report $r
         lassign $r fig corner view meas lim reqlim verdict why
         if {$verdict eq "UNMET"} { incr nunmet; continue }
+        if {$verdict eq "MAIN"} { incr nmain; continue }
         result [expr {$verdict eq "PASS"}] "spec: $fig @ $corner ($view) = $meas, limit $lim" $why
     }
-    puts "spec rows on the unmet list (UNMET, true to the list): $nunmet"
+    puts "spec rows on the unmet list (UNMET, true to the list): $nunmet; schematic rows the main job holds (MAIN): $nmain"
 }
 
 # ---- 5. planted faults: each must be caught -------------------------------------------------
@@ -211,4 +231,5 @@ set specids [lmap row [lindex [::accu::read_spec [file join $::accu::root spec s
 foreach r [::accu::item_check $items $unmet $report $::results $specids] { result {*}$r }
 if {[llength $::failed]} { puts "failed: [join $::failed {; }]" }
 ::accu::print_unmet $unmet
+puts "listed misses (UNMET checks, on the unmet list; not counted as failures): $::nlisted"
 summary

@@ -24,7 +24,7 @@ proc ::spec_match::read_expect {text} {
         if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
         set f [split $line \t]
         if {[llength $f] != 5} { lappend errs "expect line $n: 5 tab-separated columns (id corner view verdict substring) expected, found [llength $f]"; continue }
-        if {[lindex $f 3] ni {PASS FAIL UNMET}} { lappend errs "expect line $n: verdict '[lindex $f 3]' is not PASS, FAIL or UNMET"; continue }
+        if {[lindex $f 3] ni {PASS FAIL UNMET MAIN}} { lappend errs "expect line $n: verdict '[lindex $f 3]' is not PASS, FAIL, UNMET or MAIN"; continue }
         lappend out $f
     }
     return [list $out $errs]

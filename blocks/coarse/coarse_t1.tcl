@@ -18,6 +18,19 @@ proc ::post::t1_worst {pts} {
     return [list $emax $efar $elap]
 }
 
+# read_errors: the points read while a bit still moved (MOVING j bit vmin vmax), and a log
+# without the WINDOW line (the read window was not measured), each as a message
+proc ::post::read_errors {log} {
+    set errs {}
+    if {![regexp -line {^WINDOW\s+\S+\s+\S+} $log]} { lappend errs "no WINDOW line: the read window was not measured" }
+    foreach line [split $log \n] {
+        if {[regexp {^MOVING\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> j bit lo hi]} {
+            lappend errs [format "point %d: bit %s moved across the read (%.2f to %.2f V from 0.1 ns before it to the run's end)" [expr {round($j)}] $bit $lo $hi]
+        }
+    }
+    return $errs
+}
+
 # figures: RAW lines -> t1_err_max, t1_err_far (points > 5 ps from a phase edge),
 # t1_lap_err (errors of 8 codes or more: a lap-boundary failure), npts
 proc ::post::figures {log figs dir} {
@@ -36,6 +49,8 @@ proc ::post::figures {log figs dir} {
         append rows "[expr {round($j)}]\t$qw\t[expr {round($aw)}]\t[expr {round($bw)}]\t$c\t$nn\t$code\t[expr {round($ideal) - 1}]\t$err\t[format %.2f [expr {$dmin*1e12}]]\n"
     }
     if {$n == 0} { error "no RAW points in the log" }
+    set werr [read_errors $log]
+    if {[llength $werr]} { error "read window: [join $werr {; }]" }
     lassign [t1_worst $pts] emax efar elap
     ::accu::spit [file join $dir t1_points.tsv] $rows
     return [dict create t1_err_max $emax t1_err_far $efar t1_lap_err $elap npts $n]

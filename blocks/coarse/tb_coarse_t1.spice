@@ -10,6 +10,13 @@
 * against code = count - 1 (the launch edge of PHI0 is code 0) and gives the
 * error in coarse codes. Within 5 ps of a phase edge one code either way is a correct
 * quantisation; anywhere else the decode must be exact, and it must never be a lap off.
+* The read comes from the circuit: pass 1 measures the lap counter's ripple from a PHI0
+* edge to the third bit's rise (count 3 -> 4, three stages: more than any point's count
+* takes), and each point is read that long after its decision instant plus a 0.3 ns margin;
+* its run ends 0.05 ns later. A read bit (phase, lap count, parity) that moves in the 0.1 ns
+* before the read or after it prints a MOVING line, and the post script fails naming the
+* point and the bit: a stale read is never decoded.
+* STOP moves by alter on its source (no reset: nothing is re-drawn between points).
 * needs: coarse_tau.tau flop_window.t_rise
 * post: coarse_t1.tcl
 * figures: t1_err_max t1_err_far t1_lap_err npts
@@ -17,6 +24,8 @@
 * assert: t1_err_max <= 1
 .include coarse_inc.spice
 .param tsp=10n
+* KLU solver (tb_residue_sweep and tb_coarse_tau: the same figures, less time)
+.options klu
 VDD vdd 0 {vdd}
 VDDR vddr 0 {vdd}
 VST start 0 PWL(0 0 1n 0 1.03n {vdd})
@@ -32,9 +41,12 @@ let te = vector(48)
 let dclk = 0
 let tsamp = $flop_window_t_rise
 let tsp1 = 1e-9 + 3.3*16*tau + 1e-9
-* ---- pass 1: all phase edges of laps 1..3, and the STOP -> flop clock delay
-alterparam tsp=$&tsp1
-reset
+let psp = vector(6)
+let psp[5] = 2 * $vdd_half
+let psp[2] = tsp1
+let psp[4] = tsp1 + 30e-12
+* ---- pass 1: all phase edges of laps 1..3, the STOP -> flop clock delay, the counter's ripple
+alter @vsp[pwl] = psp
 let tend = tsp1 + 1e-9
 tran 10p $&tend
 let lap = 1
@@ -52,6 +64,13 @@ while lap <= 3
 end
 meas tran tck when v(stopc)=$&vh rise=1
 let const.dclk = tck - (tsp1 + 15e-12) + tsamp
+* the ripple: the 4th PHI0 edge (count 4) to a2's first rise, and the read window after it
+meas tran tp4 when v(ph0)=$&vh rise=4
+meas tran ta2 when v(a2)=$&vh rise=1
+let const.dread = ta2 - tp4 + 0.3e-9
+let dsettle = ta2 - tp4
+let dread = const.dread
+echo "WINDOW $&dsettle $&dread $&vh"
 * ---- the points: flop decision instants
 setplot const
 if $accu_full = 1
@@ -85,9 +104,11 @@ let j = 0
 while j < np
   let tclk = const.tpt[j]
   let tspv = tclk - const.dclk - 15e-12
-  alterparam tsp=$&tspv
-  reset
-  let tend = tspv + 3e-9
+  let const.psp[2] = tspv
+  let const.psp[4] = tspv + 30e-12
+  alter @vsp[pwl] = const.psp
+  let tr = tclk + const.dread
+  let tend = tr + 0.05e-9
   tran 10p $&tend
   meas tran tck0 when v(stopc)=$&vh rise=1
   let tck = tck0 + const.tsamp
@@ -103,7 +124,14 @@ while j < np
     end
     let k = k + 1
   end
-  let tr = tend - 1e-11
+  let tq = tr - 0.1e-9
+  foreach b q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 b0
+    meas tran bmx max v($b) from=$&tq to=$&tend
+    meas tran bmn min v($b) from=$&tq to=$&tend
+    if bmx - bmn gt 0.4 * vh
+      echo "MOVING $&j $b $&bmn $&bmx"
+    end
+  end
   let qw = 0
   let w = 1
   foreach b q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15

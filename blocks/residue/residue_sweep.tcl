@@ -6,6 +6,7 @@
 # and how far any conversion's launch edge sits from conversion 0's (a train whose
 # conversions do not start alike measures nothing).
 source [file join $::accu::root flow lib decode.tcl]
+source [file join $::accu::root flow lib train.tcl]
 
 # train: {edges points launch0} from a train log (EDGE, RAW and LAUNCH0 lines); edges is a
 # dict index -> time of conversion 0, points a list of the RAW fields
@@ -53,6 +54,9 @@ proc ::post::figures {log figs dir} {
     set tau [dict get $figs tau_ref]
     set lsb [expr {$tau / 16.0}]
     lassign [train $log 7] edges pts l0
+    # every conversion read settled (flow/lib/train.tcl), or the bench fails naming the event
+    set werr [::accu::train_window_errors $log [lmap p $pts {expr {round([lindex $p 0])}}]]
+    if {[llength $werr]} { error "read window: [join $werr {; }]" }
     set ts0 [expr {[dict get $edges 0] - $l0}]
     set xs {}; set ys {}; set lrels {}
     set rows "# point\tN\tr_in_ps\tout_ps\n"

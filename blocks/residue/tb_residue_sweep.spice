@@ -3,13 +3,20 @@
 * (phase 15 -> 0, the lap edge, where the lap counter races STOP). Coarse stage and residue
 * block only (the fine line is tb_tdc_conv's); their outputs carry the fine line's input
 * load (an x16 inverter each).
-* One transient runs a train of conversions (START, STOP, 3.3 ns to settle, both low,
+* One transient runs a train of conversions (START, STOP, the read window, both low,
 * 1.7 ns rest): conversion 0 with STOP late gives the phase edges of laps 1-2; conversion
 * k places STOP so that the flops decide x_k tau after the launch edge (placed with the
 * launch and STOP-to-decision delays a calibration conversion measured first; the actual
 * decision instant, stopc's 50 % crossing + tb_flop_window's sampling delay, and the
 * actual edges are what residue_sweep.tcl uses). Every conversion prints its phase
 * bits (held at ARM), decision instant, START_RES and STOP_RES edges and launch edge.
+* The read window comes from the circuit: the calibration conversion measures when START_RES
+* and STOP_RES rise after its STOP; every conversion is read that long after its own STOP
+* plus one tau (START_RES moves with the residue, up to one tau) plus a 0.3 ns margin. Each
+* conversion then shows (FIRED, MOVING lines) that its START_RES and STOP_RES were low at
+* its START and rose at least 0.1 ns before the read, and that no phase bit moved in the
+* 0.1 ns before the read or the 0.05 ns after it: the post script fails naming the
+* conversion and the event otherwise, never reading a stale bit.
 * residue_sweep.tcl: N from the bits (flow/lib/decode.tcl), residue in r = t_dec - (edge of
 * phase N that came last), out = STOP_RES - START_RES; gain, offset and the worst error
 * about r + offset in fine LSB (tau/16); every launch edge must match conversion 0's.
@@ -63,14 +70,39 @@ let csp[2] = 1e-9 + 8.5 * tau
 let csp[4] = csp[2] + 30e-12
 alter @vst[pwl] = cst
 alter @vsp[pwl] = csp
-save ph0 stopc
-tran 10p 4n
+* the calibration runs 8 ns past its STOP: START_RES and STOP_RES must rise in that time
+let wcal = 8e-9
+let tcal = csp[2] + wcal
+save ph0 stopc sres tres
+tran 10p $&tcal
 let vh = const.vh
 meas tran cl when v(ph0)=$&vh rise=1 td=1e-9
 meas tran cc when v(stopc)=$&vh rise=1 td=1e-9
 let const.lau = cl - 1e-9
 let const.sdec = cc + const.tsamp - const.csp[2]
+* the read window: the later of START_RES and STOP_RES after STOP, plus one tau, plus the
+* margin (a residue block that does not fire in the calibration leaves the window at wcal
+* and says so: the post script fails on the CALFIRE line)
+let tc0 = const.csp[2]
+let tce = const.tcal
+meas tran cms max v(sres) from=$&tc0 to=$&tce
+meas tran cmt max v(tres) from=$&tc0 to=$&tce
+let const.wread = const.wcal
+if (cms gt vh) * (cmt gt vh) > 0.5
+  meas tran csr when v(sres)=$&vh rise=1 td=$&tc0
+  meas tran ctr when v(tres)=$&vh rise=1 td=$&tc0
+  let dres = csr - tc0
+  if ctr - tc0 > dres
+    let dres = ctr - tc0
+  end
+  let const.wread = dres + const.tau + 0.3e-9
+  echo "CALFIRE 1 $&dres"
+else
+  echo "CALFIRE 0 $&const.wcal"
+end
 setplot const
+let guard = 0.1e-9
+echo "WINDOW $&wread $&guard $&vh"
 * decision instants x tau after the launch edge: STOP = START + lau + x tau - sdec
 if $accu_full = 1
   let nsw = floor(1.1 * tau / 1e-12)
@@ -116,7 +148,7 @@ while j < np
   end
   let j = j + 1
 end
-* the train: START_k, STOP_k, read_k = STOP_k + 3.3 ns, both low 0.1 ns later, next START
+* the train: START_k, STOP_k, read_k = STOP_k + wread, both low 0.1 ns later, next START
 * 1.7 ns after that
 let tst = vector(np)
 let tsp = vector(np)
@@ -127,7 +159,7 @@ let j = 0
 while j < np
   let tst[j] = t
   let tsp[j] = t + lau + xs[j] * tau - sdec
-  let tf = tsp[j] + 3.4e-9
+  let tf = tsp[j] + wread + 0.1e-9
   let tsw[4*j] = t
   let tsw[4*j+1] = t + 30e-12
   let tsw[4*j+2] = tf
@@ -170,6 +202,7 @@ tran 10p $&tend
 let vh = const.vh
 let tsamp = const.tsamp
 let np = const.np
+let guard = const.guard
 * conversion 0: the phase edges of laps 1-2 and phase 0 of lap 3
 let ts0 = const.tst[0]
 meas tran e0 when v(ph0)=$&vh rise=1 td=$&ts0
@@ -194,18 +227,40 @@ echo "EDGE 32 $&e32"
 let j = 1
 while j < np
   let ts = const.tst[j]
-  let tr = const.tsp[j] + 3.3e-9
+  let tr = const.tsp[j] + const.wread
+  let tq = tr - guard
+  let tq2 = tr + 0.05e-9
   meas tran la when v(ph0)=$&vh rise=1 td=$&ts
   meas tran tck when v(stopc)=$&vh rise=1 td=$&ts
   let tdm = tck + tsamp
-  meas tran tsr when v(sres)=$&vh rise=1 td=$&ts
-  meas tran ttr when v(tres)=$&vh rise=1 td=$&ts
+  * START_RES and STOP_RES: low at START (re-armed), risen 0.1 ns before the read
+  meas tran vs0 find v(sres) at=$&ts
+  meas tran vt0 find v(tres) at=$&ts
+  meas tran msr max v(sres) from=$&ts to=$&tq
+  meas tran mtr max v(tres) from=$&ts to=$&tq
+  echo "FIRED $&j $&vs0 $&vt0 $&msr $&mtr"
+  let tsr = 0
+  let ttr = 0
+  if msr gt vh
+    meas tran tsrm when v(sres)=$&vh rise=1 td=$&ts
+    let tsr = tsrm
+  end
+  if mtr gt vh
+    meas tran ttrm when v(tres)=$&vh rise=1 td=$&ts
+    let ttr = ttrm
+  end
   let qw = 0
   let w = 1
   foreach b q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
     meas tran vb find v($b) at=$&tr
     let qw = qw + w * (vb gt vh)
     let w = w * 2
+    * a bit that moves across the read is a stale read
+    meas tran bmx max v($b) from=$&tq to=$&tq2
+    meas tran bmn min v($b) from=$&tq to=$&tq2
+    if bmx - bmn gt 0.4 * vh
+      echo "MOVING $&j $b $&bmn $&bmx"
+    end
   end
   let lrel = la - ts
   echo "RAW $&j $&qw $&tdm $&tsr $&ttr $&lrel $&ts"

@@ -26,6 +26,13 @@
 * A decision after that edge is past the range: the count wraps and reads C = -1 (seen at
 * 0.03 and 0.2 tau before it, where the conversion reads the next lap: see the 47.8 point).
 * Their ideal code carries the skipped 2044 * 256 LSB.
+* The read window comes from the circuit, as in tb_residue_sweep: the calibration conversion
+* measures when START_RES and STOP_RES rise after its STOP; every conversion is read that
+* long after its own STOP plus one tau plus a 0.5 ns margin (the fine latches decide after
+* STOP_RES), and START and STOP fall 0.1 ns after the read. Each conversion shows (FIRED,
+* MOVING lines) that the residue edges were re-armed at START and rose 0.1 ns before the
+* read, and that no read bit (phase, lap count, parity, fine thermometer) moved in the 0.1 ns
+* before the read or the 0.05 ns after it; the post script fails naming the event otherwise.
 * Conversions start 20 ns apart: every START_RES edge kicks the fine line's bias slices
 * (the cells' bias devices turning on and off), and the slices take that back in about
 * 10 ns. Measured on the line alone at tt: 3 ns apart the cells and the latch clock ran up
@@ -124,14 +131,39 @@ let csp[2] = 1e-9 + 8.5 * tau
 let csp[4] = csp[2] + 30e-12
 alter @vst[pwl] = cst
 alter @vsp[pwl] = csp
-save xt.ph0 xt.stopc
-tran 10p 4n 0 100p
+* the calibration runs 8 ns past its STOP: START_RES and STOP_RES must rise in that time
+let wcal = 8e-9
+let tcal = csp[2] + wcal
+save xt.ph0 xt.stopc xt.start_res xt.stop_res
+tran 10p $&tcal 0 100p
 let vh = const.vh
 meas tran cl when v(xt.ph0)=$&vh rise=1 td=1e-9
 meas tran cc when v(xt.stopc)=$&vh rise=1 td=1e-9
 let const.lau = cl - 1e-9
 let const.sdec = cc + const.tsamp - const.csp[2]
+* the read window: the later of START_RES and STOP_RES after STOP, plus one tau, plus the
+* margin (a residue block that does not fire in the calibration leaves the window at wcal
+* and says so: the post script fails on the CALFIRE line)
+let tc0 = const.csp[2]
+let tce = const.tcal
+meas tran cms max v(xt.start_res) from=$&tc0 to=$&tce
+meas tran cmt max v(xt.stop_res) from=$&tc0 to=$&tce
+let const.wread = const.wcal
+if (cms gt vh) * (cmt gt vh) > 0.5
+  meas tran csr when v(xt.start_res)=$&vh rise=1 td=$&tc0
+  meas tran ctr when v(xt.stop_res)=$&vh rise=1 td=$&tc0
+  let dres = csr - tc0
+  if ctr - tc0 > dres
+    let dres = ctr - tc0
+  end
+  let const.wread = dres + const.tau + 0.5e-9
+  echo "CALFIRE 1 $&dres"
+else
+  echo "CALFIRE 0 $&const.wcal"
+end
 setplot const
+let guard = 0.1e-9
+echo "WINDOW $&wread $&guard $&vh"
 * decision instants x tau after the launch edge: STOP = START + lau + x tau - sdec
 * pre[j]: laps the preset skips in conversion j (0: none)
 if $accu_full = 1
@@ -156,8 +188,8 @@ if $accu_full = 1
   end
   let xs[j] = floor(40e-9 / (16 * tau)) * 16 + 5.5
 end
-* the train: START_k, STOP_k, read_k = STOP_k + 3.3 ns, both low 0.1 ns later, next START
-* 1.7 ns after that
+* the train: START_k, STOP_k, read_k = STOP_k + wread, both low 0.1 ns later, next START
+* 20 ns after STOP_k
 let tst = vector(np)
 let tsp = vector(np)
 let tsw = vector(4 * np)
@@ -167,7 +199,7 @@ let j = 0
 while j < np
   let tst[j] = t
   let tsp[j] = t + lau + xs[j] * tau - sdec
-  let tf = tsp[j] + 3.4e-9
+  let tf = tsp[j] + wread + 0.1e-9
   let tsw[4*j] = t
   let tsw[4*j+1] = t + 30e-12
   let tsw[4*j+2] = tf
@@ -177,7 +209,7 @@ while j < np
   let tpw[4*j+2] = tf
   let tpw[4*j+3] = tf + 30e-12
   let tend = tf + 0.5e-9
-  let t = tf + 16.6e-9
+  let t = tsp[j] + 20e-9
   let j = j + 1
 end
 * the preset's forcing windows: 2 to 4 tau after each preset conversion's launch edge
@@ -239,6 +271,8 @@ tran 10p $&tend 0 100p
 let vh = const.vh
 let tsamp = const.tsamp
 let np = const.np
+let guard = const.guard
+let wread = const.wread
 * conversion 0: the phase edges of laps 1-2 and phase 0 of lap 3
 let ts0 = const.tst[0]
 meas tran e0 when v(xt.ph0)=$&vh rise=1 td=$&ts0
@@ -262,21 +296,46 @@ echo "EDGE 32 $&e32"
 meas tran ia avg i(vdd) from=$&e0 to=$&e32
 meas tran ib avg i(vddr) from=$&e0 to=$&e32
 let irun = -(ia + ib)
+* q_end: conversion 1's charge from its STOP to its read, less the running ring's share
 let t1 = const.tsp[1]
-let t2 = t1 + 3.3e-9
+let t2 = t1 + wread
 meas tran qa integ i(vdd) from=$&t1 to=$&t2
 meas tran qb integ i(vddr) from=$&t1 to=$&t2
-let qend = -(qa + qb) - irun * 3.3e-9
+let qend = -(qa + qb) - irun * wread
 * every other conversion
 let j = 1
 while j < np
   let ts = const.tst[j]
-  let tr = const.tsp[j] + 3.3e-9
+  let tr = const.tsp[j] + wread
+  let tq = tr - guard
+  let tq2 = tr + 0.05e-9
   meas tran la when v(xt.ph0)=$&vh rise=1 td=$&ts
   meas tran tck when v(xt.stopc)=$&vh rise=1 td=$&ts
   let tdm = tck + tsamp
-  meas tran tsr when v(xt.start_res)=$&vh rise=1 td=$&ts
-  meas tran ttr when v(xt.stop_res)=$&vh rise=1 td=$&ts
+  * START_RES and STOP_RES: low at START (re-armed), risen 0.1 ns before the read
+  meas tran vs0 find v(xt.start_res) at=$&ts
+  meas tran vt0 find v(xt.stop_res) at=$&ts
+  meas tran msr max v(xt.start_res) from=$&ts to=$&tq
+  meas tran mtr max v(xt.stop_res) from=$&ts to=$&tq
+  echo "FIRED $&j $&vs0 $&vt0 $&msr $&mtr"
+  let tsr = 0
+  let ttr = 0
+  if msr gt vh
+    meas tran tsrm when v(xt.start_res)=$&vh rise=1 td=$&ts
+    let tsr = tsrm
+  end
+  if mtr gt vh
+    meas tran ttrm when v(xt.stop_res)=$&vh rise=1 td=$&ts
+    let ttr = ttrm
+  end
+  * a read bit that moves across the read is a stale read
+  foreach b q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 b0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16
+    meas tran bmx max v($b) from=$&tq to=$&tq2
+    meas tran bmn min v($b) from=$&tq to=$&tq2
+    if bmx - bmn gt 0.4 * vh
+      echo "MOVING $&j $b $&bmn $&bmx"
+    end
+  end
   let qw = 0
   let w = 1
   foreach b q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15

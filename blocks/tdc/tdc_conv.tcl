@@ -36,6 +36,9 @@ proc ::post::c_top {cps} {
 # figures: conv_err_lsb, launch_dev_ps, npts, i_conv, c_top (table in conv.tsv)
 proc ::post::figures {log figs dir} {
     lassign [train $log 11] edges pts l0
+    # every conversion read settled (flow/lib/train.tcl), or the bench fails naming the event
+    set werr [::accu::train_window_errors $log [lmap p $pts {expr {round([lindex $p 0])}}]]
+    if {[llength $werr]} { error "read window: [join $werr {; }]" }
     set e0 [dict get $edges 0]
     set lsb [expr {([dict get $edges 32] - $e0) / 32.0 / 16.0}]
     set errs {}; set lrels {}; set cps {}

@@ -58,9 +58,20 @@ proc ::accu::read_spec {path} {
     return [list $rows $errs]
 }
 
+# held_state: how this job holds view at bench@corner, given held (empty: every run; else a
+# list of views, each held whole, and of 'view:bench@corner' runs, the only runs of that view
+# this job makes): held, main (another run of the view is held here: this one is the main
+# job's, make all) or none (the view is not run by this job at all)
+proc ::accu::held_state {held view bench corner} {
+    if {![llength $held] || $view in $held || "$view:$bench@$corner" in $held} { return held }
+    if {[llength [lsearch -all -glob $held "$view:*"]]} { return main }
+    return none
+}
+
 # check_row: verdict rows {id figure corner view measured limit requirements-limit verdict why} for one spec
-# row: PASS, FAIL or UNMET (on the unmet list, dict "id corner view" -> row, and true to it:
-# ::accu::unmet_verdict). Views not in held (when given) are not run by this job.
+# row: PASS, FAIL, UNMET (on the unmet list, dict "id corner view" -> row, and true to it:
+# ::accu::unmet_verdict) or MAIN (a run of a view this job holds only in part: the main job's).
+# held: see held_state.
 proc ::accu::check_row {row {held {}} {unmet {}}} {
     set out {}
     set unit [dict get $row unit]
@@ -78,8 +89,10 @@ proc ::accu::check_row {row {held {}} {unmet {}}} {
             set failp [file rootname $p].fail
             if {!$exists} {
                 set raw [list unmeasured "bench '$bench' not written yet"]
-            } elseif {[llength $held] && $view ni $held} {
+            } elseif {[set hs [held_state $held $view $bench $corner]] eq "none"} {
                 set raw [list unmeasured "view $view not run by this job (main job: make sim-pex spec)"]
+            } elseif {$hs eq "main"} {
+                set raw [list main "$bench at $corner ($view) is run by the main job (make all), not by this job"]
             } elseif {[file exists $failp]} {
                 set raw [list nofigure "bench '$bench' failed: [lindex [split [slurp $failp] \n] 0]"]
             } elseif {![file exists $p]} {

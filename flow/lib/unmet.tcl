@@ -13,7 +13,7 @@ source [file join [file dirname [info script]] common.tcl]
 set ::accu::unmet_cols {id corner view kind best limit attempts reason}
 set ::accu::unmet_kinds {misses {not built} {out of reach}}
 # the views CI holds (tests/run_tests.tcl): a 'not built' row of such a view that passes is stale
-set ::accu::ci_views {sch}
+set ::accu::ci_views {sch pex}
 # how far a listed best may sit from the run's figure (relative, of the larger)
 set ::accu::best_tol 0.01
 
@@ -52,12 +52,17 @@ proc ::accu::best_agrees {best v unit} {
 
 # unmet_verdict: the verdict {verdict why} of one spec row x corner x view given its raw state
 # (measured v and whether it meets the limit, or why it was not measured) and its list row u
-# ("" when not listed). raw: {value v ok limit} | {unmeasured why} | {nofigure why}
+# ("" when not listed). raw: {value v ok limit} | {unmeasured why} | {nofigure why} |
+# {main why} (a run this job leaves to the main job: MAIN, or UNMET when listed)
 proc ::accu::unmet_verdict {raw u unit view} {
     lassign $raw st a b lim
     set listed [expr {$u ne ""}]
     set tag [expr {$listed ? "listed [dict get $u kind], best [dict get $u best]" : ""}]
     switch -- $st {
+        main {
+            if {$listed} { return [list UNMET "$a; $tag"] }
+            return [list MAIN $a]
+        }
         unmeasured {
             if {$listed} { return [list UNMET "$a; $tag"] }
             return [list FAIL "$a, and not on the unmet list (spec/unmet.tsv)"]
@@ -117,10 +122,13 @@ proc ::accu::impl_ok {impl report tests} {
             return [list $hit "$path [expr {$hit ? {matches} : {does not match}}] '$re'[expr {[file extension $p] in {.spice .tcl .mag} ? { outside comments} : {}}]"]
         }
         fig {
-            # a figure of this run's schematic view held to a bound: what runs, not a comment
-            if {[llength $rest] != 5} { return [list 0 "fig wants 'BENCH CORNER FIGURE OP VALUE', not '$rest'"] }
-            lassign $rest bench corner fig op val
-            set p [meas_path $bench $corner sch]
+            # a figure of this run held to a bound: what runs, not a comment; of the schematic
+            # view unless a view is named last
+            if {[llength $rest] ni {5 6}} { return [list 0 "fig wants 'BENCH CORNER FIGURE OP VALUE ?VIEW?', not '$rest'"] }
+            lassign $rest bench corner fig op val view
+            if {$view eq ""} { set view sch }
+            if {$view ni {sch pex}} { return [list 0 "fig view '$view' is not sch or pex"] }
+            set p [meas_path $bench $corner $view]
             if {![file exists $p]} { return [list 0 "no figures of bench $bench at $corner ([file tail $p] missing)"] }
             set d [read_meas $p]
             if {![dict exists $d $fig]} { return [list 0 "figure $fig missing from $bench at $corner"] }
@@ -163,6 +171,8 @@ proc ::accu::item_check {items unmet report tests specids} {
         }
     }
     foreach id $listed {
+        # a bench row (tb_<bench>) is held to the job's runs by bench_run_verdicts
+        if {[string match tb_* $id]} continue
         if {$id ni $itemids && $id ni $specids} {
             lappend out [list 0 "unmet row $id" "names neither a spec row nor a requirements item"]
         }
@@ -249,6 +259,42 @@ proc ::accu::attempts_check {unmet doc {docname docs/attempts.md}} {
         set want {}; for {set i 1} {$i <= $n} {incr i} { lappend want $i }
         if {$nums ne $want} {
             lappend out "$k: $n attempts listed, $docname#$anchor numbers [llength $nums] ([join $nums ,])"
+        }
+    }
+    return $out
+}
+
+# bench_run_verdicts: the verdict of each bench run of a job, {verdict name why} with verdict
+# PASS, FAIL or UNMET, for runs {path ok why} (path build/meas[_view]/<bench>/<corner>.tsv,
+# ok: it wrote its figures; why: its first failure) held against the list's bench rows (id
+# tb_<bench>, the run's corner and view): a failed run that is listed is UNMET, one not listed
+# FAILs; a listed run that passed is a stale row (FAIL); a listed bench row that names no run
+# of this job FAILs. A run's test name is 'bench <bench> @ <corner>', ' (<view>)' added for a
+# view other than sch.
+proc ::accu::bench_run_verdicts {runs unmet} {
+    set out {}; set seen {}
+    foreach r $runs {
+        lassign $r path ok why
+        set bench [file tail [file dirname $path]]
+        set corner [file rootname [file tail $path]]
+        set view [expr {[regexp {meas_([a-z]+)$} [file dirname [file dirname $path]] -> v] ? $v : "sch"}]
+        set name "bench $bench @ $corner[expr {$view eq "sch" ? "" : " ($view)"}]"
+        set k [list tb_$bench $corner $view]
+        lappend seen $k
+        set listed [dict exists $unmet $k]
+        if {$ok && $listed} {
+            lappend out [list FAIL $name "stale row: the run passes; remove tb_$bench $corner $view from spec/unmet.tsv"]
+        } elseif {$ok} {
+            lappend out [list PASS $name ""]
+        } elseif {$listed} {
+            lappend out [list UNMET $name "$why (listed [dict get $unmet $k kind])"]
+        } else {
+            lappend out [list FAIL $name $why]
+        }
+    }
+    dict for {k u} $unmet {
+        if {[string match tb_* [lindex $k 0]] && $k ni $seen} {
+            lappend out [list FAIL "unmet row [join $k { }]" "unmet line [dict get $u line]: names no bench run of this job"]
         }
     }
     return $out
