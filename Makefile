@@ -74,7 +74,9 @@ sim-ring: $(SIM_RING)    ## coarse ring tau at the main corners
 sim-char: $(SIM_CHAR)    ## hand-analysis characterisation decks
 
 # the post-extraction view: the CI set of benches (corners and MC) on build/pex/src
-SIM_PEX := $(SIM_COARSE) $(SIM_DLL) $(SIM_FINE) $(SIM_ENC) $(SIM_TDC)
+# (the longest runs first, so that make -j starts them early: whole conversions, residue sweeps)
+SIM_PEX := $(foreach c,$(CI),$(M)/tdc_conv/$(c).tsv $(M)/residue_sweep/$(c).tsv) \
+           $(SIM_COARSE) $(SIM_DLL) $(SIM_FINE) $(SIM_ENC) $(SIM_TDC)
 
 sim-pex:         ## every CI bench on the extracted leaves (VIEW=pex: build/meas_pex)
 	$(MAKE) VIEW=pex sim-pexset
@@ -82,7 +84,7 @@ sim-pex:         ## every CI bench on the extracted leaves (VIEW=pex: build/meas
 sim-pexset: $(SIM_PEX)
 
 sim-pex-list:    ## print the figure files `make sim-pex` produces
-	@echo $(SIM_PEX)
+	@echo $(sort $(SIM_PEX))
 
 # CI's benches (tests/run_tests.tcl; README, "Tests"): the extracted view of every bench above
 # (the sign-off view), and the schematic where it earns its minutes: the characterisation
@@ -91,9 +93,9 @@ sim-pex-list:    ## print the figure files `make sim-pex` produces
 # quote and the needs of the faults), and the nominal tt_27 run of every bench a planted
 # circuit fault reruns (the fault's clean twin: tests/faults/circuit_*.patch). The rest of the
 # schematic view runs in the main job (make all).
-SIM_SCH_CI := $(SIM_RING) $(SIM_CHAR) \
+SIM_SCH_CI := $(foreach b,residue_sweep coarse_t1 dll_lock fine_dnl fine_enc,$(M)/$(b)/tt_27.tsv) $(M)/coarse_tau/mc.tsv \
               $(foreach c,$(CI),$(M)/coarse_tau/$(c).tsv $(M)/flop_window/$(c).tsv $(M)/coarse_range/$(c).tsv) \
-              $(M)/coarse_tau/mc.tsv $(foreach b,coarse_t1 dll_lock fine_dnl residue_sweep fine_enc,$(M)/$(b)/tt_27.tsv)
+              $(SIM_CHAR) $(SIM_RING)
 
 sim-ci: sim-ci-sch sim-ci-pex   ## CI's benches: the extracted view of every bench, the schematic's share (SIM_SCH_CI); both views at once under make -j
 
@@ -106,7 +108,7 @@ sim-ci-pex:
 	$(MAKE) VIEW=pex sim-pexset
 
 sim-ci-list:     ## print the figure files `make sim-ci` produces (both views)
-	@echo $(SIM_SCH_CI); $(MAKE) -s --no-print-directory VIEW=pex sim-pex-list
+	@echo $(sort $(SIM_SCH_CI)); $(MAKE) -s --no-print-directory VIEW=pex sim-pex-list
 
 build/pex/src/stamp: $(wildcard blocks/*/*.mag blocks/*/*.spice blocks/*/*.tcl) flow/layout/pex_src.tcl flow/layout/leaves.tcl
 	$(TCL) flow/layout/pex_src.tcl

@@ -115,7 +115,21 @@ foreach {view goal} {sch sim-ci-schset pex sim-pexset} {
     set log [file join $::accu::build report make_$view.log]
     lappend mk $view $log [open "|make -k -j$::jobs $goal VIEW=$view FORM=short >& $log" r]
 }
-foreach {view log ch} $mk { catch {close $ch}; puts "  $view view's benches done at [expr {[clock seconds]-$t0}] s (log: build/report/[file tail $log])" }
+# the planted circuit faults (section 5) rerun schematic benches on copies and read the
+# schematic's figures (their 'needs'): they start once the schematic's share is done, beside
+# the extracted view's benches
+source [file join $::accu::root flow fault.tcl]
+set ::faults [::accu::circuit_faults]
+set fpipes {}
+foreach {view log ch} $mk {
+    catch {close $ch}
+    puts "  $view view's benches done at [expr {[clock seconds]-$t0}] s (log: build/report/[file tail $log])"
+    flush stdout
+    if {$view eq "sch"} {
+        set tf0 [clock seconds]
+        foreach name [dict keys $::faults] { lappend fpipes $name [open "|tclsh flow/fault.tcl $name 2>@1" r] }
+    }
+}
 set runs {}
 foreach t $targets {
     set failp [file rootname $t].fail
@@ -156,21 +170,15 @@ if {![file exists $rep]} {
 }
 
 # ---- 5. planted faults: each must be caught -------------------------------------------------
-# the faults are independent (each on its own copy in build/faults/): all run at once
-source [file join $::accu::root flow fault.tcl]
-set ::faults [::accu::circuit_faults]
+# the faults are independent (each on its own copy in build/faults/): all run at once, started
+# in section 3 once the schematic's benches were done
 result [expr {[dict size $::faults] > 0}] "faults: circuit fault patches found in tests/faults" "none"
-set t0 [clock seconds]
-set pipes {}
-foreach name [dict keys $::faults] {
-    lappend pipes $name [open "|tclsh flow/fault.tcl $name 2>@1" r]
-}
-foreach {name ch} $pipes {
+foreach {name ch} $fpipes {
     set out [string trim [read $ch]]
     set rc [expr {[catch {close $ch}] ? 1 : 0}]
     result [expr {$rc == 0}] "fault $name is caught ([dict get $::faults $name why])" [lindex [split $out \n] end]
 }
-puts "faults done in [expr {[clock seconds]-$t0}] s"
+puts "faults done [expr {[clock seconds]-$tf0}] s after they started"
 
 
 # ---- 6. layout sign-off of the hand-drawn leaves (tests/layout_tests.tcl) ------------------

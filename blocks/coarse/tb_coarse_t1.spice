@@ -39,6 +39,7 @@ let vh = $vdd_half
 let tau = $coarse_tau_tau
 let te = vector(48)
 let dclk = 0
+let dread = 0
 let tsamp = $flop_window_t_rise
 let tsp1 = 1e-9 + 3.3*16*tau + 1e-9
 let psp = vector(6)

@@ -3,8 +3,8 @@
 * (phase 15 -> 0, the lap edge, where the lap counter races STOP). Coarse stage and residue
 * block only (the fine line is tb_tdc_conv's); their outputs carry the fine line's input
 * load (an x16 inverter each).
-* One transient runs a train of conversions (START, STOP, the read window, both low,
-* 1.7 ns rest): conversion 0 with STOP late gives the phase edges of laps 1-2; conversion
+* One transient runs a train of conversions (START, STOP, the read, both low 3.4 ns after
+* STOP or 0.1 ns after the read if later, 1.7 ns rest): conversion 0 with STOP late gives the phase edges of laps 1-2; conversion
 * k places STOP so that the flops decide x_k tau after the launch edge (placed with the
 * launch and STOP-to-decision delays a calibration conversion measured first; the actual
 * decision instant, stopc's 50 % crossing + tb_flop_window's sampling delay, and the
@@ -73,6 +73,7 @@ alter @vsp[pwl] = csp
 * the calibration runs 8 ns past its STOP: START_RES and STOP_RES must rise in that time
 let wcal = 8e-9
 let tcal = csp[2] + wcal
+let wread = 0
 save ph0 stopc sres tres
 tran 10p $&tcal
 let vh = const.vh
@@ -103,6 +104,14 @@ end
 setplot const
 let guard = 0.1e-9
 echo "WINDOW $&wread $&guard $&vh"
+* START and STOP fall 3.4 ns after STOP, or 0.1 ns after the read if that is later: the
+* conversions keep the spacing they were characterised with (the residue transfer moves
+* with it: releasing at STOP + 2.1 ns instead of 3.4 ns moved the schematic's gain from
+* 0.998 to 0.985 at tt_27, so the release is not pulled in to save time)
+let trel = 3.4e-9
+if wread + 0.1e-9 > trel
+  let trel = wread + 0.1e-9
+end
 * decision instants x tau after the launch edge: STOP = START + lau + x tau - sdec
 if $accu_full = 1
   let nsw = floor(1.1 * tau / 1e-12)
@@ -148,8 +157,8 @@ while j < np
   end
   let j = j + 1
 end
-* the train: START_k, STOP_k, read_k = STOP_k + wread, both low 0.1 ns later, next START
-* 1.7 ns after that
+* the train: START_k, STOP_k, read_k = STOP_k + wread, both low at STOP_k + trel, next
+* START 1.7 ns after that
 let tst = vector(np)
 let tsp = vector(np)
 let tsw = vector(4 * np)
@@ -159,7 +168,7 @@ let j = 0
 while j < np
   let tst[j] = t
   let tsp[j] = t + lau + xs[j] * tau - sdec
-  let tf = tsp[j] + wread + 0.1e-9
+  let tf = tsp[j] + trel
   let tsw[4*j] = t
   let tsw[4*j+1] = t + 30e-12
   let tsw[4*j+2] = tf

@@ -29,7 +29,8 @@
 * The read window comes from the circuit, as in tb_residue_sweep: the calibration conversion
 * measures when START_RES and STOP_RES rise after its STOP; every conversion is read that
 * long after its own STOP plus one tau plus a 0.5 ns margin (the fine latches decide after
-* STOP_RES), and START and STOP fall 0.1 ns after the read. Each conversion shows (FIRED,
+* STOP_RES); START and STOP fall 3.4 ns after STOP, or 0.1 ns after the read if that is
+* later. Each conversion shows (FIRED,
 * MOVING lines) that the residue edges were re-armed at START and rose 0.1 ns before the
 * read, and that no read bit (phase, lap count, parity, fine thermometer) moved in the 0.1 ns
 * before the read or the 0.05 ns after it; the post script fails naming the event otherwise.
@@ -134,6 +135,7 @@ alter @vsp[pwl] = csp
 * the calibration runs 8 ns past its STOP: START_RES and STOP_RES must rise in that time
 let wcal = 8e-9
 let tcal = csp[2] + wcal
+let wread = 0
 save xt.ph0 xt.stopc xt.start_res xt.stop_res
 tran 10p $&tcal 0 100p
 let vh = const.vh
@@ -164,6 +166,14 @@ end
 setplot const
 let guard = 0.1e-9
 echo "WINDOW $&wread $&guard $&vh"
+* START and STOP fall 3.4 ns after STOP, or 0.1 ns after the read if that is later: the
+* conversions keep the spacing they were characterised with (the residue transfer moves
+* with it: releasing at STOP + 2.1 ns instead of 3.4 ns moved the schematic's gain from
+* 0.998 to 0.985 at tt_27, so the release is not pulled in to save time)
+let trel = 3.4e-9
+if wread + 0.1e-9 > trel
+  let trel = wread + 0.1e-9
+end
 * decision instants x tau after the launch edge: STOP = START + lau + x tau - sdec
 * pre[j]: laps the preset skips in conversion j (0: none)
 if $accu_full = 1
@@ -188,8 +198,8 @@ if $accu_full = 1
   end
   let xs[j] = floor(40e-9 / (16 * tau)) * 16 + 5.5
 end
-* the train: START_k, STOP_k, read_k = STOP_k + wread, both low 0.1 ns later, next START
-* 20 ns after STOP_k
+* the train: START_k, STOP_k, read_k = STOP_k + wread, both low at STOP_k + trel, next
+* START 20 ns after STOP_k
 let tst = vector(np)
 let tsp = vector(np)
 let tsw = vector(4 * np)
@@ -199,7 +209,7 @@ let j = 0
 while j < np
   let tst[j] = t
   let tsp[j] = t + lau + xs[j] * tau - sdec
-  let tf = tsp[j] + wread + 0.1e-9
+  let tf = tsp[j] + trel
   let tsw[4*j] = t
   let tsw[4*j+1] = t + 30e-12
   let tsw[4*j+2] = tf
@@ -296,12 +306,14 @@ echo "EDGE 32 $&e32"
 meas tran ia avg i(vdd) from=$&e0 to=$&e32
 meas tran ib avg i(vddr) from=$&e0 to=$&e32
 let irun = -(ia + ib)
-* q_end: conversion 1's charge from its STOP to its read, less the running ring's share
+* q_end: conversion 1's charge from its STOP to 0.1 ns before START falls, less the running
+* ring's share
 let t1 = const.tsp[1]
-let t2 = t1 + wread
+let tqe = const.trel - 0.1e-9
+let t2 = t1 + tqe
 meas tran qa integ i(vdd) from=$&t1 to=$&t2
 meas tran qb integ i(vddr) from=$&t1 to=$&t2
-let qend = -(qa + qb) - irun * wread
+let qend = -(qa + qb) - irun * tqe
 * every other conversion
 let j = 1
 while j < np
