@@ -23,13 +23,15 @@
 * assert: t1_err_far <= 0
 * assert: t1_err_max <= 1
 .include coarse_inc.spice
-.param tsp=10n
 * KLU solver (tb_residue_sweep and tb_coarse_tau: the same figures, less time)
 .options klu
 VDD vdd 0 {vdd}
 VDDR vddr 0 {vdd}
 VST start 0 PWL(0 0 1n 0 1.03n {vdd})
-VSP stop  0 PWL(0 0 {tsp} 0 {tsp+30p} {vdd})
+* STOP: numbers only (alter moves a PWL whose values are numbers; one written with
+* parameter expressions is re-evaluated from them at every run, undoing the alter); every
+* pass sets all six values before it runs
+VSP stop  0 PWL(0 0 10n 0 10.03n 1.8)
 XC start stop ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 b0 pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pb10 pb11 pb12 pb13 pb14 pb15 stopc rst vddr vdd 0 coarse

@@ -70,8 +70,8 @@ let csp[2] = 1e-9 + 8.5 * tau
 let csp[4] = csp[2] + 30e-12
 alter @vst[pwl] = cst
 alter @vsp[pwl] = csp
-* the calibration runs 8 ns past its STOP: START_RES and STOP_RES must rise in that time
-let wcal = 8e-9
+* the calibration runs 5 ns past its STOP: START_RES and STOP_RES must rise in that time
+let wcal = 5e-9
 let tcal = csp[2] + wcal
 let wread = 0
 save ph0 stopc sres tres

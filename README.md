@@ -36,6 +36,28 @@ fresh machine lacks (`.ci/deps.sh`, only when `command -v` misses it; nothing on
 this kind, where every tool is present), then runs `make test` with an empty HOME of its own.
 The kit's files are read where they lie (run folders get their `.spiceinit` in `build/`).
 
+## What CI runs
+
+`make test` runs `make sim-ci-list`'s benches, short form, both views side by side:
+- the **extracted view** (`VIEW=pex`, the sign-off view, below): every bench of the CI set at
+  tt_27, ss_125, ff_m40 and its Monte Carlo corner, the spec rows held there with the same
+  checker as the schematic's;
+- the **schematic view** where it earns its minutes (`SIM_SCH_CI` in the Makefile): the
+  characterisation decks the hand analysis reads (`ring_tau`, `vcdl_tune` at the 13 main
+  corners, `vcdl_mm`, `latch_off`, `mos_avt`: the hand analysis is a schematic-level
+  design step, `make hand-check` holds `docs/hand_analysis.md` to them); the coarse stage's
+  tau, flop window and range at the three corners and tau under mismatch (the figures the
+  docs quote, and the inputs the faults' benches need); and the nominal tt_27 run of every
+  bench a planted circuit fault reruns (`coarse_t1`, `dll_lock`, `fine_dnl`,
+  `residue_sweep`, and `fine_enc`): the fault's clean twin on the same view, so a caught
+  fault is the fault and not the bench. The schematic's other runs (whole conversions, the
+  fine stage and DLL at ss_125, ff_m40 and MC, the whole-TDC density) belong to the main
+  job, `make all`; CI's spec table prints them `MAIN`.
+A bench run that fails is a FAIL unless `spec/unmet.tsv` lists it (a row `tb_<bench>` at its
+corner and view): then it prints `UNMET` with its failure, counts as a listed miss, and a
+requirements item that names the bench is not met. The planted circuit faults start once the
+schematic's share is done, beside the extracted view's benches.
+
 ## The unmet list
 
 `spec/unmet.tsv` is the one list of what is not met: every spec row x corner x view that
@@ -43,11 +65,12 @@ misses its limit or is not measured by CI, and every item of the requirements
 (`tests/fixtures/requirements_items.tsv`: each table row, cell, bench, fault and view the requirements
 name) that is not built yet. `make test` prints all of it, headed `unmet: N rows`, just
 before its summary line (`make unmet` prints it alone). It is checked, not typed: the spec
-checker's verdicts are PASS, FAIL or UNMET (listed, and true to the list), and CI fails on
+checker's verdicts are PASS, FAIL, UNMET (listed, and true to the list) or MAIN (a schematic
+run CI leaves to the main job, see What CI runs), and CI fails on
 - a figure that misses, or has no figure, and is not listed;
 - a listed figure that now passes (`stale row: remove it`), except a `not built` row of a
-  view CI does not hold (the post-extraction rows: CI holds `sch`; the main job, which runs
-  `make sim-pex`, holds their `best` to its run);
+  view CI does not run at all (CI runs both the schematic and the extracted view);
+- a bench run that fails and is not listed (row `tb_<bench>`), and a listed run that passes;
 - a listed `best` more than 1 % from the run's figure, or a `best` where the run has none;
 - a list row that names no spec row x corner x view and no requirements item;
 - a requirements item that neither passes (its implementations: spec rows, tests of this run,
