@@ -5,7 +5,7 @@ LAYOUT_TCL    ?= tclsh
 LAYOUT_LEAVES := $(shell echo 'source flow/layout/common.tcl; puts [::lay::names]' | $(LAYOUT_TCL))
 LAYOUT_PEX    := $(filter-out ring_cell,$(LAYOUT_LEAVES))
 
-.PHONY: drc lvs pex mag layout-faults layout-test \
+.PHONY: drc lvs pex mag layout-faults layout-test rc-report \
         $(addprefix drc-,$(LAYOUT_LEAVES)) $(addprefix lvs-,$(LAYOUT_LEAVES)) \
         $(addprefix pex-,$(LAYOUT_LEAVES)) $(addprefix mag-,$(LAYOUT_LEAVES))
 
@@ -26,6 +26,14 @@ $(addprefix pex-,$(LAYOUT_PEX)): pex-%:
 # against the coarse-tau spec 60..150 ps (blocks/ring_cell/tb_ring_pex.spice)
 pex-ring_cell:
 	$(LAYOUT_TCL) flow/layout/magic_ext.tcl ring_cell && $(LAYOUT_TCL) flow/sim.tcl ring_pex tt_27 short
+
+# R+C beside C and schematic, as information (C is the held view): both leaves extracted (C and
+# R+C), then the ring (tau, current) and the VCDL's tau_c per unit cap on each view at
+# RC_CORNERS, each run timed (flow/layout/rc_report.tcl, RC_JOBS runs at a time, default 3)
+RC_CORNERS ?= tt_27 ss_125
+rc-report:       ## layout: R+C vs C vs schematic, ring tau/current and VCDL tau_c at RC_CORNERS, timed (build/report/rc_extraction.md)
+	$(LAYOUT_TCL) flow/layout/magic_ext.tcl ring_cell && $(LAYOUT_TCL) flow/layout/magic_ext.tcl vcdl_cell && \
+	$(LAYOUT_TCL) flow/layout/rc_report.tcl $(RC_CORNERS)
 
 mag:             ## layout: regenerate every committed .mag from its layout script (gates first)
 	$(LAYOUT_TCL) flow/layout/gen.tcl

@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # sim.tcl: run one ngspice bench at one corner and collect its figures.
 #   tclsh flow/sim.tcl <bench> <corner> [short|full]
-# Writes build/sim/<bench>/<corner>/ (deck, log) and build/meas/<bench>/<corner>.tsv.
+# Writes build/sim/<bench>/<corner>/ (deck, log, figures.tsv: the run's figures, also when an
+# assertion failed) and build/meas/<bench>/<corner>.tsv (only when the run passed).
 # Exit 1, with the reasons, when ngspice exits non-zero, crashes, prints an error, stops before
 # the deck's end or prints nothing, a meas fails, a figure is missing or NaN, or an assertion fails.
 source [file join [file dirname [info script]] lib meas.tcl]
@@ -145,6 +146,9 @@ proc ::accu::finish {bench log figures dir} {
             lappend errs "figure '$f' is not a finite number: '[dict get $figs $f]'"
         }
     }
+    # a whole set of figures is kept in the run folder (figures.tsv) also when an assertion
+    # then fails the run: build/meas gets the .tsv only of a run that passed
+    if {![llength $errs]} { write_meas [file join $dir figures.tsv] $figs }
     lappend errs {*}[check_asserts [dict get $h assert] $figs]
     if {[llength $errs]} { return [list fail $errs] }
     return [list ok $figs]

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # bench_posts.tcl: the post scripts of tb_coarse_tau (blocks/coarse/coarse_tau.tcl),
-# tb_ring_tau and tb_ring_pex (blocks/ring_cell/ring_tau.tcl) and tb_fine_dnl
+# tb_ring_tau, tb_ring_pex and tb_ring_rc (blocks/ring_cell/ring_tau.tcl) and tb_fine_dnl
 # (blocks/fine_line/fine_dnl.tcl) on synthetic logs: every reduction on unequal inputs in
 # both orders, the spec rows they feed held just past and just inside their limits, and every
 # missing or malformed input an error. Self-contained: writes only build/tests/bench_posts/.
@@ -158,6 +158,26 @@ set f [::post::ring_figures [lap_log [list [list [flat] [bump [flat] 4 [expr {-0
 check "ring_pex: first lap one phase 0.6 LSB fast: 0.6, the row fails" \
     [expr {[near [dict get $f first_lap_excess_lsb] 0.6 1e-5] && ![::accu::within $lim_first [dict get $f first_lap_excess_lsb]]}] "got [dict get $f first_lap_excess_lsb]"
 check "ring_pex: its figures proc is the extraction-checking one" [string match *pexcheck* [info body ::post::figures]] [info body ::post::figures]
+# the R+C ring reduces with the same procs
+load blocks/ring_cell/ring_rc.tcl
+set f [::post::ring_figures [lap_log [list [list [flat] [bump [flat] 4 [expr {-0.6 * $L}]] {-8e-4}]]] [dir ring_rc]]
+check "ring_rc: first lap one phase 0.6 LSB fast: 0.6" [near [dict get $f first_lap_excess_lsb] 0.6 1e-5] "got [dict get $f first_lap_excess_lsb]"
+# each post-extraction bench's post script checks the kind of netlist its bench includes (one,
+# under build/layout/), and the R+C benches are information: no assertion
+source [file join $root flow layout pex_check.tcl]
+foreach {bench post kind} {ring_pex blocks/ring_cell/ring_pex.tcl c  ring_rc blocks/ring_cell/ring_rc.tcl rc
+                           vcdl_pex blocks/vcdl_cell/vcdl_pex.tcl c  vcdl_rc blocks/vcdl_cell/vcdl_rc.tcl rc} {
+    load $post
+    set body [info body ::post::figures]
+    set tb [::accu::bench_file $bench]
+    check "$bench: its post script checks a $kind netlist through its own bench" \
+        [expr {[regexp "::pexcheck::check \\\$::post::bench \\S+ $kind " $body] && [file normalize $::post::bench] eq [file normalize $tb]}] "$body (bench $::post::bench)"
+    set inc [::pexcheck::extraction_includes $tb]
+    check "$bench: the bench includes the $kind netlist alone" [expr {[llength $inc] == 1 && [string match *.$kind.spice [lindex $inc 0]]}] $inc
+    if {$kind eq "rc"} {
+        check "$bench: no assertion (R+C is information, C the held view)" [expr {![llength [dict get [::accu::bench_header $tb] assert]]}] [dict get [::accu::bench_header $tb] assert]
+    }
+}
 
 # ---- 4. tb_coarse_tau over draws (mc) --------------------------------------------------
 load blocks/coarse/coarse_tau.tcl

@@ -3,7 +3,8 @@
 # failure they name. No real simulation: a stand-in ngspice (tests/cases/ngspice_stub/ngspice)
 # first on PATH, stub benches (tests/cases/ngspice_stub/benches/) in a scratch source tree.
 #   1. flow/sim.tcl on stub runs: a crash (exit 139), a non-zero exit, no output, a cut log,
-#      an error line each fail naming their reason; a good run passes with its figure
+#      an error line each fail naming their reason; a good run passes with its figure; a good
+#      run whose assertion fails FAILs naming it and keeps its figures in its run folder only
 #   2. flow/fault.tcl on bench faults of the stub bench, each a fault patch (tests/cases/
 #      ngspice_stub/faults/circuit_*.patch): harmless (NOT caught, exit 1), the named assertion
 #      fails (caught, exit 0), a crashed run (could not run, exit 2), another assertion fails
@@ -42,6 +43,7 @@ set simcases {
     stub_cut    "(d) the MEAS lines, no end marker, exit 0"         {} {"cut short"}
     stub_error  "an 'Error:' line, the MEAS lines, the end marker"  {} {"unknown subckt"}
     stub_good   "(e) the MEAS lines, the end marker, exit 0"        {x 1.5} {}
+    stub_assert "(f) as (e), its assertion x <= 1 fails"             {} {"assert x <= 1 failed: x = 1.5"}
 }
 set build [file join $scratch build]
 foreach {bench what figs reasons} $simcases {
@@ -60,6 +62,17 @@ foreach {bench what figs reasons} $simcases {
     set why "exit $rc, [expr {[file exists $mp] ? "figures written" : "no figures"}], failure '[string map {\n {; }} [string trim $failtext]]'"
     if {[llength $miss]} { append why ", not naming: [join $miss {, }]" }
     result $ok "sim.tcl: $what -> FAIL naming [join [lmap r $reasons {string cat ' $r '}] { and }]" $why
+}
+
+# the run folder keeps the figures of a run that ended well (figures.tsv), also when its
+# assertion failed; a run that did not end well keeps none
+foreach {bench what figs reasons} $simcases {
+    set ff [file join $build sim $bench tt_27 figures.tsv]
+    set want [expr {$bench in {stub_good stub_assert}}]
+    set got [expr {[file exists $ff] ? [::accu::read_meas $ff] : ""}]
+    result [expr {$want ? $got eq {x 1.5} : ![file exists $ff]}] \
+        "sim.tcl: $what -> [expr {$want ? "figures.tsv in the run folder holds x 1.5" : "no figures.tsv in the run folder"}]" \
+        "[expr {[file exists $ff] ? "figures.tsv holds '$got'" : "no figures.tsv"}]"
 }
 
 # ---- 2. flow/fault.tcl on bench faults of the stub bench --------------------------------------

@@ -4,8 +4,10 @@
 # the deck's raw draw lines by ring_tau.tcl's procs, as for tb_ring_tau.
 source [file join $::accu::root flow layout pex_check.tcl]
 source [file join [file dirname [info script]] ring_tau.tcl]
+# bench: the deck this script is the post script of (the check reads its include of the netlist)
+set ::post::bench [file join [file dirname [info script]] tb_ring_pex.spice]
 # figures: the extraction check first (its error names a missing or stale extraction), then the ring's
 proc ::post::figures {log figs dir} {
-    set pex [::pexcheck::check ring_cell ring_cell outp]
+    set pex [::pexcheck::check $::post::bench ring_cell c outp]
     dict merge [ring_figures $log $dir] $pex
 }

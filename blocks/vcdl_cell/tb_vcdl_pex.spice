@@ -1,63 +1,17 @@
 * tb_vcdl_pex: the fine-stage delay step per unit load cap (tau_c) of the EXTRACTED vcdl_cell
 * (Magic, ext2spice cthresh 0: device ad/as/pd/ps and wiring caps of vcdl_cell.mag) against the
-* schematic cell, at a fixed Vbias = 1.2 V. Each cell is driven by its own inv_x4 from one
-* ideal falling edge (so its input rises: the starved edge) and carries 1 or 17 unit caps
-* (nfet W=0.42 L=0.3 gates) on x; tau_c = (delay with 17 - delay with 1) / 16, delay from the
-* cell's input to its output at VDD/2.
+* schematic cell, at a fixed Vbias = 1.2 V (the deck's body, the drive, the unit caps and the
+* measurement: vcdl_tauc_bench.spice, shared with tb_vcdl_rc).
 * Needs the extraction first: tclsh flow/layout/magic_ext.tcl vcdl_cell (or make pex-vcdl_cell),
 * then: tclsh flow/sim.tcl vcdl_pex <corner> short. Not part of `make sim`; the test suite runs it
 * at tt_27 on the extraction its layout tests leave (tests/run_tests.tcl).
-* The two cells have the same subckt name: each is included inside its own wrapper subckt
-* (ngspice scopes a nested .subckt to its parent). A missing extraction stops ngspice (every
-* figure missing -> FAIL); the post script vcdl_pex.tcl also fails the run when the included
-* netlist is not the flow's current C extraction of vcdl_cell (its digest: made from the
-* committed .mag with today's recipe).
-* figures: tauc_sch tauc_pex tauc_ratio d1_sch d1_pex pex_caps c_x
+* A missing extraction stops ngspice (every figure missing -> FAIL); the post script
+* vcdl_pex.tcl also fails the run when the included netlist is not the flow's current C
+* extraction of vcdl_cell (its digest: made from the committed .mag with today's recipe).
+* figures: tauc_sch tauc_ext tauc_ratio d1_sch d1_ext pex_caps c_x
 * post: vcdl_pex.tcl
-.include ../gates/gates.spice
-
-.subckt vcdl_sch in out x vbias vdd vss
-.include vcdl_cell.spice
-X1 in out x vbias vdd vss vcdl_cell
-.ends vcdl_sch
-
-.subckt vcdl_pex in out x vbias vdd vss
+.subckt vcdl_ext in out x vbias vdd vss
 .include ../../build/layout/vcdl_cell/vcdl_cell.c.spice
 X1 in out x vbias vdd vss vcdl_cell
-.ends vcdl_pex
-
-VDD vdd 0 {vdd}
-VB  vb  0 1.2
-VE  e   0 PWL(0 {vdd} 1n {vdd} 1.02n 0)
-
-* schematic cells, 1 and 17 unit caps
-XDS1  e is1  vdd 0 inv_x4
-XS1   is1  os1  xs1  vb vdd 0 vcdl_sch
-XKS1  0 xs1  0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 m=1
-XDS17 e is17 vdd 0 inv_x4
-XS17  is17 os17 xs17 vb vdd 0 vcdl_sch
-XKS17 0 xs17 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 m=17
-* extracted cells
-XDP1  e ip1  vdd 0 inv_x4
-XP1   ip1  op1  xp1  vb vdd 0 vcdl_pex
-XKP1  0 xp1  0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 m=1
-XDP17 e ip17 vdd 0 inv_x4
-XP17  ip17 op17 xp17 vb vdd 0 vcdl_pex
-XKP17 0 xp17 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 m=17
-
-.control
-tran 2p 5n
-let vh = v(vdd)[0]/2
-meas tran d1_sch  trig v(is1)  val=$&vh rise=1 targ v(os1)  val=$&vh rise=1
-meas tran d17_sch trig v(is17) val=$&vh rise=1 targ v(os17) val=$&vh rise=1
-meas tran d1_pex  trig v(ip1)  val=$&vh rise=1 targ v(op1)  val=$&vh rise=1
-meas tran d17_pex trig v(ip17) val=$&vh rise=1 targ v(op17) val=$&vh rise=1
-let tauc_sch = (d17_sch - d1_sch) / 16
-let tauc_pex = (d17_pex - d1_pex) / 16
-let tauc_ratio = tauc_pex / tauc_sch
-echo "MEAS tauc_sch $&tauc_sch"
-echo "MEAS tauc_pex $&tauc_pex"
-echo "MEAS tauc_ratio $&tauc_ratio"
-echo "MEAS d1_sch $&d1_sch"
-echo "MEAS d1_pex $&d1_pex"
-.endc
+.ends vcdl_ext
+.include vcdl_tauc_bench.spice

@@ -65,13 +65,14 @@ proc ::pexsrc::replace {text name new} {
 }
 
 # stale: true when a leaf's C extraction is missing or empty, or was not made from the
-# committed .mag content of the leaf and its subcells with today's extraction recipe (the
-# digest beside it, flow/layout/digest.tcl; file times decide nothing)
+# committed .mag content of the leaf and its subcells with today's extraction recipe, or is not
+# the very C netlist that extraction wrote (the digest beside it, flow/layout/digest.tcl; file
+# times decide nothing)
 proc ::pexsrc::stale {leaf} {
     set dir [::lay::rundir $leaf]
     set c [file join $dir $leaf.c.spice]
     if {![file exists $c] || [file size $c] == 0} { return 1 }
-    return [expr {[::lay::current_why $leaf $dir] ne ""}]
+    return [expr {[::lay::current_why $leaf $dir] ne "" || [::lay::netlist_why $leaf $dir c] ne ""}]
 }
 
 # build: extract what is stale, copy blocks/ into dest and swap every leaf's subckt
