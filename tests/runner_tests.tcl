@@ -10,6 +10,9 @@
 #      fails (caught, exit 0), a crashed run (could not run, exit 2), another assertion fails
 #      (NOT caught), a non-finite figure, a missing input, a patch that does not apply and a
 #      patch editing a file outside blocks/ and char/ (could not run)
+#   3. flow/layout/rc_report.tcl on runs written by hand: a passed run, one that failed only its
+#      assertion (figures kept in its run folder), failed otherwise or left nothing; the CPU
+#      seconds it reads from the shell's `times`
 # Writes only build/tests/runner/. One line per check, "PASS  <name>" or "FAIL  <name>: <why>";
 # last line 'N passed, N failed'; exit 1 on a failure.
 #   tclsh tests/runner_tests.tcl
@@ -103,5 +106,47 @@ dict for {name f} $stubfaults {
     result $ok "fault.tcl: $name ([dict get $f why]; expect [lrange [dict get $f expect] 3 end]) -> $want, exit [dict get $codes $want]" \
         "exit $rc, verdict '$verdict', said '$said'"
 }
+
+# ---- 3. flow/layout/rc_report.tcl: what it makes of a run (no run: files written by hand) ----
+source [file join $::accu::root flow layout rc_report.tcl]
+foreach {line want} {"0m1.250s 0m0.500s" 1.75  "1m2.000s 0m0.010s" 62.01} {
+    set got [::rcrep::cpu_seconds $line]
+    result [expr {abs($got - $want) < 1e-9}] "rc_report: times' children line '$line' -> $want CPU s" "got $got"
+}
+foreach line {"" "0m1.250s" "user 1.2 sys 0.3"} {
+    set rc [catch {::rcrep::cpu_seconds $line} got]
+    result $rc "rc_report: a times line '$line' without user and system times is an error" "it gave $got"
+}
+set keepb $::accu::build
+set ::accu::build [file join $scratch rcrep]
+file delete -force $::accu::build
+# rcrun: a run of bench rc_b at tt_27 as sim.tcl leaves it: figures in build/meas (ok), a .fail text, figures.tsv in the run folder
+proc rcrun {ok fail runfigs} {
+    set mp [::accu::meas_path rc_b tt_27]
+    set ff [file join [::accu::sim_dir rc_b tt_27] figures.tsv]
+    file delete -force $mp [file rootname $mp].fail $ff
+    if {$ok ne ""} { ::accu::write_meas $mp $ok }
+    if {$fail ne ""} { ::accu::spit [file rootname $mp].fail $fail }
+    if {$runfigs ne ""} { ::accu::write_meas $ff $runfigs }
+    ::rcrep::outcome rc_b tt_27
+}
+set o [rcrun {tau 1e-10} "" {tau 1e-10}]
+result [expr {[lindex $o 0] eq "ok" && [lindex $o 1] eq {tau 1e-10}}] "rc_report: a run that passed -> its build/meas figures" $o
+set o [rcrun "" "assert tau <= 150e-12 failed: tau = 1.6e-10\n" {tau 1.6e-10}]
+result [expr {[lindex $o 0] eq "assert" && [lindex $o 1] eq {tau 1.6e-10} && [string match "assert tau*" [lindex $o 2]]}] "rc_report: a run that failed only its assertion -> its run folder's figures, marked" $o
+set o [rcrun "" "assert tau <= 150e-12 failed: tau = 1.6e-10\npost script ring_rc.tcl: stale extraction\n" {tau 1.6e-10}]
+result [expr {[lindex $o 0] eq "fail" && [lindex $o 1] eq {}}] "rc_report: an assertion and another failure -> no figures" $o
+set o [rcrun "" "assert tau <= 150e-12 failed: tau = 1.6e-10\n" ""]
+result [expr {[lindex $o 0] eq "fail"}] "rc_report: a failed assertion without the run folder's figures -> no figures" $o
+set o [rcrun "" "" ""]
+result [expr {[lindex $o 0] eq "fail" && [lindex $o 2] eq "no figures written"}] "rc_report: no files at all -> no figures" $o
+set outs [dict create {rc_b tt_27} {assert {tau 1.6e-10} why} {rc_c tt_27} {ok {x 1} ""} {rc_d tt_27} {fail {} why}]
+lassign [::rcrep::cell $outs rc_b tt_27 tau 1e-12] txt x
+result [expr {$txt eq "160 (tb_rc_b, its assertion FAILS)" && $x == 160}] "rc_report: a figure of an assertion-failed run names its bench and the failure" $txt
+lassign [::rcrep::cell $outs rc_c tt_27 tau 1e-12] txt x
+result [expr {[string match "- (tb_rc_c*" $txt] && $x eq ""}] "rc_report: a figure missing from a run -> '-'" $txt
+lassign [::rcrep::cell $outs rc_d tt_27 x 1] txt x
+result [expr {[string match "- (tb_rc_d*" $txt] && $x eq ""}] "rc_report: a failed run -> '-'" $txt
+set ::accu::build $keepb
 
 summary

@@ -92,7 +92,9 @@ pass, a zero or a skip.
   source fails; a figure of a run no job repeats carries that run's date; the spec's reason
   estimates agree with the hand analysis's table; the results table below equals the run's.
 - `tests/pex_digest.tcl`: a leaf's extraction is current only when its recorded digest (the
-  `.mag` texts and the extraction recipe) matches; file times play no part.
+  `.mag` texts and the extraction recipe) matches; file times play no part. A post-extraction
+  bench's netlist must be the one its bench includes, of its kind (C or flattened R+C) and
+  the very file that extraction wrote (its recorded sha256).
 - `tests/mutants.tcl`: the planted bugs of `tests/cases/mutants/` (a worst-of made best-of, a
   limit eased, an exit status discarded, a check reverted: one patch each, its first lines
   saying it is a deliberate test bug). Each is applied to a copy in `build/tests/mutants/`
@@ -108,6 +110,7 @@ pass, a zero or a skip.
 | `spec/unmet.tsv` | the unmet list (above); `flow/lib/unmet.tcl` holds a run to it, `flow/unmet.tcl` prints it (`make unmet`, `make release`) |
 | `spec/views.tsv` | the views a spec row is held on (sch, pex, layout) and what each view's netlists must carry |
 | `docs/hand_analysis.md` | the hand analysis that fixed the limits, with its limits table and its numbers table |
+| `docs/rc_extraction.md` | the R+C extraction of the ring cell and the VCDL cell beside C and the schematic at tt_27 and ss_125 (`make rc-report`; information, C is the held view), with each run's CPU seconds |
 | `docs/attempts.md` | the design attempts on unmet rows (what was tried, commit, figure, why not kept); the unmet list's `attempts` column points at them (`tests/items.tcl`) |
 | `blocks/<block>/` | one folder per block: netlist (`<block>.spice`), benches (`tb_*.spice`), later layout (`.mag`); index in `blocks/README.md` |
 | `char/<primitive>/` | characterisation decks behind the hand analysis (sizing primitives, Monte Carlo) |
@@ -150,7 +153,10 @@ wiring caps; a leaf's subcells keep the extracted copies Magic wrote with it, re
 of the composite leaves carry their netlist names as labels, so benches that address them
 (`x2.xa0.m` in `tb_coarse_range`) find them in the extraction too. Cells that are not drawn
 yet (the DLL's pump and loop cap, the wiring between leaves) stay as written: this is the
-leaf-level view; the tiled, extracted core is not built yet.
+leaf-level view; the tiled, extracted core is not built yet. The R+C extraction (flattened,
+`extresist`) is reported beside C for the ring cell and the VCDL cell only, as information
+(`make rc-report`, `docs/rc_extraction.md`); it is not run by CI (its four runs took 421.5
+CPU s in the one-off run of 2026-12-17 that doc reports) and holds no limit.
 
 Every spec row lists both views (`sch,pex`). CI holds the schematic view
 (`spec_check.tcl -views sch`); every pex row is on the unmet list as `not built` with the
