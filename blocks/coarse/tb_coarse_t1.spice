@@ -28,8 +28,8 @@
 VDD vdd 0 {vdd}
 VDDR vddr 0 {vdd}
 VST start 0 PWL(0 0 1n 0 1.03n {vdd})
-* STOP: numbers only (alter moves a PWL whose values are numbers; one written with
-* parameter expressions is re-evaluated from them at every run, undoing the alter); every
+* STOP: numbers only (the passes move it by alter; a PWL written with parameter
+* expressions would tie it to the parameters instead); every
 * pass sets all six values before it runs
 VSP stop  0 PWL(0 0 10n 0 10.03n 1.8)
 XC start stop ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
@@ -44,7 +44,7 @@ let dclk = 0
 let dread = 0
 let tsamp = $flop_window_t_rise
 let tsp1 = 1e-9 + 3.3*16*tau + 1e-9
-let psp = vector(6)
+let psp = vector(6) * 0
 let psp[5] = 2 * $vdd_half
 let psp[2] = tsp1
 let psp[4] = tsp1 + 30e-12
