@@ -87,9 +87,9 @@ let c0 = 0
 * about 1.5 s with the mismatch models, and would redraw nothing the bisection needs)
 let tck = 1e-9
 let vdd = 2 * $vdd_half
-let pwp = vector(6)
+let pwp = vector(6) * 0
 let pwp[5] = vdd
-let pwn = vector(6)
+let pwn = vector(6) * 0
 let pwn[1] = vdd
 let pwn[3] = vdd
 alterparam MC_MM_SWITCH=0
