@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # windows.tcl: the read windows of tb_coarse_range's post script
-# (blocks/cnt_flop/coarse_range.tcl) on synthetic waveforms: each count is read after the
+# (blocks/cnt_flop/coarse_range.tcl) on synthetic waveforms, of the conversion trains
+# (flow/lib/train.tcl: tb_residue_sweep, tb_tdc_conv) and of tb_coarse_t1 on synthetic logs: each count is read after the
 # last bit crossing that follows its clock edge plus the margin; an event inside the run's
 # window passes, one past it fails naming the read and its event; the latest crossing is
 # taken over unequal inputs in both orders; a missing or malformed input is an error.
@@ -174,5 +175,49 @@ errs "input: short or long waveform row" {::post::figures $LOG {} [file join $sc
 errs "input: empty waveform file" {::post::figures $LOG {} [file join $scratch bad]} "*has 0 lines*"
 set d [wave [file join $scratch short1] $TL 0.15e-9 0.15e-9 [expr {2e-9 + 38.5*$TL}]]
 errs "input: fewer than 40 clock edges in part 1" {::post::figures $LOG {} $d} "*part 1: 39 clock edges, not 40*"
+
+# ---- the conversion trains' read windows (flow/lib/train.tcl): tb_residue_sweep, tb_tdc_conv --
+source [file join $root flow lib train.tcl]
+set WIN "CALFIRE 1 1.6e-09\nWINDOW 2.0e-09 1e-10 0.9"
+# fired: a FIRED line of conversion j: START_RES/STOP_RES at START, their max before the read
+proc fired {j a b c d} { return "FIRED $j $a $b $c $d" }
+proc terrs {log njs} { ::accu::train_window_errors $log $njs }
+ok "train: both edges re-armed and risen, no bit moving: no error" {llength [terrs "$WIN\n[fired 1 0 0 1.8 1.8]\n[fired 2 0 0 1.8 1.8]" {1 2}]} 0
+# each term of the verdict fails alone in one conversion of two, just past its level (vh 0.9 V)
+foreach {what f1 pat} {
+    "START_RES still high at START"       {1 0.91 0 1.8 1.8}  "*conversion 1: START_RES still high at its START*"
+    "STOP_RES still high at START"        {1 0 0.91 1.8 1.8}  "*conversion 1: STOP_RES still high at its START*"
+    "START_RES not risen before the read" {1 0 0 0.9 1.8}     "*conversion 1: START_RES did not rise 0.10 ns before the read*"
+    "STOP_RES not risen before the read"  {1 0 0 1.8 0.9}     "*conversion 1: STOP_RES did not rise 0.10 ns before the read*"
+} {
+    set e [terrs "$WIN\n[fired {*}$f1]\n[fired 2 0 0 1.8 1.8]" {1 2}]
+    result [expr {[llength $e] == 1 && [string match $pat [lindex $e 0]]}] "train: $what fails that conversion alone" "got: $e"
+}
+# just inside each level passes
+ok "train: edges at 0.89 V at START and 0.91 V before the read pass" {llength [terrs "$WIN\n[fired 1 0.89 0.89 0.91 0.91]" {1}]} 0
+set e [terrs "$WIN\n[fired 1 0 0 1.8 1.8]\nMOVING 1 f7 0.10 1.70\n[fired 2 0 0 1.8 1.8]" {1 2}]
+result [expr {[llength $e] == 1 && [string match "*conversion 1: bit f7 moved across the read*" [lindex $e 0]]}] "train: a bit moving at the read fails naming it" "got: $e"
+set e [terrs "$WIN\n[fired 1 0 0 1.8 1.8]" {1 2}]
+result [expr {[llength $e] == 1 && [string match "*conversion 2: no FIRED line*" [lindex $e 0]]}] "train: a conversion without its FIRED line fails" "got: $e"
+set e [terrs "CALFIRE 0 5e-09\nWINDOW 5e-09 1e-10 0.9\n[fired 1 0 0 0 0]" {1}]
+result [expr {[llength $e] == 1 && [string match "*calibration conversion*did not rise within 5.00 ns*" [lindex $e 0]]}] "train: a calibration whose edges never rose fails naming it" "got: $e"
+foreach {what log pat} {
+    "no CALFIRE line"   "WINDOW 2e-09 1e-10 0.9\nFIRED 1 0 0 1.8 1.8"   "*no CALFIRE line*"
+    "no WINDOW line"    "CALFIRE 1 1e-9\nFIRED 1 0 0 1.8 1.8"          "*no WINDOW line*"
+    "a garbled WINDOW"  "CALFIRE 1 1e-9\nWINDOW 2e-09 x 0.9\nFIRED 1 0 0 1.8 1.8" "*not numeric*"
+} {
+    set e [terrs $log {1}]
+    result [expr {[llength $e] >= 1 && [string match $pat [lindex $e 0]]}] "train: $what fails" "got: $e"
+}
+
+# ---- tb_coarse_t1's read (blocks/coarse/coarse_t1.tcl read_errors) ---------------------------
+catch {namespace delete ::post}
+namespace eval ::post {}
+source [file join $root blocks coarse coarse_t1.tcl]
+ok "coarse_t1: a WINDOW line and no MOVING line: no error" {llength [::post::read_errors "WINDOW 6.4e-10 9.4e-10 0.9\nRAW 0 1 1 0 1 1e-11"]} 0
+set e [::post::read_errors "WINDOW 6.4e-10 9.4e-10 0.9\nMOVING 3 a1 0.1 1.7\nRAW 0 1 1 0 1 1e-11"]
+result [expr {[llength $e] == 1 && [string match "*point 3: bit a1 moved across the read*" [lindex $e 0]]}] "coarse_t1: a bit moving at the read fails naming the point and the bit" "got: $e"
+set e [::post::read_errors "RAW 0 1 1 0 1 1e-11"]
+result [expr {[llength $e] == 1 && [string match "*no WINDOW line*" [lindex $e 0]]}] "coarse_t1: a run without its WINDOW line fails" "got: $e"
 
 summary

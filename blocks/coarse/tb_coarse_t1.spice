@@ -16,15 +16,13 @@
 * its run ends 0.05 ns later. A read bit (phase, lap count, parity) that moves in the 0.1 ns
 * before the read or after it prints a MOVING line, and the post script fails naming the
 * point and the bit: a stale read is never decoded.
-* STOP moves by alter on its source (no reset: nothing is re-drawn between points).
+* STOP moves by alter on its source, after a reset of the circuit for every point.
 * needs: coarse_tau.tau flop_window.t_rise
 * post: coarse_t1.tcl
 * figures: t1_err_max t1_err_far t1_lap_err npts
 * assert: t1_err_far <= 0
 * assert: t1_err_max <= 1
 .include coarse_inc.spice
-* KLU solver (tb_residue_sweep and tb_coarse_tau: the same figures, less time)
-.options klu
 VDD vdd 0 {vdd}
 VDDR vddr 0 {vdd}
 VST start 0 PWL(0 0 1n 0 1.03n {vdd})
@@ -109,6 +107,9 @@ while j < np
   let tspv = tclk - const.dclk - 15e-12
   let const.psp[2] = tspv
   let const.psp[4] = tspv + 30e-12
+  * reset: every point's operating point is solved from scratch, as pass 1's (without it
+  * the solver starts from the last point's end state and needs gmin stepping)
+  reset
   alter @vsp[pwl] = const.psp
   let tr = tclk + const.dread
   let tend = tr + 0.05e-9

@@ -27,10 +27,10 @@
 * 0.03 and 0.2 tau before it, where the conversion reads the next lap: see the 47.8 point).
 * Their ideal code carries the skipped 2044 * 256 LSB.
 * The read window comes from the circuit, as in tb_residue_sweep: the calibration conversion
-* measures when START_RES and STOP_RES rise after its STOP; every conversion is read that
-* long after its own STOP plus one tau plus a 0.5 ns margin (the fine latches decide after
-* STOP_RES); START and STOP fall 3.4 ns after STOP, or 0.1 ns after the read if that is
-* later. Each conversion shows (FIRED,
+* measures when START_RES and STOP_RES rise after its STOP and how long the fine latches
+* take from STOP_RES to the first thermometer bit; every conversion is read that long after
+* its own STOP plus one tau plus a 0.3 ns margin; START and STOP fall 3.4 ns after STOP, or
+* 0.1 ns after the read if that is later. Each conversion shows (FIRED,
 * MOVING lines) that the residue edges were re-armed at START and rose 0.1 ns before the
 * read, and that no read bit (phase, lap count, parity, fine thermometer) moved in the 0.1 ns
 * before the read or the 0.05 ns after it; the post script fails naming the event otherwise.
@@ -136,7 +136,7 @@ alter @vsp[pwl] = csp
 let wcal = 5e-9
 let tcal = csp[2] + wcal
 let wread = 0
-save xt.ph0 xt.stopc xt.start_res xt.stop_res
+save xt.ph0 xt.stopc xt.start_res xt.stop_res f1
 tran 10p $&tcal 0 100p
 let vh = const.vh
 meas tran cl when v(xt.ph0)=$&vh rise=1 td=1e-9
@@ -144,22 +144,30 @@ meas tran cc when v(xt.stopc)=$&vh rise=1 td=1e-9
 let const.lau = cl - 1e-9
 let const.sdec = cc + const.tsamp - const.csp[2]
 * the read window: the later of START_RES and STOP_RES after STOP, plus one tau, plus the
-* margin (a residue block that does not fire in the calibration leaves the window at wcal
-* and says so: the post script fails on the CALFIRE line)
+* fine latches' decision (STOP_RES to the first thermometer bit f1, which the calibration's
+* half-tau residue sets), plus the 0.3 ns margin (a residue block or latch that does not
+* fire in the calibration leaves the window at wcal and says so: the post script fails on
+* the CALFIRE line)
 let tc0 = const.csp[2]
 let tce = const.tcal
 meas tran cms max v(xt.start_res) from=$&tc0 to=$&tce
 meas tran cmt max v(xt.stop_res) from=$&tc0 to=$&tce
+meas tran cmf max v(f1) from=$&tc0 to=$&tce
 let const.wread = const.wcal
-if (cms gt vh) * (cmt gt vh) > 0.5
+if (cms gt vh) * (cmt gt vh) * (cmf gt vh) > 0.5
   meas tran csr when v(xt.start_res)=$&vh rise=1 td=$&tc0
   meas tran ctr when v(xt.stop_res)=$&vh rise=1 td=$&tc0
+  meas tran cf1 when v(f1)=$&vh rise=1 td=$&tc0
   let dres = csr - tc0
   if ctr - tc0 > dres
     let dres = ctr - tc0
   end
-  let const.wread = dres + const.tau + 0.5e-9
-  echo "CALFIRE 1 $&dres"
+  let dlat = cf1 - ctr
+  if dlat lt 0
+    let dlat = 0
+  end
+  let const.wread = dres + const.tau + dlat + 0.3e-9
+  echo "CALFIRE 1 $&dres $&dlat"
 else
   echo "CALFIRE 0 $&const.wcal"
 end

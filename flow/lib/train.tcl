@@ -14,7 +14,7 @@ proc ::accu::train_window_errors {log njs} {
     set fired [dict create]
     foreach line [split $log \n] {
         if {[regexp {^WINDOW\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> w g vh]} { set win [list $w $g $vh] }
-        if {[regexp {^CALFIRE\s+(\S+)\s+(\S+)\s*$} $line -> ok w]} { set cal [list $ok $w] }
+        if {[regexp {^CALFIRE\s+(\S+)\s+(\S+)(\s+\S+)?\s*$} $line -> ok w]} { set cal [list $ok $w] }
         if {[regexp {^FIRED\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> j a b c d]} {
             dict set fired [expr {round($j)}] [list $a $b $c $d]
         }
