@@ -99,7 +99,8 @@ if (cms gt vh) * (cmt gt vh) > 0.5
   let const.wread = dres + const.tau + 0.3e-9
   echo "CALFIRE 1 $&dres"
 else
-  echo "CALFIRE 0 $&const.wcal"
+  let wc = const.wcal
+  echo "CALFIRE 0 $&wc"
 end
 setplot const
 let guard = 0.1e-9

@@ -136,7 +136,7 @@ alter @vsp[pwl] = csp
 let wcal = 5e-9
 let tcal = csp[2] + wcal
 let wread = 0
-save xt.ph0 xt.stopc xt.start_res xt.stop_res f1
+save xt.ph0 xt.stopc xt.start_res xt.stop_res f1 f16
 tran 10p $&tcal 0 100p
 let vh = const.vh
 meas tran cl when v(xt.ph0)=$&vh rise=1 td=1e-9
@@ -144,32 +144,45 @@ meas tran cc when v(xt.stopc)=$&vh rise=1 td=1e-9
 let const.lau = cl - 1e-9
 let const.sdec = cc + const.tsamp - const.csp[2]
 * the read window: the later of START_RES and STOP_RES after STOP, plus one tau, plus the
-* fine latches' decision (STOP_RES to the first thermometer bit f1, which the calibration's
-* half-tau residue sets), plus the 0.3 ns margin (a residue block or latch that does not
-* fire in the calibration leaves the window at wcal and says so: the post script fails on
-* the CALFIRE line)
+* fine latches' decision (STOP_RES to the crossing of whichever of f1 and f16 changes: the
+* calibration's half-tau residue passes cell 1, not cell 16), plus the 0.3 ns margin (a
+* residue block or latch that does not fire in the calibration leaves the window at wcal
+* and says so: the post script fails on the CALFIRE line)
 let tc0 = const.csp[2]
 let tce = const.tcal
 meas tran cms max v(xt.start_res) from=$&tc0 to=$&tce
 meas tran cmt max v(xt.stop_res) from=$&tc0 to=$&tce
-meas tran cmf max v(f1) from=$&tc0 to=$&tce
 let const.wread = const.wcal
-if (cms gt vh) * (cmt gt vh) * (cmf gt vh) > 0.5
+let dlat = -1
+if (cms gt vh) * (cmt gt vh) > 0.5
   meas tran csr when v(xt.start_res)=$&vh rise=1 td=$&tc0
   meas tran ctr when v(xt.stop_res)=$&vh rise=1 td=$&tc0
-  meas tran cf1 when v(f1)=$&vh rise=1 td=$&tc0
   let dres = csr - tc0
   if ctr - tc0 > dres
     let dres = ctr - tc0
   end
-  let dlat = cf1 - ctr
-  if dlat lt 0
-    let dlat = 0
+  * the latch decision: f1 or f16 crossing VDD/2 after STOP_RES (the later if both do)
+  meas tran f1mx max v(f1) from=$&ctr to=$&tce
+  meas tran f1mn min v(f1) from=$&ctr to=$&tce
+  meas tran fkmx max v(f16) from=$&ctr to=$&tce
+  meas tran fkmn min v(f16) from=$&ctr to=$&tce
+  if (f1mx gt vh) * (f1mn lt vh) > 0.5
+    meas tran cfa when v(f1)=$&vh cross=1 td=$&ctr
+    let dlat = cfa - ctr
   end
+  if (fkmx gt vh) * (fkmn lt vh) > 0.5
+    meas tran cfk when v(f16)=$&vh cross=1 td=$&ctr
+    if cfk - ctr > dlat
+      let dlat = cfk - ctr
+    end
+  end
+end
+if dlat gt 0
   let const.wread = dres + const.tau + dlat + 0.3e-9
   echo "CALFIRE 1 $&dres $&dlat"
 else
-  echo "CALFIRE 0 $&const.wcal"
+  let wc = const.wcal
+  echo "CALFIRE 0 $&wc"
 end
 setplot const
 let guard = 0.1e-9
