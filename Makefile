@@ -31,7 +31,7 @@ COARSE_SRC := $(wildcard blocks/gates/*.spice blocks/ring_cell/*.spice blocks/st
               blocks/phase_flop/*.spice blocks/cnt_flop/*.spice blocks/coarse/*.spice) \
               blocks/coarse/coarse_t1.tcl blocks/coarse/coarse_tau.tcl blocks/cnt_flop/coarse_range.tcl blocks/ring_cell/ring_tau.tcl flow/lib/decode.tcl $(CFG)
 
-.PHONY: help all test prereq release unmet results sim sim-pex sim-pexset sim-pex-list sim-ci sim-ci-sch sim-ci-schset sim-ci-pex sim-ci-list sim-ring sim-char sim-coarse sim-fine sim-dll sim-enc sim-tdc sim-list spec hand hand-check hand-doc clean clean-meas
+.PHONY: help all test prereq release unmet results sim sim-pex sim-pexset sim-pex-list sim-ci sim-ci-sch sim-ci-schset sim-ci-pex sim-ci-pexset sim-ci-pex-list sim-ci-list sim-ring sim-char sim-coarse sim-fine sim-dll sim-enc sim-tdc sim-list spec hand hand-check hand-doc clean clean-meas
 .DELETE_ON_ERROR:
 
 help:            ## list the targets
@@ -105,10 +105,19 @@ sim-ci-sch:
 sim-ci-schset: $(SIM_SCH_CI)
 
 sim-ci-pex:
-	$(MAKE) VIEW=pex sim-pexset
+	$(MAKE) VIEW=pex sim-ci-pexset
+
+# the extracted view in CI: every bench of sim-pex but the T1 transfer at ss_125 and ff_m40 (a
+# bench with no spec row, which CI's schematic share runs at tt_27 only, as the fault's twin)
+SIM_PEX_CI := $(filter-out $(M)/coarse_t1/ss_125.tsv $(M)/coarse_t1/ff_m40.tsv,$(SIM_PEX))
+
+sim-ci-pexset: $(SIM_PEX_CI)
+
+sim-ci-pex-list:
+	@echo $(sort $(SIM_PEX_CI))
 
 sim-ci-list:     ## print the figure files `make sim-ci` produces (both views)
-	@echo $(sort $(SIM_SCH_CI)); $(MAKE) -s --no-print-directory VIEW=pex sim-pex-list
+	@echo $(sort $(SIM_SCH_CI)); $(MAKE) -s --no-print-directory VIEW=pex sim-ci-pex-list
 
 build/pex/src/stamp: $(wildcard blocks/*/*.mag blocks/*/*.spice blocks/*/*.tcl) flow/layout/pex_src.tcl flow/layout/leaves.tcl
 	$(TCL) flow/layout/pex_src.tcl

@@ -107,11 +107,11 @@ set targets [lindex [run make -s sim-ci-list] 1]
 set ::jobs 2
 catch { set ::jobs [expr {max(2, [string trim [exec nproc]])}] }
 file mkdir [file join $::accu::build report]
-puts "running [llength $targets] bench runs (make -k -j$::jobs sim-ci-schset VIEW=sch, sim-pexset VIEW=pex) ..."
+puts "running [llength $targets] bench runs (make -k -j$::jobs sim-ci-schset VIEW=sch, sim-ci-pexset VIEW=pex) ..."
 flush stdout
 set t0 [clock seconds]
 set mk {}
-foreach {view goal} {sch sim-ci-schset pex sim-pexset} {
+foreach {view goal} {sch sim-ci-schset pex sim-ci-pexset} {
     set log [file join $::accu::build report make_$view.log]
     lappend mk $view $log [open "|make -k -j$::jobs $goal VIEW=$view FORM=short >& $log" r]
 }
