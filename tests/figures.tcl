@@ -51,6 +51,12 @@ expect 1 "hand figure converted us -> ns, 2.9 % off" "<!-- fig hand t_slew ns --
 expect 0 "hand figure converted us -> ns, 3.1 % off (just past)" "<!-- fig hand t_slew ns -->10.31 ns" $ctx
 expect 1 "unmet best 2.9 % off" "<!-- fig unmet coarse_tau ss_125 pex -->154.35 ps" $ctx
 expect 0 "unmet best 3.1 % off (just past)" "<!-- fig unmet coarse_tau ss_125 pex -->154.8 ps" $ctx
+# the extracted view's figures (build/meas_pex): its own file, not the schematic's
+::accu::write_meas [file join $b meas_pex coarse_tau tt_27.tsv] {tau 137e-12}
+expect 1 "pex figure 2.9 % above the extracted run" "<!-- fig pex coarse_tau tt_27 tau ps -->140.97 ps" $ctx
+expect 0 "pex figure 3.1 % above the extracted run (just past)" "<!-- fig pex coarse_tau tt_27 tau ps -->141.25 ps" $ctx
+expect 0 "pex tag quoting the schematic's figure" "<!-- fig pex coarse_tau tt_27 tau ps -->100 ps" $ctx
+expect 0 "pex source file missing" "<!-- fig pex coarse_tau ss_125 tau ps -->120 ps" $ctx
 expect 0 "second of two tags on a line drifted" "<!-- fig meas coarse_tau tt_27 tau ps -->100 / <!-- fig meas coarse_tau ss_125 tau ps -->130 ps" $ctx
 
 # ---- 2. a tag that cannot be checked fails ---------------------------------------------------

@@ -26,7 +26,7 @@
 * step_max, sweep_steps.tcl), so the requirements' "1 ps steps" is held on what runs.
 * needs: coarse_tau.tau flop_window.t_rise
 * post: residue_sweep.tcl sweep_steps.tcl
-* figures: gain offset_lsb err_max_lsb launch_dev_ps npts step_min step_max
+* figures: gain offset_lsb err_max_lsb launch_dev_ps npts step_min step_max t_read
 * assert: npts >= 16
 * assert: launch_dev_ps <= 0.5
 .include ../coarse/coarse_inc.spice
@@ -105,6 +105,8 @@ end
 setplot const
 let guard = 0.1e-9
 echo "WINDOW $&wread $&guard $&vh"
+* t_read: the read window after STOP (s), a figure
+echo "MEAS t_read $&wread"
 * START and STOP fall 3.4 ns after STOP, or 0.1 ns after the read if that is later: the
 * conversions keep the spacing they were characterised with (the residue transfer moves
 * with it: releasing at STOP + 2.1 ns instead of 3.4 ns moved the schematic's gain from

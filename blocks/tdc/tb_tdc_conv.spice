@@ -44,7 +44,7 @@
 * charge one conversion's end takes (residue, line, latches) spread over 1 us.
 * needs: coarse_tau.tau flop_window.t_rise dll_lock.vctrl_lock dll_lock.i_dll
 * post: tdc_conv.tcl
-* figures: conv_err_lsb launch_dev_ps npts i_core_run q_end i_conv c_top
+* figures: conv_err_lsb launch_dev_ps npts i_core_run q_end i_conv c_top t_read
 * assert: npts >= 15
 * the range-top conversions decode the counter's last lap (2^11 - 2 = 2046)
 * assert: c_top == 2046
@@ -187,6 +187,8 @@ end
 setplot const
 let guard = 0.1e-9
 echo "WINDOW $&wread $&guard $&vh"
+* t_read: the read window after STOP (s), a figure
+echo "MEAS t_read $&wread"
 * START and STOP fall 3.4 ns after STOP, or 0.1 ns after the read if that is later: the
 * conversions keep the spacing they were characterised with (the residue transfer moves
 * with it: releasing at STOP + 2.1 ns instead of 3.4 ns moved the schematic's gain from

@@ -6,6 +6,8 @@
 #       build/meas/BENCH/CORNER.tsv (the schematic view), FIGURE in SI units, shown in UNIT
 #   <!-- fig meas BENCH C1,C2,.. FIGURE UNIT min|max -->91 ps
 #       the least or greatest of that figure over the corners named
+#   <!-- fig pex BENCH CORNER(S) FIGURE UNIT [min|max] -->137 ps
+#       the same from build/meas_pex (the extracted view, which CI runs too)
 #   <!-- fig hand KEY [UNIT] -->337 ps/V
 #       the numbers table of docs/hand_analysis.md (flow/hand_analysis.tcl -check holds that
 #       table to the run); UNIT converts from the table's unit (us -> ns, ...)
@@ -94,9 +96,10 @@ proc ::accu::fig_reduce {how vws} {
     return [lindex $vws [lsearch -real -index 0 $vws $v]]
 }
 
-# fig_meas: one figure (SI) of build/meas/BENCH/CORNER.tsv under build dir b, or error
-proc ::accu::fig_meas {b bench corner figure} {
-    set p [file join $b meas $bench $corner.tsv]
+# fig_meas: one figure (SI) of build/meas/BENCH/CORNER.tsv under build dir b (the folder
+# meas_pex for view pex), or error
+proc ::accu::fig_meas {b bench corner figure {view sch}} {
+    set p [file join $b [expr {$view eq "sch" ? "meas" : "meas_$view"}] $bench $corner.tsv]
     if {![file exists $p]} { error "no figures of $bench at $corner ($p missing)" }
     set d [::accu::read_meas $p]
     if {![dict exists $d $figure]} { error "$bench at $corner has no figure '$figure'" }
@@ -109,15 +112,16 @@ proc ::accu::fig_meas {b bench corner figure} {
 proc ::accu::fig_source {words ctx} {
     set w [lassign $words kind]
     switch -- $kind {
-        meas {
-            if {[llength $w] ni {4 5}} { error "meas tag: BENCH CORNER(S) FIGURE UNIT \[min|max\] expected" }
+        meas - pex {
+            if {[llength $w] ni {4 5}} { error "$kind tag: BENCH CORNER(S) FIGURE UNIT \[min|max\] expected" }
+            set view [expr {$kind eq "meas" ? "sch" : "pex"}]
             lassign $w bench corners figure unit how
             set cs [split $corners ,]
             if {[llength $cs] > 1 && $how eq ""} { error "meas tag over several corners needs min or max" }
             if {[llength $cs] == 1 && $how ne ""} { error "meas tag: min/max needs several corners" }
             set vws {}
             foreach c $cs {
-                lappend vws [list [fig_from_si [fig_meas [dict get $ctx build] $bench $c $figure] $unit] "$bench $figure @ $c, sch"]
+                lappend vws [list [fig_from_si [fig_meas [dict get $ctx build] $bench $c $figure $view] $unit] "$bench $figure @ $c, $view"]
             }
             if {[llength $cs] == 1} { return [lindex $vws 0] }
             return [fig_reduce $how $vws]
@@ -147,7 +151,7 @@ proc ::accu::fig_source {words ctx} {
             if {[catch {::accu::parse_best $best} bu]} { error "spec/unmet.tsv row '$w' has no best figure ('$best')" }
             return [list [lindex $bu 0] "unmet list $w best"]
         }
-        default { error "unknown source '$kind' (meas, hand or unmet)" }
+        default { error "unknown source '$kind' (meas, pex, hand or unmet)" }
     }
 }
 

@@ -181,31 +181,25 @@ leaf-level view; the tiled, extracted core is not built yet. The R+C extraction 
 (`make rc-report`, `docs/rc_extraction.md`); it is not run by CI (its four runs took 421.5
 CPU s in the one-off run of 2026-12-17 that doc reports) and holds no limit.
 
-Every spec row lists both views (`sch,pex`). CI holds the schematic view
-(`spec_check.tcl -views sch`); every pex row is on the unmet list as `not built` with the
-figure `make sim-pex` measured as its `best` (`-` where the bench fails or a bench it needs
-does), so CI shows them as UNMET; the main job holds both views and fails when a listed best
-disagrees with its run. Misses on the extracted leaves now (`spec/unmet.tsv`, as `make
-sim-pex` measures them; each figure below is that list's `best` of its row): coarse tau <!-- fig unmet coarse_tau ss_125 pex -->161 ps at ss/125 C; fine DNL <!-- fig unmet fine_dnl mc pex -->1.25 LSB over the MC; i_conv
-<!-- fig unmet i_conv ff_m40 pex -->3.34 mA at ff/-40 C; the whole conversion at ff/-40 C (the range-top point reads the next
-lap); the first lap, held per phase, is <!-- fig unmet first_lap ff_m40 pex -->1.45 (ff_m40) to <!-- fig unmet first_lap ss_125 pex -->2.52 LSB (ss_125) at the three corners;
-the residue sweep, T1 transfer and the DLL at ss/125 C give no
-figure. The range meets its limit on the extracted leaves: <!-- fig unmet range tt_27 pex -->4.47 /
-<!-- fig unmet range ss_125 pex -->5.27 / <!-- fig unmet range ff_m40 pex -->3.80 us at tt_27 / ss_125 / ff_m40, now that
-`tb_coarse_range` reads each count after its ripple's last bit has settled (the extracted
-wrap settles in 6.4 to 10.2 ns, figure `t_wrap_settle`; it read 0 us when the wrap was read
-5.6 ns after the edge). Earlier findings of one-off debug runs (2026-12-16 and 2026-12-17, repeated by no job):
-the extracted ring misses the 150 ps tau limit at ss/125 C; the fine line's DNL over the MC
-exceeds 0.8 LSB; the STOP-to-decision estimate the
-coarse benches place STOP with is off on the extracted flops (T1 codes one high next to phase
-edges), the DLL does not meet its lock criterion at ss/125 C within the short run, the
-residue block's START_RES never fires, and the extracted lap counter misses toggles at the lap rate. Part of the
-coarse failure is the STOP tree: inv -> inv_x4 is too weak for the extracted flops' clock
-nets, stopc rises slowly and the StrongARM phase flops, clocked that slowly, do not
-regenerate. An inv_x4 -> inv_x16 tree on the extracted leaves makes them regenerate (T1 right
-in mid-phase) but T1 still reads one high some tens of ps before a phase edge and START_RES still
-never fires: other causes remain. These debug findings come from one-off runs (2026-12-16
-and 2026-12-17) that no job repeats; their numbers are not kept here. These are open.
+Every spec row lists both views (`sch,pex`), and CI holds the extracted view as the
+sign-off view: `make test` runs the CI benches on `build/pex/src` at tt_27, ss_125, ff_m40 and
+the MC corner (What CI runs), and its spec table holds every pex row with the same checker as
+the schematic's. Each pex row that misses, or that gets no figure because its bench or a bench
+it needs fails, is on the unmet list as `misses` with the figure CI measured as its `best`
+(`-` where there is none), and each failed bench run as a row `tb_<bench>` with its failure;
+the figures below are those rows' `best`, as CI measures them (short form): PEXFIGS
+
+Every bench that reads at a fixed instant now takes the instant from the circuit: the trains
+of conversions (`tb_residue_sweep`, `tb_tdc_conv`) measure in their calibration conversion
+when START_RES and STOP_RES rise after STOP (and, in `tb_tdc_conv`, how long the fine
+latches take after STOP_RES), read each conversion that long after its STOP plus one tau
+plus a 0.3 ns margin, and fail naming the conversion and the event when an edge had not
+risen 0.1 ns before the read or a read bit moved across it (`flow/lib/train.tcl`);
+`tb_coarse_t1` reads each point its counter's measured three-stage ripple plus 0.3 ns after
+the decision; `tb_coarse_range` reads each count after the last bit crossing that follows its
+edge. The trains' read window after STOP (figure `t_read`) is <!-- fig meas tdc_conv tt_27 t_read ns -->X ns on the schematic and
+<!-- fig pex tdc_conv tt_27 t_read ns -->X ns on the extracted leaves at tt_27 (tb_tdc_conv): the fixed read at 3.3 ns came
+before the extracted residue block had fired.
 
 ## Status
 
