@@ -137,6 +137,13 @@ proc ::accu::impl_ok {impl report tests} {
             if {[catch {within [parse_limit "$op $val"] $v} hit]} { return [list 0 "fig bound '$op $val': $hit"] }
             return [list $hit "$bench $fig at $corner = $v [expr {$hit ? {meets} : {misses}}] $op $val"]
         }
+        view {
+            # every verdict of this view in this run's spec report is PASS
+            set vs [lmap r $report {expr {[lindex $r 2] eq $rest ? [lindex $r 6] : [continue]}}]
+            if {![llength $vs]} { return [list 0 "no spec row of view '$rest' in this run's report"] }
+            set bad [llength [lsearch -all -not -exact $vs PASS]]
+            return [list [expr {!$bad}] "view $rest: $bad of [llength $vs] verdicts not PASS"]
+        }
         none { return [list 0 "not built"] }
     }
     return [list 0 "unknown implementation '$impl'"]
