@@ -196,7 +196,7 @@ foreach {what f1 pat} {
 # just inside each level passes
 ok "train: edges at 0.89 V at START and 0.91 V before the read pass" {llength [terrs "$WIN\n[fired 1 0.89 0.89 0.91 0.91]" {1}]} 0
 set e [terrs "$WIN\n[fired 1 0 0 1.8 1.8]\nMOVING 1 f7 0.10 1.70\n[fired 2 0 0 1.8 1.8]" {1 2}]
-result [expr {[llength $e] == 1 && [string match "*conversion 1: bit f7 moved across the read*" [lindex $e 0]]}] "train: a bit moving at the read fails naming it" "got: $e"
+result [expr {[llength $e] == 1 && [string match "*conversion 1: bit f7 crossed VDD/2 at the read*" [lindex $e 0]]}] "train: a bit moving at the read fails naming it" "got: $e"
 set e [terrs "$WIN\n[fired 1 0 0 1.8 1.8]" {1 2}]
 result [expr {[llength $e] == 1 && [string match "*conversion 2: no FIRED line*" [lindex $e 0]]}] "train: a conversion without its FIRED line fails" "got: $e"
 set e [terrs "CALFIRE 0 5e-09\nWINDOW 5e-09 1e-10 0.9\n[fired 1 0 0 0 0]" {1}]
@@ -216,7 +216,7 @@ namespace eval ::post {}
 source [file join $root blocks coarse coarse_t1.tcl]
 ok "coarse_t1: a WINDOW line and no MOVING line: no error" {llength [::post::read_errors "WINDOW 6.4e-10 9.4e-10 0.9\nRAW 0 1 1 0 1 1e-11"]} 0
 set e [::post::read_errors "WINDOW 6.4e-10 9.4e-10 0.9\nMOVING 3 a1 0.1 1.7\nRAW 0 1 1 0 1 1e-11"]
-result [expr {[llength $e] == 1 && [string match "*point 3: bit a1 moved across the read*" [lindex $e 0]]}] "coarse_t1: a bit moving at the read fails naming the point and the bit" "got: $e"
+result [expr {[llength $e] == 1 && [string match "*point 3: bit a1 crossed VDD/2 at the read*" [lindex $e 0]]}] "coarse_t1: a bit moving at the read fails naming the point and the bit" "got: $e"
 set e [::post::read_errors "RAW 0 1 1 0 1 1e-11"]
 result [expr {[llength $e] == 1 && [string match "*no WINDOW line*" [lindex $e 0]]}] "coarse_t1: a run without its WINDOW line fails" "got: $e"
 

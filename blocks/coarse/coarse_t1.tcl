@@ -25,7 +25,7 @@ proc ::post::read_errors {log} {
     if {![regexp -line {^WINDOW\s+\S+\s+\S+} $log]} { lappend errs "no WINDOW line: the read window was not measured" }
     foreach line [split $log \n] {
         if {[regexp {^MOVING\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> j bit lo hi]} {
-            lappend errs [format "point %d: bit %s moved across the read (%.2f to %.2f V from 0.1 ns before it to the run's end)" [expr {round($j)}] $bit $lo $hi]
+            lappend errs [format "point %d: bit %s crossed VDD/2 at the read (%.2f to %.2f V from 0.1 ns before it to the run's end)" [expr {round($j)}] $bit $lo $hi]
         }
     }
     return $errs

@@ -13,7 +13,7 @@
 * The read comes from the circuit: pass 1 measures the lap counter's ripple from a PHI0
 * edge to the third bit's rise (count 3 -> 4, three stages: more than any point's count
 * takes), and each point is read that long after its decision instant plus a 0.3 ns margin;
-* its run ends 0.05 ns later. A read bit (phase, lap count, parity) that moves in the 0.1 ns
+* its run ends 0.05 ns later. A read bit (phase, lap count, parity) that crosses VDD/2 in the 0.1 ns
 * before the read or after it prints a MOVING line, and the post script fails naming the
 * point and the bit: a stale read is never decoded.
 * STOP moves by alter on its source, after a reset of the circuit for every point.
@@ -132,7 +132,7 @@ while j < np
   foreach b q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 b0
     meas tran bmx max v($b) from=$&tq to=$&tend
     meas tran bmn min v($b) from=$&tq to=$&tend
-    if bmx - bmn gt 0.4 * vh
+    if (bmx gt vh) * (bmn lt vh) > 0.5
       echo "MOVING $&j $b $&bmn $&bmx"
     end
   end

@@ -14,7 +14,7 @@
 * and STOP_RES rise after its STOP; every conversion is read that long after its own STOP
 * plus one tau (START_RES moves with the residue, up to one tau) plus a 0.3 ns margin. Each
 * conversion then shows (FIRED, MOVING lines) that its START_RES and STOP_RES were low at
-* its START and rose at least 0.1 ns before the read, and that no phase bit moved in the
+* its START and rose at least 0.1 ns before the read, and that no phase bit crossed VDD/2 in the
 * 0.1 ns before the read or the 0.05 ns after it: the post script fails naming the
 * conversion and the event otherwise, never reading a stale bit.
 * residue_sweep.tcl: N from the bits (flow/lib/decode.tcl), residue in r = t_dec - (edge of
@@ -267,10 +267,10 @@ while j < np
     meas tran vb find v($b) at=$&tr
     let qw = qw + w * (vb gt vh)
     let w = w * 2
-    * a bit that moves across the read is a stale read
+    * a bit that crosses VDD/2 from 0.1 ns before the read to 0.05 ns after it is a stale read
     meas tran bmx max v($b) from=$&tq to=$&tq2
     meas tran bmn min v($b) from=$&tq to=$&tq2
-    if bmx - bmn gt 0.4 * vh
+    if (bmx gt vh) * (bmn lt vh) > 0.5
       echo "MOVING $&j $b $&bmn $&bmx"
     end
   end

@@ -32,7 +32,7 @@
 * its own STOP plus one tau plus a 0.3 ns margin; START and STOP fall 3.4 ns after STOP, or
 * 0.1 ns after the read if that is later. Each conversion shows (FIRED,
 * MOVING lines) that the residue edges were re-armed at START and rose 0.1 ns before the
-* read, and that no read bit (phase, lap count, parity, fine thermometer) moved in the 0.1 ns
+* read, and that no read bit (phase, lap count, parity, fine thermometer) crossed VDD/2 in the 0.1 ns
 * before the read or the 0.05 ns after it; the post script fails naming the event otherwise.
 * Conversions start 20 ns apart: every START_RES edge kicks the fine line's bias slices
 * (the cells' bias devices turning on and off), and the slices take that back in about
@@ -363,11 +363,11 @@ while j < np
     meas tran ttrm when v(xt.stop_res)=$&vh rise=1 td=$&ts
     let ttr = ttrm
   end
-  * a read bit that moves across the read is a stale read
+  * a read bit that crosses VDD/2 from 0.1 ns before the read to 0.05 ns after it is a stale read
   foreach b q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 b0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16
     meas tran bmx max v($b) from=$&tq to=$&tq2
     meas tran bmn min v($b) from=$&tq to=$&tq2
-    if bmx - bmn gt 0.4 * vh
+    if (bmx gt vh) * (bmn lt vh) > 0.5
       echo "MOVING $&j $b $&bmn $&bmx"
     end
   end

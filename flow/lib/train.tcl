@@ -3,7 +3,7 @@
 # calibration conversion measured (WINDOW wread guard vh; CALFIRE 1|0 ...) and print, per
 # conversion j, whether the residue block's edges were re-armed at START and had risen
 # 'guard' before the read (FIRED j v_startres v_stopres max_startres max_stopres) and every
-# read bit that moved across the read (MOVING j bit vmin vmax).
+# read bit that crossed VDD/2 across the read (MOVING j bit vmin vmax).
 
 # train_window_errors: the read-window failures of a train log, each naming the conversion
 # and the event; an empty list when every read was settled. njs: the conversions that must
@@ -19,7 +19,7 @@ proc ::accu::train_window_errors {log njs} {
             dict set fired [expr {round($j)}] [list $a $b $c $d]
         }
         if {[regexp {^MOVING\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> j bit lo hi]} {
-            lappend errs [format "conversion %d: bit %s moved across the read (%.2f to %.2f V from the guard before it to 0.05 ns after it)" [expr {round($j)}] $bit $lo $hi]
+            lappend errs [format "conversion %d: bit %s crossed VDD/2 at the read (%.2f to %.2f V from the guard before it to 0.05 ns after it)" [expr {round($j)}] $bit $lo $hi]
         }
     }
     if {$cal eq ""} { return [list "no CALFIRE line: the calibration conversion's read window was not measured"] }

@@ -39,8 +39,9 @@ The kit's files are read where they lie (run folders get their `.spiceinit` in `
 ## What CI runs
 
 `make test` runs `make sim-ci-list`'s benches, short form, both views side by side:
-- the **extracted view** (`VIEW=pex`, the sign-off view, below): every bench of the CI set at
-  tt_27, ss_125, ff_m40 and its Monte Carlo corner, the spec rows held there with the same
+- the **extracted view** (`VIEW=pex`, the sign-off view, below): every bench of `make
+  sim-pex` at tt_27, ss_125, ff_m40 and its Monte Carlo corner (`tb_coarse_t1`, a bench with
+  no spec row, at tt_27 only, as on the schematic), the spec rows held there with the same
   checker as the schematic's;
 - the **schematic view** where it earns its minutes (`SIM_SCH_CI` in the Makefile): the
   characterisation decks the hand analysis reads (`ring_tau`, `vcdl_tune` at the 13 main
@@ -212,7 +213,7 @@ before the extracted residue block had fired.
 | Magic leaves | signed off at leaf level: 32 hand-drawn leaves pass both DRC decks and LVS with sizes, pins and port order; planted layout faults (size, short, open, met1 spacing just under the rule, poly spacing, an off-grid vertex, an off-angle shape, a missing tap) caught by the deck that must see each, and the spacing exactly at the rule and the vertex on the grid pass; LVS held at the kit's 1 % W/L tolerance (just past fails, just inside passes) and on each term of its verdict; post-extraction view of the leaves built (`make sim-pex`), not signed off (see Post-extraction view) |
 | checks | every gate with cases just past its limit, reductions in both orders, runs that fail say so, planted bugs (`tests/cases/mutants/`) each caught (see Checks that fail when they should) |
 | core layout | not built: the leaves are not tiled into the core yet, so there is no area figure (`spec/unmet.tsv`: `view_core`, `area`) |
-| extracted view | not signed off: the leaves' extraction is measured by the main job (`make sim-pex`), not by CI; every pex row is on `spec/unmet.tsv` |
+| extracted view | held by CI (What CI runs, Post-extraction view): every pex row measured at tt_27, ss_125, ff_m40 and MC on the extracted leaves; its misses and failed runs are on `spec/unmet.tsv` with CI's figures; not signed off while they stand |
 | CI time | misses: `taskset -c 0,1 bash .ci/run` on a clean clone took 74.2 min on 2 cores (one-off run 2026-12-17; seconds per bench in `docs/ci_profile.md`), over its 60 minutes; the benches alone take 61 min (item `ci_time` of `spec/unmet.tsv`) |
 | open | extracted view in CI, mismatch statistics, cross-checks, design fixes, tiled layout, datasheet, current budget, phase 2: each unmet item is on `spec/unmet.tsv` |
 
