@@ -113,7 +113,8 @@ set t0 [clock seconds]
 set mk {}
 foreach {view goal} {sch sim-ci-schset pex sim-ci-pexset} {
     set log [file join $::accu::build report make_$view.log]
-    lappend mk $view $log [open "|make -k -j$::jobs $goal VIEW=$view FORM=short >& $log" r]
+    # through sh so that the pipe (which close waits on) carries nothing: the output goes to log
+    lappend mk $view $log [open [list | sh -c "make -k -j$::jobs $goal VIEW=$view FORM=short > '$log' 2>&1"] r]
 }
 # the planted circuit faults (section 5) rerun schematic benches on copies and read the
 # schematic's figures (their 'needs'): they start once the schematic's share is done, beside
