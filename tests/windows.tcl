@@ -217,6 +217,8 @@ source [file join $root blocks coarse coarse_t1.tcl]
 ok "coarse_t1: a WINDOW line and no MOVING line: no error" {llength [::post::read_errors "WINDOW 6.4e-10 9.4e-10 0.9\nRAW 0 1 1 0 1 1e-11"]} 0
 set e [::post::read_errors "WINDOW 6.4e-10 9.4e-10 0.9\nMOVING 3 a1 0.1 1.7\nRAW 0 1 1 0 1 1e-11"]
 result [expr {[llength $e] == 1 && [string match "*point 3: bit a1 crossed VDD/2 at the read*" [lindex $e 0]]}] "coarse_t1: a bit moving at the read fails naming the point and the bit" "got: $e"
+set e [::post::read_errors "NOWINDOW pass 1: the lap counter's bit a2 never rose (count 4 not reached by 7.6e-9 s)\nRAW 0 1 1 0 1 1e-11"]
+result [expr {[llength $e] == 1 && [string match "*no read window: pass 1: the lap counter's bit a2 never rose*" [lindex $e 0]]}] "coarse_t1: a counter that never reaches 4 in pass 1 fails naming it" "got: $e"
 set e [::post::read_errors "RAW 0 1 1 0 1 1e-11"]
 result [expr {[llength $e] == 1 && [string match "*no WINDOW line*" [lindex $e 0]]}] "coarse_t1: a run without its WINDOW line fails" "got: $e"
 

@@ -22,7 +22,9 @@ proc ::post::t1_worst {pts} {
 # without the WINDOW line (the read window was not measured), each as a message
 proc ::post::read_errors {log} {
     set errs {}
-    if {![regexp -line {^WINDOW\s+\S+\s+\S+} $log]} { lappend errs "no WINDOW line: the read window was not measured" }
+    if {[regexp -line {^NOWINDOW\s+(.*)$} $log -> why]} {
+        lappend errs "no read window: $why"
+    } elseif {![regexp -line {^WINDOW\s+\S+\s+\S+} $log]} { lappend errs "no WINDOW line: the read window was not measured" }
     foreach line [split $log \n] {
         if {[regexp {^MOVING\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> j bit lo hi]} {
             lappend errs [format "point %d: bit %s crossed VDD/2 at the read (%.2f to %.2f V from 0.1 ns before it to the run's end)" [expr {round($j)}] $bit $lo $hi]

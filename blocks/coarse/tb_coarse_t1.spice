@@ -65,13 +65,21 @@ while lap <= 3
 end
 meas tran tck when v(stopc)=$&vh rise=1
 let const.dclk = tck - (tsp1 + 15e-12) + tsamp
-* the ripple: the 4th PHI0 edge (count 4) to a2's first rise, and the read window after it
-meas tran tp4 when v(ph0)=$&vh rise=4
-meas tran ta2 when v(a2)=$&vh rise=1
-let const.dread = ta2 - tp4 + 0.3e-9
-let dsettle = ta2 - tp4
-let dread = const.dread
-echo "WINDOW $&dsettle $&dread $&vh"
+* the ripple: the 4th PHI0 edge (count 4) to a2's first rise, and the read window after it; a
+* counter whose third bit never rises gives no window (no WINDOW line: the post script fails
+* naming it, and the points read at the last window set, 3 ns)
+let const.dread = 3e-9
+meas tran ma2 max v(a2) from=0 to=$&tend
+if ma2 gt vh
+  meas tran tp4 when v(ph0)=$&vh rise=4
+  meas tran ta2 when v(a2)=$&vh rise=1
+  let const.dread = ta2 - tp4 + 0.3e-9
+  let dsettle = ta2 - tp4
+  let dread = const.dread
+  echo "WINDOW $&dsettle $&dread $&vh"
+else
+  echo "NOWINDOW pass 1: the lap counter's bit a2 never rose (count 4 not reached by $&tend s)"
+end
 * ---- the points: flop decision instants
 setplot const
 if $accu_full = 1

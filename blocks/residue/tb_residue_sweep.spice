@@ -253,11 +253,12 @@ while j < np
   echo "FIRED $&j $&vs0 $&vt0 $&msr $&mtr"
   let tsr = 0
   let ttr = 0
-  if msr gt vh
+  * an edge is timed only when it was low at START and high before the read
+  if (msr gt vh) * (vs0 lt vh) > 0.5
     meas tran tsrm when v(sres)=$&vh rise=1 td=$&ts
     let tsr = tsrm
   end
-  if mtr gt vh
+  if (mtr gt vh) * (vt0 lt vh) > 0.5
     meas tran ttrm when v(tres)=$&vh rise=1 td=$&ts
     let ttr = ttrm
   end
