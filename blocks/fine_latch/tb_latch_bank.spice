@@ -4,10 +4,35 @@
 * through each other at 1 ns + tx_n); a bisection on tx_n per latch finds where it flips.
 * The common decision instant c0 (mismatch off) is found first; each draw's 16 offsets are
 * printed about their mean (a common shift of every threshold is no nonlinearity).
+* The data crossings move by alter on the PWL sources (all six points set: ngspice's
+* vector(n) holds 0..n-1, not zeros; the sources named @vp{$c}: @vp$c[pwl] reads as an
+* index into $c and alters nothing); a mismatch draw is fixed when the netlist is parsed,
+* so each draw takes one setseed and one reset (a reset re-parses the netlist: about 1.5 s
+* with the mismatch models).
+* Read instant, from the circuit: the clock's 50 % crossing plus tcq plus a margin of
+* 0.45 ns, tcq being latch 1's clock-to-q at the bisection's largest overdrive (mismatch
+* off, data crossing 100 ps before the clock). Near its threshold a StrongARM regenerates
+* slowly; the margin is the one tb_latch_off and tb_flop_window keep (their fixed reads lie
+* 0.49 and 0.80 ns past clock + tcq and hold every bisection within the band below). The
+* fixed read used here before, 1.25 ns (0.14 ns past clock + tcq), found q between 20 % and
+* 80 % of VDD in 2014 of its 2252 reads (this deck with the read held at 1.25 ns, mc, sch).
+* Every run stops one time step past the read.
+* latch_bank.tcl fails, naming the event, when
+*  - the read falls less than the margin past clock + tcq, or latch 1 at the largest
+*    overdrive has not resolved at it (q below 80 % of VDD or qb above 20 %: READ line);
+*  - a bisection ends at an end of its bracket (c0 within -100..250 ps, each threshold
+*    within c0 +- 3 ps): the threshold may lie outside (a data source that did not move
+*    shows so);
+*  - a read catches q between 20 % and 80 % of VDD (SETTLE lines: every run's q levels)
+*    with the data crossing more than 0.5 ps from that latch's final threshold. Near its
+*    threshold this latch decides slowly and its decision still moves with the read
+*    instant (the StrongARM freezes part-way when the data cross just after the clock, then
+*    drifts to the late data's value over ns), so a bisection's last reads may catch q in
+*    transition: they are counted (reads_mid) and bound the threshold within that band.
 * mc only: accu_runs draws (20 in the short form), the same count as tb_fine_dnl's, which
 * pairs draw j of the line with draw j of these latches (independent devices either way).
 * post: latch_bank.tcl
-* figures: off_sigma off_max
+* figures: off_sigma off_max tcq_read t_read reads_mid
 .include ../gates/gates.spice
 .include fine_latch.spice
 .param tck=1n
@@ -64,37 +89,76 @@ VP16 lp16 0 PWL(0 0 {tck+tx16-20p} 0 {tck+tx16+20p} {vdd})
 VN16 ln16 0 PWL(0 {vdd} {tck+tx16-75p} {vdd} {tck+tx16+75p} 0)
 XT16 lck lp16 ln16 lq16 lqb16 vdd 0 fine_latch
 
+.save v(lck) v(lq1) v(lq2) v(lq3) v(lq4) v(lq5) v(lq6) v(lq7) v(lq8) v(lq9) v(lq10) v(lq11) v(lq12) v(lq13) v(lq14) v(lq15) v(lq16) v(lqb1)
 .control
 setplot const
 let vh = $vdd_half
+let vdd = 2 * $vdd_half
 if $accu_full = 1
   set ndraw = $accu_runs
 else
   set ndraw = 20
 end
-let off = vector(16)
-let lo = vector(16)
-let hi = vector(16)
+let off = vector(16) * 0
+let lo = vector(16) * 0
+let hi = vector(16) * 0
+let rq = vector(16) * 0
 let j = 0
 let seed = 0
+* the brackets: c0 within clo..chi in nc0 steps, each draw's thresholds c0 +- wdraw in ndstep
 let clo = -100e-12
 let chi = 250e-12
+let nc0 = 12
+let wdraw = 3e-12
+let ndstep = 7
 let txv = 0
 let it = 0
 let c0 = 0
-* the common decision instant (mismatch off), the centre of every later bisection
-* the data crossings move by alter on the sources (no reset: a reset re-parses the netlist,
-* about 1.5 s with the mismatch models, and would redraw nothing the bisection needs)
+let q1 = 0
 let tck = 1e-9
-let vdd = 2 * $vdd_half
-let pwp = vector(6)
+let tck50 = 0
+let tcq = 0
+let tmargin = 0
+let tread = 0
+let tstop = 0
+let qclo = 0
+let qbclo = 0
+* the PWL points of one latch's data pair: inp 0 -> vdd, inn vdd -> 0, crossing at tck + txv
+let pwp = vector(6) * 0
 let pwp[5] = vdd
-let pwn = vector(6)
+let pwn = vector(6) * 0
 let pwn[1] = vdd
 let pwn[3] = vdd
 alterparam MC_MM_SWITCH=0
 reset
-while it < 12
+* the read instant: latch 1's clock-to-q with the data crossing at clo (the largest overdrive);
+* the same run holds its levels at the read
+let pwp[2] = tck + clo - 20e-12
+let pwp[4] = tck + clo + 20e-12
+let pwn[2] = tck + clo - 75e-12
+let pwn[4] = tck + clo + 75e-12
+alter @vp1[pwl] = pwp
+alter @vn1[pwl] = pwn
+tran 10p 2.5n
+meas tran tck5 when v(lck)=$&vh rise=2
+meas tran tq1 when v(lq1)=$&vh rise=1 td=$&tck5
+let const.tck50 = tck5
+let const.tcq = tq1 - tck5
+let const.tmargin = 0.45e-9
+let const.tread = const.tck50 + const.tcq + const.tmargin
+meas tran qa find v(lq1) at=$&const.tread
+meas tran qba find v(lqb1) at=$&const.tread
+let const.qclo = qa
+let const.qbclo = qba
+destroy all
+setplot const
+let tstop = tread + 10e-12
+echo "MEAS tcq_read $&tcq"
+echo "MEAS t_read $&tread"
+echo "READ $&vdd $&tck50 $&tcq $&tmargin $&tread $&qclo $&qbclo"
+echo "BRACKET $&clo $&chi $&nc0 $&wdraw $&ndstep"
+* the common decision instant c0 (mismatch off), the centre of every later bisection
+while it < nc0
   let txv = (clo + chi) / 2
   let pwp[2] = tck + txv - 20e-12
   let pwp[4] = tck + txv + 20e-12
@@ -102,27 +166,31 @@ while it < 12
   let pwn[4] = tck + txv + 75e-12
   alter @vp1[pwl] = pwp
   alter @vn1[pwl] = pwn
-  tran 10p 1.3n
-  meas tran vq find v(lq1) at=1.25n
+  tran 10p $&tstop
+  meas tran vq find v(lq1) at=$&const.tread
+  let const.q1 = vq
   if vq > vh
-    let clo = txv
+    let const.clo = txv
   else
-    let chi = txv
+    let const.chi = txv
   end
-  let it = it + 1
   destroy all
+  setplot const
+  echo "SETTLE c0 $&it $&q1"
+  let it = it + 1
 end
-let const.c0 = (clo + chi) / 2
+let c0 = (clo + chi) / 2
+echo "C0 $&c0"
 alterparam MC_MM_SWITCH=1
 while const.j < $ndraw
   let const.seed = $accu_seed + const.j
-  let const.lo = vector(16) * 0 + const.c0 - 3e-12
-  let const.hi = vector(16) * 0 + const.c0 + 3e-12
+  let const.lo = vector(16) * 0 + const.c0 - const.wdraw
+  let const.hi = vector(16) * 0 + const.c0 + const.wdraw
   let const.it = 0
   * the draw: one reset after setseed (the mismatch is drawn when the netlist is parsed)
   setseed $&seed
   reset
-  while const.it < 7
+  while const.it < const.ndstep
     let n = 0
     foreach c 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
       let txv = (const.lo[n] + const.hi[n]) / 2
@@ -130,14 +198,15 @@ while const.j < $ndraw
       let const.pwp[4] = const.tck + txv + 20e-12
       let const.pwn[2] = const.tck + txv - 75e-12
       let const.pwn[4] = const.tck + txv + 75e-12
-      alter @vp$c[pwl] = const.pwp
-      alter @vn$c[pwl] = const.pwn
+      alter @vp{$c}[pwl] = const.pwp
+      alter @vn{$c}[pwl] = const.pwn
       let n = n + 1
     end
-    tran 10p 1.3n
+    tran 10p $&const.tstop
     let n = 0
     foreach c 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-      meas tran vq find v(lq$c) at=1.25n
+      meas tran vq find v(lq{$c}) at=$&const.tread
+      let const.rq[n] = vq
       let txv = (const.lo[n] + const.hi[n]) / 2
       if vq > vh
         let const.lo[n] = txv
@@ -146,12 +215,14 @@ while const.j < $ndraw
       end
       let n = n + 1
     end
-    let const.it = const.it + 1
     destroy all
+    setplot const
+    echo "SETTLE $&j $&it $&rq"
+    let const.it = const.it + 1
   end
   let const.off = (const.lo + const.hi) / 2
+  echo "THR $&j $&off"
   let const.off = const.off - mean(const.off)
-  setplot const
   echo "OFF $&j $&off"
   let const.j = const.j + 1
 end
