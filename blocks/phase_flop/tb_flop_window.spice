@@ -7,7 +7,23 @@
 * clock-to-q delay far from the edge; tmeta the largest offset from t_rise (searched on
 * 0.5..50 ps) at which q still settles more than 50 ps later than tcq: the metastability
 * window on each side of the decision instant.
-* figures: t_rise t_fall skew_rf tcq tmeta
+* The data edge moves by alter on the two PWL sources (no reset: nothing is redrawn).
+* Read instant: 2.9 ns, checked against the circuit: tcq_read, the clock-to-q with the
+* data edge at the bisection's largest overdrive (300 ps before the clock), is measured
+* first, and flop_window.tcl fails, naming the event, when the read falls less than 0.45 ns
+* (the margin of tb_latch_bank) past the clock's 50 % crossing plus tcq_read, or a flop at
+* the largest overdrive has not resolved at it (READ line: q, qb of both flops), or a
+* bisection ends at an end of its bracket (-300..300 ps), or a read catches q between 20 %
+* and 80 % of VDD (SETTLE lines) with the data more than 0.5 ps from the final threshold
+* (reads in transition within that band are counted: reads_mid). At tt_27 (sch) the read
+* lies 0.80 ns past clock + tcq_read (tcq_read 88 ps), 0.78 ns at ss_125 (108 ps), and the
+* bisections stay within the band, so it stays where it was (the same t_rise, t_fall).
+* Near its threshold the flop decides slowly and its decision still moves with the read
+* instant (the StrongARM freezes part-way when the data cross just after the clock, then
+* drifts to the late data's value: a decision read 0 at 2.9 ns turned 1 at 3.3 ns in the
+* bisection at tt_27): t_rise and t_fall are the thresholds of this read.
+* post: flop_window.tcl
+* figures: t_rise t_fall skew_rf tcq tmeta tcq_read t_read reads_mid
 .include ../gates/gates.spice
 .include phase_flop.spice
 .param td=0
@@ -20,63 +36,136 @@ XF drb dr clk qf qfb vdd 0 phase_flop
 * the next stage's load on q
 XL1 qr ql1 vdd 0 inv
 XL2 qf ql2 vdd 0 inv
+.save v(clk) v(qr) v(qrb) v(qf) v(qfb)
 .control
 setplot const
 let vh = $vdd_half
-let res = vector(2)
+let vdd = 2 * $vdd_half
+let res = vector(2) * 0
 let t_rise = 0
 let t_fall = 0
 let skew_rf = 0
 let tcq0 = 0
 let tmeta = 0
 let pol = 0
+let q1 = 0
+let tck50 = 0
+let tcq = 0
+let tmargin = 0
+let tread = 0
+let tstop = 0
+let lev = vector(4) * 0
+* the bisection's bracket and steps
+let blo = -300e-12
+let bhi = 300e-12
+let nstep = 16
+* the PWL points of the data pair: dr 0 -> vdd, drb vdd -> 0, crossing at 2 ns + tdv
+let pr = vector(6) * 0
+let pr[5] = vdd
+let pf = vector(6) * 0
+let pf[1] = vdd
+let pf[3] = vdd
+* the read instant: clock-to-q with the data edge at blo (the largest overdrive); the same
+* run holds both flops' levels at the read
+let pr[2] = 2e-9 + blo - 30e-12
+let pr[4] = 2e-9 + blo + 30e-12
+let pf[2] = pr[2]
+let pf[4] = pr[4]
+alter @vdr[pwl] = pr
+alter @vdrb[pwl] = pf
+tran 2p 4n
+meas tran tck5 when v(clk)=$&vh rise=2
+meas tran tq1 when v(qr)=$&vh rise=1 td=$&tck5
+let const.tck50 = tck5
+let const.tcq = tq1 - tck5
+let const.tmargin = 0.45e-9
+let const.tread = 2.9e-9
+meas tran l0 find v(qr) at=$&const.tread
+meas tran l1 find v(qrb) at=$&const.tread
+meas tran l2 find v(qf) at=$&const.tread
+meas tran l3 find v(qfb) at=$&const.tread
+let const.lev[0] = l0
+let const.lev[1] = l1
+let const.lev[2] = l2
+let const.lev[3] = l3
+destroy all
+setplot const
+let tstop = tread + 2e-12
+echo "MEAS tcq_read $&tcq"
+echo "MEAS t_read $&tread"
+echo "READ $&vdd $&tck50 $&tcq $&tmargin $&tread $&lev"
+echo "BRACKET $&blo $&bhi $&nstep"
 while pol < 2
-  let lo = -300e-12
-  let hi = 300e-12
+  let lo = blo
+  let hi = bhi
   let it = 0
-  while it < 16
+  while it < nstep
     let tdv = (lo + hi) / 2
-    alterparam td=$&tdv
-    reset
-    tran 2p 3n
+    let pr[2] = 2e-9 + tdv - 30e-12
+    let pr[4] = 2e-9 + tdv + 30e-12
+    let pf[2] = pr[2]
+    let pf[4] = pr[4]
+    alter @vdr[pwl] = pr
+    alter @vdrb[pwl] = pf
+    tran 2p $&tstop
     if pol = 0
-      meas tran vq find v(qr) at=2.9n
+      meas tran vq find v(qr) at=$&const.tread
       let one = vq gt vh
     else
-      meas tran vq find v(qf) at=2.9n
+      meas tran vq find v(qf) at=$&const.tread
       let one = vq lt vh
     end
+    let const.q1 = vq
     * 'one' = the new data value was taken: the data edge came early enough
     if one
-      let lo = tdv
+      let const.lo = tdv
     else
-      let hi = tdv
+      let const.hi = tdv
     end
+    destroy all
+    setplot const
+    echo "SETTLE $&pol $&it $&q1"
     let it = it + 1
   end
-  let const.res[pol] = (lo + hi) / 2
+  let res[pol] = (lo + hi) / 2
   let pol = pol + 1
 end
-let const.t_rise = const.res[0]
-let const.t_fall = const.res[1]
-let const.skew_rf = const.t_fall - const.t_rise
-let tdf = const.t_rise - 200e-12
-alterparam td=$&tdf
-reset
+let t_rise = res[0]
+let t_fall = res[1]
+let skew_rf = t_fall - t_rise
+* clock-to-q far from the edge, and the metastability window (runs to 3 ns: a slow q must
+* rise before the end or its meas fails)
+let tdf = t_rise - 200e-12
+let pr[2] = 2e-9 + tdf - 30e-12
+let pr[4] = 2e-9 + tdf + 30e-12
+let pf[2] = pr[2]
+let pf[4] = pr[4]
+alter @vdr[pwl] = pr
+alter @vdrb[pwl] = pf
 tran 2p 3n
 meas tran tcq trig v(clk) val=$&vh rise=2 targ v(qr) val=$&vh rise=1
 let const.tcq0 = tcq
+destroy all
+setplot const
+* the largest offset at which q settles late: the offsets are tried from 50 ps down
 foreach off 50e-12 20e-12 10e-12 5e-12 2e-12 1e-12 0.5e-12
   let tdv = const.t_rise - $off
-  alterparam td=$&tdv
-  reset
+  let const.pr[2] = 2e-9 + tdv - 30e-12
+  let const.pr[4] = 2e-9 + tdv + 30e-12
+  let const.pf[2] = const.pr[2]
+  let const.pf[4] = const.pr[4]
+  alter @vdr[pwl] = const.pr
+  alter @vdrb[pwl] = const.pf
   tran 2p 3n
   meas tran tq trig v(clk) val=$&vh rise=2 targ v(qr) val=$&vh rise=1
   if tq > const.tcq0 + 50e-12
-    let const.tmeta = $off
+    if const.tmeta = 0
+      let const.tmeta = $off
+    end
   end
+  destroy all
+  setplot const
 end
-setplot const
 echo "MEAS t_rise $&t_rise"
 echo "MEAS t_fall $&t_fall"
 echo "MEAS skew_rf $&skew_rf"
