@@ -2,6 +2,8 @@
 * A k=16 line (cells with 0..16 unit caps) driven by one START_RES step. For each size s,
 * Vbias is first tuned with mismatch off so that 16*tau_c equals the coarse tau at tt
 * (ring_tau), then the line is rerun for accu_runs fixed-seed mismatch draws (tt_mm).
+* Vbias moves by alter on its source during the tuning (one reset per size, none per step;
+* the value goes in as the 6 digits it is reported with, as the parameter did before).
 * Per size: tuned Vbias and tau_c, the nominal line's systematic DNL/INL, sigma of cell delay (cell 0 and cell 16), sigma of the
 * delay difference between neighbouring cells, and the worst code-density DNL/INL of the
 * line alone (end-point LSB per run; latch offsets are added in the hand analysis).
@@ -54,14 +56,14 @@ foreach sz 1 2 4
   alterparam sz=$sz
   * -- tune Vbias by bisection, mismatch off
   alterparam MC_MM_SWITCH=0
+  reset
   setplot const
   let lo = 0.75
   let hi = 1.8
   let it = 0
   while it < 14
     let vbv = (lo + hi) / 2
-    alterparam vb=$&vbv
-    reset
+    alter vb dc = $&vbv
     tran 5p 2.5n
     meas tran d0 trig v(in) val=0.9 rise=1 targ v(o0) val=0.9 rise=1
     meas tran dk trig v(in) val=0.9 rise=1 targ v(o16) val=0.9 rise=1
@@ -73,8 +75,9 @@ foreach sz 1 2 4
     let it = it + 1
   end
   * -- the nominal line at the tuned Vbias: its systematic (mismatch-free) DNL and INL
+  * (the parameter too: the mismatch draws' resets re-parse VB from it)
+  alter vb dc = $&vbv
   alterparam vb=$&vbv
-  reset
   tran 5p 2.5n
   let d = vector(17)
   let i = 0

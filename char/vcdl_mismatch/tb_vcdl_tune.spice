@@ -1,6 +1,8 @@
 * tb_vcdl_tune: the Vbias that locks 16*tau_c to the coarse tau, per corner, and the
 * VCDL gain K = d(16*tau_c)/dVbias there (hand analysis sec. 2 and 4). Size s=4, the
 * size picked by tb_vcdl_mm. Cells with 0 and 16 unit caps, nominal devices.
+* Vbias moves by alter on its source (no reset: nothing is redrawn); the value goes in as
+* the 6 digits it is reported with, as the parameter did before.
 * needs: ring_tau.tau
 * figures: vb_lock tauc_lock t0_lock kvcdl
 .include vcdl_prim.spice
@@ -23,8 +25,7 @@ let hi = 1.8
 let it = 0
 while it < 16
   let vbv = (lo + hi) / 2
-  alterparam vb=$&vbv
-  reset
+  alter vb dc = $&vbv
   tran 5p 4n
   meas tran d0 trig v(in) val=0.9 rise=1 targ v(o0) val=0.9 rise=1
   meas tran dk trig v(in) val=0.9 rise=1 targ v(o16) val=0.9 rise=1
@@ -43,14 +44,12 @@ echo "MEAS t0_lock $&d0"
 * gain from +-10 mV around the lock point
 let vbp = vbv + 0.01
 let vbm = vbv - 0.01
-alterparam vb=$&vbp
-reset
+alter vb dc = $&vbp
 tran 5p 4n
 meas tran d0p trig v(in) val=0.9 rise=1 targ v(o0) val=0.9 rise=1
 meas tran dkp trig v(in) val=0.9 rise=1 targ v(o16) val=0.9 rise=1
 let const.spanp = dkp - d0p
-alterparam vb=$&vbm
-reset
+alter vb dc = $&vbm
 tran 5p 4n
 meas tran d0m trig v(in) val=0.9 rise=1 targ v(o0) val=0.9 rise=1
 meas tran dkm trig v(in) val=0.9 rise=1 targ v(o16) val=0.9 rise=1
