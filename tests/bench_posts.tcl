@@ -227,12 +227,12 @@ errs "coarse_tau: an empty log" {::post::figures "" {} [dir coarse_bad]} "*NDRAW
 
 # ---- 5. tb_fine_dnl: k measured, offsets required, worst over draws -------------------------
 load blocks/fine_line/fine_dnl.tcl
-# fine_log: DRAW/LOCK lines for each draw's 16 cell delays, with_offsets w
+# fine_log: DRAW/LOCK/BIAS lines for each draw's 16 cell delays, with_offsets w
 proc fine_log {tau draws {w 0}} {
     set t "MEAS tau_ref $tau\nMEAS with_offsets $w\nMEAS i_line 1e-4\n"
     set j 0
     foreach d $draws {
-        append t "\"DRAW $j [join [lmap x $d {format %.9g $x}] { }]\"\n\"LOCK $j 0.9 0.6\"\n"
+        append t "\"DRAW $j [join [lmap x $d {format %.9g $x}] { }]\"\n\"LOCK $j 0.9 0.6\"\n\"BIAS $j 0.915e-9 1.015e-9 1.4344 1.4344 1e-4 1e-4 1e-4\"\n"
         incr j
     }
     return $t

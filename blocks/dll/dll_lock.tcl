@@ -53,6 +53,17 @@ proc ::post::lock_figures {cyc lsb t_release} {
     return [dict create t_lock $tlock pd_offset $eoff dither_lsb $dither locked $locked]
 }
 
+# window_after_lock: error when a locked loop (t_lock finite) locked, at t_release + t_lock,
+# later than margin before the averaging window's start tw0 (tw1 its end); nothing when
+# the loop did not lock (the assertion on locked reports that)
+proc ::post::window_after_lock {t_lock t_release tw0 tw1 margin} {
+    if {$t_lock eq "Inf"} return
+    set tl [expr {$t_release + $t_lock}]
+    if {$tl + $margin > $tw0} {
+        error "the loop locked at [format %.4f [expr {$tl * 1e6}]] us (t_lock [format %.4f [expr {$t_lock * 1e6}]] us after the release), less than the [format %.3f [expr {$margin * 1e6}]] us margin before the window vctrl_lock and i_dll average over ([format %.3f [expr {$tw0 * 1e6}]]..[format %.3f [expr {$tw1 * 1e6}]] us): not locked through it"
+    }
+}
+
 # figures: lock time, phase-detector offset and dither, locked (1 when the loop met its
 # lock criterion, t_lock finite; 0 otherwise)
 proc ::post::figures {log figs dir} {
@@ -68,6 +79,9 @@ proc ::post::figures {log figs dir} {
     close $f
     set cyc [errors [rising $rows 1 $vh] [rising $rows 2 $vh]]
     set out [lock_figures $cyc $lsb [dict get $figs t_release]]
+    if {![regexp -line {^"?WINDOW\s+(\S+)\s+(\S+)\s+(\S+?)"?\s*$} $log -> tw0 tw1 twm]} { error "no WINDOW line in the log" }
+    foreach v [list $tw0 $tw1 $twm] { if {![::accu::is_number $v]} { error "WINDOW line: '$v' is not a finite number" } }
+    window_after_lock [dict get $out t_lock] [dict get $figs t_release] $tw0 $tw1 $twm
     set rep "# cycle\tt_a (s)\te = t_b - t_a (s)\n"
     set n 0
     foreach c $cyc { append rep "[incr n]\t[lindex $c 0]\t[lindex $c 1]\n" }

@@ -9,6 +9,11 @@
 * vctrl_lock, the loop capacitor's mean over the last 0.4 us, is where tb_fine_dnl holds
 * the fine line (its tau_c, residual and DNL at the DLL's lock). The line is not in this
 * deck: it hangs from its own gate line prf (blocks/dll/dll_bias.spice).
+* Read window, checked against the circuit: vctrl_lock and i_dll average over the last
+* 0.4 us (WINDOW line); dll_lock.tcl fails, naming the lock and the window, when the loop
+* locked (t_release + t_lock) later than 0.1 us (10 reference cycles, the margin for vctrl
+* to settle onto its mean) before the window starts. A loop that never locks fails the
+* assertion on locked instead.
 * mc corner: one fixed-seed mismatch draw of the whole loop.
 * needs: coarse_tau.tau
 * post: dll_lock.tcl
@@ -32,8 +37,10 @@ setseed $accu_seed
 reset
 tran 0.5n $&tstop
 wrdata dll_edges.txt v(xd.pa) v(xd.pb)
-* settled operating point: the last 0.4 us
+* settled operating point: the last 0.4 us (the post script holds the lock before it)
 let tw0 = tstop - 0.4u
+let twm = 0.1u
+echo "WINDOW $&tw0 $&tstop $&twm"
 meas tran iavg avg i(vdd) from=$&tw0 to=$&tstop
 meas tran vcl avg v(vctrl) from=$&tw0 to=$&tstop
 let idll = -iavg

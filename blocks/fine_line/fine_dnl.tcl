@@ -92,6 +92,21 @@ proc ::post::stats {xs} {
     return [list $m [expr {sqrt($ss / ($n - 1))}]]
 }
 
+# bias_settled: error naming draw j unless its bias read (at tread, from 0) came before
+# START_RES's edge tedge with the line's bias within 1 mV (vbmin..vbmax) and the supply
+# current within 1 % of its mean imean (ia, ib: its least and greatest) over the window
+proc ::post::bias_settled {j tread tedge vbmin vbmax imean ia ib} {
+    if {$tread >= $tedge} {
+        error "draw $j: the bias read at [format %.4f [expr {$tread * 1e9}]] ns does not fall before START_RES's edge ([format %.4f [expr {$tedge * 1e9}]] ns)"
+    }
+    if {$vbmax - $vbmin > 1e-3} {
+        error "draw $j: the line's bias moved [format %.3f [expr {($vbmax - $vbmin) * 1e3}]] mV (more than 1 mV) before its read at [format %.4f [expr {$tread * 1e9}]] ns: not settled"
+    }
+    if {abs($ib - $ia) > 0.01 * abs($imean)} {
+        error "draw $j: the supply current moved [format %.2f [expr {abs($ib - $ia) / abs($imean) * 100}]] % of its mean (more than 1 %) over its window to [format %.4f [expr {$tread * 1e9}]] ns: not settled"
+    }
+}
+
 # figures: k (measured), worst DNL/INL over the draws, tau_c (mean over the draws, the first
 # draw's least and greatest step, sigma over the draws), per-cell delay sigma (the worst cell),
 # the worst residual |k tau_c - tau| and departure from the end-point line, the DLL's lock point
@@ -111,6 +126,7 @@ proc ::post::figures {log figs dir} {
     }
     set dms {}; set ims {}; set ress {}; set lins {}; set tcs {}
     set cells [lrepeat $kd {}]; set vcs {}; set vbs {}; set first {}
+    set nbias 0
     set rows "# draw\tdnl_max\tinl_max\tresidual_lsb\thistogram\n"
     set thr "# draw\tthresholds r_1..r_16 (s): cell delay minus latch offset (flow/tdc_density.tcl)\n"
     foreach line [split $log \n] {
@@ -120,6 +136,15 @@ proc ::post::figures {log figs dir} {
                 error "malformed LOCK line: '$l'"
             }
             lappend vcs $vc; lappend vbs $vb
+            continue
+        }
+        if {[regexp {^BIAS(\s|$)} $l]} {
+            if {![regexp {^BIAS\s+(\S+)\s+(.*)$} $l -> jb rest]} { error "malformed BIAS line: '$l'" }
+            set b [regexp -all -inline {\S+} $rest]
+            if {[llength $b] != 7} { error "BIAS $jb has [llength $b] numbers, 7 expected" }
+            foreach x $b { if {![::accu::is_number $x]} { error "BIAS $jb: '$x' is not a finite number" } }
+            bias_settled [expr {round($jb)}] {*}$b
+            incr nbias
             continue
         }
         if {![regexp {^DRAW(\s|$)} $l]} continue
@@ -147,6 +172,7 @@ proc ::post::figures {log figs dir} {
     set nd [llength $dms]
     if {$nd == 0} { error "no DRAW lines in the log" }
     if {[llength $vcs] != $nd} { error "[llength $vcs] LOCK lines for $nd draws" }
+    if {$nbias != $nd} { error "$nbias BIAS lines for $nd draws" }
     ::accu::spit [file join $dir density.tsv] $rows
     ::accu::spit [file join $dir thresholds.tsv] $thr
     lassign [stats $tcs] tmean tsig

@@ -19,6 +19,12 @@
 * (20 in the short form) of the line's mismatch at the nominal lock point, draw j paired
 * with tb_latch_bank's draw j of the latches;
 * the DLL's own mismatch is tb_dll_lock's mc draw.
+* Read window of the bias and the current at rest, from the circuit: the bias sits at its
+* operating point from t = 0 until START_RES's edge kicks the slices, so vb_lock is read
+* 0.1 ns (margin) before that edge's measured 50 % crossing and i_line averaged from 0 to
+* there (the instants before: 0.9 ns and 0.1..0.45 ns, the edge at 1 ns; the same figures).
+* fine_dnl.tcl fails, naming the draw, when the read does not fall before the edge, or the
+* bias moved more than 1 mV or the current more than 1 % over the window (BIAS lines).
 * needs: coarse_tau.tau dll_lock.vctrl_lock
 * post: fine_dnl.tcl
 * figures: k vb_lock vctrl_lock tauc_mean tauc_min tauc_max tauc_sigma cell_sigma lin_max_lsb residual_max_lsb i_line dnl_max inl_max ndraw
@@ -36,6 +42,10 @@ XB vctrl pr prf vdd 0 dll_bias
 VSR sr 0 PWL(0 0 {tsr} 0 {tsr+30p} {vdd})
 VST st 0 0
 XF sr st prf vbp a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 vdd 0 fine_line
+* only the nodes the measurements read (the KLU solver is not used: it settles the line's
+* latches into another operating point, whose supply current then moves for 1 ns)
+.save v(sr) v(xf.vbf) i(vdd) v(xf.od1) v(xf.ob1) v(xf.od2) v(xf.ob2) v(xf.od3) v(xf.ob3) v(xf.od4) v(xf.ob4) v(xf.od5) v(xf.ob5) v(xf.od6) v(xf.ob6) v(xf.od7) v(xf.ob7) v(xf.od8) v(xf.ob8)
+.save v(xf.od9) v(xf.ob9) v(xf.od10) v(xf.ob10) v(xf.od11) v(xf.ob11) v(xf.od12) v(xf.ob12) v(xf.od13) v(xf.ob13) v(xf.od14) v(xf.ob14) v(xf.od15) v(xf.ob15) v(xf.od16) v(xf.ob16)
 .control
 setplot const
 let vh = $vdd_half
@@ -55,6 +65,10 @@ let seed = 0
 let vcl = $dll_lock_vctrl_lock
 let vbl = 0
 let iline = 0
+* the bias read's margin before START_RES's edge, its instant, and what the read found
+let tmargin = 0.1e-9
+let tbias = 0
+let bias = vector(6) * 0
 echo "MEAS tau_ref $&tau"
 * ---- draws
 if $accu_mc = 1
@@ -66,11 +80,23 @@ while const.j < $ndraw
   setseed $&seed
   reset
   tran 5p 3n
-  meas tran vbm find v(xf.vbf) at=0.9n
-  meas tran ibm avg i(vdd) from=0.1n to=0.45n
+  * the bias and the current at rest: read tmargin before START_RES's edge, averaged from 0
+  meas tran t0 when v(sr)=$&vh rise=1
+  let const.tbias = t0 - const.tmargin
+  meas tran vbm find v(xf.vbf) at=$&const.tbias
+  meas tran vbmin min v(xf.vbf) from=0 to=$&const.tbias
+  meas tran vbmax max v(xf.vbf) from=0 to=$&const.tbias
+  meas tran ibm avg i(vdd) from=0 to=$&const.tbias
+  meas tran ibmin min i(vdd) from=0 to=$&const.tbias
+  meas tran ibmax max i(vdd) from=0 to=$&const.tbias
   let const.vbl = vbm
   let const.iline = -ibm
-  meas tran t0 when v(sr)=$&vh rise=1
+  let const.bias[0] = t0
+  let const.bias[1] = vbmin
+  let const.bias[2] = vbmax
+  let const.bias[3] = -ibm
+  let const.bias[4] = -ibmax
+  let const.bias[5] = -ibmin
   let n = 0
   foreach c 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     meas tran tc when v(xf.od$c)=v(xf.ob$c) rise=1
@@ -81,6 +107,7 @@ while const.j < $ndraw
   setplot const
   echo "DRAW $&j $&d"
   echo "LOCK $&j $&vcl $&vbl"
+  echo "BIAS $&j $&tbias $&bias"
   let const.j = const.j + 1
 end
 echo "MEAS with_offsets $accu_mc"
