@@ -76,6 +76,11 @@ pass, a zero or a skip.
   time, latch offsets, the hand analysis's extremes, the unmet list's tolerance) on unequal
   inputs in both orders; one bad Monte Carlo draw among good ones FAILs its row. The
   reductions live in the benches' Tcl post scripts, not in ngspice control blocks.
+- `tests/windows.tcl`: the benches' read windows on synthetic inputs (tb_coarse_range's counts;
+  the bisection benches' reads, `flow/lib/bisect.tcl`: tb_latch_bank, tb_flop_window,
+  tb_latch_off; tb_fine_dnl's bias read; tb_dll_lock's averaging window): an event just
+  inside its window passes, one just past fails naming the read and its event; a missing or
+  malformed input fails.
 - `tests/runner_tests.tcl`: `flow/sim.tcl` with a stand-in ngspice (`tests/cases/ngspice_stub/`):
   a segmentation fault (exit 139), a non-zero exit, no output, a log cut short and an error
   line each fail the bench with the reason; the fault harness's three verdicts on stub benches.
@@ -116,6 +121,7 @@ pass, a zero or a skip.
 | `flow/spec_check.tcl` | holds every figure against the spec -> `build/report/spec_check.tsv` |
 | `flow/hand_analysis.tcl` | recomputes the hand-analysis numbers from the measured figures |
 | `flow/lib/decode.tcl` | the coarse readout's digital decode (thermometer -> N, lap count -> C) |
+| `flow/lib/bisect.tcl` | the read checks of the benches that bisect on a latch's decision (read past clock + clock-to-q + margin, bracket ends, reads in transition) |
 | `flow/tdc_density.tcl` | whole-TDC code density (DNL/INL) fed by the measured phase delays, residue error and fine thresholds |
 | `flow/fault.tcl`, `tests/faults/circuit_*.patch` | planted circuit faults, each a patch (its header: a deliberate test bug, what it does, what must catch it, the benches rerun, the expected failure) applied to a copy of `blocks/` and `char/` in `build/faults/`: caught (exit 0) only by the failure each names (a spec row out of its limit, or a named bench assertion); NOT caught (1) or could not run (2, a patch that does not apply, a crash, a missing input or figure) fail the suite; no switch of the product turns one on |
 | `tests/cases/mutants/`, `tests/mutants.tcl` | planted bugs in the checks themselves, each a patch applied to a copy; each must be caught |
