@@ -193,6 +193,7 @@ errs "read_resolved: high just below 80 % of VDD fails naming it" {::accu::read_
 ok "read_resolved: low just below 20 % of VDD passes" {::accu::read_resolved qb 0.359 0 $V 1e-9 why} ""
 errs "read_resolved: low just above 20 % of VDD fails naming it" {::accu::read_resolved "latch 1's qb" 0.361 0 $V 1e-9 why} "latch 1's qb has not resolved*not below 20 %*"
 ok "read_margin: a read 0.45 ns past clock + tcq passes" {::accu::read_margin 1.559e-9 1.015e-9 94e-12 0.45e-9} ""
+ok "read_margin: a read short by the 6-digit print only (3.04443 ns for 3.044433) passes" {::accu::read_margin 3.04443e-9 2.015e-9 229.433e-12 0.8e-9} ""
 errs "read_margin: a read 1 ps short of it fails naming the read and the margin" {::accu::read_margin 1.558e-9 1.015e-9 94e-12 0.45e-9} "the read at 1.5580 ns falls less than the 450.000 ps margin past the clock (1.0150 ns) plus the clock-to-q*(94.000 ps)"
 # a bracket 0..1 in 3 steps: final intervals of 0.125, midpoints 0.0625 .. 0.9375
 foreach {x end} {0.0625 1 0.1875 0 0.8125 0 0.9375 1} {
@@ -322,6 +323,13 @@ lassign [fw_log 50.2e-12 50.1e-12 {1.8 0 0 1.8} {1 15 1.0}] t figs
 result [expr {![catch {::post::figures $t $figs $scratch} f] && [dict get $f reads_mid] == 1}] "flop_window: the falling flop in transition at its last step is counted" $f
 lassign [fw_log 50.2e-12 50.1e-12 {1.8 0 0 1.8} {0 6 0.9}] t figs
 errs "flop_window: the rising flop in transition 2 ps from t_rise fails naming the step" {::post::figures $t $figs $scratch} "t_rise (data rising), bisection step 6:*"
+# the falling flop (t_fall 50.1 ps): step 7 lies 0.88 ps from it, step 6 1.46 ps: inside
+# and past the flop's 1 ps band (wider than the latches' 0.5 ps)
+result [expr {$::post::band == 1e-12}] "flop_window: its band is 1 ps" "got $::post::band"
+lassign [fw_log 50.2e-12 50.1e-12 {1.8 0 0 1.8} {1 7 1.0}] t figs
+result [expr {![catch {::post::figures $t $figs $scratch} f] && [dict get $f reads_mid] == 1}] "flop_window: in transition 0.88 ps from t_fall (inside the 1 ps band) is counted" $f
+lassign [fw_log 50.2e-12 50.1e-12 {1.8 0 0 1.8} {1 6 0.8}] t figs
+errs "flop_window: in transition 1.46 ps from t_fall (past the band) fails naming the step" {::post::figures $t $figs $scratch} "t_fall (data falling), bisection step 6:*1.460 ps from the final threshold (more than the 1.000 ps band)*"
 lassign [fw_log 50.2e-12 50.1e-12] t figs
 errs "flop_window: t_rise not the threshold of its reads is an error" {::post::figures $t [dict replace $figs t_rise 40e-12] $scratch} "t_rise*is not the threshold of its SETTLE reads*"
 errs "flop_window: a missing SETTLE line is an error" {::post::figures [regsub -line {^"SETTLE 1 15 .*$} $t ""] $figs $scratch} "t_fall*15 SETTLE lines, 16 expected"

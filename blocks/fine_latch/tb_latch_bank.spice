@@ -9,13 +9,14 @@
 * index into $c and alters nothing); a mismatch draw is fixed when the netlist is parsed,
 * so each draw takes one setseed and one reset (a reset re-parses the netlist: about 1.5 s
 * with the mismatch models).
-* Read instant, from the circuit: the clock's 50 % crossing plus tcq plus a margin of
-* 0.45 ns, tcq being latch 1's clock-to-q at the bisection's largest overdrive (mismatch
-* off, data crossing 100 ps before the clock). Near its threshold a StrongARM regenerates
-* slowly; the margin is the one tb_latch_off and tb_flop_window keep (their fixed reads lie
-* 0.49 and 0.80 ns past clock + tcq and hold every bisection within the band below). The
-* fixed read used here before, 1.25 ns (0.14 ns past clock + tcq), found q between 20 % and
-* 80 % of VDD in 2014 of its 2252 reads (this deck with the read held at 1.25 ns, mc, sch).
+* Read instant, from the circuit: the clock's 50 % crossing plus 6 tcq, tcq being latch 1's
+* clock-to-q at the bisection's largest overdrive (mismatch off, data crossing 100 ps
+* before the clock): tcq plus a margin of 5 tcq, which follows the latch's speed from view
+* to view (tcq 93.9 ps schematic, 199.8 ps extracted: mc). Near its threshold a StrongARM
+* regenerates slowly; a fixed margin of 0.45 ns held the schematic's bisections within the
+* band below but not the extracted one's (q in transition 0.9 ps from c0). The fixed read
+* used here before, 1.25 ns (0.14 ns past clock + tcq), found q between 20 % and 80 % of
+* VDD in 2014 of its 2252 reads (this deck with the read held at 1.25 ns, mc, sch).
 * Every run stops one time step past the read.
 * latch_bank.tcl fails, naming the event, when
 *  - the read falls less than the margin past clock + tcq, or latch 1 at the largest
@@ -144,7 +145,7 @@ meas tran tck5 when v(lck)=$&vh rise=2
 meas tran tq1 when v(lq1)=$&vh rise=1 td=$&tck5
 let const.tck50 = tck5
 let const.tcq = tq1 - tck5
-let const.tmargin = 0.45e-9
+let const.tmargin = 5 * const.tcq
 let const.tread = const.tck50 + const.tcq + const.tmargin
 meas tran qa find v(lq1) at=$&const.tread
 meas tran qba find v(lqb1) at=$&const.tread

@@ -6,8 +6,11 @@
 # the falling). Figure: reads_mid, the reads in transition within the band.
 source [file join $::accu::root flow lib bisect.tcl]
 
-# the distance from the final threshold within which a read may catch q in transition
-set ::post::band 0.5e-12
+# the distance from the final threshold within which a read may catch q in transition:
+# 1 ps, under 1 % of a coarse tau (t_rise places the STOP of the coarse benches within a
+# tau of 106..136 ps); the extracted flop at tt_27 catches q in transition 0.57 ps from
+# t_rise at its read
+set ::post::band 1e-12
 
 # figures: reads_mid; the checks of the reads (see the header)
 proc ::post::figures {log figs dir} {

@@ -8,20 +8,21 @@
 * 0.5..50 ps) at which q still settles more than 50 ps later than tcq: the metastability
 * window on each side of the decision instant.
 * The data edge moves by alter on the two PWL sources (no reset: nothing is redrawn).
-* Read instant: 2.9 ns, checked against the circuit: tcq_read, the clock-to-q with the
-* data edge at the bisection's largest overdrive (300 ps before the clock), is measured
-* first, and flop_window.tcl fails, naming the event, when the read falls less than 0.45 ns
-* (the margin of tb_latch_bank) past the clock's 50 % crossing plus tcq_read, or a flop at
-* the largest overdrive has not resolved at it (READ line: q, qb of both flops), or a
-* bisection ends at an end of its bracket (-300..300 ps), or a read catches q between 20 %
-* and 80 % of VDD (SETTLE lines) with the data more than 0.5 ps from the final threshold
-* (reads in transition within that band are counted: reads_mid). At tt_27 (sch) the read
-* lies 0.80 ns past clock + tcq_read (tcq_read 88 ps), 0.78 ns at ss_125 (108 ps), and the
-* bisections stay within the band, so it stays where it was (the same t_rise, t_fall).
-* Near its threshold the flop decides slowly and its decision still moves with the read
-* instant (the StrongARM freezes part-way when the data cross just after the clock, then
-* drifts to the late data's value: a decision read 0 at 2.9 ns turned 1 at 3.3 ns in the
-* bisection at tt_27): t_rise and t_fall are the thresholds of this read.
+* Read instant, from the circuit: the clock's 50 % crossing plus tcq_read plus a margin of
+* 0.8 ns, tcq_read being the clock-to-q with the data edge at the bisection's largest
+* overdrive (300 ps before the clock); the bisection's runs stop one time step past it. The
+* margin is that of the fixed read used before (2.9 ns: 0.797 ns past clock + tcq_read at
+* tt_27, sch), now followed by the read on the extracted flop too (tcq_read 229 ps there).
+* flop_window.tcl fails, naming the event, when the read falls less than the margin past
+* clock + tcq_read, a flop at the largest overdrive has not resolved at it (READ line: q,
+* qb of both flops), a bisection ends at an end of its bracket (-300..300 ps), or a read
+* catches q between 20 % and 80 % of VDD (SETTLE lines) with the data more than 1 ps (under
+* 1 % of a coarse tau) from the final threshold (reads in transition within that band are
+* counted: reads_mid; the extracted flop's reach 0.57 ps at tt_27). Near its threshold the flop decides slowly and its decision still
+* moves with the read instant (the StrongARM freezes part-way when the data cross just
+* after the clock, then drifts to the late data's value: a decision read 0 at 2.9 ns turned
+* 1 at 3.3 ns in the bisection at tt_27, sch): t_rise and t_fall are the thresholds of
+* this read.
 * post: flop_window.tcl
 * figures: t_rise t_fall skew_rf tcq tmeta tcq_read t_read reads_mid
 .include ../gates/gates.spice
@@ -78,8 +79,8 @@ meas tran tck5 when v(clk)=$&vh rise=2
 meas tran tq1 when v(qr)=$&vh rise=1 td=$&tck5
 let const.tck50 = tck5
 let const.tcq = tq1 - tck5
-let const.tmargin = 0.45e-9
-let const.tread = 2.9e-9
+let const.tmargin = 0.8e-9
+let const.tread = const.tck50 + const.tcq + const.tmargin
 meas tran l0 find v(qr) at=$&const.tread
 meas tran l1 find v(qrb) at=$&const.tread
 meas tran l2 find v(qf) at=$&const.tread

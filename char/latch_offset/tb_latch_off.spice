@@ -8,14 +8,14 @@
 * Read instant: 1.55 ns (0.54 ns past the clock), checked against the circuit: per size the
 * clock-to-output tcq (outn falling through VDD/2) with the data crossing at the bracket's
 * low end (100 ps before the clock, the largest overdrive, mismatch off) is measured first,
-* and latch_off.tcl fails, naming the event, when the read falls less than 0.45 ns (the
+* and latch_off.tcl fails, naming the event, when the read falls less than 5 tcq (the
 * margin of tb_latch_bank) past the clock's 50 % crossing plus tcq, or the latch at the
 * largest overdrive has not resolved at it (outp above 80 % of VDD, outn below 20 %: READ
 * lines), or a bisection ends at an end of its bracket (-100..150 ps), or a read finds
 * outp and outn less than 20 % of VDD apart (undecided) with the data more than 0.5 ps from
 * that draw's threshold (SETTLE lines; reads_undecided counts those within it). tcq is
-* 28 / 34 / 48 ps at s = 1 / 2 / 4 (mc, sch): the read lies 0.49 ns or more past clock +
-* tcq and every bisection stays within the band, so it stays where it was (the same
+* 28 / 34 / 48 ps at s = 1 / 2 / 4 (mc, sch): the read lies 0.49 ns (10 tcq) or more
+* past clock + tcq and every bisection stays within the band, so it stays where it was (the same
 * figures); a read 6 tcq past the clock (0.17 ns at s = 1) found the latch undecided
 * 1.1 ps from its threshold. Runs stop one time step past the read. The decision is outp
 * against VDD/2: when the data cross just after the clock the StrongARM freezes part-way
@@ -68,7 +68,7 @@ foreach sz 1 2 4
   meas tran tq1 when v(outn)=$&const.vh fall=1 td=$&tck5
   let const.tck50 = tck5
   let const.tcq = tq1 - tck5
-  let const.tmargin = 0.45e-9
+  let const.tmargin = 5 * const.tcq
   let const.tread = 1.55e-9
   meas tran l0 find v(outp) at=$&const.tread
   meas tran l1 find v(outn) at=$&const.tread

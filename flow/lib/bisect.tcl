@@ -39,9 +39,10 @@ proc ::accu::read_resolved {what v high vdd tread why} {
 }
 
 # read_margin: error unless the read tread falls at least margin past the clock's 50 %
-# crossing tck plus the clock-to-q tcq at the largest overdrive
+# crossing tck plus the clock-to-q tcq at the largest overdrive (to the 6 digits ngspice
+# prints them with: a part in 1e5 of tread)
 proc ::accu::read_margin {tread tck tcq margin} {
-    if {$tread < $tck + $tcq + $margin - 1e-15} {
+    if {$tread < ($tck + $tcq + $margin) * (1 - 1e-5)} {
         error "the read at [ns $tread] ns falls less than the [ps $margin] ps margin past the clock ([ns $tck] ns) plus the clock-to-q at the largest overdrive ([ps $tcq] ps)"
     }
 }
