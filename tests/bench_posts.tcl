@@ -232,7 +232,7 @@ proc fine_log {tau draws {w 0}} {
     set t "MEAS tau_ref $tau\nMEAS with_offsets $w\nMEAS i_line 1e-4\n"
     set j 0
     foreach d $draws {
-        append t "\"DRAW $j [join [lmap x $d {format %.9g $x}] { }]\"\n\"LOCK $j 0.9 0.6\"\n\"BIAS $j 0.915e-9 1.015e-9 1.4344 1.4344 1e-4 1e-4 1e-4\"\n"
+        append t "\"DRAW $j [join [lmap x $d {format %.9g $x}] { }]\"\n\"LOCK $j 0.9 0.6\"\n\"BIAS $j 0.915e-9 1.015e-9 0 5e-11 5e-11 5e-11 1.4344 1.4344 1e-4 1e-4 1e-4\"\n"
         incr j
     }
     return $t

@@ -9,8 +9,9 @@
 #    not fails; a bisection ending in the last interval of its bracket fails, in the one
 #    before passes; a read in transition just inside the band passes, just past fails
 #    naming the latch, draw and step.
-#  - tb_fine_dnl's bias read (blocks/fine_line/fine_dnl.tcl): before START_RES's edge, the
-#    bias within 1 mV and the current within 1 % over the window, each just inside and past.
+#  - tb_fine_dnl's bias read (blocks/fine_line/fine_dnl.tcl): before START_RES's edge, a
+#    settled span of at least 50 ps after the current's settle plus 50 ps, the bias within
+#    1 mV and the current within 1 % over the window, each just inside and past.
 #  - tb_dll_lock's averaging window (blocks/dll/dll_lock.tcl): the lock just inside and past
 #    the margin before the window.
 # A missing or malformed input is an error in each.
@@ -378,14 +379,19 @@ errs "latch_off: a size's READ line missing is an error" {::post::figures [regsu
 catch {namespace delete ::post}
 namespace eval ::post {}
 source [file join $root blocks fine_line fine_dnl.tcl]
-ok "fine_dnl bias: a read 0.1 ns before the edge, flat bias and current, passes" {::post::bias_settled 0 0.915e-9 1.015e-9 1.4344 1.4344 7.27e-4 7.27e-4 7.27e-4} ""
-errs "fine_dnl bias: a read at the edge fails naming the draw" {::post::bias_settled 3 1.015e-9 1.015e-9 1.4344 1.4344 7.27e-4 7.27e-4 7.27e-4} "draw 3: the bias read at 1.0150 ns does not fall before START_RES's edge*"
-ok "fine_dnl bias: the bias moving 0.999 mV passes" {::post::bias_settled 0 0.9e-9 1e-9 1.4340 1.434999 7.27e-4 7.27e-4 7.27e-4} ""
-errs "fine_dnl bias: the bias moving 1.001 mV fails" {::post::bias_settled 2 0.9e-9 1e-9 1.4340 1.435001 7.27e-4 7.27e-4 7.27e-4} "draw 2: the line's bias moved 1.001 mV*not settled"
-ok "fine_dnl bias: the current moving 0.99 % passes" {::post::bias_settled 0 0.9e-9 1e-9 1.434 1.434 1e-3 0.995e-3 1.0049e-3} ""
-errs "fine_dnl bias: the current moving 1.01 % fails" {::post::bias_settled 1 0.9e-9 1e-9 1.434 1.434 1e-3 0.995e-3 1.0051e-3} "draw 1: the supply current moved 1.01 %*not settled"
+# bias_settled {j tread tedge tset tw0 tsm tmin vbmin vbmax imean imin imax}: the settle
+# margin tsm and least window tmin of the deck, 50 ps each
+ok "fine_dnl bias: a read 0.1 ns before the edge, flat bias and current, passes" {::post::bias_settled 0 0.915e-9 1.015e-9 0 50e-12 50e-12 50e-12 1.4344 1.4344 7.27e-4 7.27e-4 7.27e-4} ""
+errs "fine_dnl bias: a read at the edge fails naming the draw" {::post::bias_settled 3 1.015e-9 1.015e-9 0 50e-12 50e-12 50e-12 1.4344 1.4344 7.27e-4 7.27e-4 7.27e-4} "draw 3: the bias read at 1.0150 ns does not fall before START_RES's edge*"
+ok "fine_dnl bias: the current settled 0.101 ns before the read (window 51 ps) passes" {::post::bias_settled 0 0.915e-9 1.015e-9 0.814e-9 0.864e-9 50e-12 50e-12 1.4344 1.4344 7.27e-4 7.27e-4 7.27e-4} ""
+errs "fine_dnl bias: the current settled 0.099 ns before the read (window 49 ps) fails" {::post::bias_settled 4 0.915e-9 1.015e-9 0.816e-9 0.866e-9 50e-12 50e-12 1.4344 1.4344 7.27e-4 7.27e-4 7.27e-4} "draw 4: the supply current settled*only at 0.8160 ns*no settled current before START_RES's edge"
+errs "fine_dnl bias: a window starting before the settle plus margin (a clamped window) fails" {::post::bias_settled 5 0.915e-9 1.015e-9 0.9e-9 0.865e-9 50e-12 50e-12 1.4344 1.4344 7.27e-4 7.27e-4 7.27e-4} "draw 5: the supply current settled*only at 0.9000 ns*"
+ok "fine_dnl bias: the bias moving 0.999 mV passes" {::post::bias_settled 0 0.9e-9 1e-9 0 50e-12 50e-12 50e-12 1.4340 1.434999 7.27e-4 7.27e-4 7.27e-4} ""
+errs "fine_dnl bias: the bias moving 1.001 mV fails" {::post::bias_settled 2 0.9e-9 1e-9 0 50e-12 50e-12 50e-12 1.4340 1.435001 7.27e-4 7.27e-4 7.27e-4} "draw 2: the line's bias moved 1.001 mV*not settled"
+ok "fine_dnl bias: the current moving 0.99 % passes" {::post::bias_settled 0 0.9e-9 1e-9 0 50e-12 50e-12 50e-12 1.434 1.434 1e-3 0.995e-3 1.0049e-3} ""
+errs "fine_dnl bias: the current moving 1.01 % fails" {::post::bias_settled 1 0.9e-9 1e-9 0 50e-12 50e-12 50e-12 1.434 1.434 1e-3 0.995e-3 1.0051e-3} "draw 1: the supply current moved 1.01 %*not settled"
 # the whole post script: a BIAS line per draw
-proc fd_log {{bias "0.915e-9 1.015e-9 1.4344 1.4344 7.27e-4 7.27e-4 7.27e-4"}} {
+proc fd_log {{bias "0.915e-9 1.015e-9 0 5e-11 5e-11 5e-11 1.4344 1.4344 7.27e-4 7.27e-4 7.27e-4"}} {
     set d {}
     for {set n 0} {$n < 16} {incr n} { lappend d [expr {50e-12 + $n * 120e-12 / 16}] }
     return "\"DRAW 0 [join $d { }]\"\n\"LOCK 0 0.9 0.6\"\n\"BIAS 0 $bias\"\n"
@@ -393,8 +399,9 @@ proc fd_log {{bias "0.915e-9 1.015e-9 1.4344 1.4344 7.27e-4 7.27e-4 7.27e-4"}} {
 set figs [dict create tau_ref 120e-12 with_offsets 0]
 result [expr {![catch {::post::figures [fd_log] $figs $scratch} e]}] "fine_dnl: a draw with its BIAS line passes" $e
 errs "fine_dnl: a draw without its BIAS line is an error" {::post::figures [regsub -line {^"BIAS.*$} [fd_log] ""] $figs $scratch} "0 BIAS lines for 1 draws"
-errs "fine_dnl: a BIAS line one number short is an error" {::post::figures [fd_log "0.915e-9 1.015e-9 1.4344 1.4344 7.27e-4 7.27e-4"] $figs $scratch} "BIAS 0 has 6 numbers, 7 expected"
-errs "fine_dnl: a BIAS line after the edge fails the run" {::post::figures [fd_log "1.1e-9 1.015e-9 1.4344 1.4344 7.27e-4 7.27e-4 7.27e-4"] $figs $scratch} "draw 0: the bias read at 1.1000 ns does not fall before*"
+errs "fine_dnl: a BIAS line one number short is an error" {::post::figures [fd_log "0.915e-9 1.015e-9 0 5e-11 5e-11 5e-11 1.4344 1.4344 7.27e-4 7.27e-4"] $figs $scratch} "BIAS 0 has 10 numbers, 11 expected"
+errs "fine_dnl: a BIAS line after the edge fails the run" {::post::figures [fd_log "1.1e-9 1.015e-9 0 5e-11 5e-11 5e-11 1.4344 1.4344 7.27e-4 7.27e-4 7.27e-4"] $figs $scratch} "draw 0: the bias read at 1.1000 ns does not fall before*"
+errs "fine_dnl: a BIAS line whose current settled too late fails the run" {::post::figures [fd_log "0.915e-9 1.015e-9 0.9e-9 0.865e-9 5e-11 5e-11 1.4344 1.4344 7.27e-4 7.27e-4 7.27e-4"] $figs $scratch} "draw 0: the supply current settled*"
 
 # ---- tb_dll_lock's averaging window ---------------------------------------------------------
 catch {namespace delete ::post}

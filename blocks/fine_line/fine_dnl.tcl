@@ -92,18 +92,26 @@ proc ::post::stats {xs} {
     return [list $m [expr {sqrt($ss / ($n - 1))}]]
 }
 
-# bias_settled: error naming draw j unless its bias read (at tread, from 0) came before
-# START_RES's edge tedge with the line's bias within 1 mV (vbmin..vbmax) and the supply
-# current within 1 % of its mean imean (ia, ib: its least and greatest) over the window
-proc ::post::bias_settled {j tread tedge vbmin vbmax imean ia ib} {
+# ns: a time in ns for messages
+proc ::post::ns {t} { format %.4f [expr {$t * 1e9}] }
+
+# bias_settled: error naming draw j unless its bias read at tread came before START_RES's
+# edge tedge, the supply current's window tw0..tread starts at least tsm after tset (the
+# last instant the current lay more than 1 % from its value at the read) and is at least
+# tmin long, and over it the line's bias stayed within 1 mV (vbmin..vbmax) and the current
+# within 1 % of its mean imean (ia, ib: its least and greatest)
+proc ::post::bias_settled {j tread tedge tset tw0 tsm tmin vbmin vbmax imean ia ib} {
     if {$tread >= $tedge} {
-        error "draw $j: the bias read at [format %.4f [expr {$tread * 1e9}]] ns does not fall before START_RES's edge ([format %.4f [expr {$tedge * 1e9}]] ns)"
+        error "draw $j: the bias read at [ns $tread] ns does not fall before START_RES's edge ([ns $tedge] ns)"
+    }
+    if {$tw0 < $tset + $tsm - 1e-14 || $tread - $tw0 < $tmin - 1e-14} {
+        error "draw $j: the supply current settled (to 1 % of its value at the read) only at [ns $tset] ns: less than [format %.0f [expr {$tsm * 1e12}]] ps margin plus a [format %.0f [expr {$tmin * 1e12}]] ps window before the read at [ns $tread] ns, no settled current before START_RES's edge"
     }
     if {$vbmax - $vbmin > 1e-3} {
-        error "draw $j: the line's bias moved [format %.3f [expr {($vbmax - $vbmin) * 1e3}]] mV (more than 1 mV) before its read at [format %.4f [expr {$tread * 1e9}]] ns: not settled"
+        error "draw $j: the line's bias moved [format %.3f [expr {($vbmax - $vbmin) * 1e3}]] mV (more than 1 mV) over [ns $tw0]..[ns $tread] ns: not settled"
     }
     if {abs($ib - $ia) > 0.01 * abs($imean)} {
-        error "draw $j: the supply current moved [format %.2f [expr {abs($ib - $ia) / abs($imean) * 100}]] % of its mean (more than 1 %) over its window to [format %.4f [expr {$tread * 1e9}]] ns: not settled"
+        error "draw $j: the supply current moved [format %.2f [expr {abs($ib - $ia) / abs($imean) * 100}]] % of its mean (more than 1 %) over [ns $tw0]..[ns $tread] ns: not settled"
     }
 }
 
@@ -141,7 +149,7 @@ proc ::post::figures {log figs dir} {
         if {[regexp {^BIAS(\s|$)} $l]} {
             if {![regexp {^BIAS\s+(\S+)\s+(.*)$} $l -> jb rest]} { error "malformed BIAS line: '$l'" }
             set b [regexp -all -inline {\S+} $rest]
-            if {[llength $b] != 7} { error "BIAS $jb has [llength $b] numbers, 7 expected" }
+            if {[llength $b] != 11} { error "BIAS $jb has [llength $b] numbers, 11 expected" }
             foreach x $b { if {![::accu::is_number $x]} { error "BIAS $jb: '$x' is not a finite number" } }
             bias_settled [expr {round($jb)}] {*}$b
             incr nbias

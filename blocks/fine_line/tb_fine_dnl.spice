@@ -19,12 +19,17 @@
 * (20 in the short form) of the line's mismatch at the nominal lock point, draw j paired
 * with tb_latch_bank's draw j of the latches;
 * the DLL's own mismatch is tb_dll_lock's mc draw.
-* Read window of the bias and the current at rest, from the circuit: the bias sits at its
-* operating point from t = 0 until START_RES's edge kicks the slices, so vb_lock is read
-* 0.1 ns (margin) before that edge's measured 50 % crossing and i_line averaged from 0 to
-* there (the instants before: 0.9 ns and 0.1..0.45 ns, the edge at 1 ns; the same figures).
-* fine_dnl.tcl fails, naming the draw, when the read does not fall before the edge, or the
-* bias moved more than 1 mV or the current more than 1 % over the window (BIAS lines).
+* Read window of the bias and the current at rest, from the circuit: vb_lock is read 0.1 ns
+* (margin) before START_RES's measured 50 % crossing (the edge kicks the bias slices), and
+* i_line averaged over the settled span before that read: from 50 ps (margin) after the
+* last instant the supply current lay more than 1 % from its value at the read. The
+* operating point can hold a latch of the line at its metastable middle, which resolves
+* during the first ns: at ff_m40 (sch) the current fell from 1.364 to 0.876 mA between 0.55
+* and 0.8 ns, so the window used before (0.1..0.45 ns) read the unresolved state; where the
+* current is flat from t = 0 (tt_27, ss_125, mc) the window is 0.05..0.915 ns and the
+* figures are those of before. fine_dnl.tcl fails, naming the draw, when the read does not
+* fall before the edge, the settled span before it is shorter than 50 ps, or the bias moved
+* more than 1 mV or the current more than 1 % over the window (BIAS lines).
 * needs: coarse_tau.tau dll_lock.vctrl_lock
 * post: fine_dnl.tcl
 * figures: k vb_lock vctrl_lock tauc_mean tauc_min tauc_max tauc_sigma cell_sigma lin_max_lsb residual_max_lsb i_line dnl_max inl_max ndraw
@@ -65,10 +70,15 @@ let seed = 0
 let vcl = $dll_lock_vctrl_lock
 let vbl = 0
 let iline = 0
-* the bias read's margin before START_RES's edge, its instant, and what the read found
+* the bias read's margin before START_RES's edge and the current window's margin after the
+* current settled and least length; the read's instant and what the read found
 let tmargin = 0.1e-9
+let tsmargin = 50e-12
+let tminwin = 50e-12
 let tbias = 0
-let bias = vector(6) * 0
+let tset = 0
+let tw0 = 0
+let bias = vector(10) * 0
 echo "MEAS tau_ref $&tau"
 * ---- draws
 if $accu_mc = 1
@@ -80,23 +90,37 @@ while const.j < $ndraw
   setseed $&seed
   reset
   tran 5p 3n
-  * the bias and the current at rest: read tmargin before START_RES's edge, averaged from 0
+  * the bias and the current at rest: read tmargin before START_RES's edge; the current
+  * averaged from tsmargin after it last lay more than 1 % from its value at the read
   meas tran t0 when v(sr)=$&vh rise=1
   let const.tbias = t0 - const.tmargin
   meas tran vbm find v(xf.vbf) at=$&const.tbias
-  meas tran vbmin min v(xf.vbf) from=0 to=$&const.tbias
-  meas tran vbmax max v(xf.vbf) from=0 to=$&const.tbias
-  meas tran ibm avg i(vdd) from=0 to=$&const.tbias
-  meas tran ibmin min i(vdd) from=0 to=$&const.tbias
-  meas tran ibmax max i(vdd) from=0 to=$&const.tbias
+  meas tran iend find i(vdd) at=$&const.tbias
+  let idev = abs(i(vdd) - iend) gt (0.01 * abs(iend))
+  let tdev = time * idev * (time lt const.tbias)
+  let const.tset = vecmax(tdev)
+  let const.tw0 = const.tset + const.tsmargin
+  * a window shorter than tminwin is reported (BIAS line), the meas kept valid
+  if const.tw0 > const.tbias - const.tminwin
+    let const.tw0 = const.tbias - const.tminwin
+  end
+  meas tran vbmin min v(xf.vbf) from=$&const.tw0 to=$&const.tbias
+  meas tran vbmax max v(xf.vbf) from=$&const.tw0 to=$&const.tbias
+  meas tran ibm avg i(vdd) from=$&const.tw0 to=$&const.tbias
+  meas tran ibmin min i(vdd) from=$&const.tw0 to=$&const.tbias
+  meas tran ibmax max i(vdd) from=$&const.tw0 to=$&const.tbias
   let const.vbl = vbm
   let const.iline = -ibm
   let const.bias[0] = t0
-  let const.bias[1] = vbmin
-  let const.bias[2] = vbmax
-  let const.bias[3] = -ibm
-  let const.bias[4] = -ibmax
-  let const.bias[5] = -ibmin
+  let const.bias[1] = tset
+  let const.bias[2] = tw0
+  let const.bias[3] = tsmargin
+  let const.bias[4] = tminwin
+  let const.bias[5] = vbmin
+  let const.bias[6] = vbmax
+  let const.bias[7] = -ibm
+  let const.bias[8] = -ibmax
+  let const.bias[9] = -ibmin
   let n = 0
   foreach c 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     meas tran tc when v(xf.od$c)=v(xf.ob$c) rise=1
