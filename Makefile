@@ -17,7 +17,7 @@ CFG    := flow/config.tcl $(if $(filter pex,$(VIEW)),build/pex/src/stamp)
 # bench sources each bench result depends on
 RING_SRC  := $(wildcard blocks/ring_cell/*.spice blocks/ring_cell/*.tcl) $(CFG)
 VCDL_SRC  := $(wildcard char/vcdl_mismatch/*.spice) $(CFG)
-LATCH_SRC := $(wildcard char/latch_offset/*.spice) $(CFG)
+LATCH_SRC := $(wildcard char/latch_offset/*.spice char/latch_offset/*.tcl) flow/lib/bisect.tcl $(CFG)
 MOS_SRC   := $(wildcard char/mos_match/*.spice) $(CFG)
 # the fine line and the DLL hang together (bias slices, replica ring): any netlist counts
 ALL_SPICE := $(wildcard blocks/*/*.spice)
@@ -131,7 +131,7 @@ $(M)/ring_tau/%.tsv: $(RING_SRC)
 $(M)/coarse_tau/%.tsv: $(COARSE_SRC)
 	$(TCL) flow/sim.tcl coarse_tau $* $(FORM)
 
-$(M)/flop_window/%.tsv: $(COARSE_SRC)
+$(M)/flop_window/%.tsv: $(COARSE_SRC) blocks/phase_flop/flop_window.tcl flow/lib/bisect.tcl
 	$(TCL) flow/sim.tcl flop_window $* $(FORM)
 
 $(M)/coarse_t1/%.tsv: $(M)/coarse_tau/%.tsv $(M)/flop_window/%.tsv $(COARSE_SRC)
@@ -140,7 +140,7 @@ $(M)/coarse_t1/%.tsv: $(M)/coarse_tau/%.tsv $(M)/flop_window/%.tsv $(COARSE_SRC)
 $(M)/coarse_range/%.tsv: $(M)/coarse_tau/%.tsv $(COARSE_SRC)
 	$(TCL) flow/sim.tcl coarse_range $* $(FORM)
 
-$(M)/latch_bank/mc.tsv: $(wildcard blocks/gates/*.spice blocks/fine_latch/*.spice) blocks/fine_latch/latch_bank.tcl $(CFG)
+$(M)/latch_bank/mc.tsv: $(wildcard blocks/gates/*.spice blocks/fine_latch/*.spice) blocks/fine_latch/latch_bank.tcl flow/lib/bisect.tcl $(CFG)
 	$(TCL) flow/sim.tcl latch_bank mc $(FORM)
 
 $(M)/fine_dnl/mc.tsv: $(M)/coarse_tau/tt_27.tsv $(M)/dll_lock/tt_27.tsv $(M)/latch_bank/mc.tsv $(FINE_SRC)
