@@ -158,8 +158,17 @@ foreach off 50e-12 20e-12 10e-12 5e-12 2e-12 1e-12 0.5e-12
   alter @vdr[pwl] = const.pr
   alter @vdrb[pwl] = const.pf
   tran 2p 3n
-  meas tran tq trig v(clk) val=$&vh rise=2 targ v(qr) val=$&vh rise=1
-  if tq > const.tcq0 + 50e-12
+  * q late: more than 50 ps after its clock-to-q at the largest offset, or not risen at all
+  * by the run's end (then nothing is timed: no meas on a missing edge)
+  let late = 1
+  meas tran qmx max v(qr) from=0 to=3e-9
+  if qmx gt vh
+    meas tran tq trig v(clk) val=$&vh rise=2 targ v(qr) val=$&vh rise=1
+    if tq < const.tcq0 + 50e-12
+      let late = 0
+    end
+  end
+  if late = 1
     if const.tmeta = 0
       let const.tmeta = $off
     end
