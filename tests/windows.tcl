@@ -211,8 +211,10 @@ set e [terrs "$WIN\n[fired 1 0 0 1.8 1.8]\nMOVING 1 f7 0.10 1.70\n[fired 2 0 0 1
 result [expr {[llength $e] == 1 && [string match "*conversion 1: bit f7 crossed VDD/2 at the read*" [lindex $e 0]]}] "train: a bit moving at the read fails naming it" "got: $e"
 set e [terrs "$WIN\n[fired 1 0 0 1.8 1.8]" {1 2}]
 result [expr {[llength $e] == 1 && [string match "*conversion 2: no FIRED line*" [lindex $e 0]]}] "train: a conversion without its FIRED line fails" "got: $e"
-set e [terrs "CALFIRE 0 5e-09\nWINDOW 5e-09 1e-10 0.9\n[fired 1 0 0 0 0]" {1}]
-result [expr {[llength $e] == 1 && [string match "*calibration conversion*did not rise within 5.00 ns*" [lindex $e 0]]}] "train: a calibration whose edges never rose fails naming it" "got: $e"
+set e [terrs "CALFIRE 0 5e-09 1\nWINDOW 5e-09 1e-10 0.9\n[fired 1 0 0 0 0]" {1}]
+result [expr {[llength $e] == 1 && [string match "*calibration conversion: START_RES or STOP_RES did not rise within 5.00 ns*" [lindex $e 0]]}] "train: a calibration whose edges never rose fails naming it" "got: $e"
+set e [terrs "CALFIRE 0 5e-09 2\nWINDOW 5e-09 1e-10 0.9\n[fired 1 0 0 1.8 1.8]" {1}]
+result [expr {[llength $e] == 1 && [string match "*calibration conversion: no fine latch output (f1, f16) changed within 5.00 ns*" [lindex $e 0]]}] "train: a calibration whose fine latches never changed fails naming it" "got: $e"
 foreach {what log pat} {
     "no CALFIRE line"   "WINDOW 2e-09 1e-10 0.9\nFIRED 1 0 0 1.8 1.8"   "*no CALFIRE line*"
     "no WINDOW line"    "CALFIRE 1 1e-9\nFIRED 1 0 0 1.8 1.8"          "*no WINDOW line*"

@@ -100,7 +100,7 @@ if (cms gt vh) * (cmt gt vh) > 0.5
   echo "CALFIRE 1 $&dres"
 else
   let wc = const.wcal
-  echo "CALFIRE 0 $&wc"
+  echo "CALFIRE 0 $&wc 1"
 end
 setplot const
 let guard = 0.1e-9

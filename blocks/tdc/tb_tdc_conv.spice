@@ -177,12 +177,15 @@ if (cms gt vh) * (cmt gt vh) > 0.5
     end
   end
 end
+* CALFIRE 0 <wcal> <what>: 1 the residue block's edges did not both rise, 2 they did but
+* neither f1 nor f16 changed after STOP_RES (no latch decision to time)
 if dlat gt 0
   let const.wread = dres + const.tau + dlat + 0.3e-9
   echo "CALFIRE 1 $&dres $&dlat"
 else
   let wc = const.wcal
-  echo "CALFIRE 0 $&wc"
+  let what = 2 - ((cms gt vh) * (cmt gt vh))
+  echo "CALFIRE 0 $&wc $&what"
 end
 setplot const
 let guard = 0.1e-9

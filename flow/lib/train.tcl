@@ -14,7 +14,7 @@ proc ::accu::train_window_errors {log njs} {
     set fired [dict create]
     foreach line [split $log \n] {
         if {[regexp {^WINDOW\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> w g vh]} { set win [list $w $g $vh] }
-        if {[regexp {^CALFIRE\s+(\S+)\s+(\S+)(\s+\S+)?\s*$} $line -> ok w]} { set cal [list $ok $w] }
+        if {[regexp {^CALFIRE\s+(\S+)\s+(\S+)(?:\s+(\S+))?\s*$} $line -> ok w what]} { set cal [list $ok $w $what] }
         if {[regexp {^FIRED\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> j a b c d]} {
             dict set fired [expr {round($j)}] [list $a $b $c $d]
         }
@@ -27,7 +27,11 @@ proc ::accu::train_window_errors {log njs} {
     lassign $win w g vh
     foreach v [list $w $g $vh] { if {![string is double -strict $v]} { return [list "WINDOW line not numeric: $win"] } }
     if {[lindex $cal 0] != 1} {
-        return [list [format "calibration conversion: START_RES or STOP_RES did not rise within %.2f ns of its STOP: no read window" [expr {[lindex $cal 1]*1e9}]]]
+        set ns [format %.2f [expr {[lindex $cal 1]*1e9}]]
+        if {[lindex $cal 2] ne "" && round([lindex $cal 2]) == 2} {
+            return [list "calibration conversion: no fine latch output (f1, f16) changed within $ns ns of its STOP, after START_RES and STOP_RES rose: no read window"]
+        }
+        return [list "calibration conversion: START_RES or STOP_RES did not rise within $ns ns of its STOP: no read window"]
     }
     set gps [format %.2f [expr {$g*1e9}]]
     set wns [format %.3f [expr {$w*1e9}]]

@@ -194,7 +194,17 @@ the MC corner (What CI runs), and its spec table holds every pex row with the sa
 the schematic's. Each pex row that misses, or that gets no figure because its bench or a bench
 it needs fails, is on the unmet list as `misses` with the figure CI measured as its `best`
 (`-` where there is none), and each failed bench run as a row `tb_<bench>` with its failure;
-the figures below are those rows' `best`, as CI measures them (short form): PEXFIGS
+the figures below are those rows' `best`, as CI measures them (short form). Misses with a
+figure: coarse tau <!-- fig unmet coarse_tau ss_125 pex -->161 ps at ss/125 C (limit 150 ps); the first lap, held per phase, <!-- fig unmet first_lap ff_m40 pex -->1.46 (ff_m40) to
+<!-- fig unmet first_lap ss_125 pex -->2.52 LSB (ss_125); the fine DNL over the MC <!-- fig unmet fine_dnl mc pex -->1.00 LSB (limit 0.8); the DLL residual at tt_27
+<!-- fig unmet dll_residual tt_27 pex -->0.258 LSB (limit 0.25). No figure: the DLL does not meet its lock criterion at ss/125 C, so
+the fine stage and the whole conversion there have none; the residue block does not re-arm
+after a conversion in `tb_residue_sweep` (conversion 1 starts with START_RES and STOP_RES
+still high), so the residue error and the whole-TDC density have none; `tb_tdc_conv`'s
+conversions do not start alike (its launch assertion fails), so the whole-conversion error
+and current have none; the extracted lap counter does not reach a count of 4 in
+`tb_coarse_t1`'s first pass. Tau, its spread, the ring current, the range and the fine
+stage's DNL, INL and LSB meet their limits at the corners where they have figures.
 
 Every bench that reads at a fixed instant now takes the instant from the circuit: the trains
 of conversions (`tb_residue_sweep`, `tb_tdc_conv`) measure in their calibration conversion
@@ -204,9 +214,11 @@ plus a 0.3 ns margin, and fail naming the conversion and the event when an edge 
 risen 0.1 ns before the read or a read bit moved across it (`flow/lib/train.tcl`);
 `tb_coarse_t1` reads each point its counter's measured three-stage ripple plus 0.3 ns after
 the decision; `tb_coarse_range` reads each count after the last bit crossing that follows its
-edge. The trains' read window after STOP (figure `t_read`) is <!-- fig meas tdc_conv tt_27 t_read ns -->X ns on the schematic and
-<!-- fig pex tdc_conv tt_27 t_read ns -->X ns on the extracted leaves at tt_27 (tb_tdc_conv): the fixed read at 3.3 ns came
-before the extracted residue block had fired.
+edge. The trains' read window after STOP (figure `t_read`) is <!-- fig meas residue_sweep tt_27 t_read ns -->2.03 ns on the schematic at tt_27
+(tb_residue_sweep), and was 5.50 ns on the extracted leaves (tb_tdc_conv at tt_27, figure
+`t_read` of the run's `figures.tsv`: that run fails its launch assertion, so its figures are
+not kept; one-off run of 2026-12-17): the fixed read at 3.3 ns came before the extracted
+residue block had fired, where it fires at all.
 
 ## Status
 
