@@ -133,17 +133,18 @@ set all [::accu::spec_estimate_check [spectext "about 1.5 us"] $hk]
 result [expr {[llength $all] == [dict size $::accu::spec_estimates] && [llength [lsearch -all -index 0 $all 0]] == 0}] "every spec estimate inside passes" [lsearch -all -inline -index 0 $all 0]
 
 # ---- 6. the results table ---------------------------------------------------------------------
-# every figure the table reads, at every corner it reads
+# every figure the table reads, at every corner it reads (the extracted view's: build/meas_pex)
+proc pmeas {bench corner d} { ::accu::write_meas [file join $::b meas_pex $bench $corner.tsv] $d }
 proc fill {{rangeff 2.5e-6} {rangess 4e-6}} {
     foreach c {tt_27 ss_125 ff_m40 mc} i {0 1 2 3} {
-        meas fine_dnl $c [list tauc_mean [expr {6.5e-12 + $i*0.1e-12}] k 16 residual_max_lsb [expr {0.1 + 0.01*$i}]]
-        meas tdc_density $c [list dnl_max [expr {0.2 + 0.1*$i}] inl_max [expr {0.3 + 0.1*$i}]]
-        meas dll_lock $c [list t_lock [expr {0.5e-6 + 0.1e-6*$i}]]
+        pmeas fine_dnl $c [list tauc_mean [expr {6.5e-12 + $i*0.1e-12}] k 16 residual_max_lsb [expr {0.1 + 0.01*$i}]]
+        pmeas tdc_density $c [list dnl_max [expr {0.2 + 0.1*$i}] inl_max [expr {0.3 + 0.1*$i}]]
+        pmeas dll_lock $c [list t_lock [expr {0.5e-6 + 0.1e-6*$i}]]
     }
     foreach c {tt_27 ss_125 ff_m40} r [list 3.5e-6 $rangess $rangeff] {
-        meas coarse_range $c [list range $r]
-        meas coarse_tau $c [list tau 100e-12]
-        meas tdc_conv $c [list i_conv 2.5e-3]
+        pmeas coarse_range $c [list range $r]
+        pmeas coarse_tau $c [list tau 100e-12]
+        pmeas tdc_conv $c [list i_conv 2.5e-3]
     }
 }
 fill
@@ -152,14 +153,14 @@ if {[catch {::accu::results_md $::accu::root $b} md]} { result 0 "results table 
 }
 set rows [::accu::table_cells $md]
 set rrow [lsearch -inline -index 0 $rows range]
-result [expr {[lindex $rrow 9] eq "2.5 (coarse_range, ff_m40, sch; least of tt_27/ss_125/ff_m40)"}] "results: least range, ff_m40 smaller, names ff_m40" "got '[lindex $rrow 9]'"
-result [expr {[lindex $rrow 8] eq "3.5 (coarse_range, tt_27, sch)"}] "results: our figure names bench, corner and view" "got '[lindex $rrow 8]'"
+result [expr {[lindex $rrow 9] eq "2.5 (coarse_range, ff_m40, pex; least of tt_27/ss_125/ff_m40)"}] "results: least range, ff_m40 smaller, names ff_m40" "got '[lindex $rrow 9]'"
+result [expr {[lindex $rrow 8] eq "3.5 (coarse_range, tt_27, pex)"}] "results: our figure names bench, corner and view" "got '[lindex $rrow 8]'"
 result [expr {[lindex $rrow 6] eq "1.26" && [lindex $rrow 7] eq "210"}] "results: the paper's and the peer's range from the fixtures" "got '[lrange $rrow 6 7]'"
 fill 4e-6 2.5e-6
 set rrow2 [lsearch -inline -index 0 [::accu::table_cells [::accu::results_md $::accu::root $b]] range]
-result [expr {[lindex $rrow2 9] eq "2.5 (coarse_range, ss_125, sch; least of tt_27/ss_125/ff_m40)"}] "results: least range, ss_125 smaller, names ss_125" "got '[lindex $rrow2 9]'"
+result [expr {[lindex $rrow2 9] eq "2.5 (coarse_range, ss_125, pex; least of tt_27/ss_125/ff_m40)"}] "results: least range, ss_125 smaller, names ss_125" "got '[lindex $rrow2 9]'"
 set drow [lsearch -inline -index 0 $rows DNL]
-result [expr {[lindex $drow 9] eq "0.5 (tdc_density, mc, sch; greatest of tt_27/ss_125/ff_m40/mc)"}] "results: greatest DNL names the corner that gave it" "got '[lindex $drow 9]'"
+result [expr {[lindex $drow 9] eq "0.5 (tdc_density, mc, pex; greatest of tt_27/ss_125/ff_m40/mc)"}] "results: greatest DNL names the corner that gave it" "got '[lindex $drow 9]'"
 result [expr {[lindex [lsearch -inline -index 0 $rows area] 8] eq "not measured"}] "results: a row no job measures says not measured"
 fill
 
@@ -178,8 +179,17 @@ cmp 0 "results: README cell in words changed" {"not measured | not measured |" "
 set short [join [lrange [split [string trim $md] \n] 0 end-1] \n]
 set rs [::accu::results_compare $short $md]
 result [expr {[lindex $rs 0 0] == 0}] "results: README a row short -> FAIL" [lindex $rs 0 2]
-file delete [file join $b meas tdc_conv ff_m40.tsv]
-result [catch {::accu::results_md $::accu::root $b} e] "results: a figure the table needs missing -> cannot generate" $e
+# a corner without its figure: that cell says so, and no worst is taken over the others
+file delete [file join $b meas_pex tdc_conv ff_m40.tsv]
+set crow [lsearch -inline -index 0 [::accu::table_cells [::accu::results_md $::accu::root $b]] {supply current}]
+result [expr {[lindex $crow 8] eq "2.5 (tdc_conv, tt_27, pex)" && [lindex $crow 9] eq "no figure at ff_m40 (tdc_conv, pex): no worst of tt_27/ss_125/ff_m40"}] "results: a corner without its figure says so, and gives no worst" "got '[lrange $crow 8 9]'"
+file delete [file join $b meas_pex tdc_conv tt_27.tsv]
+set crow [lsearch -inline -index 0 [::accu::table_cells [::accu::results_md $::accu::root $b]] {supply current}]
+result [expr {[lindex $crow 8] eq "no figure (tdc_conv, tt_27, pex)"}] "results: tt_27 without its figure says so" "got '[lindex $crow 8]'"
+# the schematic's figures are not what the table reads
+meas tdc_conv tt_27 {i_conv 9e-3}
+set crow [lsearch -inline -index 0 [::accu::table_cells [::accu::results_md $::accu::root $b]] {supply current}]
+result [expr {[lindex $crow 8] eq "no figure (tdc_conv, tt_27, pex)"}] "results: a schematic figure does not stand in for the extracted view's" "got '[lindex $crow 8]'"
 fill
 result [catch {::accu::results_md [file join $work noroot] $b} e] "results: fixtures missing -> cannot generate" $e
 
@@ -211,8 +221,8 @@ cli pass "synthetic tree agrees"
 readme 103.1
 cli "figure README.md:2" "a README figure 3.1 % off"
 readme 100
-file delete [file join $b meas coarse_tau tt_27.tsv]
-cli "results table generated" "a figure the results table needs missing"
+file delete [file join $b meas_pex coarse_tau tt_27.tsv]
+cli "results table: coarse tau" "a figure the results table reads gone (its cell says no figure, unlike the README's)"
 fill
 ::accu::spit [file join $tree README.md] [string map {"| 3.5 (coarse_range, tt_27" "| 3.7 (coarse_range, tt_27"} [::accu::slurp [file join $tree README.md]]]
 cli "results table: range" "a README results figure drifted"

@@ -265,7 +265,7 @@ proc ::accu::results_md {root b} {
     set pr   [fixture [file join $fx paper_results.tsv]]
     set peer [fixture [file join $fx peer_0p18.tsv]]
     set refs {ref17 ref18 ref19 ref20}
-    set md "| parameter | unit | \[17\] | \[18\] | \[19\] | \[20\] | ported design, 55 nm | 180 nm peer | accu-tick, tt_27 | accu-tick, worst corner |\n"
+    set md "| parameter | unit | \[17\] | \[18\] | \[19\] | \[20\] | ported design, 55 nm | 180 nm peer | accu-tick, tt_27 (extracted view) | accu-tick, worst corner (extracted view) |\n"
     append md "|---|---|---|---|---|---|---|---|---|---|\n"
     foreach row $::accu::results_rows {
         lassign $row label unit t1p prk peerk ours
@@ -304,16 +304,25 @@ proc ::accu::results_md {root b} {
             }
             lappend cells "$v (design[expr {[llength $ours] > 2 ? ", [lindex $ours 2]" : ""}])" -
         } else {
+            # the sign-off view's figures (CI runs the extracted view at every corner); a corner
+            # whose bench gave no figure says so, and then no worst is taken over the rest
             lassign $ours bench fig u how corners
-            set vws {}
+            set vws {}; set none {}
             foreach c $corners {
-                lappend vws [list [fig_from_si [fig_meas $b $bench $c $fig] $u] $c]
+                if {[catch {fig_meas $b $bench $c $fig pex} v]} { lappend none $c; continue }
+                lappend vws [list [fig_from_si $v $u] $c]
             }
-            lassign [lindex $vws 0] v0 c0
-            lappend cells "[fig_fmt $v0] ($bench, $c0, sch)"
+            set c0 [lindex $corners 0]
+            if {$c0 in $none} { lappend cells "no figure ($bench, $c0, pex)" } else {
+                lappend cells "[fig_fmt [lindex $vws 0 0]] ($bench, $c0, pex)"
+            }
             if {[llength $corners] > 1} {
-                lassign [fig_reduce $how $vws] vw cw
-                lappend cells "[fig_fmt $vw] ($bench, $cw, sch; [expr {$how eq "max" ? "greatest" : "least"}] of [join $corners /])"
+                if {[llength $none]} {
+                    lappend cells "no figure at [join $none /] ($bench, pex): no worst of [join $corners /]"
+                } else {
+                    lassign [fig_reduce $how $vws] vw cw
+                    lappend cells "[fig_fmt $vw] ($bench, $cw, pex; [expr {$how eq "max" ? "greatest" : "least"}] of [join $corners /])"
+                }
             } else { lappend cells - }
         }
         append md "| [join $cells { | }] |\n"

@@ -23,8 +23,9 @@ list).
 make all     # main job: prerequisites, every bench over all PVT corners (full form), the
              # CI benches again on the extracted leaves (make sim-pex), spec check of both
              # views, hand-analysis numbers checked against docs/hand_analysis.md
-make test    # the tests (what .ci/run calls): short benches at their corners, fixed-seed
-             # Monte Carlo, checker self-tests, the spec table; last line 'N passed, N failed'
+make test    # the tests (what .ci/run calls): short benches on the extracted view and the
+             # schematic's share (What CI runs), fixed-seed Monte Carlo, checker self-tests,
+             # the spec table; last line 'N passed, N failed'
 ```
 
 `make help` lists every target (one per flow step). Prerequisites are checked first
@@ -271,32 +272,34 @@ The ported design's table 1 ("Design of a novel high precision TDC with two-step
 quantization", sec. 6: its references [17]..[20] and the design itself, simulated; `*`
 measured after tape-out) and its sec. 6 figures, the 180 nm peer ("Design of a TDC chip based
 on 0.18 um SMIC technology", sec. 4, measured on silicon), and this design's figures on the
-schematic view. The table is not typed: `make results` (`flow/figures.tcl`) prints it from
-`tests/fixtures/paper_table1.tsv`, `paper_results.tsv`, `peer_0p18.tsv` and the run's
-`build/meas` into `build/report/results.md`, and `make test` fails when the table below is not
-the one its own run gives (words equal, figures within 3 %). Each of our figures names its
-bench, corner and view (CI runs the short form); a worst figure names the corner that gave it
-and the corners it is taken over. Rows no job measures say `not measured`; process,
-architecture, bits and supply are design choices, not measurements. The laid-out, extracted
-converter is not built yet: its figures are not here.
+extracted view (leaf-level extraction, the sign-off view). The table is not typed: `make
+results` (`flow/figures.tcl`) prints it from `tests/fixtures/paper_table1.tsv`,
+`paper_results.tsv`, `peer_0p18.tsv` and the run's `build/meas_pex` into
+`build/report/results.md`, and `make test` fails when the table below is not the one its own
+run gives (words equal, figures within 3 %). Each of our figures names its bench, corner and
+view (CI runs the short form); a worst figure names the corner that gave it and the corners
+it is taken over, and is not taken where a corner gave no figure (that cell names the
+corners). Rows no job measures say `not measured`; process, architecture, bits and supply are
+design choices, not measurements. The tiled core is not built yet: these are the
+leaf-extracted figures.
 
 <!-- results:begin -->
-| parameter | unit | [17] | [18] | [19] | [20] | ported design, 55 nm | 180 nm peer | accu-tick, tt_27 | accu-tick, worst corner |
+| parameter | unit | [17] | [18] | [19] | [20] | ported design, 55 nm | 180 nm peer | accu-tick, tt_27 (extracted view) | accu-tick, worst corner (extracted view) |
 |---|---|---|---|---|---|---|---|---|---|
 | process | nm | 350 | 40 | 130 | 180 | 55 | 180 | 130 (design, sky130A) | - |
 | architecture | - | delay-line | pipeline | vernier | two-step | two-step | - | two-step (design) | - |
 | bits | - | 23 | 11 | 11 | 16 | 18 | - | 19 (design) | - |
 | supply | V | 3.3 | 2.5 | 1.2 | 1.8 | 1.2 | 1.8 | 1.8 (design) | - |
-| resolution | ps | 8.88 | 2.4 | 6.98 | 2 | 4.8 | 17 | 6.59 (fine_dnl, tt_27, sch) | 7.76 (fine_dnl, ss_125, sch; greatest of tt_27/ss_125/ff_m40/mc) |
-| range | us | 74 | 0.0049 | 0.014 | 0.13 | 1.26 | 210 | 3.48 (coarse_range, tt_27, sch) | 2.96 (coarse_range, ff_m40, sch; least of tt_27/ss_125/ff_m40) |
-| DNL | LSB | - | 0.7 | 0.8* | 1.5* | 0.6 | -0.4..0.5 | 0.225 (tdc_density, tt_27, sch) | 0.725 (tdc_density, mc, sch; greatest of tt_27/ss_125/ff_m40/mc) |
-| INL | LSB | - | 2 | 1.5* | 4.2* | 1.8 | -1..0.4 | 0.35 (tdc_density, tt_27, sch) | 0.975 (tdc_density, mc, sch; greatest of tt_27/ss_125/ff_m40/mc) |
-| coarse tau | ps | - | - | - | - | 154.2 | - | 106 (coarse_tau, tt_27, sch) | 126 (coarse_tau, ss_125, sch; greatest of tt_27/ss_125/ff_m40) |
-| fine divisions k | - | - | - | - | - | 32 | - | 16 (fine_dnl, tt_27, sch) | - |
-| DLL lock | us | - | - | - | - | 2 | - | 0.577 (dll_lock, tt_27, sch) | 0.798 (dll_lock, mc, sch; greatest of tt_27/ss_125/ff_m40/mc) |
-| DLL phase error at lock | ps (ours: LSB) | - | - | - | - | 3 | - | 0.129 (fine_dnl, tt_27, sch) | 0.225 (fine_dnl, ss_125, sch; greatest of tt_27/ss_125/ff_m40) |
+| resolution | ps | 8.88 | 2.4 | 6.98 | 2 | 4.8 | 17 | 8.39 (fine_dnl, tt_27, pex) | no figure at ss_125 (fine_dnl, pex): no worst of tt_27/ss_125/ff_m40/mc |
+| range | us | 74 | 0.0049 | 0.014 | 0.13 | 1.26 | 210 | 4.47 (coarse_range, tt_27, pex) | 3.8 (coarse_range, ff_m40, pex; least of tt_27/ss_125/ff_m40) |
+| DNL | LSB | - | 0.7 | 0.8* | 1.5* | 0.6 | -0.4..0.5 | no figure (tdc_density, tt_27, pex) | no figure at tt_27/ss_125/ff_m40/mc (tdc_density, pex): no worst of tt_27/ss_125/ff_m40/mc |
+| INL | LSB | - | 2 | 1.5* | 4.2* | 1.8 | -1..0.4 | no figure (tdc_density, tt_27, pex) | no figure at tt_27/ss_125/ff_m40/mc (tdc_density, pex): no worst of tt_27/ss_125/ff_m40/mc |
+| coarse tau | ps | - | - | - | - | 154.2 | - | 136 (coarse_tau, tt_27, pex) | 161 (coarse_tau, ss_125, pex; greatest of tt_27/ss_125/ff_m40) |
+| fine divisions k | - | - | - | - | - | 32 | - | 16 (fine_dnl, tt_27, pex) | - |
+| DLL lock | us | - | - | - | - | 2 | - | 0.903 (dll_lock, tt_27, pex) | no figure at ss_125 (dll_lock, pex): no worst of tt_27/ss_125/ff_m40/mc |
+| DLL phase error at lock | ps (ours: LSB) | - | - | - | - | 3 | - | 0.258 (fine_dnl, tt_27, pex) | no figure at ss_125 (fine_dnl, pex): no worst of tt_27/ss_125/ff_m40 |
 | precision (rms) | ps | - | - | - | - | - | 8.5 | not measured | not measured |
 | dead time | ns | - | - | - | - | - | 11.77 | not measured | not measured |
-| supply current | mA | - | - | - | - | - | - | 2.49 (tdc_conv, tt_27, sch) | 2.93 (tdc_conv, ff_m40, sch; greatest of tt_27/ss_125/ff_m40) |
+| supply current | mA | - | - | - | - | - | - | no figure (tdc_conv, tt_27, pex) | no figure at tt_27/ss_125/ff_m40 (tdc_conv, pex): no worst of tt_27/ss_125/ff_m40 |
 | area | mm2 | - | - | - | - | - | 1.8225 | not measured | not measured |
 <!-- results:end -->

@@ -37,9 +37,11 @@ the extracted ring (4)"); the row stays at L 0.2 and 161 ps.
 ## Extracted fine DNL over the MC
 
 Row: `fine_dnl`, corner `mc`, view `pex`; limit < 0.8 LSB (the requirements' and the
-specification's). The extracted fine line gives 1.25 LSB (1.245, the list's `best` from
-`make sim-pex` on a clean clone, 2026-12-17; 1.252 before, from extractions that were not all
-the code's) over the fixed-seed Monte Carlo against 0.8 LSB; the schematic view and the extracted line at tt_27 and
+specification's). The extracted fine line gave 1.25 LSB (1.245 from `make sim-pex` on a clean
+clone, 2026-12-17; 1.252 before, from extractions that were not all the code's) over the
+fixed-seed Monte Carlo against 0.8 LSB; since `tb_latch_bank` reads each latch only once it
+has resolved (its read window from the circuit), CI measures 1.00 LSB (the list's `best`),
+still a miss; the schematic view and the extracted line at tt_27 and
 ff_m40 meet it (ss_125 gives no figure). Over the MC each draw's thresholds carry the latches'
 time offsets (`tb_latch_bank` feeds `tb_fine_dnl`); both attempts aimed at the extracted
 latches' offset sigma:
