@@ -233,7 +233,7 @@ residue block had fired, where it fires at all.
 | checks | every gate with cases just past its limit, reductions in both orders, runs that fail say so, planted bugs (`tests/cases/mutants/`) each caught (see Checks that fail when they should) |
 | core layout | not built: the leaves are not tiled into the core yet, so there is no area figure (`spec/unmet.tsv`: `view_core`, `area`) |
 | extracted view | held by CI (What CI runs, Post-extraction view): every pex row measured at tt_27, ss_125, ff_m40 and MC on the extracted leaves; its misses and failed runs are on `spec/unmet.tsv` with CI's figures; not signed off while they stand |
-| CI time | misses: `taskset -c 0,1 bash .ci/run` on a clean clone took 74.2 min on 2 cores (one-off run 2026-12-17; seconds per bench in `docs/ci_profile.md`), over its 60 minutes; the benches alone take 61 min (item `ci_time` of `spec/unmet.tsv`) |
+| CI time | misses: with the extracted view held, `taskset -c 0,1 bash .ci/run` on a clean clone of 5eb5177 took 101.7 min on 2 cores (one-off run 2026-12-17; seconds per bench, corner and view in `docs/ci_profile.md`), over its 60 minutes (item `ci_time` of `spec/unmet.tsv`); the extracted benches alone took 95 min of it |
 | open | extracted view in CI, mismatch statistics, cross-checks, design fixes, tiled layout, datasheet, current budget, phase 2: each unmet item is on `spec/unmet.tsv` |
 
 ## What changed from the original and why
