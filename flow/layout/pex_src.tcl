@@ -25,6 +25,20 @@ proc ::pexsrc::rename_inst {line map} {
     return [join $w " "]
 }
 
+# canonical_body: a subckt body with its capacitors in one order whatever order Magic wrote
+# them in (Magic's order changes from run to run; the simulator sums the caps in netlist order,
+# and a bang-bang loop such as the DLL's turns that rounding into different figures): every
+# other line in its place, then the capacitors sorted by nodes and value and named C0, C1, ..
+proc ::pexsrc::canonical_body {lines} {
+    set other {}; set caps {}
+    foreach l $lines {
+        if {[regexp -nocase {^c\S*\s+(.*)$} $l -> rest]} { lappend caps $rest } else { lappend other $l }
+    }
+    set i 0
+    foreach c [lsort $caps] { lappend other "C$i $c"; incr i }
+    return $other
+}
+
 # leaf_text: the replacement text of one leaf: its extraction, subcells renamed, ports in the
 # schematic's order (a wrapper when Magic's order differs)
 proc ::pexsrc::leaf_text {leaf} {
@@ -47,7 +61,7 @@ proc ::pexsrc::leaf_text {leaf} {
         lassign $s name ports body
         set nm [expr {[dict exists $map $name] ? [dict get $map $name] : $name}]
         append t ".subckt $nm $ports\n"
-        foreach l $body { append t [rename_inst $l $map] \n }
+        foreach l [canonical_body $body] { append t [rename_inst $l $map] \n }
         append t ".ends $nm\n"
     }
     if {$wrap} { append t ".subckt $leaf $sch_ports\nXlay $lay_ports ${leaf}__lay\n.ends $leaf\n" }
