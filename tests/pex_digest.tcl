@@ -244,9 +244,9 @@ passes rc "(the bench's own include, same extraction)"
 namespace eval ::pexsrc {}
 if {[info procs ::pexsrc::canonical_body] eq ""} { source [file join $::accu::root flow layout pex_src.tcl] }
 set b1 {{XM1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15} {C0 y a 0.40515f} {C1 a vdd 0.30279f} {C2 y vdd 0.16623f}}
-set b2 {{XM1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15} {C0 y vdd 0.16623f} {C1 y a 0.40515f} {C2 a vdd 0.30279f}}
-result [expr {[::pexsrc::canonical_body $b1] eq [::pexsrc::canonical_body $b2]}] "pex_src: the same capacitors in two orders give one netlist" "[::pexsrc::canonical_body $b1] | [::pexsrc::canonical_body $b2]"
-set b3 [lreplace $b2 1 1 {C0 y vdd 0.16624f}]
+set b2 {{XM1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15} {C0 vdd y 0.16623f} {C1 y a 0.40515f} {C2 a vdd 0.30279f}}
+result [expr {[::pexsrc::canonical_body $b1] eq [::pexsrc::canonical_body $b2]}] "pex_src: the same capacitors in two orders, a pair of terminals swapped, give one netlist" "[::pexsrc::canonical_body $b1] | [::pexsrc::canonical_body $b2]"
+set b3 [lreplace $b2 1 1 {C0 vdd y 0.16624f}]
 result [expr {[::pexsrc::canonical_body $b1] ne [::pexsrc::canonical_body $b3]}] "pex_src: a capacitor of another value gives another netlist" ""
 result [expr {[lindex [::pexsrc::canonical_body $b2] 0] eq [lindex $b2 0] && [llength [::pexsrc::canonical_body $b2]] == 4}] "pex_src: devices keep their place, no line lost" ""
 summary

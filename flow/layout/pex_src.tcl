@@ -26,13 +26,17 @@ proc ::pexsrc::rename_inst {line map} {
 }
 
 # canonical_body: a subckt body with its capacitors in one order whatever order Magic wrote
-# them in (Magic's order changes from run to run; the simulator sums the caps in netlist order,
-# and a bang-bang loop such as the DLL's turns that rounding into different figures): every
-# other line in its place, then the capacitors sorted by nodes and value and named C0, C1, ..
+# them in (Magic's order of the lines and of a capacitor's two terminals changes from run to
+# run; the simulator sums the caps in netlist order, and a bang-bang loop such as the DLL's
+# turns that rounding into different figures): every other line in its place, then the
+# capacitors, terminals sorted, sorted by terminals and value and named C0, C1, ..
 proc ::pexsrc::canonical_body {lines} {
     set other {}; set caps {}
     foreach l $lines {
-        if {[regexp -nocase {^c\S*\s+(.*)$} $l -> rest]} { lappend caps $rest } else { lappend other $l }
+        if {[regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+(.*)$} $l -> a b rest]} {
+            # the two terminals in one order too (Magic writes either first)
+            lappend caps "[join [lsort [list $a $b]] { }] $rest"
+        } else { lappend other $l }
     }
     set i 0
     foreach c [lsort $caps] { lappend other "C$i $c"; incr i }
