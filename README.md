@@ -197,8 +197,7 @@ it needs fails, is on the unmet list as `misses` with the figure CI measured as 
 (`-` where there is none), and each failed bench run as a row `tb_<bench>` with its failure;
 the figures below are those rows' `best`, as CI measures them (short form). Misses with a
 figure: coarse tau <!-- fig unmet coarse_tau ss_125 pex -->161 ps at ss/125 C (limit 150 ps); the first lap, held per phase, <!-- fig unmet first_lap ff_m40 pex -->1.46 (ff_m40) to
-<!-- fig unmet first_lap ss_125 pex -->2.52 LSB (ss_125); the fine DNL over the MC <!-- fig unmet fine_dnl mc pex -->1.00 LSB (limit 0.8); the DLL residual at tt_27
-<!-- fig unmet dll_residual tt_27 pex -->0.258 LSB (limit 0.25). No figure: the DLL does not meet its lock criterion at ss/125 C, so
+<!-- fig unmet first_lap ss_125 pex -->2.52 LSB (ss_125); the fine DNL over the MC <!-- fig unmet fine_dnl mc pex -->1.00 LSB (limit 0.8). No figure: the DLL does not meet its lock criterion at ss/125 C, so
 the fine stage and the whole conversion there have none; the residue block does not re-arm
 after a conversion in `tb_residue_sweep` (conversion 1 starts with START_RES and STOP_RES
 still high), so the residue error and the whole-TDC density have none; `tb_tdc_conv`'s
@@ -290,14 +289,14 @@ leaf-extracted figures.
 | architecture | - | delay-line | pipeline | vernier | two-step | two-step | - | two-step (design) | - |
 | bits | - | 23 | 11 | 11 | 16 | 18 | - | 19 (design) | - |
 | supply | V | 3.3 | 2.5 | 1.2 | 1.8 | 1.2 | 1.8 | 1.8 (design) | - |
-| resolution | ps | 8.88 | 2.4 | 6.98 | 2 | 4.8 | 17 | 8.39 (fine_dnl, tt_27, pex) | no figure at ss_125 (fine_dnl, pex): no worst of tt_27/ss_125/ff_m40/mc |
+| resolution | ps | 8.88 | 2.4 | 6.98 | 2 | 4.8 | 17 | 8.45 (fine_dnl, tt_27, pex) | no figure at ss_125 (fine_dnl, pex): no worst of tt_27/ss_125/ff_m40/mc |
 | range | us | 74 | 0.0049 | 0.014 | 0.13 | 1.26 | 210 | 4.47 (coarse_range, tt_27, pex) | 3.8 (coarse_range, ff_m40, pex; least of tt_27/ss_125/ff_m40) |
 | DNL | LSB | - | 0.7 | 0.8* | 1.5* | 0.6 | -0.4..0.5 | no figure (tdc_density, tt_27, pex) | no figure at tt_27/ss_125/ff_m40/mc (tdc_density, pex): no worst of tt_27/ss_125/ff_m40/mc |
 | INL | LSB | - | 2 | 1.5* | 4.2* | 1.8 | -1..0.4 | no figure (tdc_density, tt_27, pex) | no figure at tt_27/ss_125/ff_m40/mc (tdc_density, pex): no worst of tt_27/ss_125/ff_m40/mc |
 | coarse tau | ps | - | - | - | - | 154.2 | - | 136 (coarse_tau, tt_27, pex) | 161 (coarse_tau, ss_125, pex; greatest of tt_27/ss_125/ff_m40) |
 | fine divisions k | - | - | - | - | - | 32 | - | 16 (fine_dnl, tt_27, pex) | - |
 | DLL lock | us | - | - | - | - | 2 | - | 0.903 (dll_lock, tt_27, pex) | no figure at ss_125 (dll_lock, pex): no worst of tt_27/ss_125/ff_m40/mc |
-| DLL phase error at lock | ps (ours: LSB) | - | - | - | - | 3 | - | 0.258 (fine_dnl, tt_27, pex) | no figure at ss_125 (fine_dnl, pex): no worst of tt_27/ss_125/ff_m40 |
+| DLL phase error at lock | ps (ours: LSB) | - | - | - | - | 3 | - | 0.136 (fine_dnl, tt_27, pex) | no figure at ss_125 (fine_dnl, pex): no worst of tt_27/ss_125/ff_m40 |
 | precision (rms) | ps | - | - | - | - | - | 8.5 | not measured | not measured |
 | dead time | ns | - | - | - | - | - | 11.77 | not measured | not measured |
 | supply current | mA | - | - | - | - | - | - | no figure (tdc_conv, tt_27, pex) | no figure at tt_27/ss_125/ff_m40 (tdc_conv, pex): no worst of tt_27/ss_125/ff_m40 |
